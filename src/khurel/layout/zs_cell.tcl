@@ -1,0 +1,293 @@
+# zs_cell: the 7T zero-sensitive bitcell (Khurel: architecture, section 2.1), drawn in Magic on the
+# sky130 logic rules from the sizes of the sizing record. Called by khurel.layout as
+#   zs_cell::draw {pd_w_um .. pd_l_um .. pu_w_um .. pu_l_um .. wa_w_um .. wa_l_um .. ra_w_um .. ra_l_um ..}
+# in an empty cell. Floor plan, bottom to top: p-tap under the VSS rail; RWL poly contact and m1 track;
+# the read device N5; the WWL poly strip and m1 track; the n row WBL N3 Q N1 VSS N2 QB N4 WBLB; the
+# cross-coupling poly contacts; the p row Q P1 VDD P2 QB in the n-well; n-tap under the VDD rail.
+# Bitlines run up the cell in metal2, wordlines and rails across it in metal1, so rows tile by
+# stacking. Rule values are those of the kit's Magic rule deck (sky130A.tech), named beside each.
+
+namespace eval zs_cell {
+    variable rule
+    array set rule {
+        licon      0.17
+        licon_gate 0.06
+        diff_enc   0.06
+        tap_enc    0.12
+        diff_sp    0.27
+        poly_sp    0.21
+        poly_end   0.13
+        pc_diff    0.19
+        pc_pdiff   0.235
+        pc_enc_x   0.05
+        pc_enc_y   0.08
+        li_enc     0.08
+        li_sp      0.17
+        well_pdiff 0.18
+        well_tap   0.18
+        ptap_well  0.13
+        m1_pad_x   0.13
+        m1_pad_y   0.16
+        m2_w       0.14
+        m2_sp      0.14
+        margin     0.20
+        grid       0.005
+    }
+}
+# licon_gate 0.06 covers licon.11 (0.055); diff_enc licon.5c; tap_enc licon.7; pc_enc licon.8/8a;
+# pc_diff licon.14; pc_pdiff licon.9 + psdm.5a; li_enc li.5; m1_pad m1.4/m1.5 with via.4a/via.5a.
+
+proc zs_cell::nm {x} {
+    # um to Magic internal units (5 nm)
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc zs_cell::up {x} {
+    # round up to the manufacturing grid
+    variable rule
+    set g $rule(grid)
+    return [expr {ceil($x / $g - 1e-6) * $g}]
+}
+
+proc zs_cell::rect {layer x1 y1 x2 y2} {
+    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
+    paint $layer
+}
+
+# Contacts in a column of height h at left edge x, from y0: as many cuts at 0.34 um pitch as fit.
+proc zs_cell::cuts {layer x y0 h} {
+    variable rule
+    set c $rule(licon)
+    set n [expr {max(1, int(floor(($h - 2 * 0.06 - $c) / 0.34 + 1e-6)) + 1)}]
+    set span [expr {$c + ($n - 1) * 0.34}]
+    set yb [up [expr {$y0 + ($h - $span) / 2.0}]]
+    for {set i 0} {$i < $n} {incr i} {
+        set y [expr {$yb + $i * 0.34}]
+        rect $layer $x $y [expr {$x + $c}] [expr {$y + $c}]
+    }
+    # li over the cuts, li.5 extension above and below
+    rect locali $x [expr {$yb - $rule(li_enc)}] [expr {$x + $c}] [expr {$yb + $span + $rule(li_enc)}]
+    return [list $yb [expr {$yb + $span}]]
+}
+
+# Poly contact with its poly and li pads; x y is the cut's lower left corner.
+proc zs_cell::polycontact {x y} {
+    variable rule
+    set c $rule(licon)
+    rect poly [expr {$x - $rule(pc_enc_x)}] [expr {$y - $rule(pc_enc_y)}] \
+        [expr {$x + $c + $rule(pc_enc_x)}] [expr {$y + $c + $rule(pc_enc_y)}]
+    rect locali $x [expr {$y - $rule(li_enc)}] [expr {$x + $c}] [expr {$y + $c + $rule(li_enc)}]
+    rect pc $x $y [expr {$x + $c}] [expr {$y + $c}]
+}
+
+# mcon on li, with a metal1 pad; with via, a stacked via1 and a metal2 pad too. cx cy: the centre.
+proc zs_cell::stack {cx cy {via 0}} {
+    variable rule
+    set h [expr {$rule(licon) / 2.0}]
+    rect metal1 [expr {$cx - $rule(m1_pad_x)}] [expr {$cy - $rule(m1_pad_y)}] \
+        [expr {$cx + $rule(m1_pad_x)}] [expr {$cy + $rule(m1_pad_y)}]
+    rect locali [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    rect mcon [expr {$cx - $h}] [expr {$cy - $h}] [expr {$cx + $h}] [expr {$cy + $h}]
+    if {$via} {
+        rect metal2 [expr {$cx - $rule(m1_pad_x)}] [expr {$cy - $rule(m1_pad_y)}] \
+            [expr {$cx + $rule(m1_pad_x)}] [expr {$cy + $rule(m1_pad_y)}]
+        rect via1 [expr {$cx - 0.13}] [expr {$cy - 0.13}] [expr {$cx + 0.13}] [expr {$cy + 0.13}]
+    }
+}
+
+proc zs_cell::pin {name layer x1 y1 x2 y2 index} {
+    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
+    label $name c $layer
+    port make $index
+}
+
+proc zs_cell::draw {sizes} {
+    variable rule
+    foreach key {pd_w_um pd_l_um pu_w_um pu_l_um wa_w_um wa_l_um ra_w_um ra_l_um} {
+        if {![dict exists $sizes $key]} { error "zs_cell::draw: size $key missing" }
+        set $key [dict get $sizes $key]
+    }
+    set c $rule(licon)
+    set lg $rule(licon_gate)
+    set lA [expr {max($pd_l_um, $pu_l_um)}]
+    set lmin [expr {min($pd_l_um, $pu_l_um)}]
+    set wN [expr {max($pd_w_um, $wa_w_um)}]
+    # Offset of a cross-coupling poly contact from its gate's left edge, and the gap between the Q (QB)
+    # contact and the inner gate that keeps the other node's li branch one li space (li.3) away.
+    set pcoff [expr {floor(($lmin - $c) / 2.0 / $rule(grid)) * $rule(grid)}]
+    set gin [up [expr {max($lg, $rule(li_sp) - $pcoff, $rule(li_sp) + $c + $pcoff - $lA)}]]
+
+    # ---- x: the n row, left to right
+    set x0 $rule(margin)
+    set xWBL [expr {$x0 + $rule(diff_enc)}]
+    # Where the write access and pull-down widths differ, the n row steps in height; the step keeps
+    # poly.4 (0.075) from the narrower gate's end cap, and the wide part's cuts licon.5c beyond it.
+    set jog [expr {abs($wa_w_um - $pd_w_um) > 1e-9 ? 0.075 : 0.0}]
+    set lgJ [up [expr {max($lg, $jog > 0 ? $jog + $rule(diff_enc) : 0)}]]
+    set gin [up [expr {max($gin, $lgJ)}]]
+    set gx0 [expr {$xWBL + $c + $lg}]
+    set xQ [expr {$gx0 + $wa_l_um + $lgJ}]
+    set gx1 [expr {$xQ + $c + $gin}]
+    set xV [expr {$gx1 + $lA + $lg}]
+    set gx2 [expr {$xV + $c + $lg}]
+    set xQB [expr {$gx2 + $lA + $gin}]
+    set gx3 [expr {$xQB + $c + $lgJ}]
+    set xWBLB [expr {$gx3 + $wa_l_um + $lg}]
+    set xNend [expr {$xWBLB + $c + $rule(diff_enc)}]
+    # the read device N5 to the right of QB, its RBL contact, and the RBL bitline one via pad further
+    set g5 [expr {$xQB + $c + $lg}]
+    set xRBL [expr {$g5 + $ra_l_um + $lg}]
+    set x5end [expr {$xRBL + $c + $rule(diff_enc)}]
+    set cWBL [expr {$xWBL + $c / 2.0}]
+    set cWBLB [expr {$xWBLB + $c / 2.0}]
+    set cRBLbit [up [expr {max($cWBLB, $xRBL + $c / 2.0) + 2 * $rule(m1_pad_x) + $rule(m2_sp)}]]
+    set width [up [expr {max($xNend, $x5end, $cRBLbit + $rule(m1_pad_x)) + $rule(margin)}]]
+
+    # ---- y: bottom to top
+    set yT0 0.10
+    set yT1 [expr {$yT0 + $c + 2 * $rule(diff_enc)}]
+    # RWL poly contact: licon.9 from the p-tap, and its m1 pad one m1 space (met1.2) from the VSS rail
+    set yRpc [up [expr {$yT1 + max($rule(pc_pdiff), 0.14 + $rule(m1_pad_y) - $c / 2.0)}]]
+    # read device above it: licon.14, poly to diff, and li.3 between the RWL pad and the N5 contacts
+    set y5b [up [expr {max($yRpc + $c + $rule(pc_diff), $yRpc + $c + $rule(pc_enc_y) + 0.075,
+                           $yRpc + $c + 2 * $rule(li_enc) + $rule(li_sp) - ($ra_w_um - $c) / 2.0)}]]
+    set y5t [expr {$y5b + $ra_w_um}]
+    set yW [up [expr {$y5t + $rule(poly_end) + $rule(poly_sp) + ($rule(pc_enc_y) + ($c - 0.15) / 2.0)}]]
+    set yWpc [expr {$yW - ($c - 0.15) / 2.0}]
+    set yN0 [up [expr {$yWpc + $c + $rule(pc_enc_y) + $rule(poly_sp) + $rule(poly_end)}]]
+    set yNt [expr {$yN0 + $wN}]
+    set y1 [up [expr {$yNt + $rule(pc_diff)}]]
+    set y2 [expr {$y1 + $c + 2 * $rule(li_enc) + $rule(li_sp)}]
+    set yP0 [up [expr {$y2 + $c + $rule(pc_pdiff)}]]
+    set yPt [expr {$yP0 + $pu_w_um}]
+    set yS0 [expr {$yPt + $rule(diff_sp)}]
+    set yS1 [expr {$yS0 + $c + 2 * $rule(diff_enc)}]
+    set yWell0 [expr {$yP0 - $rule(well_pdiff)}]
+    set height [up [expr {$yS1 + $rule(well_tap)}]]
+
+    # ---- p-tap and VSS rail
+    set xt0 $rule(margin)
+    set xt1 [expr {$width - $rule(margin)}]
+    rect psd $xt0 $yT0 $xt1 $yT1
+    rect locali $xt0 [expr {$yT0 + $rule(diff_enc)}] $xt1 [expr {$yT1 - $rule(diff_enc)}]
+    rect metal1 0 $yT0 $width $yT1
+    for {set x [expr {$xt0 + $rule(tap_enc)}]} {$x + $c + $rule(tap_enc) <= $xt1 + 1e-6} {set x [expr {$x + 0.51}]} {
+        rect psc $x [expr {$yT0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yT1 - $rule(diff_enc)}]
+        rect mcon $x [expr {$yT0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yT1 - $rule(diff_enc)}]
+    }
+
+    # ---- n-well, n-tap and VDD rail
+    rect nwell 0 $yWell0 $width $height
+    rect nsd $xt0 $yS0 $xt1 $yS1
+    rect locali $xt0 [expr {$yS0 + $rule(diff_enc)}] $xt1 [expr {$yS1 - $rule(diff_enc)}]
+    rect metal1 0 $yS0 $width $yS1
+    for {set x [expr {$xt0 + $rule(tap_enc)}]} {$x + $c + $rule(tap_enc) <= $xt1 + 1e-6} {set x [expr {$x + 0.51}]} {
+        rect nsc $x [expr {$yS0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yS1 - $rule(diff_enc)}]
+        rect mcon $x [expr {$yS0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yS1 - $rule(diff_enc)}]
+    }
+
+    # ---- n row: WBL N3 Q N1 VSS N2 QB N4 WBLB, narrow devices on the row's lower edge
+    set wlo [expr {min($wa_w_um, $pd_w_um)}]
+    rect ndiff [expr {$xWBL - $rule(diff_enc)}] $yN0 $xNend [expr {$yN0 + $wlo}]
+    if {$pd_w_um > $wa_w_um} {
+        rect ndiff [expr {$gx0 + $wa_l_um + $jog}] $yN0 [expr {$gx3 - $jog}] $yNt
+    } elseif {$wa_w_um > $pd_w_um} {
+        rect ndiff [expr {$xWBL - $rule(diff_enc)}] $yN0 [expr {$gx1 - $jog}] $yNt
+        rect ndiff [expr {$gx2 + $pd_l_um + $jog}] $yN0 $xNend $yNt
+    }
+    set nWBL [cuts ndc $xWBL $yN0 $wa_w_um]
+    set nQ [cuts ndc $xQ $yN0 $wN]
+    set nV [cuts ndc $xV $yN0 $wN]
+    set nQB [cuts ndc $xQB $yN0 $wN]
+    set nWBLB [cuts ndc $xWBLB $yN0 $wa_w_um]
+
+    # ---- p row: Q P1 VDD P2 QB
+    rect pdiff [expr {$xQ - $rule(diff_enc)}] $yP0 [expr {$xQB + $c + $rule(diff_enc)}] $yPt
+    set pQ [cuts pdc $xQ $yP0 $pu_w_um]
+    set pV [cuts pdc $xV $yP0 $pu_w_um]
+    set pQB [cuts pdc $xQB $yP0 $pu_w_um]
+
+    # ---- gates of the latch: poly A (node QB) at gx1, poly B (node Q) at gx2
+    set ytop [expr {$yPt + $rule(poly_end)}]
+    set ybot [expr {$yN0 - $rule(poly_end)}]
+    rect poly $gx1 $ybot [expr {$gx1 + $pd_l_um}] $yNt
+    rect poly $gx1 $yNt [expr {$gx1 + $lmin}] $yP0
+    rect poly $gx1 $yP0 [expr {$gx1 + $pu_l_um}] $ytop
+    rect poly $gx2 $ybot [expr {$gx2 + $pd_l_um}] $yNt
+    rect poly $gx2 $yNt [expr {$gx2 + $lmin}] $yP0
+    rect poly $gx2 $yP0 [expr {$gx2 + $pu_l_um}] $ytop
+    set pcA [expr {$gx1 + $pcoff}]
+    set pcB [expr {$gx2 + $pcoff}]
+    polycontact $pcA $y1
+    polycontact $pcB $y2
+
+    # ---- li of the storage nodes: Q column with its branch to poly B, QB column with its branch to
+    # poly A, the QB column running on down to the read device
+    rect locali $xQ [lindex $nQ 0] [expr {$xQ + $c}] [lindex $pQ 1]
+    rect locali $xQ $y2 [expr {$pcB + $c}] [expr {$y2 + $c}]
+    rect locali $xQB [expr {$y5b + ($ra_w_um - $c) / 2.0}] [expr {$xQB + $c}] [lindex $pQB 1]
+    rect locali $pcA $y1 [expr {$xQB + $c}] [expr {$y1 + $c}]
+    # VSS column down to the p-tap, VDD column up to the n-tap
+    rect locali $xV [expr {$yT0 + $rule(diff_enc)}] [expr {$xV + $c}] [lindex $nV 1]
+    rect locali $xV [lindex $pV 0] [expr {$xV + $c}] [expr {$yS1 - $rule(diff_enc)}]
+
+    # ---- write wordline: N3 and N4 gates joined by a poly strip under the n row
+    set yWt [expr {$yW + 0.15}]
+    rect poly $gx0 $yW [expr {$gx0 + $wa_l_um}] [expr {$yN0 + $wa_w_um + $rule(poly_end)}]
+    rect poly $gx3 $yW [expr {$gx3 + $wa_l_um}] [expr {$yN0 + $wa_w_um + $rule(poly_end)}]
+    rect poly $gx0 $yW [expr {$gx3 + $wa_l_um}] $yWt
+    set pcW [expr {$gx0 + $wa_l_um - 0.03}]
+    polycontact $pcW $yWpc
+    set cyW [expr {$yWpc + $c / 2.0}]
+    stack [expr {$pcW + $c / 2.0}] $cyW
+    rect metal1 0 [expr {$cyW - 0.115}] $width [expr {$cyW + 0.115}]
+
+    # ---- read device N5: QB contact, gate RWL, RBL contact; RWL poly contact below it
+    rect ndiff [expr {$xQB - $rule(diff_enc)}] $y5b $x5end $y5t
+    set r5QB [cuts ndc $xQB $y5b $ra_w_um]
+    set r5RBL [cuts ndc $xRBL $y5b $ra_w_um]
+    rect poly $g5 [expr {$yRpc - $rule(pc_enc_y)}] [expr {$g5 + $ra_l_um}] [expr {$y5t + $rule(poly_end)}]
+    set pcR [expr {$g5 + floor(($ra_l_um - $c) / 2.0 / $rule(grid)) * $rule(grid)}]
+    polycontact $pcR $yRpc
+    set cyR [expr {$yRpc + $c / 2.0}]
+    stack [expr {$pcR + $c / 2.0}] $cyR
+    rect metal1 0 [expr {$cyR - 0.115}] $width [expr {$cyR + 0.115}]
+
+    # ---- bitlines in metal2, each with a stacked mcon and via1 on its contact
+    set cyN [expr {([lindex $nWBL 0] + [lindex $nWBL 1]) / 2.0}]
+    stack $cWBL $cyN 1
+    stack $cWBLB $cyN 1
+    set cy5 [expr {$y5b + $ra_w_um / 2.0}]
+    rect locali $xRBL [expr {$cy5 - $c / 2.0}] [expr {$cRBLbit + $c / 2.0}] [expr {$cy5 + $c / 2.0}]
+    stack $cRBLbit $cy5 1
+    set hw [expr {$rule(m2_w) / 2.0}]
+    foreach cx [list $cWBL $cWBLB $cRBLbit] {
+        rect metal2 [expr {$cx - $hw}] 0 [expr {$cx + $hw}] $height
+    }
+
+    # ---- storage nodes brought to metal1 for the ports Q and QB
+    set cyQ [expr {$y1 + $c / 2.0}]
+    stack [expr {$xQ + $c / 2.0}] $cyQ
+    set cyQB [expr {$y2 + $c / 2.0}]
+    stack [expr {$xQB + $c / 2.0}] $cyQB
+
+    # ---- ports, in the order of the plan: RBL RWL WBL WBLB WWL Q QB VDD VSS
+    set q 0.07
+    pin RBL metal2 [expr {$cRBLbit - $q}] [expr {$height - 0.3}] [expr {$cRBLbit + $q}] [expr {$height - 0.16}] 1
+    pin RWL metal1 [expr {$width - 0.3}] [expr {$cyR - $q}] [expr {$width - 0.16}] [expr {$cyR + $q}] 2
+    pin WBL metal2 [expr {$cWBL - $q}] [expr {$height - 0.3}] [expr {$cWBL + $q}] [expr {$height - 0.16}] 3
+    pin WBLB metal2 [expr {$cWBLB - $q}] [expr {$height - 0.3}] [expr {$cWBLB + $q}] [expr {$height - 0.16}] 4
+    pin WWL metal1 [expr {$width - 0.3}] [expr {$cyW - $q}] [expr {$width - 0.16}] [expr {$cyW + $q}] 5
+    set cx [expr {$xQ + $c / 2.0}]
+    pin Q metal1 [expr {$cx - $q}] [expr {$cyQ - $q}] [expr {$cx + $q}] [expr {$cyQ + $q}] 6
+    set cx [expr {$xQB + $c / 2.0}]
+    pin QB metal1 [expr {$cx - $q}] [expr {$cyQB - $q}] [expr {$cx + $q}] [expr {$cyQB + $q}] 7
+    set cyS [expr {($yS0 + $yS1) / 2.0}]
+    pin VDD metal1 0.02 [expr {$cyS - $q}] 0.16 [expr {$cyS + $q}] 8
+    set cyT [expr {($yT0 + $yT1) / 2.0}]
+    pin VSS metal1 0.02 [expr {$cyT - $q}] 0.16 [expr {$cyT + $q}] 9
+
+    box 0 0 [nm $width] [nm $height]
+    property FIXED_BBOX "0 0 [nm $width] [nm $height]"
+    return [list $width $height]
+}

@@ -1,0 +1,293 @@
+"""Tests of khurel.config: the two real configurations load, and every fault stops with the key and file named.
+
+Cases are written to tmp_path from configs/col16.toml with one change each (named 'case', so name = "case").
+"""
+
+import dataclasses
+import json
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import khurel
+from khurel import config
+from khurel.config import ConfigError, load, main
+
+CONFIGS = Path(__file__).resolve().parents[1] / "configs"
+DROP = object()  # an override value that removes the key
+
+# The ranges the configuration issue sets (lo, hi, step just past either end). W/L from the kit's model bins.
+RANGES = {
+    "supply.vdd_nom_v": (1.62, 1.98, 0.001),
+    "supply.vdd_min_v": (1.62, 1.98, 0.001),
+    "supply.vdd_max_v": (1.62, 1.98, 0.001),
+    "temperature.temp_min_c": (-40, 125, 0.1),
+    "temperature.temp_nom_c": (-40, 125, 0.1),
+    "temperature.temp_max_c": (-40, 125, 0.1),
+    "rows": (8, 256, 1),
+    "compute_rows": (2, 8, 1),
+    "cell.pd_w_um": (0.36, 100.0, 0.001),
+    "cell.pd_l_um": (0.15, 100.0, 0.001),
+    "cell.wa_w_um": (0.36, 100.0, 0.001),
+    "cell.wa_l_um": (0.15, 100.0, 0.001),
+    "cell.ra_w_um": (0.36, 100.0, 0.001),
+    "cell.ra_l_um": (0.15, 100.0, 0.001),
+    "cell.pu_w_um": (0.42, 100.0, 0.001),
+    "cell.pu_l_um": (0.15, 100.0, 0.001),
+}
+TRIPLES = (
+    ("supply.vdd_min_v", "supply.vdd_nom_v", "supply.vdd_max_v"),
+    ("temperature.temp_min_c", "temperature.temp_nom_c", "temperature.temp_max_c"),
+)
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    return repr(value)
+
+
+def toml_text(doc):
+    lines = [f"{k} = {toml_value(v)}" for k, v in doc.items() if not isinstance(v, dict)]
+    for section, table in doc.items():
+        if isinstance(table, dict):
+            lines.append(f"[{section}]")
+            lines += [f"{k} = {toml_value(v)}" for k, v in table.items()]
+    return "\n".join(lines) + "\n"
+
+
+def write_case(tmp_path, overrides=None, stem="case"):
+    """col16 renamed to stem, with overrides {dotted key: value or DROP}; returns the file's path."""
+    with (CONFIGS / "col16.toml").open("rb") as f:
+        doc = tomllib.load(f)
+    doc["name"] = stem
+    for dotted, value in (overrides or {}).items():
+        *outer, key = dotted.split(".")
+        table = doc[outer[0]] if outer else doc
+        if value is DROP:
+            del table[key]
+        else:
+            table[key] = value
+    path = tmp_path / f"{stem}.toml"
+    path.write_text(toml_text(doc))
+    return path
+
+
+def fails_naming(path, key):
+    with pytest.raises(ConfigError) as e:
+        load(path)
+    message = str(e.value)
+    assert message.startswith(f"{path}: {key}: "), message
+    assert e.value.key == key
+    return message
+
+
+def listing(folder):
+    return sorted((str(p.relative_to(folder)), p.stat().st_size, p.stat().st_mtime_ns) for p in folder.rglob("*"))
+
+
+# ---- the real configurations ----
+
+def test_col16_reads_back():
+    cfg = load(CONFIGS / "col16.toml")
+    assert (cfg.name, cfg.kit, cfg.rows, cfg.compute_rows) == ("col16", "sky130", 16, 8)
+    assert cfg.supply == {"vdd_nom_v": 1.8, "vdd_min_v": 1.62, "vdd_max_v": 1.98}
+    assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
+    assert cfg.cell["pd_w_um"] == 0.84 and cfg.cell["pu_w_um"] == 0.42 and cfg.cell["ra_l_um"] == 0.15
+    assert cfg.path == CONFIGS / "col16.toml"
+    assert cfg.pdk_dir == Path(os.environ["PDK_ROOT"]) / "sky130A"
+
+
+def test_col32_reads_back():
+    cfg = load(str(CONFIGS / "col32.toml"))
+    assert (cfg.name, cfg.rows, cfg.compute_rows) == ("col32", 32, 8)
+    assert cfg.supply["vdd_nom_v"] == cfg.supply["vdd_min_v"] == cfg.supply["vdd_max_v"] == 1.62
+    assert cfg.temperature["temp_max_c"] == 125 and cfg.cell["wa_w_um"] == 0.42
+
+
+def test_config_is_read_only():
+    cfg = load(CONFIGS / "col16.toml")
+    with pytest.raises(dataclasses.FrozenInstanceError):
+        cfg.rows = 32
+    with pytest.raises(TypeError):
+        cfg.supply["vdd_nom_v"] = 1.2
+
+
+def test_every_key_of_the_real_files_is_required():
+    for name in ("col16", "col32"):
+        with (CONFIGS / f"{name}.toml").open("rb") as f:
+            doc = tomllib.load(f)
+        keys = {k: set(v) if isinstance(v, dict) else None for k, v in doc.items()}
+        assert keys == {k: set(v) if isinstance(v, dict) else None for k, v in config.KEYS.items()}
+
+
+# ---- ranges ----
+
+@pytest.mark.parametrize("key", RANGES)
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_range_limit_passes_and_just_past_fails(tmp_path, key, end):
+    lo, hi, step = RANGES[key]
+    limit, past = (lo, lo - step) if end == "lo" else (hi, hi + step)
+    at_limit = {key: limit}
+    for triple in TRIPLES:
+        if key in triple:
+            at_limit = {k: limit for k in triple}  # keeps min <= nom <= max
+    past_limit = {key: past}
+    if key == "rows":
+        past_limit["compute_rows"] = 2  # so that rows 7 is refused by its own range, not by compute_rows
+    load(write_case(tmp_path, at_limit))
+    message = fails_naming(write_case(tmp_path, past_limit), key)
+    assert "outside" in message
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_nan_and_inf_fail(tmp_path, value):
+    fails_naming(write_case(tmp_path, {"cell.pu_l_um": value}), "cell.pu_l_um")
+
+
+@pytest.mark.parametrize("overrides, key", [
+    ({"supply.vdd_min_v": 1.9, "supply.vdd_max_v": 1.98}, "supply.vdd_min_v"),
+    ({"supply.vdd_nom_v": 1.9, "supply.vdd_max_v": 1.85}, "supply.vdd_max_v"),
+    ({"temperature.temp_min_c": 30}, "temperature.temp_min_c"),
+    ({"temperature.temp_max_c": 20}, "temperature.temp_max_c"),
+])
+def test_min_above_nom_or_nom_above_max_fails(tmp_path, overrides, key):
+    message = fails_naming(write_case(tmp_path, overrides), key)
+    assert "_nom_" in message
+
+
+def test_rows_fewer_than_compute_rows_fails(tmp_path):
+    message = fails_naming(write_case(tmp_path, {"rows": 6, "compute_rows": 8}), "rows")
+    assert "compute_rows" in message
+
+
+def test_rows_equal_to_compute_rows_passes(tmp_path):
+    assert load(write_case(tmp_path, {"rows": 8, "compute_rows": 8})).rows == 8
+
+
+def test_bounds_match_the_kits_model_bins():
+    spice = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+    limits = config.KITS["sky130"]["limits"]
+    bin_line = re.compile(r"lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+wmin\s*=\s*(\S+)\s+wmax\s*=\s*(\S+)")
+    for device, mos in (("nfet_01v8", "nmos"), ("pfet_01v8", "pmos")):
+        text = (spice / f"sky130_fd_pr__{device}__tt.pm3.spice").read_text()
+        bins = [[float(x) * 1e6 for x in m] for m in bin_line.findall(text)]
+        assert bins
+        assert limits[f"{mos}_l_um"] == pytest.approx((min(b[0] for b in bins), max(b[1] for b in bins)))
+        assert limits[f"{mos}_w_um"] == pytest.approx((min(b[2] for b in bins), max(b[3] for b in bins)))
+
+
+# ---- keys, types, sections, files ----
+
+@pytest.mark.parametrize("overrides, key", [
+    ({"colour": "red"}, "colour"),
+    ({"supply.vdd_typ_v": 1.8}, "supply.vdd_typ_v"),
+    ({"extra": {"a": 1}}, "extra"),
+])
+def test_unknown_key_fails(tmp_path, overrides, key):
+    fails_naming(write_case(tmp_path, overrides), key)
+
+
+@pytest.mark.parametrize("key", ["rows", "name", "kit", "temperature", "cell.ra_l_um", "supply.vdd_nom_v"])
+def test_missing_key_fails(tmp_path, key):
+    message = fails_naming(write_case(tmp_path, {key: DROP}), key)
+    assert "missing" in message
+
+
+@pytest.mark.parametrize("overrides, key", [
+    ({"supply.vdd_nom_v": "1.8"}, "supply.vdd_nom_v"),
+    ({"rows": True}, "rows"),
+    ({"compute_rows": False}, "compute_rows"),
+    ({"rows": 16.0}, "rows"),
+    ({"cell.pd_w_um": True}, "cell.pd_w_um"),
+    ({"temperature.temp_nom_c": [27]}, "temperature.temp_nom_c"),
+    ({"name": 16}, "name"),
+    ({"kit": 130}, "kit"),
+    ({"rows": {"count": 16}}, "rows"),
+])
+def test_wrong_type_fails(tmp_path, overrides, key):
+    message = fails_naming(write_case(tmp_path, overrides), key)
+    assert "must be" in message
+
+
+def test_section_given_as_a_value_fails(tmp_path):
+    message = fails_naming(write_case(tmp_path, {"supply": 1.8}), "supply")
+    assert "table" in message
+
+
+def test_name_other_than_the_file_stem_fails(tmp_path):
+    fails_naming(write_case(tmp_path, {"name": "col16"}), "name")
+
+
+def test_garbled_toml_fails_naming_the_file(tmp_path):
+    path = tmp_path / "case.toml"
+    path.write_text('name = "case"\nrows = = 16\n')
+    with pytest.raises(ConfigError, match=rf"^{re.escape(str(path))}: not valid TOML"):
+        load(path)
+
+
+def test_missing_file_fails_naming_the_file(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(ConfigError, match=rf"^{re.escape(str(path))}: no such file"):
+        load(path)
+
+
+# ---- kit ----
+
+def test_unknown_kit_fails(tmp_path):
+    message = fails_naming(write_case(tmp_path, {"kit": "nokit"}), "kit")
+    assert "nokit" in message
+
+
+def test_known_kit_with_its_folder_missing_fails(tmp_path, monkeypatch):
+    empty = tmp_path / "pdk_root"
+    empty.mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(empty))
+    message = fails_naming(write_case(tmp_path), "kit")
+    assert "not installed" in message
+
+
+def test_known_kit_without_pdk_root_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    fails_naming(write_case(tmp_path), "kit")
+
+
+# ---- main ----
+
+def test_main_passes_good_files(tmp_path, capsys):
+    good = [str(write_case(tmp_path, stem="one")), str(write_case(tmp_path, stem="two"))]
+    before = listing(tmp_path)
+    assert main(good) == 0
+    assert capsys.readouterr().out.splitlines() == [f"config ok: {good[0]}", f"config ok: {good[1]}"]
+    assert listing(tmp_path) == before
+
+
+def test_main_fails_a_bad_file(tmp_path, capsys):
+    good = str(write_case(tmp_path, stem="good"))
+    bad = str(write_case(tmp_path, {"kit": "nokit"}, stem="bad"))
+    before = listing(tmp_path)
+    assert main([bad, good]) == 1
+    out, err = capsys.readouterr()
+    assert out.splitlines() == [f"config ok: {good}"]
+    assert f"{bad}: kit: " in err and len(err.splitlines()) == 1
+    assert listing(tmp_path) == before
+
+
+def test_run_as_a_module(tmp_path):
+    good = write_case(tmp_path, stem="good")
+    bad = write_case(tmp_path, {"cell.pd_w_um": 0.1}, stem="bad")
+    before = listing(tmp_path)
+    env = {**os.environ, "PYTHONPATH": str(Path(khurel.__file__).parents[1]), "PYTHONDONTWRITEBYTECODE": "1"}
+    run = [sys.executable, "-m", "khurel.config"]
+    ok = subprocess.run(run + [good.name], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert (ok.returncode, ok.stdout, ok.stderr) == (0, "config ok: good.toml\n", "")
+    no = subprocess.run(run + [bad.name], cwd=tmp_path, env=env, capture_output=True, text=True)
+    assert no.returncode == 1 and "bad.toml: cell.pd_w_um: " in no.stderr and no.stdout == ""
+    assert listing(tmp_path) == before

@@ -4,9 +4,9 @@ Budget: `Khurel: architecture`, section 8 (whole .ci/run 49 min on 2 cores; the 
 
 ## Run of 2026-12-23: issue 'The bitcell through layout and sign-off in CI'
 
-`git clone . /tmp/ci1 && cd /tmp/ci1 && CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, commit
+A clean clone in a temporary folder, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`, commit
 a8d1301, on this session's machine (8 cores, pinned to cores 0 and 1). Stage times from the time stamps that
-.ci/run and `make check` print; the whole from /usr/bin/time. Exit 0, both configurations SIGNOFF OPEN with
+.ci/run and `make check` print; the whole from GNU time. Exit 0, both configurations SIGNOFF OPEN with
 every open item on signoff/pending. The clone had no shared/ folder beside it, so signoff's lock check said
 N/A there; `signoff lock` in the working tree passed.
 

@@ -10,7 +10,7 @@ KHUREL := $(PYTHON) -m khurel
 
 .PHONY: all col16 col32 setup config schematic benches layout build designs signoff test check clean
 
-all: col16
+all: $(NAME)
 
 col16 col32:
 	$(MAKE) NAME=$@ build signoff

@@ -163,6 +163,17 @@ def test_min_above_nom_or_nom_above_max_fails(tmp_path, overrides, key):
     assert "_nom_" in message
 
 
+@pytest.mark.parametrize("value", [0.4225, 0.4275])
+def test_size_off_the_grid_fails(tmp_path, value):
+    # 0.0025 um either side of 0.425, which lies on the kit's 0.005 um grid
+    message = fails_naming(write_case(tmp_path, {"cell.ra_w_um": value}), "cell.ra_w_um")
+    assert "grid" in message
+
+
+def test_size_on_the_grid_passes(tmp_path):
+    assert load(write_case(tmp_path, {"cell.ra_w_um": 0.425, "cell.pu_l_um": 0.155})).cell["ra_w_um"] == 0.425
+
+
 def test_rows_fewer_than_compute_rows_fails(tmp_path):
     message = fails_naming(write_case(tmp_path, {"rows": 6, "compute_rows": 8}), "rows")
     assert "compute_rows" in message

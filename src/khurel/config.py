@@ -61,9 +61,10 @@ KITS: dict[str, dict[str, Any]] = {
             "vdd_v": (1.62, 1.98),
             # the temperature range the kit's device models cover
             "temp_c": (-40.0, 125.0),
-            # rows of one column: the range the configuration issue (khurel.config) sets
+            # rows of one column: at least the eight rows raised in compute (Khurel: architecture, section 2.2);
+            # at most 256, a bound of this tool, whose configurations have 16 and 32 rows (section 1)
             "rows": (8, 256),
-            # at most 8: the column has eight comparators; at least 2: the configuration issue (khurel.config)
+            # at most 8: the column has eight comparators (section 2.1); at least 2: one raised row is a read
             "compute_rows": (2, 8),
             # smallest wmin / largest wmax and lmin / lmax over the model bins sky130_fd_pr__nfet_01v8__model.0-179
             # in $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice (included by
@@ -76,6 +77,9 @@ KITS: dict[str, dict[str, Any]] = {
             "pmos_w_um": (0.42, 100.0),
             "pmos_l_um": (0.15, 100.0),
         },
+        # the kit's manufacturing grid, 5 nm, which Magic's sky130A technology takes as its internal unit:
+        # a width or length off it can't be drawn as given
+        "grid_um": 0.005,
     },
 }
 
@@ -118,7 +122,7 @@ def load(path: Path | str) -> Config:
     if kit is None:
         raise ConfigError(path, "kit", f"unknown kit {values['kit']!r} (known: {', '.join(sorted(KITS))})")
     pdk_dir = _kit_dir(path, values["kit"], kit["folder"])
-    _check_ranges(path, values, kit["limits"])
+    _check_ranges(path, values, kit["limits"], kit["grid_um"])
     sections = {key: MappingProxyType(val) for key, val in values.items() if isinstance(val, dict)}
     return Config(path=path, pdk_dir=pdk_dir, **{**values, **sections})
 
@@ -196,7 +200,7 @@ def _kit_dir(path: Path, kit: str, folder: str) -> Path:
     return pdk_dir
 
 
-def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[float, float]]) -> None:
+def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[float, float]], grid_um: float) -> None:
     # compute_rows before rows, so a column shorter than its compute rows is reported as such.
     _in_range(path, "compute_rows", values["compute_rows"], limits["compute_rows"])
     if values["rows"] < values["compute_rows"]:
@@ -208,6 +212,10 @@ def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[fl
                     _in_range(path, f"{key}.{sub}", values[key][sub], limits[limit])
         elif spec[1] is not None:
             _in_range(path, key, values[key], limits[spec[1]])
+    for sub, value in values["cell"].items():
+        steps = value / grid_um
+        if abs(steps - round(steps)) > 1e-6:
+            raise ConfigError(path, f"cell.{sub}", f"{value:g} um is not on the kit's {grid_um:g} um grid")
     for section, lo_key, nom_key, hi_key in ORDERED:
         lo, nom, hi = (values[section][k] for k in (lo_key, nom_key, hi_key))
         if lo > nom:

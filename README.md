@@ -30,7 +30,7 @@ never installed and runs from this tree with PYTHONPATH=src). Other targets: `ma
 
 | figure | col16 | col32 | limit | run |
 |---|---|---|---|---|
-| read SNM, worst of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | >= 120 mV | CI run of 2026-12-23, runs/ci-time.md |
+| read SNM, worst of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | >= 120 mV | CI run of 2026-12-23 on commit 1a1170e, runs/ci-time.md |
 | read SNM, worst of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 270.8 mV at 125 C | 270.8 mV at 125 C | >= 120 mV | CI run of 2026-12-23 |
 | zs_cell area (stretch) | 17.95 um2 | 17.95 um2 | <= 10 um2 | CI run of 2026-12-23 |
 

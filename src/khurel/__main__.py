@@ -1,24 +1,41 @@
 """Command line: python3 -m khurel STAGE configs/NAME.toml (run from the project's root with PYTHONPATH=src,
-as the Makefile does). Each stage reads only the files before it and writes under build/NAME/."""
+as the Makefile does). Each stage reads only the files before it and writes under build/NAME/; a bad
+configuration stops it before it writes anything."""
 
 import sys
+from pathlib import Path
 
 from . import benches, config, designs, layout, xschem
 
+
+def _layout(cfg, build_dir):
+    return [f"{cell} {width:.3f} x {height:.3f} um = {width * height:.2f} um2, Magic full DRC errors {errors}"
+            for cell, width, height, errors in layout.build(cfg, build_dir)]
+
+
 STAGES = {
-    "check": config.main,
-    "schematic": xschem.main,
-    "benches": benches.main,
-    "layout": layout.main,
-    "designs": designs.main,
+    "schematic": xschem.build,
+    "benches": benches.build,
+    "layout": _layout,
+    "designs": lambda cfg, build_dir: designs.copy(cfg.name),
 }
 
 
 def main(argv):
-    if not argv or argv[0] not in STAGES:
-        print(f"usage: python3 -m khurel {{{'|'.join(STAGES)}}} configs/NAME.toml", file=sys.stderr)
+    if argv and argv[0] == "check":
+        return config.main(argv[1:])
+    if len(argv) != 2 or argv[0] not in STAGES:
+        print(f"usage: python3 -m khurel {{check|{'|'.join(STAGES)}}} configs/NAME.toml", file=sys.stderr)
         return 2
-    return STAGES[argv[0]](argv[1:])
+    stage = argv[0]
+    try:
+        cfg = config.load(argv[1])
+        for line in STAGES[stage](cfg, Path("build", cfg.name)):
+            print(f"{stage}: {line}")
+    except (config.ConfigError, RuntimeError) as error:
+        print(f"{stage}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

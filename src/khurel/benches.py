@@ -1,10 +1,8 @@
 """Stage 'benches': writes the ngspice decks that signoff runs on the extracted cells of a configuration.
 Each deck feeds its cells from {vdd} and prints or writes what its post-processing reads."""
 
-import sys
-from pathlib import Path
 
-from . import config, stamp
+from . import stamp
 
 # Read SNM (Khurel: architecture, sections 2.3 and 3): one zs_cell, read wordline on, read bitline held at the
 # precharge level, write wordline off, write bitlines precharged. Q is forced and QB left free, then QB forced
@@ -55,21 +53,3 @@ def build(cfg, build_dir):
     path = folder / "snm.spice"
     path.write_text(snm_deck(f"configs/{cfg.name}.toml"))
     return [path]
-
-
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m khurel.benches configs/NAME.toml", file=sys.stderr)
-        return 2
-    try:
-        cfg = config.load(argv[0])
-    except config.ConfigError as error:
-        print(f"benches: {error}", file=sys.stderr)
-        return 1
-    for path in build(cfg, Path("build", cfg.name)):
-        print(f"benches: {path}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -3,10 +3,8 @@
 items hold the committed copy equal to a fresh build."""
 
 import shutil
-import sys
 from pathlib import Path
 
-from . import config
 
 # The views committed for each configuration, as paths under build/NAME/.
 VIEWS = ["xschem/zs_cell.sch", "xschem/zs_cell.sym", "spice/zs_cell.spice", "benches/snm.spice"]
@@ -22,21 +20,3 @@ def copy(name, build_root=Path("build"), designs_root=Path("designs")):
         shutil.copyfile(built, committed)
         copied.append(committed)
     return copied
-
-
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m khurel designs configs/NAME.toml", file=sys.stderr)
-        return 2
-    try:
-        cfg = config.load(argv[0])
-        for path in copy(cfg.name):
-            print(f"designs: {path}")
-    except (config.ConfigError, RuntimeError) as error:
-        print(f"designs: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

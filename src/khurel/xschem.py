@@ -5,10 +5,9 @@ the order of Khurel: architecture, section 2.1 (design review R10)."""
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from . import config, stamp
+from . import stamp
 
 # zs_cell ports in the plan's order, with their xschem pin direction.
 ZS_CELL_PORTS = [("RBL", "inout"), ("RWL", "in"), ("WBL", "inout"), ("WBLB", "inout"), ("WWL", "in"),
@@ -101,21 +100,3 @@ def build(cfg, build_dir):
     (sch_dir / "zs_cell.sch").write_text(zs_cell_sch(cfg.cell, source))
     (sch_dir / "zs_cell.sym").write_text(zs_cell_sym(source))
     return [netlist(sch_dir / "zs_cell.sch", spice_dir, source, cfg.pdk_dir)]
-
-
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m khurel.xschem configs/NAME.toml", file=sys.stderr)
-        return 2
-    try:
-        cfg = config.load(argv[0])
-        for path in build(cfg, Path("build", cfg.name)):
-            print(f"schematic: {path}")
-    except (config.ConfigError, RuntimeError) as error:
-        print(f"schematic: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

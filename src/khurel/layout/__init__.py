@@ -2,13 +2,10 @@
 from its sizes, and writes build/NAME/mag/CELL.mag and build/NAME/gds/CELL.gds. Magic's own full DRC count
 is printed for the designer; signoff judges DRC, LVS and extraction."""
 
-import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 
-from .. import config
 
 HERE = Path(__file__).resolve().parent
 
@@ -63,22 +60,3 @@ def build(cfg, build_dir):
     source = f"configs/{cfg.name}.toml"
     width, height, errors = draw("zs_cell", dict(cfg.cell), build_dir, source, cfg.pdk_dir)
     return [("zs_cell", width, height, errors)]
-
-
-def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m khurel.layout configs/NAME.toml", file=sys.stderr)
-        return 2
-    try:
-        cfg = config.load(argv[0])
-        for cell, width, height, errors in build(cfg, Path("build", cfg.name)):
-            print(f"layout: {cell} {width:.3f} x {height:.3f} um = {width * height:.2f} um2, "
-                  f"Magic full DRC errors {errors}")
-    except (config.ConfigError, RuntimeError) as error:
-        print(f"layout: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

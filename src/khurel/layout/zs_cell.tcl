@@ -95,6 +95,21 @@ proc zs_cell::stack {cx cy {via 0}} {
     }
 }
 
+# A tap row from x0 to x1 under a metal1 rail across the cell, with a licon and mcon every 0.51 um.
+proc zs_cell::taprow {tap contact x0 x1 y0 y1 width} {
+    variable rule
+    set c $rule(licon)
+    set yc0 [expr {$y0 + $rule(diff_enc)}]
+    set yc1 [expr {$y1 - $rule(diff_enc)}]
+    rect $tap $x0 $y0 $x1 $y1
+    rect locali $x0 $yc0 $x1 $yc1
+    rect metal1 0 $y0 $width $y1
+    for {set x [expr {$x0 + $rule(tap_enc)}]} {$x + $c + $rule(tap_enc) <= $x1 + 1e-6} {set x [expr {$x + 0.51}]} {
+        rect $contact $x $yc0 [expr {$x + $c}] $yc1
+        rect mcon $x $yc0 [expr {$x + $c}] $yc1
+    }
+}
+
 proc zs_cell::pin {name layer x1 y1 x2 y2 index} {
     box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
     label $name c $layer
@@ -165,26 +180,12 @@ proc zs_cell::draw {sizes} {
     set yWell0 [expr {$yP0 - $rule(well_pdiff)}]
     set height [up [expr {$yS1 + $rule(well_tap)}]]
 
-    # ---- p-tap and VSS rail
+    # ---- p-tap under the VSS rail; n-well, n-tap under the VDD rail
     set xt0 $rule(margin)
     set xt1 [expr {$width - $rule(margin)}]
-    rect psd $xt0 $yT0 $xt1 $yT1
-    rect locali $xt0 [expr {$yT0 + $rule(diff_enc)}] $xt1 [expr {$yT1 - $rule(diff_enc)}]
-    rect metal1 0 $yT0 $width $yT1
-    for {set x [expr {$xt0 + $rule(tap_enc)}]} {$x + $c + $rule(tap_enc) <= $xt1 + 1e-6} {set x [expr {$x + 0.51}]} {
-        rect psc $x [expr {$yT0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yT1 - $rule(diff_enc)}]
-        rect mcon $x [expr {$yT0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yT1 - $rule(diff_enc)}]
-    }
-
-    # ---- n-well, n-tap and VDD rail
+    taprow psd psc $xt0 $xt1 $yT0 $yT1 $width
     rect nwell 0 $yWell0 $width $height
-    rect nsd $xt0 $yS0 $xt1 $yS1
-    rect locali $xt0 [expr {$yS0 + $rule(diff_enc)}] $xt1 [expr {$yS1 - $rule(diff_enc)}]
-    rect metal1 0 $yS0 $width $yS1
-    for {set x [expr {$xt0 + $rule(tap_enc)}]} {$x + $c + $rule(tap_enc) <= $xt1 + 1e-6} {set x [expr {$x + 0.51}]} {
-        rect nsc $x [expr {$yS0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yS1 - $rule(diff_enc)}]
-        rect mcon $x [expr {$yS0 + $rule(diff_enc)}] [expr {$x + $c}] [expr {$yS1 - $rule(diff_enc)}]
-    }
+    taprow nsd nsc $xt0 $xt1 $yS0 $yS1 $width
 
     # ---- n row: WBL N3 Q N1 VSS N2 QB N4 WBLB, narrow devices on the row's lower edge
     set wlo [expr {min($wa_w_um, $pd_w_um)}]

@@ -1,28 +1,34 @@
-# Khurel: `make` runs the main job (build and sign off col16); `make check` runs the tests, builds every
-# layout and netlist of both configurations from source and signs both off (Khurel: architecture, section 5).
-# Every stage runs from this tree: PYTHONPATH=src, never an installed khurel (design review R4).
+# Khurel column build
 
 NAME ?= col16
 CONFIG := configs/$(NAME).toml
 PYTHON ?= python3
 export PYTHONPATH := src
 KHUREL := $(PYTHON) -m khurel
+STAMP := build/setup.stamp
 
 .PHONY: all col16 col32 setup config schematic benches layout build designs signoff test check clean
 
-all: $(NAME)
+# Main job
+all: $(STAMP) $(NAME)
 
-col16 col32:
+col16 col32: $(STAMP)
 	$(MAKE) NAME=$@ build signoff
 
-# Dependencies only, read from pyproject.toml; khurel itself is never installed.
-setup:
+# Python dependencies
+# Install the dependencies only and never khurel, because a copy of the tree must run its own sources
+# from PYTHONPATH=src (Design review of the plan, R4).
+setup: $(STAMP)
+
+$(STAMP): pyproject.toml
 	mkdir -p build
 	$(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > build/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r build/requirements.txt
 	mkdir -p $(HOME)/.xschem
+	touch $@
 
-config:
+# Stages
+config: $(STAMP)
 	$(KHUREL) check $(CONFIG)
 
 schematic: config
@@ -36,17 +42,18 @@ layout: config
 
 build: schematic benches layout
 
-# Copies the small views of build/NAME/ into designs/NAME/ for committing.
-designs: schematic benches
+# Copy small views into designs/NAME
+designs: $(STAMP) schematic benches
 	$(KHUREL) designs $(CONFIG)
 
-signoff:
+signoff: $(STAMP)
 	signoff run signoff/$(NAME).toml
 
-test:
+# Tests and full check
+test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-check: setup
+check: $(STAMP)
 	@date -u +'---- %H:%M:%S pytest'
 	$(MAKE) test
 	@date -u +'---- %H:%M:%S build col16 and col32'
@@ -56,7 +63,7 @@ check: setup
 	signoff run signoff/col16.toml
 	@date -u +'---- %H:%M:%S signoff run col32'
 	signoff run signoff/col32.toml
-	@date -u +'---- %H:%M:%S done' 
+	@date -u +'---- %H:%M:%S done'
 	@echo "---- signoff/pending: what is unmet or not built yet ----"
 	@cat signoff/pending
 

@@ -1,7 +1,4 @@
-"""Tests of khurel.config: the two real configurations load, and every fault stops with the key and file named.
-
-Cases are written to tmp_path from configs/col16.toml with one change each (named 'case', so name = "case").
-"""
+"""Configuration reader tests."""
 
 import dataclasses
 import json
@@ -19,9 +16,11 @@ from khurel import config
 from khurel.config import ConfigError, load, main
 
 CONFIGS = Path(__file__).resolve().parents[1] / "configs"
-DROP = object()  # an override value that removes the key
 
-# The ranges the configuration issue sets (lo, hi, step just past either end). W/L from the kit's model bins.
+# Mark a key for removal
+DROP = object()
+
+# Give each range as (lo, hi, step past either end)
 RANGES = {
     "supply.vdd_nom_v": (1.62, 1.98, 0.001),
     "supply.vdd_min_v": (1.62, 1.98, 0.001),
@@ -40,6 +39,8 @@ RANGES = {
     "cell.pu_w_um": (0.42, 100.0, 0.001),
     "cell.pu_l_um": (0.15, 100.0, 0.001),
 }
+
+# Group the min, nom and max keys
 TRIPLES = (
     ("supply.vdd_min_v", "supply.vdd_nom_v", "supply.vdd_max_v"),
     ("temperature.temp_min_c", "temperature.temp_nom_c", "temperature.temp_max_c"),
@@ -64,7 +65,7 @@ def toml_text(doc):
 
 
 def write_case(tmp_path, overrides=None, stem="case"):
-    """col16 renamed to stem, with overrides {dotted key: value or DROP}; returns the file's path."""
+    """Write col16 as stem.toml with overrides {dotted key: value or DROP} and return its path."""
     with (CONFIGS / "col16.toml").open("rb") as f:
         doc = tomllib.load(f)
     doc["name"] = stem
@@ -93,7 +94,7 @@ def listing(folder):
     return sorted((str(p.relative_to(folder)), p.stat().st_size, p.stat().st_mtime_ns) for p in folder.rglob("*"))
 
 
-# ---- the real configurations ----
+# Load the real configurations
 
 def test_col16_reads_back():
     cfg = load(CONFIGS / "col16.toml")
@@ -128,20 +129,26 @@ def test_every_key_of_the_real_files_is_required():
         assert keys == {k: set(v) if isinstance(v, dict) else None for k, v in config.KEYS.items()}
 
 
-# ---- ranges ----
+# Check the ranges
 
 @pytest.mark.parametrize("key", RANGES)
 @pytest.mark.parametrize("end", ["lo", "hi"])
 def test_range_limit_passes_and_just_past_fails(tmp_path, key, end):
     lo, hi, step = RANGES[key]
     limit, past = (lo, lo - step) if end == "lo" else (hi, hi + step)
+
+    # Move a whole triple to keep min <= nom <= max
     at_limit = {key: limit}
     for triple in TRIPLES:
         if key in triple:
-            at_limit = {k: limit for k in triple}  # keeps min <= nom <= max
+            at_limit = {k: limit for k in triple}
+
+    # Lower compute_rows so that rows 7 is refused by its own range rather than by compute_rows.
     past_limit = {key: past}
     if key == "rows":
-        past_limit["compute_rows"] = 2  # so that rows 7 is refused by its own range, not by compute_rows
+        past_limit["compute_rows"] = 2
+
+    # Pass at the limit, fail past it
     load(write_case(tmp_path, at_limit))
     message = fails_naming(write_case(tmp_path, past_limit), key)
     assert "outside" in message
@@ -165,7 +172,7 @@ def test_min_above_nom_or_nom_above_max_fails(tmp_path, overrides, key):
 
 @pytest.mark.parametrize("value", [0.4225, 0.4275])
 def test_size_off_the_grid_fails(tmp_path, value):
-    # 0.0025 um either side of 0.425, which lies on the kit's 0.005 um grid
+    # Step 0.0025 um either side of 0.425 um, a grid point
     message = fails_naming(write_case(tmp_path, {"cell.ra_w_um": value}), "cell.ra_w_um")
     assert "grid" in message
 
@@ -195,7 +202,7 @@ def test_bounds_match_the_kits_model_bins():
         assert limits[f"{mos}_w_um"] == pytest.approx((min(b[2] for b in bins), max(b[3] for b in bins)))
 
 
-# ---- keys, types, sections, files ----
+# Check keys, types and files
 
 @pytest.mark.parametrize("overrides, key", [
     ({"colour": "red"}, "colour"),
@@ -250,7 +257,7 @@ def test_missing_file_fails_naming_the_file(tmp_path):
         load(path)
 
 
-# ---- kit ----
+# Check the kit
 
 def test_unknown_kit_fails(tmp_path):
     message = fails_naming(write_case(tmp_path, {"kit": "nokit"}), "kit")
@@ -270,7 +277,7 @@ def test_known_kit_without_pdk_root_fails(tmp_path, monkeypatch):
     fails_naming(write_case(tmp_path), "kit")
 
 
-# ---- main ----
+# Run the command line
 
 def test_main_passes_good_files(tmp_path, capsys):
     good = [str(write_case(tmp_path, stem="one")), str(write_case(tmp_path, stem="two"))]
@@ -295,6 +302,8 @@ def test_run_as_a_module(tmp_path):
     good = write_case(tmp_path, stem="good")
     bad = write_case(tmp_path, {"cell.pd_w_um": 0.1}, stem="bad")
     before = listing(tmp_path)
+
+    # Run the module from tmp_path
     env = {**os.environ, "PYTHONPATH": str(Path(khurel.__file__).parents[1]), "PYTHONDONTWRITEBYTECODE": "1"}
     run = [sys.executable, "-m", "khurel.config"]
     ok = subprocess.run(run + [good.name], cwd=tmp_path, env=env, capture_output=True, text=True)

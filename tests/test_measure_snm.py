@@ -1,4 +1,4 @@
-"""Tests of khurel.measure.snm on hand-made piecewise-linear butterflies (tests/cases/snm/README.md); no simulation."""
+"""Static noise margin tests."""
 
 import os
 import shutil
@@ -17,12 +17,12 @@ VDD_V = 1.8
 
 
 def inverter(a_v, b_v, low_v=0.0):
-    """out(in) of an ideal inverter: VDD up to a_v, low_v from b_v, linear between."""
+    """Ideal inverter that gives VDD up to a_v and low_v from b_v, linear between."""
     return lambda vin: np.interp(vin, [0.0, a_v, b_v, VDD_V], [VDD_V, VDD_V, low_v, low_v])
 
 
 def butterfly(f_q_to_qb, g_qb_to_q, points=181):
-    """(q_forced, qb_resp, qb_forced, q_resp) with both forced sweeps 0..VDD."""
+    """Return (q_forced, qb_resp, qb_forced, q_resp) with both sweeps forced from 0 to VDD."""
     forced = np.linspace(0.0, VDD_V, points)
     return forced, f_q_to_qb(forced), forced, g_qb_to_q(forced)
 
@@ -32,36 +32,34 @@ def write_sweep(path, forced_v, response_v, names="v-sweep v(q) v(qb)"):
     path.write_text(names + "\n" + "\n".join(rows) + "\n")
 
 
-# Hand derivations. The gap between the curves along a line of constant u is piecewise linear in u, so the largest
-# square has a corner at a kink of one curve; grow the square from each kink along (1, 1) until it meets the other
-# curve. Points are (Q, QB) in V. State 1: lower-right lobe, curve B (Q = g(QB)) beyond curve A (QB = f(Q)).
-#
-# symmetric, f = g = inv(0.6, 1.2):
-#   state 1: from A's kink (1.2, 0) the square meets B's flat Q = 1.8 at (1.8, 0.6), which is B's kink: side 0.6.
-#   state 0: the mirror image across Q = QB: side 0.6.              -> 600 / 600 / 600 mV
-# symmetric, f = g = inv(0.7, 1.1): the same construction, (1.1, 0) to (1.8, 0.7): side 0.7.  -> 700 mV
-# shifted, f = inv(0.6, 1.2), g = inv(0.8, 1.4):
-#   state 1: A's kink (1.2, 0) meets B's flat Q = 1.8 at (1.8, 0.6): side 0.6;
-#            B's kink (1.8, 0.8) back along (-1, -1) meets A's slope QB = 3 (1.2 - Q) at (1.15, 0.15): side 0.65.
-#   state 0: B's kink (0, 1.4) meets A's flat QB = 1.8 at (0.4, 1.8): side 0.4;
-#            A's kink (0.6, 1.8) back meets B's slope Q = 3 (1.4 - QB) at (0.15, 1.35): side 0.45.
-#   -> read 450, state 1 650, state 0 450 mV; with the inverters swapped the lobes swap.
-# one_lobe, f = inv(0.6, 1.4, low 1.0), g = inv(0.6, 1.2): the curves meet only at (0, 1.8), and curve B is nowhere
-#   beyond curve A, so state 1 is 0. State 0: B's kink (0, 1.2) meets A's flat at (0.6, 1.8): side 0.6; A's kink
-#   (1.4, 1.0) back meets B's slope at (1.2, 0.8): side 0.2; A's end (1.8, 1.0) back meets B at (1.5, 0.7): 0.3.
-#   -> read 0, state 1 0, state 0 600 mV.
-# disturbed, f = inv(0.6, 1.2, low 1.2), g = inv(0.8, 1.4): curve A ends at (1.8, 1.2), u = 0.6/sqrt(2); beyond it
-#   only B is measured and must not be compared (A held at its end would give side (3.0 - 1.8)/2 = 0.6 there).
-#   State 0: A's kink (0.6, 1.8) back meets B's slope Q = 3 (1.4 - QB) at (0.15, 1.35): side 0.45; B's kink
-#   (0, 1.4): 0.4; A's kink (1.2, 1.2): 0.15; A's end (1.8, 1.2) back to (1.5, 0.9): 0.3. No state 1.
-#   -> read 0, state 1 0, state 0 450 mV.
+# Derive each margin by hand. The gap between the curves along a line of constant u is piecewise linear in u,
+# so the largest square has a corner at a kink of one curve. Grow a square from each kink along (1, 1) until it
+# meets the other curve. Points are (Q, QB) in V, and state 1 is the lower-right lobe, where curve B (Q = g(QB))
+# lies beyond curve A (QB = f(Q)). Each entry gives the read, state 1 and state 0 margins in mV.
 HAND = {
+    # In state 1, from the kink (1.2, 0) of A the square meets the flat Q = 1.8 of B at (1.8, 0.6), which is the
+    # kink of B, for a side of 0.6. State 0 is the mirror image across Q = QB.
     "symmetric": ((inverter(0.6, 1.2), inverter(0.6, 1.2)), (600.0, 600.0, 600.0)),
+    # The same construction runs from (1.1, 0) to (1.8, 0.7), for a side of 0.7.
     "symmetric_narrow": ((inverter(0.7, 1.1), inverter(0.7, 1.1)), (700.0, 700.0, 700.0)),
+    # State 1 takes the larger of 0.6, from the kink (1.2, 0) of A to the flat of B at (1.8, 0.6), and 0.65, from
+    # the kink (1.8, 0.8) of B back along (-1, -1) to the slope QB = 3 (1.2 - Q) of A at (1.15, 0.15). State 0
+    # takes the larger of 0.4, from the kink (0, 1.4) of B to the flat QB = 1.8 of A at (0.4, 1.8), and 0.45, from
+    # the kink (0.6, 1.8) of A back to the slope Q = 3 (1.4 - QB) of B at (0.15, 1.35).
     "shifted": ((inverter(0.6, 1.2), inverter(0.8, 1.4)), (450.0, 650.0, 450.0)),
+    # Swap the inverters to swap the lobes
     "shifted_swapped": ((inverter(0.8, 1.4), inverter(0.6, 1.2)), (450.0, 450.0, 650.0)),
+    # The curves meet only at (0, 1.8) and curve B is nowhere beyond curve A, so state 1 is 0. State 0 takes the
+    # largest of 0.6, from the kink (0, 1.2) of B to the flat of A at (0.6, 1.8), 0.2, from the kink (1.4, 1.0) of
+    # A back to the slope of B at (1.2, 0.8), and 0.3, from the end (1.8, 1.0) of A back to B at (1.5, 0.7).
     "one_lobe": ((inverter(0.6, 1.4, 1.0), inverter(0.6, 1.2)), (0.0, 0.0, 600.0)),
+    # Swap the inverters to swap the lobes
     "one_lobe_swapped": ((inverter(0.6, 1.2), inverter(0.6, 1.4, 1.0)), (0.0, 600.0, 0.0)),
+    # Curve A ends at (1.8, 1.2), where u = 0.6/sqrt(2). Beyond it only B is measured and must not be compared,
+    # because A held at its end would give a side of (3.0 - 1.8)/2 = 0.6 there. No state 1 lobe exists. State 0
+    # takes the largest of 0.45, from the kink (0.6, 1.8) of A back to the slope Q = 3 (1.4 - QB) of B at
+    # (0.15, 1.35), 0.4 from the kink (0, 1.4) of B, 0.15 from the kink (1.2, 1.2) of A, and 0.3 from the end
+    # (1.8, 1.2) of A back to (1.5, 0.9).
     "disturbed": ((inverter(0.6, 1.2, 1.2), inverter(0.8, 1.4)), (0.0, 0.0, 450.0)),
 }
 
@@ -74,7 +72,9 @@ def test_read_snm_mv_matches_hand_calculation(name):
 
 def test_sweep_direction_and_point_count_do_not_change_the_margin():
     f, g = inverter(0.6, 1.2), inverter(0.8, 1.4)
-    q_forced = np.linspace(VDD_V, 0.0, 37)  # falling sweep, coarser than the other
+
+    # Sweep Q down, coarser than QB
+    q_forced = np.linspace(VDD_V, 0.0, 37)
     qb_forced = np.linspace(0.0, VDD_V, 361)
     result = snm.read_snm_mv(q_forced, f(q_forced), qb_forced, g(qb_forced))
     assert result == pytest.approx((450.0, 650.0, 450.0), abs=1.0)
@@ -179,7 +179,9 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 def test_unequal_sweep_spans_fail(tmp_path, capsys):
     f, g = inverter(0.6, 1.2), inverter(0.6, 1.2)
-    q_forced, qb_forced = np.linspace(0.0, 1.8, 19), np.linspace(0.0, 1.62, 19)  # 10 percent short
+
+    # Cut the QB sweep 10 percent short
+    q_forced, qb_forced = np.linspace(0.0, 1.8, 19), np.linspace(0.0, 1.62, 19)
     write_sweep(tmp_path / snm.FILE_Q, q_forced, f(q_forced))
     write_sweep(tmp_path / snm.FILE_QB, qb_forced, g(qb_forced), names="v-sweep v(qb) v(q)")
     code = snm.main([str(tmp_path / snm.FILE_Q), str(tmp_path / snm.FILE_QB)])

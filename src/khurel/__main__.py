@@ -1,6 +1,4 @@
-"""Command line: python3 -m khurel STAGE configs/NAME.toml (run from the project's root with PYTHONPATH=src,
-as the Makefile does). Each stage reads only the files before it and writes under build/NAME/; a bad
-configuration stops it before it writes anything."""
+"""Khurel command line."""
 
 import sys
 from pathlib import Path
@@ -22,6 +20,7 @@ STAGES = {
 
 
 def main(argv):
+    """Run one stage on a configuration; a bad configuration stops it before it writes anything."""
     if argv and argv[0] == "check":
         return config.main(argv[1:])
     if len(argv) != 2 or argv[0] not in STAGES:

@@ -1,9 +1,4 @@
-"""Reads and checks a Khurel configuration (configs/NAME.toml): the column's rows, its supply and temperature
-range, and the starting sizes of zs_cell. Every check stops with a ConfigError that names the key in dotted
-form and the file. Reads only; writes nothing.
-
-    python3 -m khurel.config configs/col16.toml configs/col32.toml
-"""
+"""Configuration reader."""
 
 from __future__ import annotations
 
@@ -15,9 +10,7 @@ from pathlib import Path
 from types import MappingProxyType
 from typing import Any, Mapping
 
-# Every key of a configuration, in one place: a top-level key maps to (type, range), a section maps to a
-# table of its own keys. The range names a row of the kit's table below (None: no range). Keys pd_*, wa_*
-# and ra_* size NMOS devices of zs_cell, pu_* sizes its PMOS pull-ups.
+# Declare keys, types and ranges
 KEYS: dict[str, Any] = {
     "name": ("str", None),
     "kit": ("str", None),
@@ -45,47 +38,46 @@ KEYS: dict[str, Any] = {
     },
 }
 
-# Keys that hold a (min, nom, max) triple: min <= nom <= max.
+# Order the min, nom and max keys
 ORDERED = (
     ("supply", "vdd_min_v", "vdd_nom_v", "vdd_max_v"),
     ("temperature", "temp_min_c", "temp_nom_c", "temp_max_c"),
 )
 
-# Kits Khurel knows, by the name a configuration gives, with the folder under $PDK_ROOT and the limits of each
-# ranged key (inclusive). W and L in um.
+# Limit each known kit
 KITS: dict[str, dict[str, Any]] = {
     "sky130": {
         "folder": "sky130A",
         "limits": {
-            # the kit's 1.8 V devices (sky130_fd_pr__nfet_01v8, __pfet_01v8), 1.8 V nominal plus and minus 10 percent
+            # Hold the 1.8 V supply within 10 percent
             "vdd_v": (1.62, 1.98),
-            # the temperature range the kit's device models cover
+            # Use the model temperature range
             "temp_c": (-40.0, 125.0),
-            # rows of one column: at least the eight rows raised in compute (Khurel: architecture, section 2.2);
-            # at most 256, a bound of this tool, whose configurations have 16 and 32 rows (section 1)
+            # Keep at least the eight rows raised in compute (Khurel: architecture, section 2.2). The upper bound
+            # of 256 is a limit of this tool, whose configurations have 16 and 32 rows (section 1).
             "rows": (8, 256),
-            # at most 8: the column has eight comparators (section 2.1); at least 2: one raised row is a read
+            # Raise at least two rows, because one raised row is a plain read, and at most eight, one for each
+            # comparator (Khurel: architecture, section 2.1).
             "compute_rows": (2, 8),
-            # smallest wmin / largest wmax and lmin / lmax over the model bins sky130_fd_pr__nfet_01v8__model.0-179
-            # in $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice (included by
-            # libs.tech/ngspice/corners/tt.spice; the ss, ff, sf and fs .pm3.spice files give the same bounds)
+            # Take W and L from the extremes of the bins sky130_fd_pr__nfet_01v8__model.0-179 in
+            # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice. The ss, ff, sf
+            # and fs files give the same bounds.
             "nmos_w_um": (0.36, 100.0),
             "nmos_l_um": (0.15, 100.0),
-            # the same over sky130_fd_pr__pfet_01v8__model.0-107 in
-            # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__pfet_01v8__tt.pm3.spice (included through
-            # sky130_fd_pr__pfet_01v8__tt.corner.spice; the other corners' .pm3.spice files give the same bounds)
+            # Take the PMOS bounds from sky130_fd_pr__pfet_01v8__model.0-107 in sky130_fd_pr__pfet_01v8__tt.pm3.spice
+            # of the same folder. The other corners give the same bounds.
             "pmos_w_um": (0.42, 100.0),
             "pmos_l_um": (0.15, 100.0),
         },
-        # the kit's manufacturing grid, 5 nm, which Magic's sky130A technology takes as its internal unit:
-        # a width or length off it can't be drawn as given
+        # Refuse sizes off the 5 nm manufacturing grid, because Magic's sky130A technology uses it as its internal
+        # unit and cannot draw them as given.
         "grid_um": 0.005,
     },
 }
 
 
 class ConfigError(Exception):
-    """A configuration that cannot be used; the message names the file and, where there is one, the key."""
+    """Unusable configuration, named by its file and, where there is one, its key."""
 
     def __init__(self, path: Path | str, key: str | None, detail: str):
         self.path = str(path)
@@ -97,7 +89,7 @@ class ConfigError(Exception):
 
 @dataclass(frozen=True)
 class Config:
-    """One checked configuration. Sections are read-only mappings of their keys; numbers are floats."""
+    """Checked configuration with read-only sections and float numbers."""
 
     path: Path
     pdk_dir: Path
@@ -111,10 +103,12 @@ class Config:
 
 
 def load(path: Path | str) -> Config:
-    """Reads the configuration at path and checks it; raises ConfigError on the first fault."""
+    """Read and check the configuration at path, raising ConfigError at the first fault."""
     path = Path(path)
     doc = _read_toml(path)
     values = _check_keys_and_types(path, doc)
+
+    # Check the name and kit
     if values["name"] != path.stem:
         raise ConfigError(path, "name", f"is {values['name']!r}, but the file is {path.name}: "
                                         f"name must equal the file's stem {path.stem!r}")
@@ -123,6 +117,8 @@ def load(path: Path | str) -> Config:
         raise ConfigError(path, "kit", f"unknown kit {values['kit']!r} (known: {', '.join(sorted(KITS))})")
     pdk_dir = _kit_dir(path, values["kit"], kit["folder"])
     _check_ranges(path, values, kit["limits"], kit["grid_um"])
+
+    # Freeze the sections
     sections = {key: MappingProxyType(val) for key, val in values.items() if isinstance(val, dict)}
     return Config(path=path, pdk_dir=pdk_dir, **{**values, **sections})
 
@@ -143,6 +139,8 @@ def _read_toml(path: Path) -> dict[str, Any]:
 
 def _check_keys_and_types(path: Path, doc: dict[str, Any]) -> dict[str, Any]:
     _refuse_unknown(path, doc, KEYS, prefix="")
+
+    # Read keys and sections
     values: dict[str, Any] = {}
     for key, spec in KEYS.items():
         if key not in doc:
@@ -169,7 +167,7 @@ def _refuse_unknown(path: Path, table: dict[str, Any], spec: dict[str, Any], pre
 
 
 def _typed(path: Path, dotted: str, value: Any, want: str) -> Any:
-    # bool is a subclass of int in Python; TOML true/false is never a count or a number here.
+    # Refuse TOML booleans as counts and numbers, because bool is a subclass of int in Python.
     if want == "str" and isinstance(value, str):
         return value
     if want == "int" and isinstance(value, int) and not isinstance(value, bool):
@@ -201,10 +199,13 @@ def _kit_dir(path: Path, kit: str, folder: str) -> Path:
 
 
 def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[float, float]], grid_um: float) -> None:
-    # compute_rows before rows, so a column shorter than its compute rows is reported as such.
+    # Compare rows with compute_rows before the range of rows is checked, to avoid reporting a short column as
+    # out of range.
     _in_range(path, "compute_rows", values["compute_rows"], limits["compute_rows"])
     if values["rows"] < values["compute_rows"]:
         raise ConfigError(path, "rows", f"{values['rows']} is fewer than compute_rows {values['compute_rows']}")
+
+    # Check the ranges
     for key, spec in KEYS.items():
         if isinstance(spec, dict):
             for sub, (_, limit) in spec.items():
@@ -212,10 +213,14 @@ def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[fl
                     _in_range(path, f"{key}.{sub}", values[key][sub], limits[limit])
         elif spec[1] is not None:
             _in_range(path, key, values[key], limits[spec[1]])
+
+    # Check the grid
     for sub, value in values["cell"].items():
         steps = value / grid_um
         if abs(steps - round(steps)) > 1e-6:
             raise ConfigError(path, f"cell.{sub}", f"{value:g} um is not on the kit's {grid_um:g} um grid")
+
+    # Check min, nom and max order
     for section, lo_key, nom_key, hi_key in ORDERED:
         lo, nom, hi = (values[section][k] for k in (lo_key, nom_key, hi_key))
         if lo > nom:
@@ -226,13 +231,13 @@ def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[fl
 
 def _in_range(path: Path, dotted: str, value: float, limit: tuple[float, float]) -> None:
     lo, hi = limit
-    # Written as a negation so that nan, which TOML allows, is refused too.
+    # Keep the test negated so that nan, which TOML allows, is refused too.
     if not lo <= value <= hi:
         raise ConfigError(path, dotted, f"{value:g} is outside {lo:g} to {hi:g}")
 
 
 def main(argv: list[str]) -> int:
-    """Checks each file named in argv; prints 'config ok: FILE' or the error. Returns 1 if any file is bad."""
+    """Check each configuration in argv (configs/col16.toml configs/col32.toml), returning 1 if any fails."""
     if not argv:
         print("usage: python3 -m khurel.config FILE...", file=sys.stderr)
         return 2

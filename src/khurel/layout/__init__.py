@@ -1,10 +1,10 @@
-"""Stage 'layout': draws each cell with the project's Magic Tcl procs (one file a cell, beside this module)
-from its sizes, and writes build/NAME/mag/CELL.mag and build/NAME/gds/CELL.gds. Magic's own full DRC count
-is printed for the designer; signoff judges DRC, LVS and extraction."""
+"""Layout stage."""
 
 import re
 import subprocess
 from pathlib import Path
+
+from .. import cells
 
 
 HERE = Path(__file__).resolve().parent
@@ -14,10 +14,10 @@ RUN_TCL = """\
 source {{{proc}}}
 snap internal
 drc off
+cd {{{mag_dir}}}
 cellname rename (UNNAMED) {cell}
 set size [{cell}::draw {{{sizes}}}]
 puts "khurel: {cell} size_um [lindex $size 0] [lindex $size 1]"
-cd {{{mag_dir}}}
 save {cell}
 gds write {{{gds}}}
 drc style drc(full)
@@ -30,8 +30,12 @@ quit -noprompt
 """
 
 
+def _tcl(value):
+    return f"{value:.3f}" if isinstance(value, float) else str(value)
+
+
 def draw(cell, sizes, build_dir, source, pdk_dir):
-    """Run Magic on the cell's proc; returns (width_um, height_um, magic_drc_errors)."""
+    """Draw one cell in Magic from its proc; returns (width_um, height_um, magic_drc_errors)."""
     proc = HERE / f"{cell}.tcl"
     rc = Path(pdk_dir, "libs.tech/magic", f"{Path(pdk_dir).name}.magicrc")
     for needed in (proc, rc):
@@ -42,7 +46,7 @@ def draw(cell, sizes, build_dir, source, pdk_dir):
         folder.mkdir(parents=True, exist_ok=True)
     script = run_dir / f"{cell}.tcl"
     script.write_text(RUN_TCL.format(source=source, proc=proc, cell=cell,
-                                     sizes=" ".join(f"{key} {value:.3f}" for key, value in sizes.items()),
+                                     sizes=" ".join(f"{key} {_tcl(value)}" for key, value in sizes.items()),
                                      mag_dir=mag_dir.resolve(), gds=(gds_dir / f"{cell}.gds").resolve()))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
                           capture_output=True, text=True, timeout=600, stdin=subprocess.DEVNULL)
@@ -58,5 +62,4 @@ def draw(cell, sizes, build_dir, source, pdk_dir):
 
 def build(cfg, build_dir):
     source = f"configs/{cfg.name}.toml"
-    width, height, errors = draw("zs_cell", dict(cfg.cell), build_dir, source, cfg.pdk_dir)
-    return [("zs_cell", width, height, errors)]
+    return [(cell.NAME, *draw(cell.NAME, cell.layout(cfg), build_dir, source, cfg.pdk_dir)) for cell in cells.CELLS]

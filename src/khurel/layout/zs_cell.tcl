@@ -1,11 +1,4 @@
-# zs_cell: the 7T zero-sensitive bitcell (Khurel: architecture, section 2.1), drawn in Magic on the
-# sky130 logic rules from the sizes of the sizing record. Called by khurel.layout as
-#   zs_cell::draw {pd_w_um .. pd_l_um .. pu_w_um .. pu_l_um .. wa_w_um .. wa_l_um .. ra_w_um .. ra_l_um ..}
-# in an empty cell. Floor plan, bottom to top: p-tap under the VSS rail; RWL poly contact and m1 track;
-# the read device N5; the WWL poly strip and m1 track; the n row WBL N3 Q N1 VSS N2 QB N4 WBLB; the
-# cross-coupling poly contacts; the p row Q P1 VDD P2 QB in the n-well; n-tap under the VDD rail.
-# Bitlines run up the cell in metal2, wordlines and rails across it in metal1, so rows tile by
-# stacking. Rule values are those of the kit's Magic rule deck (sky130A.tech), named beside each.
+# zs_cell layout
 
 namespace eval zs_cell {
     variable rule
@@ -34,16 +27,17 @@ namespace eval zs_cell {
         grid       0.005
     }
 }
-# licon_gate 0.06 covers licon.11 (0.055); diff_enc licon.5c; tap_enc licon.7; pc_enc licon.8/8a;
-# pc_diff licon.14; pc_pdiff licon.9 + psdm.5a; li_enc li.5; m1_pad m1.4/m1.5 with via.4a/via.5a.
+# Rule sources in sky130A.tech: licon_gate licon.11 (0.055), diff_enc licon.5c, tap_enc licon.7, pc_enc
+# licon.8 and 8a, pc_diff licon.14, pc_pdiff licon.9 with psdm.5a, li_enc li.5, m1_pad m1.4 and m1.5 with
+# via.4a and via.5a
 
+# Convert um to Magic internal units (5 nm)
 proc zs_cell::nm {x} {
-    # um to Magic internal units (5 nm)
     return [expr {int(round($x * 200.0))}]
 }
 
+# Round up to the manufacturing grid
 proc zs_cell::up {x} {
-    # round up to the manufacturing grid
     variable rule
     set g $rule(grid)
     return [expr {ceil($x / $g - 1e-6) * $g}]
@@ -54,7 +48,7 @@ proc zs_cell::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Contacts in a column of height h at left edge x, from y0: as many cuts at 0.34 um pitch as fit.
+# Draw a contact column, as many cuts at 0.34 um pitch as fit in h
 proc zs_cell::cuts {layer x y0 h} {
     variable rule
     set c $rule(licon)
@@ -65,12 +59,12 @@ proc zs_cell::cuts {layer x y0 h} {
         set y [expr {$yb + $i * 0.34}]
         rect $layer $x $y [expr {$x + $c}] [expr {$y + $c}]
     }
-    # li over the cuts, li.5 extension above and below
+    # Cover the cuts with li
     rect locali $x [expr {$yb - $rule(li_enc)}] [expr {$x + $c}] [expr {$yb + $span + $rule(li_enc)}]
     return [list $yb [expr {$yb + $span}]]
 }
 
-# Poly contact with its poly and li pads; x y is the cut's lower left corner.
+# Draw a poly contact at the cut's lower left corner
 proc zs_cell::polycontact {x y} {
     variable rule
     set c $rule(licon)
@@ -80,7 +74,7 @@ proc zs_cell::polycontact {x y} {
     rect pc $x $y [expr {$x + $c}] [expr {$y + $c}]
 }
 
-# mcon on li, with a metal1 pad; with via, a stacked via1 and a metal2 pad too. cx cy: the centre.
+# Stack mcon and metal1 on li at a centre, with via1 and metal2 too when asked
 proc zs_cell::stack {cx cy {via 0}} {
     variable rule
     set h [expr {$rule(licon) / 2.0}]
@@ -95,7 +89,7 @@ proc zs_cell::stack {cx cy {via 0}} {
     }
 }
 
-# A tap row from x0 to x1 under a metal1 rail across the cell, with a licon and mcon every 0.51 um.
+# Draw a tap row under a metal1 rail, a licon and mcon every 0.51 um
 proc zs_cell::taprow {tap contact x0 x1 y0 y1 width} {
     variable rule
     set c $rule(licon)
@@ -132,11 +126,11 @@ proc zs_cell::draw {sizes} {
     set pcoff [expr {floor(($lmin - $c) / 2.0 / $rule(grid)) * $rule(grid)}]
     set gin [up [expr {max($lg, $rule(li_sp) - $pcoff, $rule(li_sp) + $c + $pcoff - $lA)}]]
 
-    # ---- x: the n row, left to right
+    # Place the n row left to right
     set x0 $rule(margin)
     set xWBL [expr {$x0 + $rule(diff_enc)}]
-    # Where the write access and pull-down widths differ, the n row steps in height; the step keeps
-    # poly.4 (0.075) from the narrower gate's end cap, and the wide part's cuts licon.5c beyond it.
+    # Step the n row where write access and pull-down widths differ. The step keeps poly.4 (0.075) from
+    # the narrower gate's end cap and the wide part's cuts licon.5c beyond it.
     set jog [expr {abs($wa_w_um - $pd_w_um) > 1e-9 ? 0.075 : 0.0}]
     set lgJ [up [expr {max($lg, $jog > 0 ? $jog + $rule(diff_enc) : 0)}]]
     set gin [up [expr {max($gin, $lgJ)}]]
@@ -149,7 +143,7 @@ proc zs_cell::draw {sizes} {
     set gx3 [expr {$xQB + $c + $lgJ}]
     set xWBLB [expr {$gx3 + $wa_l_um + $lg}]
     set xNend [expr {$xWBLB + $c + $rule(diff_enc)}]
-    # the read device N5 to the right of QB, its RBL contact, and the RBL bitline one via pad further
+    # Place N5 right of QB, then its RBL contact and the RBL bitline
     set g5 [expr {$xQB + $c + $lg}]
     set xRBL [expr {$g5 + $ra_l_um + $lg}]
     set x5end [expr {$xRBL + $c + $rule(diff_enc)}]
@@ -158,12 +152,12 @@ proc zs_cell::draw {sizes} {
     set cRBLbit [up [expr {max($cWBLB, $xRBL + $c / 2.0) + 2 * $rule(m1_pad_x) + $rule(m2_sp)}]]
     set width [up [expr {max($xNend, $x5end, $cRBLbit + $rule(m1_pad_x)) + $rule(margin)}]]
 
-    # ---- y: bottom to top
-    set yT0 0.10
-    set yT1 [expr {$yT0 + $c + 2 * $rule(diff_enc)}]
-    # RWL poly contact: licon.9 from the p-tap, and its m1 pad one m1 space (met1.2) from the VSS rail
+    # Place rows bottom to top, the p-tap row centred on y = 0
+    set yT1 [expr {($c + 2 * $rule(diff_enc)) / 2.0}]
+    set yT0 [expr {-$yT1}]
+    # Keep the RWL poly contact licon.9 from the p-tap and its m1 pad met1.2 from the VSS rail
     set yRpc [up [expr {$yT1 + max($rule(pc_pdiff), 0.14 + $rule(m1_pad_y) - $c / 2.0)}]]
-    # read device above it: licon.14, poly to diff, and li.3 between the RWL pad and the N5 contacts
+    # Keep N5 licon.14, poly to diff and li.3 above the RWL pad
     set y5b [up [expr {max($yRpc + $c + $rule(pc_diff), $yRpc + $c + $rule(pc_enc_y) + 0.075,
                            $yRpc + $c + 2 * $rule(li_enc) + $rule(li_sp) - ($ra_w_um - $c) / 2.0)}]]
     set y5t [expr {$y5b + $ra_w_um}]
@@ -178,16 +172,17 @@ proc zs_cell::draw {sizes} {
     set yS0 [expr {$yPt + $rule(diff_sp)}]
     set yS1 [expr {$yS0 + $c + 2 * $rule(diff_enc)}]
     set yWell0 [expr {$yP0 - $rule(well_pdiff)}]
+    set pitch [expr {($yS0 + $yS1) / 2.0}]
     set height [up [expr {$yS1 + $rule(well_tap)}]]
 
-    # ---- p-tap under the VSS rail; n-well, n-tap under the VDD rail
+    # Draw the p-tap, the n-well and the n-tap
     set xt0 $rule(margin)
     set xt1 [expr {$width - $rule(margin)}]
     taprow psd psc $xt0 $xt1 $yT0 $yT1 $width
     rect nwell 0 $yWell0 $width $height
     taprow nsd nsc $xt0 $xt1 $yS0 $yS1 $width
 
-    # ---- n row: WBL N3 Q N1 VSS N2 QB N4 WBLB, narrow devices on the row's lower edge
+    # Draw the n row WBL N3 Q N1 VSS N2 QB N4 WBLB
     set wlo [expr {min($wa_w_um, $pd_w_um)}]
     rect ndiff [expr {$xWBL - $rule(diff_enc)}] $yN0 $xNend [expr {$yN0 + $wlo}]
     if {$pd_w_um > $wa_w_um} {
@@ -202,13 +197,13 @@ proc zs_cell::draw {sizes} {
     set nQB [cuts ndc $xQB $yN0 $wN]
     set nWBLB [cuts ndc $xWBLB $yN0 $wa_w_um]
 
-    # ---- p row: Q P1 VDD P2 QB
+    # Draw the p row Q P1 VDD P2 QB
     rect pdiff [expr {$xQ - $rule(diff_enc)}] $yP0 [expr {$xQB + $c + $rule(diff_enc)}] $yPt
     set pQ [cuts pdc $xQ $yP0 $pu_w_um]
     set pV [cuts pdc $xV $yP0 $pu_w_um]
     set pQB [cuts pdc $xQB $yP0 $pu_w_um]
 
-    # ---- gates of the latch: poly A (node QB) at gx1, poly B (node Q) at gx2
+    # Draw the latch gates, poly A (node QB) and poly B (node Q)
     set ytop [expr {$yPt + $rule(poly_end)}]
     set ybot [expr {$yN0 - $rule(poly_end)}]
     rect poly $gx1 $ybot [expr {$gx1 + $pd_l_um}] $yNt
@@ -222,17 +217,16 @@ proc zs_cell::draw {sizes} {
     polycontact $pcA $y1
     polycontact $pcB $y2
 
-    # ---- li of the storage nodes: Q column with its branch to poly B, QB column with its branch to
-    # poly A, the QB column running on down to the read device
+    # Wire the storage nodes in li, QB on down to N5
     rect locali $xQ [lindex $nQ 0] [expr {$xQ + $c}] [lindex $pQ 1]
     rect locali $xQ $y2 [expr {$pcB + $c}] [expr {$y2 + $c}]
     rect locali $xQB [expr {$y5b + ($ra_w_um - $c) / 2.0}] [expr {$xQB + $c}] [lindex $pQB 1]
     rect locali $pcA $y1 [expr {$xQB + $c}] [expr {$y1 + $c}]
-    # VSS column down to the p-tap, VDD column up to the n-tap
+    # Tie the VSS and VDD columns to the taps
     rect locali $xV [expr {$yT0 + $rule(diff_enc)}] [expr {$xV + $c}] [lindex $nV 1]
     rect locali $xV [lindex $pV 0] [expr {$xV + $c}] [expr {$yS1 - $rule(diff_enc)}]
 
-    # ---- write wordline: N3 and N4 gates joined by a poly strip under the n row
+    # Join the N3 and N4 gates for WWL
     set yWt [expr {$yW + 0.15}]
     rect poly $gx0 $yW [expr {$gx0 + $wa_l_um}] [expr {$yN0 + $wa_w_um + $rule(poly_end)}]
     rect poly $gx3 $yW [expr {$gx3 + $wa_l_um}] [expr {$yN0 + $wa_w_um + $rule(poly_end)}]
@@ -243,7 +237,7 @@ proc zs_cell::draw {sizes} {
     stack [expr {$pcW + $c / 2.0}] $cyW
     rect metal1 0 [expr {$cyW - 0.115}] $width [expr {$cyW + 0.115}]
 
-    # ---- read device N5: QB contact, gate RWL, RBL contact; RWL poly contact below it
+    # Draw N5 and its RWL contact
     rect ndiff [expr {$xQB - $rule(diff_enc)}] $y5b $x5end $y5t
     set r5QB [cuts ndc $xQB $y5b $ra_w_um]
     set r5RBL [cuts ndc $xRBL $y5b $ra_w_um]
@@ -254,7 +248,7 @@ proc zs_cell::draw {sizes} {
     stack [expr {$pcR + $c / 2.0}] $cyR
     rect metal1 0 [expr {$cyR - 0.115}] $width [expr {$cyR + 0.115}]
 
-    # ---- bitlines in metal2, each with a stacked mcon and via1 on its contact
+    # Run the bitlines in metal2 from box edge to box edge
     set cyN [expr {([lindex $nWBL 0] + [lindex $nWBL 1]) / 2.0}]
     stack $cWBL $cyN 1
     stack $cWBLB $cyN 1
@@ -263,21 +257,21 @@ proc zs_cell::draw {sizes} {
     stack $cRBLbit $cy5 1
     set hw [expr {$rule(m2_w) / 2.0}]
     foreach cx [list $cWBL $cWBLB $cRBLbit] {
-        rect metal2 [expr {$cx - $hw}] 0 [expr {$cx + $hw}] $height
+        rect metal2 [expr {$cx - $hw}] 0 [expr {$cx + $hw}] $pitch
     }
 
-    # ---- storage nodes brought to metal1 for the ports Q and QB
+    # Bring Q and QB up to metal1
     set cyQ [expr {$y1 + $c / 2.0}]
     stack [expr {$xQ + $c / 2.0}] $cyQ
     set cyQB [expr {$y2 + $c / 2.0}]
     stack [expr {$xQB + $c / 2.0}] $cyQB
 
-    # ---- ports, in the order of the plan: RBL RWL WBL WBLB WWL Q QB VDD VSS
+    # Label the ports in order
     set q 0.07
-    pin RBL metal2 [expr {$cRBLbit - $q}] [expr {$height - 0.3}] [expr {$cRBLbit + $q}] [expr {$height - 0.16}] 1
+    pin RBL metal2 [expr {$cRBLbit - $q}] [expr {$pitch - 0.3}] [expr {$cRBLbit + $q}] [expr {$pitch - 0.16}] 1
     pin RWL metal1 [expr {$width - 0.3}] [expr {$cyR - $q}] [expr {$width - 0.16}] [expr {$cyR + $q}] 2
-    pin WBL metal2 [expr {$cWBL - $q}] [expr {$height - 0.3}] [expr {$cWBL + $q}] [expr {$height - 0.16}] 3
-    pin WBLB metal2 [expr {$cWBLB - $q}] [expr {$height - 0.3}] [expr {$cWBLB + $q}] [expr {$height - 0.16}] 4
+    pin WBL metal2 [expr {$cWBL - $q}] [expr {$pitch - 0.3}] [expr {$cWBL + $q}] [expr {$pitch - 0.16}] 3
+    pin WBLB metal2 [expr {$cWBLB - $q}] [expr {$pitch - 0.3}] [expr {$cWBLB + $q}] [expr {$pitch - 0.16}] 4
     pin WWL metal1 [expr {$width - 0.3}] [expr {$cyW - $q}] [expr {$width - 0.16}] [expr {$cyW + $q}] 5
     set cx [expr {$xQ + $c / 2.0}]
     pin Q metal1 [expr {$cx - $q}] [expr {$cyQ - $q}] [expr {$cx + $q}] [expr {$cyQ + $q}] 6
@@ -288,7 +282,10 @@ proc zs_cell::draw {sizes} {
     set cyT [expr {($yT0 + $yT1) / 2.0}]
     pin VSS metal1 0.02 [expr {$cyT - $q}] 0.16 [expr {$cyT + $q}] 9
 
-    box 0 0 [nm $width] [nm $height]
-    property FIXED_BBOX "0 0 [nm $width] [nm $height]"
-    return [list $width $height]
+    # Set the abutment box on the centre lines of the two tap rows. zs_array mirrors every second row at
+    # this pitch, so neighbours draw one tap row and rail on top of each other and share them. Stacked
+    # unmirrored, the p-tap would sit 0.10 um from the next n-well, where diff/tap.11 needs 0.13.
+    box 0 0 [nm $width] [nm $pitch]
+    property FIXED_BBOX "0 0 [nm $width] [nm $pitch]"
+    return [list $width $pitch]
 }

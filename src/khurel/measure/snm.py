@@ -1,24 +1,4 @@
-"""Read static noise margin of zs_cell from the two DC sweeps of the bench `snm`.
-
-The bench writes, with `set wr_singlescale` and `set wr_vecnames`, a header line of vector names and then rows of
-(sweep fraction, forced voltage, response voltage):
-    snm_q.dat    V(Q) forced, V(QB) response  -> curve A, y = QB(Q)
-    snm_qb.dat   V(QB) forced, V(Q) response  -> curve B, x = Q(QB)
-both on the butterfly axes x = V(Q), y = V(QB). The margin of each lobe is the side of the largest square that fits
-in it, found as Seevinck does (E. Seevinck, F. J. List, J. Lohstroh, "Static-noise margin analysis of MOS SRAM
-cells", IEEE Journal of Solid-State Circuits, vol. 22, no. 5, 1987): in axes turned by 45 degrees,
-u = (x - y)/sqrt(2) and v = (x + y)/sqrt(2), the square's diagonal lies on a line of constant u and is the gap in v
-between the curves, and its side is that gap over sqrt(2).
-
-Lobes are named by the stored state. State 1 (Q high, QB low, lower right) is where curve B lies beyond curve A in v;
-state 0 (upper left) is where curve A lies beyond curve B. A lobe with no positive gap does not exist (the cell holds
-one state only) and its margin is 0, a measured failure. The read SNM is the smaller lobe, printed as the figure
-`snm.read_snm_mv` of signoff/col16.limits.toml and col32.limits.toml.
-
-Usage, from the repository root:
-    env PYTHONPATH=src python3 -m khurel.measure.snm              # files in $SIGNOFF_DIR
-    env PYTHONPATH=src python3 -m khurel.measure.snm FILE_Q FILE_QB
-"""
+"""Butterfly static noise margin."""
 
 import math
 import os
@@ -31,19 +11,22 @@ import numpy as np
 FILE_Q = "snm_q.dat"
 FILE_QB = "snm_qb.dat"
 
-# The bench's contract for its post step: at least 10 points per sweep, and the two forced sweeps run over one
-# supply, so their ranges agree within 1 percent of the larger.
+# Bound the sweep length
 MIN_POINTS = 10
+
+# Allow the two forced spans to differ by 1 percent of the larger, because both sweeps run from one supply.
 SPAN_MATCH_FRACTION = 0.01
 
-FIELDS_PER_ROW = 3  # sweep fraction, forced voltage, response voltage (one scale column: wr_singlescale)
+# Expect one scale column (wr_singlescale)
+FIELDS_PER_ROW = 3
 
+# Match numbers by pattern, because float() would also take nan and inf.
 _NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 _NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 
 
 class SnmDataError(Exception):
-    """A sweep file that cannot give a margin; the message names the file."""
+    """Sweep file that cannot give a margin, named in the message."""
 
 
 def _parse_field(text):
@@ -53,7 +36,11 @@ def _parse_field(text):
 
 
 def load_sweep(path):
-    """(forced_v, response_v) arrays from one wrdata file, or SnmDataError naming the file."""
+    """Return (forced_v, response_v) from one wrdata file.
+
+    The file must begin with a header of vector names (set wr_vecnames), and each row must hold the sweep
+    fraction, the forced voltage and the response voltage (set wr_singlescale).
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -62,6 +49,7 @@ def load_sweep(path):
     except (OSError, UnicodeDecodeError) as error:
         raise SnmDataError(f"{path}: cannot read: {error}") from None
 
+    # Check the header
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
     if not lines:
         raise SnmDataError(f"{path}: empty file")
@@ -69,6 +57,7 @@ def load_sweep(path):
     if all(_parse_field(field) is not None for field in header):
         raise SnmDataError(f"{path}: line {header_number}: expected a header of vector names (set wr_vecnames)")
 
+    # Parse the rows
     rows = []
     for number, fields in lines[1:]:
         if len(fields) != FIELDS_PER_ROW:
@@ -81,11 +70,13 @@ def load_sweep(path):
                 raise SnmDataError(f"{path}: line {number}: '{field}' is {kind}")
         rows.append(values)
 
+    # Count the points
     if not rows:
         raise SnmDataError(f"{path}: no data rows after the header")
     if len(rows) < MIN_POINTS:
         raise SnmDataError(f"{path}: {len(rows)} points, need at least {MIN_POINTS}")
 
+    # Check the forced sweep
     table = np.array(rows)
     forced_v, response_v = table[:, 1], table[:, 2]
     step_v = np.diff(forced_v)
@@ -96,7 +87,7 @@ def load_sweep(path):
 
 
 def check_same_supply(q_forced, qb_forced, path_q, path_qb):
-    """SnmDataError if the two forced sweeps do not span the same supply."""
+    """Raise SnmDataError unless the two forced sweeps span the same supply."""
     span_q_v = float(np.ptp(q_forced))
     span_qb_v = float(np.ptp(qb_forced))
     larger_v = max(span_q_v, span_qb_v)
@@ -106,7 +97,7 @@ def check_same_supply(q_forced, qb_forced, path_q, path_qb):
 
 
 def _rotated(x, y):
-    """Curve points in the axes turned by 45 degrees, sorted by u."""
+    """Turn a curve by 45 degrees and sort it by u."""
     u = (x - y) / math.sqrt(2)
     v = (x + y) / math.sqrt(2)
     order = np.argsort(u, kind="stable")
@@ -114,10 +105,14 @@ def _rotated(x, y):
 
 
 def read_snm_mv(q_forced, qb_resp, qb_forced, q_resp):
-    """(read_snm_mv, snm_state1_mv, snm_state0_mv) from the two sweeps, voltages in V, margins in mV.
+    """Return (read_snm_mv, snm_state1_mv, snm_state0_mv) in mV from two sweeps in V.
 
-    Curve A is (x, y) = (q_forced, qb_resp); curve B is (x, y) = (q_resp, qb_forced).
+    Curve A is (x, y) = (q_forced, qb_resp) and curve B is (q_resp, qb_forced), with x = V(Q) and y = V(QB).
+    State 1 (Q high) is the lower-right lobe, where curve B lies beyond curve A. The largest square in each lobe
+    is found as in E. Seevinck, F. J. List and J. Lohstroh, "Static-noise margin analysis of MOS SRAM cells",
+    IEEE Journal of Solid-State Circuits, vol. 22, no. 5, 1987.
     """
+    # Check the arrays
     curves = [np.asarray(a, dtype=float) for a in (q_forced, qb_resp, qb_forced, q_resp)]
     if curves[0].shape != curves[1].shape or curves[2].shape != curves[3].shape or curves[0].ndim != 1 \
             or curves[2].ndim != 1 or min(curves[0].size, curves[2].size) < 2:
@@ -125,16 +120,21 @@ def read_snm_mv(q_forced, qb_resp, qb_forced, q_resp):
     if not all(np.all(np.isfinite(a)) for a in curves):
         raise ValueError("sweep holds a value that is not finite")
 
+    # Turn both curves
     u_a, v_a = _rotated(curves[0], curves[1])
     u_b, v_b = _rotated(curves[3], curves[2])
-    # Outside the u range both curves share, one of them is not measured; compare only where both are.
+
+    # Compare the curves only over the u range they share, because outside it one of them is not measured.
     u_lo, u_hi = max(u_a[0], u_b[0]), min(u_a[-1], u_b[-1])
     if not u_hi > u_lo:
         raise ValueError("the two curves share no range of u = (V(Q) - V(QB))/sqrt(2)")
     u_grid = np.union1d(np.concatenate([u_a, u_b]), [u_lo, u_hi])
     u_grid = u_grid[(u_grid >= u_lo) & (u_grid <= u_hi)]
 
+    # Size the squares. Each diagonal is the gap in v at one u, so each side is that gap over sqrt(2).
     gap_v = np.interp(u_grid, u_b, v_b) - np.interp(u_grid, u_a, v_a)
+
+    # Score a lobe with no positive gap as 0 mV, because the cell then holds one state only.
     side_state1_v = max(0.0, float(np.max(gap_v)) / math.sqrt(2))
     side_state0_v = max(0.0, float(np.max(-gap_v)) / math.sqrt(2))
     state1_mv = 1e3 * side_state1_v + 0.0
@@ -147,6 +147,8 @@ def _error(message):
 
 
 def main(argv):
+    """Print the three margins of the two files in argv, or of those in $SIGNOFF_DIR."""
+    # Find the files
     if len(argv) == 2:
         path_q, path_qb = Path(argv[0]), Path(argv[1])
     elif not argv:
@@ -156,9 +158,11 @@ def main(argv):
             return 2
         path_q, path_qb = Path(run_dir) / FILE_Q, Path(run_dir) / FILE_QB
     else:
-        _error(f"usage: python3 -m khurel.measure.snm [{FILE_Q} {FILE_QB}]")
+        _error(f"usage: python3 -m khurel.measure.snm [{FILE_Q} {FILE_QB}] (without files, both are read "
+               "from $SIGNOFF_DIR)")
         return 2
 
+    # Load and measure the sweeps
     try:
         q_forced, qb_resp = load_sweep(path_q)
         qb_forced, q_resp = load_sweep(path_qb)
@@ -171,6 +175,7 @@ def main(argv):
         _error(str(error))
         return 1
 
+    # Print the figures
     print(f"read_snm_mv = {snm_mv:.2f}")
     print(f"snm_state1_mv = {state1_mv:.2f}")
     print(f"snm_state0_mv = {state0_mv:.2f}")

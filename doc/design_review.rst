@@ -1,0 +1,274 @@
+Design review
+=============
+
+Each finding below is a concrete case that breaks the plan (`Khurel: architecture`) or what was built from
+it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
+come from the first review of the plan (`Design review of the plan`), which was held before any design work,
+and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell. No
+limit of the specification was eased to close a finding.
+
+Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
+the test or run column names what must still pass afterwards. A row that is not built yet names the step of
+the order of work (`Khurel: architecture`, section 9) that builds its test. Every open row stands on
+signoff/pending under the key khurel:review:ID (for example khurel:review:R1) until its test or run exists.
+
+The figures of E1, H1, H2, C1 to C3, P1 and L1 come from schematic studies and a Monte Carlo run in scratch
+decks outside the project. Treat them as estimates, because the project's own benches will replace them.
+
+Severity is one of three levels:
+
+- **high**: a binding row of the specification would be failed, or passed falsely, on silicon or in
+  sign-off, or the column's read or compute output would be wrong.
+- **medium**: a figure is misstated or a check can be bypassed, but no binding row is decided wrongly by it
+  alone.
+- **low**: planning, process or budget.
+
+The state is "run" with the test or run named, "not built yet" with the step that builds it, or "planning
+finding, no test".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 7 30 17 8
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - state
+   * - R1
+     - The DZS latch fires only when RBL < Tj - bias, and its bias of at least 3 sigma (50 to 75 mV) exceeds
+       half a compute step (15 to 18 mV). T1 and T2 then lie above the precharge level, so C[1] and C[2]
+       never fire. The bias does not track the step over corners either.
+     - high
+     - zs_sense gains EQ at the foot of its three added NMOS. The comparators tie EQ to VSS (bias about 0)
+       and are sized on their own from the same template (3 sigma <= LSB/2). The sizer fails when a tap falls
+       outside [BOT, TOP].
+     - sizer test with a tap outside the span, compute bench at counts 1 and 2 at ss_hot and ff_cold
+     - not built yet (steps 4, 7 and 8)
+   * - R2
+     - mim_load could charge only through the CMODE switch. At power-up the MiM sits at 0 V and drags RBL to
+       count 8, after a count-8 compute the next count 0 reads as a high count, and an NMOS switch stops at
+       VDD - Vt. A bench that starts from the operating point hides all three.
+     - high
+     - CMODE rises before PRE_N falls, the switch is a PMOS or transmission gate, and the MiM has its own
+       precharge PMOS gated by PRE_N and CMODE. The compute bench starts with the MiM at 0 V and runs a
+       count-8 cycle before each measured count.
+     - compute bench with ``.ic`` MiM = 0 V and the count-8 history cycle
+     - not built yet (step 7)
+   * - R3
+     - OUT rests high and falls only on a read 0, while OUTB falls on a read 1. Access measured on DOUT = OUT
+       finds no edge on any correct read 1, which voids the run, and only a wrong read gives an edge.
+     - high
+     - Access is measured to the half-swing fall of the node that falls (OUT on a read 0, OUTB on a read 1),
+       and DOUT is OUTB inverted. A wrong read then finds no edge and voids the run.
+     - read bench on both reads, and a test of the measure on a hand-made waveform of each kind
+     - not built yet (step 5)
+   * - R4
+     - With khurel installed (site-packages or editable), the fault copy that signoff builds imports the
+       original, unpatched generators and Tcl. Every planted fault is then reported uncaught, or caught by the
+       wrong check.
+     - medium
+     - Every stage and post step runs with a relative PYTHONPATH=src from the tree it stands in. CI installs
+       the dependencies only (``make setup``), and the layout procs are found beside the package.
+     - ``tests/test_project.py::test_khurel_runs_from_the_tree`` and
+       ``::test_post_step_imports_the_tree_it_runs_in``
+     - run
+   * - R5
+     - The stages wrote into designs/ in place, so ``[[rebuilt]]`` compared each committed view with itself
+       and a stale view always passed.
+     - medium
+     - Stages write under build/NAME/, ``make designs`` copies the small views into designs/NAME/, and
+       ``[[rebuilt]]`` pairs designs/NAME with build/NAME. Numbers in generated text have fixed digits.
+     - the rebuilt check of ``signoff run`` on col16 and col32
+     - run, for the views built so far
+   * - R6
+     - The first lock held about 307 and 275 runs plus about 100 fault runs, each loading models for 5.5 s.
+       That is about 57 minutes on 2 cores before any DRC, LVS, extraction or transient time, against the
+       specification's ceiling of 60 minutes.
+     - low
+     - Seven named PVT corners, faults in col16 only, a short pattern test, and the full cross product moved
+       to ``make confirm``. The 5.5 s was later found to be the ``.lib`` load. Signoff writes plain
+       ``.include`` lines, which load in about 0.3 s, so Monte Carlo went back to both temperature extremes
+       at 1.62 V.
+     - runs/ci-time.md (.ci/run timed on two cores at each landing that changes it)
+     - run
+   * - R7
+     - Counting only the column's VDD leaves out the gate charge of PRE_N, SE and RWL from ideal bench
+       sources. A precharge device sized for the MiM adds 10 to 32 fJ a cycle against about 10 fJ of read-1
+       bitline energy, so a measured ratio of 0.55 could be 0.75 to 0.8 in fact.
+     - high
+     - The read bench drives every control input through inverters on a second measured supply, counts that
+       charge, and prints the ratio without drivers too. The MiM has its own precharge, so the read
+       precharge stays sized for RBL.
+     - read bench printing both ratios, hand calculation of energy from a constant current over a window
+     - not built yet (step 5)
+   * - R8
+     - Sigma from 40 samples lies within 0.78 to 1.22 of the true sigma (95 percent). A perfect Pelgrom
+       prediction then misses the 25 percent band about 4 percent of the time, and bias + 3 sigma at a true
+       150 mV reads anywhere from 132 to 168 mV, so read1_swing_needed can pass a latch that is over its
+       limit.
+     - high
+     - Offset sigma accuracy uses 300 samples at tt (band 0.92 to 1.08), outside CI. The sizer targets
+       sigma <= 20 mV with the bias centred in the window.
+     - runs/accuracy-NAME.md from 300 samples, sizer test of the margin
+     - not built yet (steps 4 and 9)
+   * - R9
+     - The first step of the order of work bundled about ten pieces, about 30 hours in one chain against
+       issues of about three hours.
+     - low
+     - The order of work was split into twelve issues of about three hours, each landing with CI green.
+     - each issue's size
+     - planning finding, no test
+   * - R10
+     - ``xschem -n`` without top_subckt writes the top cell with no .subckt wrapper, so LVS and every bench,
+       which need one, fail.
+     - high
+     - khurel.xschem netlists with ``-n -s -q -x`` and top_subckt set.
+     - ``tests/test_project.py::test_zs_cell_netlist_is_one_subckt_in_plan_order``
+     - run
+   * - R11
+     - zs_column had no port for the compute pulse of the replica bitline. The replica could not fall with
+       the compute rows, so BOT, which sets the ladder taps, could not reach the eight-cell level.
+     - high
+     - zs_column gains RREF, raised with the compute rows.
+     - compute bench driving RREF
+     - not built yet (step 7)
+   * - R12
+     - With N5 longer than minimum, a QB pull-down of N5's width still leaves a W/L ratio above 1, so the
+       planted fault cell_pulldown_at_access_width can survive read_snm.
+     - medium
+     - None in the design. The fault stays as the specification states it. If the chosen design lets it
+       survive, it is a listed miss with its reason, and the design is not weakened to catch it.
+     - faults check of ``signoff run signoff/col16.toml``
+     - not built yet (step 3)
+   * - S1
+     - C[8:1] were bare latch nodes. About 10 fF of user load on OUT alone shifts a threshold by tens of mV
+       against a 30 mV step and slows the ladder tap before CSE.
+     - high
+     - Each C[j] is driven by an inverter from OUTB, with a matching dummy inverter on OUT, so both latch
+       nodes carry the same load. The compute bench puts a stated load on every C[j].
+     - compute bench with the stated load on C[8:1]
+     - not built yet (step 8)
+   * - T1
+     - The landed zs_cell did not tile. Stacked by translation, every seam fails Magic's full rules (p-tap
+       to n-well 0.10 um, diff/tap.11 needs 0.13 um). Mirrored with abutting boxes, the facing p-taps are
+       0.20 um apart (diff/tap.3 needs 0.27 um). Mirrored rows sharing tap rows are clean (16.03 um2 a cell)
+       but leave two VDD nets and VSS joined only through the substrate.
+     - high
+     - zs_array mirrors every second row so that neighbours share a tap row and its rail, and vertical VDD
+       and VSS straps in metal2 join every rail. zs_array is signed off as its own cell in both
+       configurations.
+     - ``signoff run signoff/col16.toml`` and ``signoff run signoff/col32.toml``, items zs_array drc, lvs
+       and pex
+     - run
+   * - T2
+     - The plan held the write margin at sf, taking sf for slow NMOS, but in this kit sf is fast NMOS with
+       slow PMOS. The extracted starting cell's write trip is 0.692 V at sf 1.62 V -40 C and 0.380 V at fs
+       1.62 V 125 C, so the pull-up would have been sized at the easier corner.
+     - medium
+     - The write margin is held at fs, 1.62 V, -40 and 125 C. A device-table test asserts the current
+       ordering of the corners (NMOS sf > tt > fs, PMOS fs > tt > sf).
+     - device-table test of that ordering, march bench at fs_hot
+     - not built yet (steps 2 and 6)
+   * - T3
+     - The seven corners do not bound the box. The starting cell's read SNM is 302 mV at sf 1.62 V 125 C,
+       34 mV under the least corner (336 mV at sf_cold), so a cell with less margin could pass every corner
+       and fail read_snm inside the box.
+     - high
+     - Each block's shortest bench runs once at the crossings (runs/crossings-NAME.md). ``make confirm``
+       covers the full box.
+     - runs/crossings-col16.md (the snm bench on the extracted zs_cell at the twenty crossings of the box)
+     - run
+   * - E1
+     - In a 16-row study (tt 1.8 V), two-inverter drivers much larger than their 1 to 4 fF loads drew 58 of
+       the 78 fJ that both reads share. The ratio then depended on the bench, 0.75 with the wordline cut at
+       SE and 0.40 on VDD alone, on either side of the 0.6 limit.
+     - high
+     - energy_ratio counts VDD's charge plus the charge that the drivers deliver into the column's control
+       inputs, and energy_ratio_with_drivers and energy_ratio_column are printed beside it. t_rwl is the
+       shortest pulse that meets the ratio with margin. No capacitance is added to RBL.
+     - read bench printing the three ratios, doc/energy-budget.md with the split and the ratio against t_rwl
+     - not built yet (step 5)
+   * - H1
+     - A bare HI node (precharge drain and latch gate, about 1 fF) was pushed up 290 mV by the PRE_N edge
+       and down 650 mV by SE through the latch's input device, while RBL (13.5 fF) barely moved. A read 0
+       then sees hundreds of mV of false input, which a trip bench with ideal input sources cannot show.
+     - high
+     - HI carries a drawn capacitance matched to RBL's. The trip bench drives INP and INN through the
+       column's capacitances, precharged and then released.
+     - trip bench on released inputs, read bench reading a 0 at tt and ss_hot, HI - RBL at SE in
+       doc/energy-budget.md
+     - not built yet (steps 4 and 5)
+   * - H2
+     - The latch needed 350 to 413 mV of swing in the column at 125 C against a static trip of 93 mV. The
+       node between N2 (gate on VDD) and N3 floated above VDD before SE (1.67 V at tt 1.62 V 125 C), so a
+       read 1 was read as 0.
+     - high
+     - The equal-input path is drawn so that no node floats before SE (in the baseline latch, N3's gate is
+       on OUTB). The sizer's bias is checked against the trip bench at 125 C.
+     - trip bench at ss_hot and fs_hot, read bench at the 125 C points
+     - not built yet (steps 4 and 5)
+   * - C1
+     - With a 121 um2 MiM and t_c of 300 ps, the least step ran from 43.4 mV (ss 1.62 V 125 C) to 148.7 mV
+       (ff 1.98 V -40 C). A ladder at fixed fractions of VDD missed at five of seven corners, by up to 381 mV.
+     - high
+     - The reference tracks. TOP is the precharge level, and BOT the level of a replica bitline with eight
+       conducting cells, the same load and the same pulse.
+     - compute bench at every corner with the drawn reference
+     - not built yet (step 7)
+   * - C2
+     - The tracking ladder was first measured with BOT through an ideal unity buffer, but a res_high_po
+       ladder hung on the replica discharges it during the compare window. A drawn OTA on BOT had an offset
+       of -20.6 mV (ss hot) to +38.5 mV (ff cold), more than a 30 mV step.
+     - high
+     - The ladder hangs straight on a four-group replica through a PMOS switch at its top, closed from the
+       end of the pulse to CSE. In a second study it held every corner (least margin 17.3 mV, replica rising
+       1.5 to 4.3 mV/ns). No ideal element stays.
+     - compute bench on the extracted column, tap levels printed at CSE
+     - not built yet (step 7)
+   * - C3
+     - One 8-cell replica carried 15.7 mV sigma in BOT - V(8) (40 samples, tt 1.62 V 125 C), and 2 of 40
+       samples put a threshold on the wrong side before any comparator offset. The least corner margin of
+       19.5 mV left room for a comparator sigma of only 6.5 mV.
+     - high
+     - The replica averages four groups on four times the load (BOT sigma 7.0 mV, from 11.4 mV with two),
+       and the comparators are sized for the margin left (sigma <= 5.8 mV). The rest has no fix in the plan.
+       The column's own V(8) sigma (12.2 mV) still put 1 of 40 samples wrong, and a self-ending pulse made
+       it worse (9 of 40, INL 0.65 LSB at ss cold, twice the energy). Every sample would be right only with
+       a read stack of about twice the area or a trim, which the cell sizing weighs against cell area.
+     - compute bench in 40 samples, thermometer_code row (stretch)
+     - not built yet (steps 7 and 8)
+   * - P1
+     - In a scratch Monte Carlo (tt 27 C), pair sigma of threshold difference was 4.31 mV at 4.0/0.50
+       (A_VT 4.3 mV um), 16.2 mV at 1.0/0.30 (6.3), 29.8 mV at 0.42/0.40 (8.6) and 84.0 mV at 0.42/0.15
+       (14.9), so one fitted A_VT is wrong by up to 3x. The latch's sigma (15.8 to 18.4 mV) was set by its
+       1.0/0.30 cross-coupled pairs, referred at about 0.7, not by its input pair (4.3 mV alone).
+     - medium
+     - The tables hold sigma at each geometry. The prediction takes every pair at its own geometry and refers
+       the cross-coupled pairs through the input pair's gain.
+     - offset sigma accuracy against 300 samples (runs/accuracy-NAME.md)
+     - not built yet (steps 2, 4 and 9)
+   * - L1
+     - The least-energy StrongARM-like latch that met the offset window spent 93 fJ a decision at tt 1.8 V,
+       52 fJ of it restoring its intermediate nodes. The 16-row column then reached 0.642 to 0.672 with the
+       wordline held to the precharge (0.81 to 0.83 cut at SE) and missed 0.6. 32 rows met it (0.508 to
+       0.531 held).
+     - high
+     - The sizer picks the least-energy latch that meets the window, starting from the paper's latch
+       without intermediate nodes. A third study drew it (N3's gate on OUTB, N4 on SE, N2 held off as
+       matching load) and met the window at 56 fJ a decision, with a 16-row ratio of 0.529 to 0.553 held to
+       the precharge (0.62 to 0.71 cut at SE). If no latch meets both rows at 16 rows, read0_energy_ratio
+       stays unmet with its best figure after three recorded attempts.
+     - trip rows, read bench and doc/energy-budget.md in both configurations
+     - not built yet (steps 4 and 5)
+   * - L2
+     - With the isolated latch, OUTB follows RBL through its pass device with a lag. SE at 71 ps after RWL
+       (150 mV on RBL at ss 1.62 V 125 C) misread eight read-1 cases in the column, one with 442 mV on RBL,
+       and the trip bench hid the lag because its input ramp ended 80 ps before SE. At sf 1.62 V -40 C the
+       nominal trip was 159 mV, over the window, where the swing rows (sampled at tt only) do not look.
+     - high
+     - t_se is sized on the column, on the swing at the latch node. The trip bench fires SE at the end of
+       its input ramp. The read bench and the crossings run the sf cold and ss points.
+     - read bench at ss_hot, ss_cold and sf_cold, runs/crossings-NAME.md
+     - not built yet (steps 4 and 5)

@@ -1,40 +1,61 @@
 # Khurel
 
 Khurel sizes a zero-sensitive SRAM column on SKY130 and proves each size by drawing, extracting and
-re-simulating the column. The column holds 7T cells (differential write port, one read bitline that stays
-precharged on a read 0), the DZS sense latch that reads equal inputs as 0, and a compute mode with up to
-eight read wordlines on a bitline loaded by a MiM capacitor, a resistor ladder and the latch reused as
-comparator. The plan is `Khurel: architecture`; the specification is the locked limits file of each
-configuration, `signoff/col16.limits.toml` and `signoff/col32.limits.toml`.
+re-simulating the column. The column holds 7T cells with a differential write port and one read bitline that
+stays precharged on a read 0, the DZS sense latch that reads equal inputs as 0, and a compute mode in which up
+to eight read wordlines discharge a bitline loaded by a MiM capacitor, compared against a resistor ladder by
+the same latch. The plan is `Khurel: architecture`. The specification is the locked limits file of each
+configuration (`signoff/col16.limits.toml` and `signoff/col32.limits.toml`).
 
-## The two commands
+## Running it
 
-    make          # the main job: build col16 (schematics, benches, Magic layout) and sign it off
-    make check    # the tests: pytest, every layout and netlist of col16 and col32 built from source,
-                  # signoff run on both, and the list of what is unmet (signoff/pending)
+You run Khurel from the root of this tree with two commands:
 
-Each installs what it needs first (`make setup`: the Python dependencies of pyproject.toml; khurel itself is
-never installed and runs from this tree with PYTHONPATH=src). Other targets: `make NAME=col32`, `schematic`,
-`benches`, `layout`, `designs` (copies the small generated views into designs/NAME/ for committing),
-`signoff`, `test`, `clean`.
+    make          # build col16 (schematics, benches, Magic layouts) and sign it off
+    make check    # the tests, every layout and netlist of col16 and col32 built from source, signoff run on
+                  # both, and the list of what is unmet (signoff/pending)
 
-## Tools it needs
+Each command first installs the Python dependencies of pyproject.toml into the Python that runs it, once. A
+stamp (build/setup.stamp) holds the install, so a second `make` does not reinstall. A pyproject.toml newer
+than the stamp, or `make clean`, installs again. Khurel itself is never installed and runs from this tree
+with PYTHONPATH=src.
 
-- `signoff`, the project's sign-off command: DRC, LVS, extraction, the benches on the extracted netlists, and
-  the limits. Only its last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every open item is
-  on signoff/pending, which CI prints.
-- xschem, ngspice, Magic, Netgen and KLayout, with the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with numpy, scipy and spicelib; pytest for the tests.
+Other targets are `make NAME=col32`, `schematic`, `benches`, `layout`, `designs` (which copies the small
+generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
+
+## Tools
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches on the extracted netlists, and the limits |
+| xschem, ngspice, Magic, Netgen, KLayout | schematics, simulation, layout and the checks that signoff runs |
+| the sky130A PDK under `$PDK_ROOT` | device models, rules and the xschem symbols |
+| Python 3.11 with numpy, scipy, spicelib and pytest | the tool and its tests (installed by `make`) |
+
+Only the last line `SIGNOFF PASS` of `signoff run` means signed off. `SIGNOFF OPEN` means that every open
+item is on signoff/pending, which `make check` prints.
+
+## Cells
+
+| cell | contents | ports |
+|---|---|---|
+| `zs_cell` | 7T bitcell with its own p-tap and n-tap rows | RBL RWL WBL WBLB WWL Q QB VDD VSS |
+| `zs_array` | the configuration's rows of zs_cell, every second row mirrored so that neighbours share a tap row, with metal2 VDD and VSS straps joining every rail | RBL WBL WBLB RWL[rows-1:0] WWL[rows-1:0] VDD VSS |
+
+Each cell has a module under src/khurel/cells/ (ports, schematic, benches) and a Magic Tcl proc under
+src/khurel/layout/. doc/cell-taps.md explains how the rows share their taps. doc/design_review.rst holds the
+findings of the design review with the test or run that covers each.
 
 ## Results
 
 | figure | col16 | col32 | limit | run |
 |---|---|---|---|---|
-| read SNM, worst of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | >= 120 mV | CI run of 2026-12-23 on commit 1a1170e, runs/ci-time.md |
-| read SNM, worst of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 270.8 mV at 125 C | 270.8 mV at 125 C | >= 120 mV | CI run of 2026-12-23 |
-| zs_cell area (stretch) | 17.95 um2 | 17.95 um2 | <= 10 um2 | CI run of 2026-12-23 |
+| read SNM, least of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | at least 120 mV | `signoff run` of both configurations in the CI run of 2026-12-24 (runs/ci-time.md) |
+| read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 282.8 mV at 125 C | 282.8 mV at 125 C | at least 120 mV | the same run |
+| read SNM, least of the 20 crossings of the box | 302.4 mV at sf, 1.62 V, 125 C | not run | at least 120 mV | run of 2026-12-24 in runs/crossings-col16.md |
+| zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | the same run |
+| zs_cell area (stretch) | 17.95 um2 | 17.95 um2 | at most 10 um2 | the same run |
 
-Both configurations still use the starting sizes of their configuration files (the same cell in both), so
-their cell figures agree; sizing from device tables comes with the next issues.
-
+Both configurations still use the starting sizes of their configuration files, so their cell figures agree.
+The cell takes 16.03 um2 in zs_array, where each tap row is shared by two cells (doc/cell-taps.md).
 Everything else of the specification is not built yet and stands on signoff/pending with its reason.

@@ -125,7 +125,8 @@ finding, no test".
        which need one, fail.
      - high
      - khurel.xschem netlists with ``-n -s -q -x`` and top_subckt set.
-     - ``tests/test_project.py::test_zs_cell_netlist_is_one_subckt_in_plan_order``
+     - ``tests/test_project.py::test_zs_cell_netlist_is_one_subckt_in_plan_order`` and
+       ``::test_zs_array_netlist_is_one_subckt_with_the_configured_rows``
      - run
    * - R11
      - zs_column had no port for the compute pulse of the replica bitline. The replica could not fall with

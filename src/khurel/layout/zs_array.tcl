@@ -1,6 +1,7 @@
 # zs_array layout
 
 namespace eval zs_array {
+    namespace import ::khurel::*
     variable rule
     array set rule {
         strap_w  0.40
@@ -8,22 +9,6 @@ namespace eval zs_array {
         edge     0.30
         via      0.26
     }
-}
-
-# Convert um to Magic internal units (5 nm)
-proc zs_array::nm {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc zs_array::rect {layer x1 y1 x2 y2} {
-    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
-    paint $layer
-}
-
-proc zs_array::pin {name layer x1 y1 x2 y2 index} {
-    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
-    label $name c $layer
-    port make $index
 }
 
 # Return the centre of a port label of a saved cell in um. Read from the .mag file, because findlabel

@@ -1,6 +1,7 @@
 # zs_cell layout
 
 namespace eval zs_cell {
+    namespace import ::khurel::*
     variable rule
     array set rule {
         licon      0.17
@@ -31,21 +32,11 @@ namespace eval zs_cell {
 # licon.8 and 8a, pc_diff licon.14, pc_pdiff licon.9 with psdm.5a, li_enc li.5, m1_pad m1.4 and m1.5 with
 # via.4a and via.5a
 
-# Convert um to Magic internal units (5 nm)
-proc zs_cell::nm {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
 # Round up to the manufacturing grid
 proc zs_cell::up {x} {
     variable rule
     set g $rule(grid)
     return [expr {ceil($x / $g - 1e-6) * $g}]
-}
-
-proc zs_cell::rect {layer x1 y1 x2 y2} {
-    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
-    paint $layer
 }
 
 # Draw a contact column, as many cuts at 0.34 um pitch as fit in h
@@ -102,12 +93,6 @@ proc zs_cell::taprow {tap contact x0 x1 y0 y1 width} {
         rect $contact $x $yc0 [expr {$x + $c}] $yc1
         rect mcon $x $yc0 [expr {$x + $c}] $yc1
     }
-}
-
-proc zs_cell::pin {name layer x1 y1 x2 y2 index} {
-    box [nm $x1] [nm $y1] [nm $x2] [nm $y2]
-    label $name c $layer
-    port make $index
 }
 
 proc zs_cell::draw {sizes} {

@@ -50,7 +50,7 @@ findings of the design review with the test or run that covers each.
 
 | figure | col16 | col32 | limit | run |
 |---|---|---|---|---|
-| read SNM, least of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | at least 120 mV | `signoff run` of both configurations in the CI run of 2026-12-24 (runs/ci-time.md) |
+| read SNM, least of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | at least 120 mV | `signoff run` of both configurations in the CI run of 2026-12-24 on commit 84730fd (runs/ci-time.md) |
 | read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 282.8 mV at 125 C | 282.8 mV at 125 C | at least 120 mV | the same run |
 | read SNM, least of the 20 crossings of the box | 302.4 mV at sf, 1.62 V, 125 C | not run | at least 120 mV | run of 2026-12-24 in runs/crossings-col16.md |
 | zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | the same run |

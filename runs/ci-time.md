@@ -1,13 +1,53 @@
 # CI time
 
-Budget: `Khurel: architecture`, section 8 (whole .ci/run 49 min on 2 cores; the specification's ceiling is 60).
+The budget is that of `Khurel: architecture`, section 8: the whole .ci/run in 49 min on two cores, against the
+specification's ceiling of 60 min. Each run below is a clean clone in a folder with a copy of shared/ beside
+it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core machine pinned to cores 0
+and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
+memory from GNU time.
+
+## Run of 2026-12-24: issue 'Repairs from the first review'
+
+Commit 84730fd. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on
+signoff/pending.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present, Python packages already installed) | under 1 s | 3 min |
+| pytest (148 tests) | 12 s | 5 min |
+| schematics, benches and layouts of col16 and col32 (zs_cell and zs_array) | 7 s | 8 min |
+| signoff run col16 (drc, lvs, pex of zs_cell and zs_array, rebuilt, lock; snm bench: 7 corners + 80 mismatch runs) | 40 s | 20 min |
+| signoff run col32 (the same, zs_array of 32 rows) | 37 s | 13 min |
+| whole .ci/run | 1 min 36 s | 49 min |
+
+Peak memory was 0.4 GB. The run's figures (build/signoff/NAME/report.json of the clone) are read SNM 336.1 mV
+at sf_cold and 282.78 mV in the worst mismatch sample in both configurations, zs_cell 17.95 um2, and zs_array
+361.98 um2 (col16) and 721.52 um2 (col32). The mismatch figure was 270.8 mV before the cell was redrawn. The
+extracted devices of zs_cell are the same as before but are listed in another order, and the bitlines' wiring
+capacitances are slightly smaller because the bitlines now end at the abutment box.
+
+No device tables, sizing, column, sense latch or compute bench exist yet, and no fault is planted, so the
+budget's larger items are not run.
+
+## Main job on a fresh machine
+
+These runs stand for a new user. Each was a clean clone of commit 84730fd with a copy of shared/ beside it, in
+a new virtual environment (`python3 -m venv`, which holds none of the project's packages) put first on PATH,
+with an empty HOME (so pip had no cache), on two cores (`taskset -c 4,5`).
+
+| command | time | exit | last lines |
+|---|---|---|---|
+| `make` | 1 min 1 s, the pip install of numpy, scipy, spicelib and pytest included | 0 | `SIGNOFF OPEN col16 (not signed off): 5 passed; open: spec; not applicable: lef, goals, faults`, then make's `Leaving directory` line |
+| `make check` | 1 min 35 s, the pip install included | 0 | the rows of signoff/pending, after `SIGNOFF OPEN` for col16 and col32 and `148 passed` from pytest |
+
+After `make check`, `make -n` in the same clone lists no pip install, because build/setup.stamp is newer than
+pyproject.toml. An earlier pair of runs of the same kind on commit 31ba7e8 gave `make` in 52 s and
+`make check` in 1 min 30 s, both with exit 0.
 
 ## Run of 2026-12-23: issue 'The bitcell through layout and sign-off in CI'
 
-A clean clone of commit 1a1170e in a folder beside shared/, run as
-`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on this session's machine (8 cores, pinned to cores 0
-and 1). Stage times from the time stamps that .ci/run and `make check` print; the whole and the peak memory
-from GNU time. Exit 0; both configurations SIGNOFF OPEN, lock PASS, every open item on signoff/pending.
+Commit 1a1170e. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item on
+signoff/pending.
 
 | stage | time | budget (2 cores) |
 |---|---|---|

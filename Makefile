@@ -10,7 +10,7 @@ STAMP := build/setup.stamp
 .PHONY: all col16 col32 setup config schematic benches layout build designs signoff test check clean
 
 # Main job
-all: $(STAMP) $(NAME)
+all: $(NAME)
 
 col16 col32: $(STAMP)
 	$(MAKE) NAME=$@ build signoff
@@ -43,7 +43,7 @@ layout: config
 build: schematic benches layout
 
 # Copy small views into designs/NAME
-designs: $(STAMP) schematic benches
+designs: schematic benches
 	$(KHUREL) designs $(CONFIG)
 
 signoff: $(STAMP)

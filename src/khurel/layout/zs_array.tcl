@@ -8,6 +8,7 @@ namespace eval zs_array {
         strap_sp 0.20
         edge     0.30
         via      0.26
+        rail     0.29
     }
 }
 
@@ -67,7 +68,7 @@ proc zs_array::draw {params} {
         set y [expr {$seam * $pitch}]
         set x [expr {$seam % 2 ? $xVDD : $xVSS}]
         set cx [expr {$x + $rule(strap_w) / 2.0}]
-        rect metal1 $x [expr {$y - 0.145}] 0.10 [expr {$y + 0.145}]
+        rect metal1 $x [expr {$y - $rule(rail) / 2.0}] 0.10 [expr {$y + $rule(rail) / 2.0}]
         rect via1 [expr {$cx - $half}] [expr {$y - $half}] [expr {$cx + $half}] [expr {$y + $half}]
     }
 

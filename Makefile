@@ -7,7 +7,7 @@ export PYTHONPATH := src
 KHUREL := $(PYTHON) -m khurel
 STAMP := build/setup.stamp
 
-.PHONY: all col16 col32 setup config schematic benches layout build designs signoff test check clean
+.PHONY: all col16 col32 setup config tables schematic benches layout build designs signoff test check clean
 
 # Main job
 all: $(NAME)
@@ -31,6 +31,9 @@ $(STAMP): pyproject.toml
 config: $(STAMP)
 	$(KHUREL) check $(CONFIG)
 
+tables: config
+	$(KHUREL) tables $(CONFIG)
+
 schematic: config
 	$(KHUREL) schematic $(CONFIG)
 
@@ -40,7 +43,7 @@ benches: config
 layout: config
 	$(KHUREL) layout $(CONFIG)
 
-build: schematic benches layout
+build: tables schematic benches layout
 
 # Copy small views into designs/NAME
 designs: schematic benches

@@ -170,8 +170,8 @@ finding, no test".
      - medium
      - The write margin is held at fs, 1.62 V, -40 and 125 C. A device-table test asserts the current
        ordering of the corners (NMOS sf > tt > fs, PMOS fs > tt > sf).
-     - device-table test of that ordering, march bench at fs_hot
-     - not built yet (steps 2 and 6)
+     - device-table test of that ordering (tests/test_tables_kit.py), march bench at fs_hot
+     - ordering test run; march bench not built yet (step 6)
    * - T3
      - The seven corners do not bound the box. The starting cell's read SNM is 302 mV at sf 1.62 V 125 C,
        34 mV under the least corner (336 mV at sf_cold), so a cell with less margin could pass every corner

@@ -30,15 +30,36 @@ RANGES = {
     "temperature.temp_max_c": (-40, 125, 0.1),
     "rows": (8, 256, 1),
     "compute_rows": (2, 8, 1),
-    "cell.pd_w_um": (0.36, 100.0, 0.001),
-    "cell.pd_l_um": (0.15, 100.0, 0.001),
-    "cell.wa_w_um": (0.36, 100.0, 0.001),
-    "cell.wa_l_um": (0.15, 100.0, 0.001),
-    "cell.ra_w_um": (0.36, 100.0, 0.001),
-    "cell.ra_l_um": (0.15, 100.0, 0.001),
+    "cell.pd_w_um": (0.42, 100.0, 0.001),
+    "cell.pd_l_um": (0.15, 20.0, 0.001),
+    "cell.wa_w_um": (0.42, 100.0, 0.001),
+    "cell.wa_l_um": (0.15, 20.0, 0.001),
+    "cell.ra_w_um": (0.42, 100.0, 0.001),
+    "cell.ra_l_um": (0.15, 20.0, 0.001),
     "cell.pu_w_um": (0.42, 100.0, 0.001),
-    "cell.pu_l_um": (0.15, 100.0, 0.001),
+    "cell.pu_l_um": (0.15, 20.0, 0.001),
+    "grid.bias_step_v": (0.01, 0.1, 0.001),
+    "grid.mismatch_pairs": (20, 200, 1),
 }
+
+# Give each list's range as (lo, hi, step past either end), stepping lengths by the 5 nm grid
+LISTS = {
+    "grid.nmos_w_um": (0.42, 100.0, 0.005),
+    "grid.nmos_l_um": (0.15, 20.0, 0.005),
+    "grid.pmos_w_um": (0.42, 100.0, 0.005),
+    "grid.pmos_l_um": (0.15, 20.0, 0.005),
+    "grid.vsb_v": (0.0, 1.98, 0.001),
+    "grid.mismatch_w_um": (0.42, 100.0, 0.005),
+    "grid.mismatch_l_um": (0.15, 20.0, 0.005),
+    "grid.mim_side_um": (1.0, 100.0, 0.005),
+    "grid.res_w_um": (0.35, 10.0, 0.005),
+    "grid.res_l_um": (0.5, 1000.0, 0.005),
+}
+LENGTHS = [key for key in LISTS if key.endswith("_um")]
+
+# Name the transistor bins of the combined models
+MODELS = Path("sky130A", "libs.tech", "combined", "continuous", "models_fet.spice")
+DEVICES = (("nfet_01v8", "nmos", "nshort_model."), ("pfet_01v8", "pmos", "pshort_model."))
 
 # Group the min, nom and max keys
 TRIPLES = (
@@ -52,6 +73,8 @@ def toml_value(value):
         return "true" if value else "false"
     if isinstance(value, str):
         return json.dumps(value)
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(entry) for entry in value) + "]"
     return repr(value)
 
 
@@ -90,6 +113,31 @@ def fails_naming(path, key):
     return message
 
 
+def entries(key):
+    """Return the col16 list at dotted key."""
+    section, sub = key.split(".")
+    with (CONFIGS / "col16.toml").open("rb") as f:
+        return list(tomllib.load(f)[section][sub])
+
+
+def replaced(key, index, value):
+    changed = entries(key)
+    changed[index] = value
+    return changed
+
+
+def model_bins(device, prefix):
+    """Return (lmin, lmax, wmin, wmax) in um of each bin of the device's subcircuit in the combined models."""
+    text = (Path(os.environ["PDK_ROOT"]) / MODELS).read_text()
+    body = re.search(rf"^\.subckt\s+sky130_fd_pr__{device}\s.*?^\.ends", text, re.M | re.S | re.I).group(0)
+    bins = []
+    for model in re.split(r"(?=^\.model\s)", body, flags=re.M)[1:]:
+        assert model.split()[1].startswith(prefix), model.split()[1]
+        bins.append(tuple(float(re.search(rf"\b{name}\s*=\s*(\S+)", model, re.I).group(1)) * 1e6
+                          for name in ("lmin", "lmax", "wmin", "wmax")))
+    return bins
+
+
 def listing(folder):
     return sorted((str(p.relative_to(folder)), p.stat().st_size, p.stat().st_mtime_ns) for p in folder.rglob("*"))
 
@@ -102,6 +150,9 @@ def test_col16_reads_back():
     assert cfg.supply == {"vdd_nom_v": 1.8, "vdd_min_v": 1.62, "vdd_max_v": 1.98}
     assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
     assert cfg.cell["pd_w_um"] == 0.84 and cfg.cell["pu_w_um"] == 0.42 and cfg.cell["ra_l_um"] == 0.15
+    assert cfg.grid["nmos_l_um"] == (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
+    assert cfg.grid["mim_side_um"] == (5.0, 10.0, 20.0) and cfg.grid["vsb_v"][0] == 0
+    assert cfg.grid["bias_step_v"] == 0.05 and cfg.grid["mismatch_pairs"] == 200
     assert cfg.path == CONFIGS / "col16.toml"
     assert cfg.pdk_dir == Path(os.environ["PDK_ROOT"]) / "sky130A"
 
@@ -113,12 +164,30 @@ def test_col32_reads_back():
     assert cfg.temperature["temp_max_c"] == 125 and cfg.cell["wa_w_um"] == 0.42
 
 
+def test_both_configurations_share_one_grid():
+    grids = [load(CONFIGS / f"{name}.toml").grid for name in ("col16", "col32")]
+    assert dict(grids[0]) == dict(grids[1])
+    assert list(grids[0]) == list(config.KEYS["grid"])
+
+
+def test_grid_lists_are_tuples_of_floats():
+    grid = load(CONFIGS / "col16.toml").grid
+    for key in LISTS:
+        value = grid[key.split(".")[1]]
+        assert isinstance(value, tuple) and all(type(entry) is float for entry in value), key
+    assert type(grid["mismatch_pairs"]) is int
+
+
 def test_config_is_read_only():
     cfg = load(CONFIGS / "col16.toml")
     with pytest.raises(dataclasses.FrozenInstanceError):
         cfg.rows = 32
     with pytest.raises(TypeError):
         cfg.supply["vdd_nom_v"] = 1.2
+    with pytest.raises(TypeError):
+        cfg.grid["vsb_v"] = (0.0, 0.5)
+    with pytest.raises(TypeError):
+        cfg.grid["vsb_v"][0] = 0.1
 
 
 def test_every_key_of_the_real_files_is_required():
@@ -170,6 +239,108 @@ def test_min_above_nom_or_nom_above_max_fails(tmp_path, overrides, key):
     assert "_nom_" in message
 
 
+# Check the grid lists
+
+@pytest.mark.parametrize("key", LISTS)
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_list_limit_passes_and_just_past_fails(tmp_path, key, end):
+    lo, hi, step = LISTS[key]
+    index = 0 if end == "lo" else len(entries(key)) - 1
+    limit, past = (lo, lo - step) if end == "lo" else (hi, hi + step)
+
+    # Pass at the limit, fail past it
+    assert load(write_case(tmp_path, {key: replaced(key, index, limit)})).grid[key.split(".")[1]][index] == limit
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, index, past)}), f"{key}[{index}]")
+    assert "outside" in message
+
+
+@pytest.mark.parametrize("key", ["grid.mismatch_w_um", "grid.mismatch_l_um"])
+@pytest.mark.parametrize("tight", ["nmos", "pmos"])
+@pytest.mark.parametrize("end", ["lo", "hi"])
+def test_mismatch_sizes_keep_inside_both_devices(tmp_path, monkeypatch, key, tight, end):
+    # Loosen one device's limit at one end and keep the other's, so that only the tighter limit refuses
+    dimension = key[-4]
+    limits = config.KITS["sky130"]["limits"]
+    loose = "pmos" if tight == "nmos" else "nmos"
+    lo, hi = limits[f"{tight}_{dimension}_um"]
+    if end == "lo":
+        monkeypatch.setitem(limits, f"{loose}_{dimension}_um", (lo - 0.05, hi))
+        index, limit, past = 0, lo, lo - 0.005
+    else:
+        monkeypatch.setitem(limits, f"{loose}_{dimension}_um", (lo, hi * 2))
+        index, limit, past = len(entries(key)) - 1, hi, hi + 0.005
+
+    # Pass at the tighter limit, fail just past it
+    load(write_case(tmp_path, {key: replaced(key, index, limit)}))
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, index, past)}), f"{key}[{index}]")
+    assert "outside" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+def test_unsorted_list_fails(tmp_path, key):
+    swapped = entries(key)
+    swapped[0], swapped[1] = swapped[1], swapped[0]
+    message = fails_naming(write_case(tmp_path, {key: swapped}), f"{key}[1]")
+    assert "must be above" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+def test_repeated_entry_fails(tmp_path, key):
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, 1, entries(key)[0])}), f"{key}[1]")
+    assert "must be above" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+def test_shortest_list_passes_and_one_entry_fewer_fails(tmp_path, key):
+    fewest = config.SHORTEST[key]
+    assert len(load(write_case(tmp_path, {key: entries(key)[:fewest]})).grid[key.split(".")[1]]) == fewest
+    message = fails_naming(write_case(tmp_path, {key: entries(key)[:fewest - 1]}), key)
+    assert "at least" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+def test_empty_list_fails(tmp_path, key):
+    message = fails_naming(write_case(tmp_path, {key: []}), key)
+    assert "at least" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+@pytest.mark.parametrize("kind", ["string", "boolean", "array"])
+def test_list_entry_of_wrong_type_fails(tmp_path, key, kind):
+    entry = entries(key)[1]
+    wrong = {"string": str(entry), "boolean": True, "array": [entry]}[kind]
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, 1, wrong)}), f"{key}[1]")
+    assert "must be a number" in message
+
+
+@pytest.mark.parametrize("key", LISTS)
+def test_list_given_as_a_value_fails(tmp_path, key):
+    message = fails_naming(write_case(tmp_path, {key: entries(key)[0]}), key)
+    assert "must be an array" in message
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf")])
+def test_nan_and_inf_list_entries_fail(tmp_path, value):
+    fails_naming(write_case(tmp_path, {"grid.res_l_um": [5.0, value]}), "grid.res_l_um[1]")
+
+
+@pytest.mark.parametrize("first", [0.001, 0.3])
+def test_vsb_not_starting_at_zero_fails(tmp_path, first):
+    message = fails_naming(write_case(tmp_path, {"grid.vsb_v": [first, 0.6, 0.9]}), "grid.vsb_v[0]")
+    assert "must be 0" in message
+
+
+@pytest.mark.parametrize("key", LENGTHS)
+def test_list_length_off_the_grid_fails(tmp_path, key):
+    # Step 0.0025 um past a grid point, then a whole 0.005 um
+    entry = entries(key)[1]
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, 1, entry + 0.0025)}), f"{key}[1]")
+    assert "grid" in message
+    assert load(write_case(tmp_path, {key: replaced(key, 1, entry + 0.005)})).grid[key.split(".")[1]][1] > entry
+
+
+# Check sizes on the grid
+
 @pytest.mark.parametrize("value", [0.4225, 0.4275])
 def test_size_off_the_grid_fails(tmp_path, value):
     # Step 0.0025 um either side of 0.425 um, a grid point
@@ -190,16 +361,31 @@ def test_rows_equal_to_compute_rows_passes(tmp_path):
     assert load(write_case(tmp_path, {"rows": 8, "compute_rows": 8})).rows == 8
 
 
-def test_bounds_match_the_kits_model_bins():
-    spice = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_pr" / "spice"
+def test_bounds_lie_inside_the_kits_model_bins():
     limits = config.KITS["sky130"]["limits"]
-    bin_line = re.compile(r"lmin\s*=\s*(\S+)\s+lmax\s*=\s*(\S+)\s+wmin\s*=\s*(\S+)\s+wmax\s*=\s*(\S+)")
-    for device, mos in (("nfet_01v8", "nmos"), ("pfet_01v8", "pmos")):
-        text = (spice / f"sky130_fd_pr__{device}__tt.pm3.spice").read_text()
-        bins = [[float(x) * 1e6 for x in m] for m in bin_line.findall(text)]
-        assert bins
-        assert limits[f"{mos}_l_um"] == pytest.approx((min(b[0] for b in bins), max(b[1] for b in bins)))
-        assert limits[f"{mos}_w_um"] == pytest.approx((min(b[2] for b in bins), max(b[3] for b in bins)))
+    for device, mos, prefix in DEVICES:
+        bins = model_bins(device, prefix)
+        assert len(bins) > 1
+
+        # Start at the smallest bin, end below the largest, because ngspice refuses lmax and wmax themselves
+        l_lo, l_hi = limits[f"{mos}_l_um"]
+        w_lo, w_hi = limits[f"{mos}_w_um"]
+        assert l_lo == pytest.approx(min(b[0] for b in bins)) and l_hi < max(b[1] for b in bins)
+        assert w_lo == pytest.approx(min(b[2] for b in bins)) and w_hi < max(b[3] for b in bins)
+
+
+def test_every_grid_size_falls_in_exactly_one_bin():
+    limits = config.KITS["sky130"]["limits"]
+    for name in ("col16", "col32"):
+        grid = load(CONFIGS / f"{name}.toml").grid
+        for device, mos, prefix in DEVICES:
+            bins = model_bins(device, prefix)
+            sizes = [(w, l) for w in grid[f"{mos}_w_um"] for l in grid[f"{mos}_l_um"]]
+            sizes += [(w, l) for w in grid["mismatch_w_um"] for l in grid["mismatch_l_um"]]
+            sizes += [(w, l) for w in limits[f"{mos}_w_um"] for l in limits[f"{mos}_l_um"]]
+            for w, l in sizes:
+                found = [b for b in bins if b[0] <= l < b[1] and b[2] <= w < b[3]]
+                assert len(found) == 1, (name, device, w, l, found)
 
 
 # Check keys, types and files
@@ -208,12 +394,14 @@ def test_bounds_match_the_kits_model_bins():
     ({"colour": "red"}, "colour"),
     ({"supply.vdd_typ_v": 1.8}, "supply.vdd_typ_v"),
     ({"extra": {"a": 1}}, "extra"),
+    ({"grid.res_l_nm": [5000.0, 20000.0]}, "grid.res_l_nm"),
 ])
 def test_unknown_key_fails(tmp_path, overrides, key):
     fails_naming(write_case(tmp_path, overrides), key)
 
 
-@pytest.mark.parametrize("key", ["rows", "name", "kit", "temperature", "cell.ra_l_um", "supply.vdd_nom_v"])
+@pytest.mark.parametrize("key", ["rows", "name", "kit", "temperature", "cell.ra_l_um", "supply.vdd_nom_v", "grid",
+                                 "grid.res_l_um", "grid.mismatch_pairs"])
 def test_missing_key_fails(tmp_path, key):
     message = fails_naming(write_case(tmp_path, {key: DROP}), key)
     assert "missing" in message
@@ -229,14 +417,19 @@ def test_missing_key_fails(tmp_path, key):
     ({"name": 16}, "name"),
     ({"kit": 130}, "kit"),
     ({"rows": {"count": 16}}, "rows"),
+    ({"grid.mismatch_pairs": 200.0}, "grid.mismatch_pairs"),
+    ({"grid.mismatch_pairs": True}, "grid.mismatch_pairs"),
+    ({"grid.bias_step_v": "0.05"}, "grid.bias_step_v"),
+    ({"grid.bias_step_v": [0.05]}, "grid.bias_step_v"),
 ])
 def test_wrong_type_fails(tmp_path, overrides, key):
     message = fails_naming(write_case(tmp_path, overrides), key)
     assert "must be" in message
 
 
-def test_section_given_as_a_value_fails(tmp_path):
-    message = fails_naming(write_case(tmp_path, {"supply": 1.8}), "supply")
+@pytest.mark.parametrize("key, value", [("supply", 1.8), ("grid", [0.42, 0.55])])
+def test_section_given_as_a_value_fails(tmp_path, key, value):
+    message = fails_naming(write_case(tmp_path, {key: value}), key)
     assert "table" in message
 
 

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import benches, config, designs, layout, xschem
+from . import benches, config, designs, layout, tables, xschem
 
 
 def _layout(cfg, build_dir):
@@ -12,6 +12,7 @@ def _layout(cfg, build_dir):
 
 
 STAGES = {
+    "tables": tables.build,
     "schematic": xschem.build,
     "benches": benches.build,
     "layout": _layout,

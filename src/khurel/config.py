@@ -36,6 +36,34 @@ KEYS: dict[str, Any] = {
         "ra_w_um": ("number", "nmos_w_um"),
         "ra_l_um": ("number", "nmos_l_um"),
     },
+    "grid": {
+        "nmos_w_um": ("list", "nmos_w_um"),
+        "nmos_l_um": ("list", "nmos_l_um"),
+        "pmos_w_um": ("list", "pmos_w_um"),
+        "pmos_l_um": ("list", "pmos_l_um"),
+        "vsb_v": ("list", "vsb_v"),
+        "bias_step_v": ("number", "bias_step_v"),
+        "mismatch_w_um": ("list", ("nmos_w_um", "pmos_w_um")),
+        "mismatch_l_um": ("list", ("nmos_l_um", "pmos_l_um")),
+        "mismatch_pairs": ("int", "mismatch_pairs"),
+        "mim_side_um": ("list", "mim_side_um"),
+        "res_w_um": ("list", "res_w_um"),
+        "res_l_um": ("list", "res_l_um"),
+    },
+}
+
+# Give the fewest entries of each list
+SHORTEST = {
+    "grid.nmos_w_um": 2,
+    "grid.nmos_l_um": 2,
+    "grid.pmos_w_um": 2,
+    "grid.pmos_l_um": 2,
+    "grid.vsb_v": 2,
+    "grid.mismatch_w_um": 2,
+    "grid.mismatch_l_um": 2,
+    "grid.mim_side_um": 2,
+    "grid.res_w_um": 1,
+    "grid.res_l_um": 2,
 }
 
 # Order the min, nom and max keys
@@ -59,15 +87,24 @@ KITS: dict[str, dict[str, Any]] = {
             # Raise at least two rows, because one raised row is a plain read, and at most eight, one for each
             # comparator (Khurel: architecture, section 2.1).
             "compute_rows": (2, 8),
-            # Take W and L from the extremes of the bins sky130_fd_pr__nfet_01v8__model.0-179 in
-            # $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__tt.pm3.spice. The ss, ff, sf
-            # and fs files give the same bounds.
-            "nmos_w_um": (0.36, 100.0),
-            "nmos_l_um": (0.15, 100.0),
-            # Take the PMOS bounds from sky130_fd_pr__pfet_01v8__model.0-107 in sky130_fd_pr__pfet_01v8__tt.pm3.spice
-            # of the same folder. The other corners give the same bounds.
+            # Keep W and L inside the bins nshort_model.* and pshort_model.* of sky130_fd_pr__nfet_01v8 and
+            # sky130_fd_pr__pfet_01v8 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the
+            # models that every simulation loads. Both devices start at W 0.42 um and L 0.15 um. Their bins end at
+            # L 20.2 um, which ngspice itself refuses, so L stops at 20 um. W stops at 100 um, a limit of this tool.
+            "nmos_w_um": (0.42, 100.0),
+            "nmos_l_um": (0.15, 20.0),
             "pmos_w_um": (0.42, 100.0),
-            "pmos_l_um": (0.15, 100.0),
+            "pmos_l_um": (0.15, 20.0),
+            # Bound the table sweeps
+            "vsb_v": (0.0, 1.98),
+            "bias_step_v": (0.01, 0.1),
+            # Hold at most 200 pairs, because one ngspice run holds one geometry's pairs and 400 instances of the
+            # kit's binned transistor already take about 330 MB.
+            "mismatch_pairs": (20, 200),
+            # Bound the passive structures
+            "mim_side_um": (1.0, 100.0),
+            "res_w_um": (0.35, 10.0),
+            "res_l_um": (0.5, 1000.0),
         },
         # Refuse sizes off the 5 nm manufacturing grid, because Magic's sky130A technology uses it as its internal
         # unit and cannot draw them as given.
@@ -89,7 +126,7 @@ class ConfigError(Exception):
 
 @dataclass(frozen=True)
 class Config:
-    """Checked configuration with read-only sections and float numbers."""
+    """Checked configuration with read-only sections, float numbers and lists as tuples."""
 
     path: Path
     pdk_dir: Path
@@ -100,6 +137,7 @@ class Config:
     supply: Mapping[str, float]
     temperature: Mapping[str, float]
     cell: Mapping[str, float]
+    grid: Mapping[str, Any]
 
 
 def load(path: Path | str) -> Config:
@@ -174,7 +212,9 @@ def _typed(path: Path, dotted: str, value: Any, want: str) -> Any:
         return value
     if want == "number" and isinstance(value, (int, float)) and not isinstance(value, bool):
         return float(value)
-    need = {"str": "a string", "int": "an integer", "number": "a number"}[want]
+    if want == "list" and isinstance(value, list):
+        return tuple(_typed(path, f"{dotted}[{index}]", entry, "number") for index, entry in enumerate(value))
+    need = {"str": "a string", "int": "an integer", "number": "a number", "list": "an array of numbers"}[want]
     raise ConfigError(path, dotted, f"must be {need}, not {_kind(value)} {value!r}")
 
 
@@ -206,19 +246,33 @@ def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[fl
         raise ConfigError(path, "rows", f"{values['rows']} is fewer than compute_rows {values['compute_rows']}")
 
     # Check the ranges
-    for key, spec in KEYS.items():
-        if isinstance(spec, dict):
-            for sub, (_, limit) in spec.items():
-                if limit is not None:
-                    _in_range(path, f"{key}.{sub}", values[key][sub], limits[limit])
-        elif spec[1] is not None:
-            _in_range(path, key, values[key], limits[spec[1]])
+    for dotted, value, limit in _flat(values):
+        if limit is not None:
+            names = (limit,) if isinstance(limit, str) else limit
+            bound = (max(limits[name][0] for name in names), min(limits[name][1] for name in names))
+            for where, entry in _entries(dotted, value):
+                _in_range(path, where, entry, bound)
 
     # Check the grid
-    for sub, value in values["cell"].items():
-        steps = value / grid_um
-        if abs(steps - round(steps)) > 1e-6:
-            raise ConfigError(path, f"cell.{sub}", f"{value:g} um is not on the kit's {grid_um:g} um grid")
+    for dotted, value, _ in _flat(values):
+        if dotted.endswith("_um"):
+            for where, entry in _entries(dotted, value):
+                steps = entry / grid_um
+                if abs(steps - round(steps)) > 1e-6:
+                    raise ConfigError(path, where, f"{entry:g} um is not on the kit's {grid_um:g} um grid")
+
+    # Check list length and order
+    for dotted, value, _ in _flat(values):
+        if isinstance(value, tuple):
+            fewest = SHORTEST[dotted]
+            if len(value) < fewest:
+                raise ConfigError(path, dotted, f"needs at least {fewest} entries, but has {len(value)}")
+            for index in range(1, len(value)):
+                if not value[index] > value[index - 1]:
+                    raise ConfigError(path, f"{dotted}[{index}]", f"is {value[index]:g}, but must be above "
+                                                                  f"{dotted}[{index - 1}] ({value[index - 1]:g})")
+    if values["grid"]["vsb_v"][0] != 0:
+        raise ConfigError(path, "grid.vsb_v[0]", f"is {values['grid']['vsb_v'][0]:g}, but must be 0")
 
     # Check min, nom and max order
     for section, lo_key, nom_key, hi_key in ORDERED:
@@ -227,6 +281,22 @@ def _check_ranges(path: Path, values: dict[str, Any], limits: dict[str, tuple[fl
             raise ConfigError(path, f"{section}.{lo_key}", f"{lo:g} is above {section}.{nom_key} {nom:g}")
         if nom > hi:
             raise ConfigError(path, f"{section}.{hi_key}", f"{hi:g} is below {section}.{nom_key} {nom:g}")
+
+
+def _flat(values: dict[str, Any]) -> list[tuple[str, Any, Any]]:
+    flat = []
+    for key, spec in KEYS.items():
+        if isinstance(spec, dict):
+            flat += [(f"{key}.{sub}", values[key][sub], limit) for sub, (_, limit) in spec.items()]
+        else:
+            flat.append((key, values[key], spec[1]))
+    return flat
+
+
+def _entries(dotted: str, value: Any) -> list[tuple[str, Any]]:
+    if isinstance(value, tuple):
+        return [(f"{dotted}[{index}]", entry) for index, entry in enumerate(value)]
+    return [(dotted, value)]
 
 
 def _in_range(path: Path, dotted: str, value: float, limit: tuple[float, float]) -> None:

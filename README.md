@@ -11,7 +11,7 @@ configuration (`signoff/col16.limits.toml` and `signoff/col32.limits.toml`).
 
 You run Khurel from the root of this tree with two commands:
 
-    make          # build col16 (schematics, benches, Magic layouts) and sign it off
+    make          # build col16 (device tables, schematics, benches, Magic layouts) and sign it off
     make check    # the tests, every layout and netlist of col16 and col32 built from source, signoff run on
                   # both, and the list of what is unmet (signoff/pending)
 
@@ -20,8 +20,12 @@ stamp (build/setup.stamp) holds the install, so a second `make` does not reinsta
 than the stamp, or `make clean`, installs again. Khurel itself is never installed and runs from this tree
 with PYTHONPATH=src.
 
-Other targets are `make NAME=col32`, `schematic`, `benches`, `layout`, `designs` (which copies the small
-generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
+Other targets are `make NAME=col32`, `tables`, `schematic`, `benches`, `layout`, `designs` (which copies the
+small generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
+
+`make tables` simulates the kit's transistors, mismatch pairs, MiM capacitor and res_high_po resistor over
+the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs, 83 s on
+two cores in the run of 2026-12-24). doc/device-tables.md describes them and how you read them.
 
 ## Tools
 

@@ -76,3 +76,9 @@ def test_raw_file_can_be_dropped(tmp_path):
     ngspice.run(Job(tmp_path / "drop", "* a\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"), keep_raw=False)
     assert not (tmp_path / "drop" / "run.raw").exists()
     assert (tmp_path / "drop" / "run.log").exists()
+
+
+def test_missing_simulator_fails_naming_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice._Simulator, "spice_exe", [str(tmp_path / "absent-ngspice")])
+    with pytest.raises(NgspiceError, match="lost.run.sp: ngspice could not be started"):
+        ngspice.run(Job(tmp_path / "lost", "* a\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"))

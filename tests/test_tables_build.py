@@ -41,6 +41,13 @@ def test_plan_covers_the_supply_with_the_bias_axis():
     assert bias[0] == 0 and bias[-1] == pytest.approx(2.0) and len(bias) == 41
 
 
+def test_both_configurations_share_one_plan():
+    # col32 runs at 1.62 V only, and must still find the tables that col16 built
+    plans = [tables.plan(config.load(ROOT / "configs" / f"{name}.toml")) for name in ("col16", "col32")]
+    assert plans[0] == plans[1]
+    assert plans[0]["vdd_nom_v"] == 1.8
+
+
 def test_build_writes_tables_that_open(built):
     folder, lines = built
     found = Tables(folder / "tables")

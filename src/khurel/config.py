@@ -109,6 +109,8 @@ KITS: dict[str, dict[str, Any]] = {
         # Refuse sizes off the 5 nm manufacturing grid, because Magic's sky130A technology uses it as its internal
         # unit and cannot draw them as given.
         "grid_um": 0.005,
+        # Bias the shared device tables' mismatch pairs at the kit's nominal supply
+        "vdd_nom_v": 1.8,
     },
 }
 

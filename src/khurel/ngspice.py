@@ -12,6 +12,7 @@ from typing import Any, Callable
 
 import numpy as np
 from spicelib import RawRead
+from spicelib.sim.simulator import SpiceSimulatorError
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 # Start-up lines of every run
@@ -84,7 +85,10 @@ def run(job: Job, keep_raw: bool = True) -> dict[str, np.ndarray]:
     deck.write_text(job.deck)
 
     # Run without a time limit; the deck's own iteration counts bound it
-    code = _Simulator.run(deck.name, cwd=folder, exe_log=True)
+    try:
+        code = _Simulator.run(deck.name, cwd=folder, exe_log=True)
+    except (SpiceSimulatorError, OSError) as error:
+        raise NgspiceError(f"{deck}: ngspice could not be started ({error})") from None
     log = ""
     for path in (folder / f"{job.name}.log", folder / f"{job.name}.exe.log"):
         if path.is_file():

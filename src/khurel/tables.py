@@ -16,7 +16,7 @@ from typing import Any, Iterable
 
 import numpy as np
 
-from . import ngspice
+from . import config, ngspice
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -50,15 +50,19 @@ class TableError(RuntimeError):
 def plan(cfg) -> dict[str, Any]:
     """Return what the tables of this configuration are made from."""
     grid = dict(cfg.grid)
+    kit = config.KITS[cfg.kit]
     step = grid["bias_step_v"]
-    top = math.ceil(cfg.supply["vdd_max_v"] / step - 1e-9) * step
+
+    # Sweep to the kit's highest supply and bias the pairs at its nominal one, so that every configuration of
+    # the same grid shares the tables
+    top = math.ceil(kit["limits"]["vdd_v"][1] / step - 1e-9) * step
     sources = [Path(__file__), Path(ngspice.__file__)]
     return {
         "format": FORMAT,
         "pdk": f"$PDK_ROOT/{cfg.pdk_dir.name}",
         "grid": {key: list(value) if isinstance(value, tuple) else value for key, value in grid.items()},
         "temps": [cfg.temperature[key] for key in ("temp_min_c", "temp_nom_c", "temp_max_c")],
-        "vdd_nom_v": cfg.supply["vdd_nom_v"],
+        "vdd_nom_v": kit["vdd_nom_v"],
         "bias_v": [round(step * index, 9) for index in range(round(top / step) + 1)],
         "sources": hashlib.sha256(b"".join(path.read_bytes() for path in sources)).hexdigest(),
     }

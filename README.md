@@ -24,8 +24,9 @@ Other targets are `make NAME=col32`, `tables`, `schematic`, `benches`, `layout`,
 small generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
 
 `make tables` simulates the kit's transistors, mismatch pairs, MiM capacitor and res_high_po resistor over
-the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs, 83 s on
-two cores in the run of 2026-12-24). doc/device-tables.md describes them and how you read them.
+the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs, 78 s on
+two cores in a clean clone of commit 52a7277, the install check included). doc/device-tables.md describes
+them and how you read them.
 
 ## Tools
 

@@ -100,8 +100,8 @@ W x L plate inside the measured sides. res_high_po is fitted at each width as R 
 | corner | Ca (fF/um2) | dw (um) | r at W 0.35 um, 27 C (ohm/um) | r at W 1.41 um, 27 C (ohm/um) | sheet at W 1.41 um, -40 / 27 / 125 C (ohm/sq) |
 |---|---|---|---|---|---|
 | low | 1.780 | 0.055 | 848.0 | 196.3 | 268.9 / 276.8 / 293.8 |
-| nom | 2.000 | 0.150 | 994.9 | 230.3 | 315.4 / 324.7 / 344.7 |
-| high | 2.230 | 0.245 | 1132.7 | 262.2 | 359.1 / 369.7 / 392.4 |
+| nom | 2.000 | 0.150 | 994.9 | 230.3 | 315.5 / 324.7 / 344.7 |
+| high | 2.230 | 0.245 | 1132.7 | 262.2 | 359.2 / 369.7 / 392.4 |
 
 The MiM model has no temperature term, so its figures hold at every temperature.
 
@@ -131,5 +131,7 @@ over 100 seeds, gives a threshold sigma of 10.30 mV against the fit's 9.81 mV (N
 against 24.40 mV (PMOS 0.6/0.2 um). The test also asserts the corner ordering of the current (NMOS sf > tt >
 fs, PMOS fs > tt > sf), the MiM density against 2 fF/um2 and the res_high_po sheet against 325 ohm/sq.
 
-The figures on this page come from the `make tables` run of 2026-12-24 (71 runs, 83 s on two cores) and
-from one pytest run of tests/test_tables_kit.py on the same day, both on the commit that added this page.
+The figures on this page come from the tables that the CI run of commit 52a7277 built on 2026-12-24, read
+with that commit's reader, and from one pytest run of tests/test_tables_kit.py on the same day. A build of
+the same tables in a clean clone of 52a7277 took 78 s on two cores (71 runs). An earlier local build, made
+while commit 849c807 was written, gave the same sweeps, pair sigmas and passives to the last bit.

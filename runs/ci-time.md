@@ -6,6 +6,30 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Device tables from batch ngspice sweeps'
+
+Commit 52a7277. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on
+signoff/pending.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found numpy, scipy, spicelib and pytest installed) | 2 s | 3 min |
+| pytest (391 tests) | 33 s | 5 min |
+| device tables (71 ngspice runs, built once for col16 and found current for col32), schematics, benches and layouts of col16 and col32 | 1 min 25 s | 8 min |
+| signoff run col16 (drc, lvs, pex of zs_cell and zs_array, rebuilt, lock; snm bench: 7 corners + 80 mismatch runs) | 25 s | 20 min |
+| signoff run col32 (the same, zs_array of 32 rows) | 25 s | 13 min |
+| whole .ci/run | 2 min 49 s | 49 min |
+
+Peak memory was 0.56 GB, set by the table build. The 71 runs are 30 transistor sweeps (two devices, five
+corners, three temperatures, 192 devices a deck over a 41 by 41 grid of gate and drain voltage), 32 mismatch
+decks of 200 pairs and 9 passive decks. In a separate run on two cores, tests/test_tables_kit.py alone took
+19.5 s, most of it in its two Monte Carlo tests of 100 one-pair decks each.
+
+An earlier run of the same issue (commit 849c807, exit 0) took 4 min 0 s, because col32 did not find
+col16's tables current and built them again. Its plan held the configuration's own supply, which is 1.62 V
+in col32. The tables now sweep to the kit's highest supply and bias the mismatch pairs at its nominal 1.8 V
+for every configuration, and tests/test_tables_build.py asserts that col16 and col32 share one plan.
+
 ## Run of 2026-12-24: issue 'Repairs from the first review'
 
 Commit 84730fd. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

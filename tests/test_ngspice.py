@@ -82,3 +82,12 @@ def test_missing_simulator_fails_naming_the_deck(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice._Simulator, "spice_exe", [str(tmp_path / "absent-ngspice")])
     with pytest.raises(NgspiceError, match="lost.run.sp: ngspice could not be started"):
         ngspice.run(Job(tmp_path / "lost", "* a\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"))
+
+
+def test_stale_raw_file_is_not_read(tmp_path):
+    folder = tmp_path / "stale"
+    ngspice.run(Job(folder, "* a\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n"))
+    (folder / "keep.txt").write_text("other file\n")
+    with pytest.raises(NgspiceError, match="stale.run.sp"):
+        ngspice.run(Job(folder, "* nothing to run\nr1 a 0 1k\n.end\n"))
+    assert (folder / "keep.txt").exists()

@@ -390,3 +390,31 @@ def test_passive_run_reads_the_current_into_the_device():
     vectors = {"i(vc0)": np.array([1j * omega * 1e-13]), "i(vr0)": np.array([-1e-3 + 0j])}
     with pytest.raises(TableError, match="not positive"):
         tables.passive_reduce(plan, "deck", vectors)
+
+
+# ---- subset ----
+
+def cut(source, dest, **changes):
+    options = {"corners": ["tt", "ff"], "temps": [27.0], "widths": {"nfet": [0.84], "pfet": [0.42]},
+               "lengths": {"nfet": [0.15, 0.3], "pfet": [0.3]}, "vsb": [0.5], "stride": 2, "command": "test cut"}
+    tables.subset(source, dest, **{**options, **changes})
+    return dest
+
+
+def test_subset_reads_back_the_same_values(tmp_path):
+    source = make(tmp_path / "full")
+    part = Tables(cut(source, tmp_path / "part"))
+    print("subset axes", part.axes("nfet"))
+    assert part.axes("nfet")["vgs"] == [0.0, 2.0]
+    assert part.index["made_by"] == "test cut"
+    point = {"temp": 27.0, "w": 0.84, "l": 0.2, "vsb": 0.5, "vgs": 2.0, "vds": 0.0}
+    assert part.iv("nfet", "ff", "cgg", **point) == pytest.approx(Tables(source).iv("nfet", "ff", "cgg", **point))
+    assert part.a_vt("pfet", 0.7, 0.3) == pytest.approx(hand_a_vt(0.7, 0.3))
+    with pytest.raises(TableError, match="corner 'ss' is not in the table"):
+        part.iv("nfet", "ss", "id", **point)
+
+
+def test_subset_of_a_value_not_in_the_table_fails(tmp_path):
+    source = make(tmp_path / "full")
+    with pytest.raises(TableError, match="subset: nfet w"):
+        cut(source, tmp_path / "part", widths={"nfet": [0.5], "pfet": [0.42]})

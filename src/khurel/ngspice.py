@@ -4,7 +4,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -77,9 +76,11 @@ def model_lines(pdk_dir: Path, section: str) -> list[str]:
 def run(job: Job, keep_raw: bool = True) -> dict[str, np.ndarray]:
     """Run one deck in its folder and return every saved vector by name; a failed run raises NgspiceError."""
     folder = Path(job.folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Clear this run's own files only, so that a stale raw file is never read as this run's
+    for suffix in (".sp", ".log", ".exe.log", ".raw"):
+        (folder / f"{job.name}{suffix}").unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     deck = folder / f"{job.name}.sp"
     deck.write_text(job.deck)

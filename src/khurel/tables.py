@@ -651,6 +651,7 @@ def subset(source: Path, dest: Path, *, corners: list[str], temps: list[float], 
         array = np.asarray(tables._iv[device][np.ix_(*[picks[name] for name in order])])
         new_axes = {name: [axes[name][i] for i in picks[name]] for name in order}
         index["iv"][device] = write_array(dest, entry["file"], array, new_axes)
+
     # Keep the pair sigmas but not every sample
     kept = {name: value for name, value in tables._mismatch.items()}
     index["mismatch"].update(write_arrays(dest, tables.index["mismatch"]["file"], kept))

@@ -1,10 +1,11 @@
 # Device tables
 
-The sizer reads transistor and passive figures from tables rather than from hand sweeps. `make tables`
-simulates the kit's models in batch ngspice over the sizing grid of the configuration (the `[grid]` section
-of configs/NAME.toml) and writes the results under build/tables/. Both configurations have the same grid, so
-the second one finds the tables current and runs nothing. A changed grid, supply range, temperature range or
-table source rebuilds them.
+The sizer reads transistor and passive figures from tables rather than from hand sweeps. You build them with
+`make tables`, which simulates the kit's models in batch ngspice over the sizing grid of the configuration
+(the `[grid]` section of configs/NAME.toml) and writes the results under build/tables/. The sweeps reach the
+kit's highest supply (1.98 V) and the mismatch pairs sit at its nominal 1.8 V, whatever the configuration's
+own supply, so col16 and col32, which have the same grid and temperatures, share one set of tables and the
+second build runs nothing. A changed grid, temperature range or table source rebuilds them.
 
 Every run loads the models as the `.include` lines of one section of the kit's
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the same cards that signoff writes into its decks.
@@ -75,7 +76,9 @@ percent on the NMOS. Each device therefore gets a geometry fit,
     A_VT(W, L) = A0 + a/L + b/W + c/(W L)
 
 by least squares on relative error, and `Tables.a_vt(device, w, l)` evaluates it. It stops outside the
-mismatch sizes. The same form is fitted to the current coefficient A_ID.
+mismatch sizes. The same form is fitted to the current coefficient A_ID. Note that A_ID holds at the 1.8 V
+bias of the pairs only. The kit draws threshold shifts alone, so for another bias (col32 runs at 1.62 V) you
+take the current mismatch as sigma(delta VT) times gm/id from the sweeps at that bias.
 
 | device | A0 (mV um) | a (mV um2) | b (mV um2) | c (mV um3) | rms residual | A_VT at 0.42/0.15 | A_VT at 5/1 | single coefficient, rms residual |
 |---|---|---|---|---|---|---|---|---|
@@ -106,6 +109,8 @@ W x L plate inside the measured sides. res_high_po is fitted at each width as R 
 The MiM model has no temperature term, so its figures hold at every temperature.
 
 ## Reading the tables
+
+You open the tables with `Tables` from Python, run from the root of the tree with PYTHONPATH=src:
 
     from khurel.tables import Tables
 

@@ -320,13 +320,14 @@ def build(cfg, build_dir: Path) -> Iterable[str]:
 
     # List the sweeps, the mismatch pairs and the passives
     jobs: list[ngspice.Job] = []
-    reducers: list[Any] = []
+    reducers: dict[Path, Any] = {}
     for device in DEVICES:
         for corner in CORNERS:
             for temp in temps:
                 name = f"iv-{device}-{corner}-{_temp_name(temp)}"
                 jobs.append(ngspice.Job(runs / name, iv_deck(device, corner, temp, the_plan)))
-                reducers.append(lambda job, vectors, device=device: iv_reduce(device, the_plan, str(job.folder), vectors))
+                reducers[runs / name] = lambda job, vectors, device=device: iv_reduce(device, the_plan, str(job.folder),
+                                                                                     vectors)
     sizes = list(itertools.product(grid["mismatch_w_um"], grid["mismatch_l_um"]))
     for device in DEVICES:
         for width, length in sizes:
@@ -334,16 +335,16 @@ def build(cfg, build_dir: Path) -> Iterable[str]:
             name = f"mismatch-{device}-w{width:g}-l{length:g}"
             deck = mismatch_deck(device, width, length, grid["mismatch_pairs"], seed, the_plan, cfg.temperature["temp_nom_c"])
             jobs.append(ngspice.Job(runs / name, deck))
-            reducers.append(lambda job, vectors: mismatch_reduce(grid["mismatch_pairs"], str(job.folder), vectors))
+            reducers[runs / name] = lambda job, vectors: mismatch_reduce(grid["mismatch_pairs"], str(job.folder), vectors)
     for level in PASSIVE_SECTIONS:
         for temp in temps:
-            jobs.append(ngspice.Job(runs / f"passive-{level}-{_temp_name(temp)}", passive_deck(level, temp, the_plan)))
-            reducers.append(lambda job, vectors: passive_reduce(the_plan, str(job.folder), vectors))
+            name = f"passive-{level}-{_temp_name(temp)}"
+            jobs.append(ngspice.Job(runs / name, passive_deck(level, temp, the_plan)))
+            reducers[runs / name] = lambda job, vectors: passive_reduce(the_plan, str(job.folder), vectors)
 
     # Run them, reducing each in its worker
     yield f"running {len(jobs)} ngspice runs on {ngspice.workers()} workers in {runs}"
-    by_folder = {job.folder: reduce for job, reduce in zip(jobs, reducers)}
-    results = iter(ngspice.run_all(jobs, reduce=lambda job, vectors: by_folder[job.folder](job, vectors),
+    results = iter(ngspice.run_all(jobs, reduce=lambda job, vectors: reducers[job.folder](job, vectors),
                                    keep_raw=False))
 
     # Write the sweeps

@@ -7,7 +7,7 @@ export PYTHONPATH := src
 KHUREL := $(PYTHON) -m khurel
 STAMP := build/setup.stamp
 
-.PHONY: all col16 col32 setup config tables schematic benches layout build designs signoff test check clean
+.PHONY: all col16 col32 setup config tables size schematic benches layout build designs accuracy signoff test check clean
 
 # Main job
 all: $(NAME)
@@ -34,16 +34,23 @@ config: $(STAMP)
 tables: config
 	$(KHUREL) tables $(CONFIG)
 
-schematic: config
+size: tables
+	$(KHUREL) size $(CONFIG)
+
+schematic: size
 	$(KHUREL) schematic $(CONFIG)
 
 benches: config
 	$(KHUREL) benches $(CONFIG)
 
-layout: config
+layout: size
 	$(KHUREL) layout $(CONFIG)
 
-build: tables schematic benches layout
+build: tables size schematic benches layout
+
+# Compare the cell's predictions with ngspice on its schematic
+accuracy: schematic
+	$(KHUREL) accuracy $(CONFIG)
 
 # Copy small views into designs/NAME
 designs: schematic benches
@@ -62,6 +69,9 @@ check: $(STAMP)
 	@date -u +'---- %H:%M:%S build col16 and col32'
 	$(MAKE) NAME=col16 build
 	$(MAKE) NAME=col32 build
+	@date -u +'---- %H:%M:%S accuracy col16 and col32'
+	$(KHUREL) accuracy configs/col16.toml
+	$(KHUREL) accuracy configs/col32.toml
 	@date -u +'---- %H:%M:%S signoff run col16'
 	signoff run signoff/col16.toml
 	@date -u +'---- %H:%M:%S signoff run col32'

@@ -30,14 +30,11 @@ RANGES = {
     "temperature.temp_max_c": (-40, 125, 0.1),
     "rows": (8, 256, 1),
     "compute_rows": (2, 8, 1),
-    "cell.pd_w_um": (0.42, 100.0, 0.001),
-    "cell.pd_l_um": (0.15, 20.0, 0.001),
-    "cell.wa_w_um": (0.42, 100.0, 0.001),
-    "cell.wa_l_um": (0.15, 20.0, 0.001),
-    "cell.ra_w_um": (0.42, 100.0, 0.001),
-    "cell.ra_l_um": (0.15, 20.0, 0.001),
-    "cell.pu_w_um": (0.42, 100.0, 0.001),
-    "cell.pu_l_um": (0.15, 20.0, 0.001),
+    "sizing.snm_margin_mv": (0, 500, 0.1),
+    "sizing.mismatch_sigmas": (1, 6, 0.01),
+    "sizing.write_trip_min_v": (0.05, 0.9, 0.001),
+    "sizing.rbl_cap_ff": (1, 1000, 0.01),
+    "sizing.sense_ns": (0.01, 10, 0.001),
     "grid.bias_step_v": (0.01, 0.1, 0.001),
     "grid.mismatch_pairs": (20, 200, 1),
 }
@@ -149,7 +146,9 @@ def test_col16_reads_back():
     assert (cfg.name, cfg.kit, cfg.rows, cfg.compute_rows) == ("col16", "sky130", 16, 8)
     assert cfg.supply == {"vdd_nom_v": 1.8, "vdd_min_v": 1.62, "vdd_max_v": 1.98}
     assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
-    assert cfg.cell["pd_w_um"] == 0.84 and cfg.cell["pu_w_um"] == 0.42 and cfg.cell["ra_l_um"] == 0.15
+    assert cfg.sizing == {"snm_margin_mv": 30, "mismatch_sigmas": 3, "write_trip_min_v": 0.2, "rbl_cap_ff": 13.5,
+                          "sense_ns": 1.0}
+    assert all(type(value) is float for value in cfg.sizing.values())
     assert cfg.grid["nmos_l_um"] == (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
     assert cfg.grid["mim_side_um"] == (5.0, 10.0, 20.0) and cfg.grid["vsb_v"][0] == 0
     assert cfg.grid["bias_step_v"] == 0.05 and cfg.grid["mismatch_pairs"] == 200
@@ -161,7 +160,7 @@ def test_col32_reads_back():
     cfg = load(str(CONFIGS / "col32.toml"))
     assert (cfg.name, cfg.rows, cfg.compute_rows) == ("col32", 32, 8)
     assert cfg.supply["vdd_nom_v"] == cfg.supply["vdd_min_v"] == cfg.supply["vdd_max_v"] == 1.62
-    assert cfg.temperature["temp_max_c"] == 125 and cfg.cell["wa_w_um"] == 0.42
+    assert cfg.temperature["temp_max_c"] == 125 and cfg.sizing["rbl_cap_ff"] == 27
 
 
 def test_both_configurations_share_one_grid():
@@ -225,7 +224,7 @@ def test_range_limit_passes_and_just_past_fails(tmp_path, key, end):
 
 @pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
 def test_nan_and_inf_fail(tmp_path, value):
-    fails_naming(write_case(tmp_path, {"cell.pu_l_um": value}), "cell.pu_l_um")
+    fails_naming(write_case(tmp_path, {"sizing.sense_ns": value}), "sizing.sense_ns")
 
 
 @pytest.mark.parametrize("overrides, key", [
@@ -344,12 +343,16 @@ def test_list_length_off_the_grid_fails(tmp_path, key):
 @pytest.mark.parametrize("value", [0.4225, 0.4275])
 def test_size_off_the_grid_fails(tmp_path, value):
     # Step 0.0025 um either side of 0.425 um, a grid point
-    message = fails_naming(write_case(tmp_path, {"cell.ra_w_um": value}), "cell.ra_w_um")
+    key = "grid.nmos_w_um"
+    message = fails_naming(write_case(tmp_path, {key: replaced(key, 0, value)}), f"{key}[0]")
     assert "grid" in message
 
 
 def test_size_on_the_grid_passes(tmp_path):
-    assert load(write_case(tmp_path, {"cell.ra_w_um": 0.425, "cell.pu_l_um": 0.155})).cell["ra_w_um"] == 0.425
+    overrides = {"grid.nmos_w_um": replaced("grid.nmos_w_um", 0, 0.425),
+                 "grid.pmos_l_um": replaced("grid.pmos_l_um", 0, 0.155)}
+    grid = load(write_case(tmp_path, overrides)).grid
+    assert (grid["nmos_w_um"][0], grid["pmos_l_um"][0]) == (0.425, 0.155)
 
 
 def test_rows_fewer_than_compute_rows_fails(tmp_path):
@@ -400,8 +403,8 @@ def test_unknown_key_fails(tmp_path, overrides, key):
     fails_naming(write_case(tmp_path, overrides), key)
 
 
-@pytest.mark.parametrize("key", ["rows", "name", "kit", "temperature", "cell.ra_l_um", "supply.vdd_nom_v", "grid",
-                                 "grid.res_l_um", "grid.mismatch_pairs"])
+@pytest.mark.parametrize("key", ["rows", "name", "kit", "temperature", "sizing", "sizing.rbl_cap_ff", "supply.vdd_nom_v",
+                                 "grid", "grid.res_l_um", "grid.mismatch_pairs"])
 def test_missing_key_fails(tmp_path, key):
     message = fails_naming(write_case(tmp_path, {key: DROP}), key)
     assert "missing" in message
@@ -412,7 +415,7 @@ def test_missing_key_fails(tmp_path, key):
     ({"rows": True}, "rows"),
     ({"compute_rows": False}, "compute_rows"),
     ({"rows": 16.0}, "rows"),
-    ({"cell.pd_w_um": True}, "cell.pd_w_um"),
+    ({"sizing.snm_margin_mv": True}, "sizing.snm_margin_mv"),
     ({"temperature.temp_nom_c": [27]}, "temperature.temp_nom_c"),
     ({"name": 16}, "name"),
     ({"kit": 130}, "kit"),
@@ -493,7 +496,7 @@ def test_main_fails_a_bad_file(tmp_path, capsys):
 
 def test_run_as_a_module(tmp_path):
     good = write_case(tmp_path, stem="good")
-    bad = write_case(tmp_path, {"cell.pd_w_um": 0.1}, stem="bad")
+    bad = write_case(tmp_path, {"sizing.rbl_cap_ff": 0.1}, stem="bad")
     before = listing(tmp_path)
 
     # Run the module from tmp_path
@@ -502,5 +505,5 @@ def test_run_as_a_module(tmp_path):
     ok = subprocess.run(run + [good.name], cwd=tmp_path, env=env, capture_output=True, text=True)
     assert (ok.returncode, ok.stdout, ok.stderr) == (0, "config ok: good.toml\n", "")
     no = subprocess.run(run + [bad.name], cwd=tmp_path, env=env, capture_output=True, text=True)
-    assert no.returncode == 1 and "bad.toml: cell.pd_w_um: " in no.stderr and no.stdout == ""
+    assert no.returncode == 1 and "bad.toml: sizing.rbl_cap_ff: " in no.stderr and no.stdout == ""
     assert listing(tmp_path) == before

@@ -1,5 +1,6 @@
 """Stage and cell tests."""
 
+import json
 import os
 import re
 import subprocess
@@ -14,6 +15,10 @@ from khurel.cells import zs_array, zs_cell
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN_PORTS = "RBL RWL WBL WBLB WWL Q QB VDD VSS".split()
+
+# Sizes of the sized cell, in um
+SIZED = {"pd_w_um": 0.42, "pd_l_um": 0.15, "pu_w_um": 0.42, "pu_l_um": 0.15,
+         "wa_w_um": 0.42, "wa_l_um": 0.15, "ra_w_um": 0.42, "ra_l_um": 0.18}
 
 
 def test_khurel_runs_from_the_tree():
@@ -34,10 +39,19 @@ def col16():
     return config.load(ROOT / "configs/col16.toml")
 
 
-def netlists(cfg, tmp_path, monkeypatch):
+def write_record(cfg, sizes):
+    """Write a sizing record for cfg under the working directory."""
+    path = zs_cell.record_path(cfg)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": sizes}))
+    return path
+
+
+def netlists(cfg, tmp_path, monkeypatch, sizes=SIZED):
     """Build every schematic of cfg in tmp_path; returns {cell: netlist text}."""
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("HOME", str(tmp_path))
+    write_record(cfg, sizes)
     print(f"netlisting {cfg.name} in {tmp_path}")
     return {path.stem: path.read_text() for path in xschem.build(cfg, Path("build", cfg.name))}
 
@@ -88,17 +102,65 @@ def test_zs_array_netlist_is_one_subckt_with_the_configured_rows(name, rows, tmp
     assert len({node for pair in storage for node in pair}) == 2 * rows, "two rows share a storage node"
 
 
-def test_zs_cell_netlist_has_the_configured_sizes(col16, tmp_path, monkeypatch):
-    text = netlists(col16, tmp_path, monkeypatch)["zs_cell"]
+def test_zs_cell_netlist_has_the_recorded_sizes(col16, tmp_path, monkeypatch):
+    # Give every size its own value, so that a swapped key shows
+    record = {"pd_w_um": 0.84, "pd_l_um": 0.18, "pu_w_um": 0.55, "pu_l_um": 0.25,
+              "wa_w_um": 0.5, "wa_l_um": 0.35, "ra_w_um": 1.0, "ra_l_um": 0.2}
+    text = netlists(col16, tmp_path, monkeypatch, record)["zs_cell"]
     devices = {name: (float(w), float(l)) for name, l, w in
                re.findall(r"(?m)^X(N\d|P\d) .*? L=(\S+) W=(\S+)", text)}
-    cell = col16.cell
+    cell = zs_cell.sizes(col16)
+    assert cell == record
     assert devices == {
         "N1": (cell["pd_w_um"], cell["pd_l_um"]), "N2": (cell["pd_w_um"], cell["pd_l_um"]),
         "P1": (cell["pu_w_um"], cell["pu_l_um"]), "P2": (cell["pu_w_um"], cell["pu_l_um"]),
         "N3": (cell["wa_w_um"], cell["wa_l_um"]), "N4": (cell["wa_w_um"], cell["wa_l_um"]),
         "N5": (cell["ra_w_um"], cell["ra_l_um"]),
     }
+
+
+def test_zs_cell_sizes_reads_the_record(col16, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_record(col16, dict(SIZED, ra_w_um=1))
+    sizes = zs_cell.sizes(col16)
+    print(f"read {sizes}")
+    assert sizes == dict(SIZED, ra_w_um=1.0)
+    assert list(sizes) == list(zs_cell.SIZE_KEYS)
+    assert all(type(value) is float for value in sizes.values())
+
+
+def test_zs_cell_sizes_without_a_record_fails(col16, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(RuntimeError, match=r"sizing\.json is missing.*make size NAME=col16"):
+        zs_cell.sizes(col16)
+
+
+@pytest.mark.parametrize("text", [
+    '{"cell": {"pd_w_um": 0.42,',
+    "",
+    "[]",
+    json.dumps({"box_um": [3.1, 4.5]}),
+    json.dumps({"cell": [0.42] * 8}),
+    json.dumps({"cell": {key: value for key, value in SIZED.items() if key != "wa_l_um"}}),
+    json.dumps({"cell": dict(SIZED, fin_w_um=0.42)}),
+    json.dumps({"cell": dict(SIZED, pd_w_um=-0.42)}),
+    json.dumps({"cell": dict(SIZED, pu_l_um=0)}),
+    json.dumps({"cell": dict(SIZED, ra_w_um=True)}),
+    json.dumps({"cell": dict(SIZED, wa_w_um="0.42")}),
+    json.dumps({"cell": dict(SIZED, pd_l_um=None)}),
+    json.dumps({"cell": dict(SIZED, wa_l_um=float("nan"))}),
+    json.dumps({"cell": dict(SIZED, pu_w_um=float("inf"))}),
+], ids=["truncated", "empty", "list", "no-cell", "cell-list", "missing-key", "extra-key", "negative", "zero",
+        "boolean", "string", "null", "nan", "infinity"])
+def test_zs_cell_sizes_with_a_garbled_record_fails(col16, tmp_path, monkeypatch, text):
+    monkeypatch.chdir(tmp_path)
+    path = zs_cell.record_path(col16)
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    with pytest.raises(RuntimeError, match="garbled sizing record") as caught:
+        zs_cell.sizes(col16)
+    print(caught.value)
+    assert str(path) in str(caught.value)
 
 
 def test_zs_cell_devices_are_wired_as_the_plan_says():
@@ -131,7 +193,8 @@ def test_snm_deck_holds_one_cell_and_both_sweeps(col16):
 
 
 def test_layout_of_zs_cell_is_drawn_clean(col16, tmp_path):
-    width, height, errors = layout.draw("zs_cell", dict(col16.cell), tmp_path, "configs/col16.toml", col16.pdk_dir)
+    width, height, errors = layout.draw("zs_cell", dict(SIZED), tmp_path, "configs/col16.toml", col16.pdk_dir)
+    print(f"zs_cell: {width:.3f} x {height:.3f} um, {errors} Magic DRC errors")
     assert errors == 0
     assert (tmp_path / "gds/zs_cell.gds").stat().st_size > 0
     mag = (tmp_path / "mag/zs_cell.mag").read_text()
@@ -140,8 +203,10 @@ def test_layout_of_zs_cell_is_drawn_clean(col16, tmp_path):
     assert 2.0 < width < 6.0 and 3.0 < height < 8.0
 
 
-def test_layout_of_zs_array_is_drawn_clean_with_its_ports(col16, tmp_path):
+def test_layout_of_zs_array_is_drawn_clean_with_its_ports(col16, tmp_path, monkeypatch):
     cfg = with_rows(tmp_path, 10)
+    monkeypatch.chdir(tmp_path)
+    write_record(cfg, SIZED)
     cell_width, pitch, _ = layout.draw("zs_cell", zs_cell.layout(cfg), tmp_path, "configs/col10.toml", cfg.pdk_dir)
     width, height, errors = layout.draw("zs_array", zs_array.layout(cfg), tmp_path, "configs/col10.toml",
                                         cfg.pdk_dir)
@@ -163,15 +228,16 @@ def test_layout_of_zs_array_without_its_cell_fails(col16, tmp_path):
 
 
 def test_layout_follows_the_sizes(col16, tmp_path):
-    wider = dict(col16.cell, pd_w_um=1.26, ra_l_um=0.30)
+    wider = dict(SIZED, pd_w_um=1.26, ra_l_um=0.30)
     width, height, errors = layout.draw("zs_cell", wider, tmp_path, "configs/col16.toml", col16.pdk_dir)
-    base_w, base_h, _ = layout.draw("zs_cell", dict(col16.cell), tmp_path / "base", "configs/col16.toml", col16.pdk_dir)
+    base_w, base_h, _ = layout.draw("zs_cell", dict(SIZED), tmp_path / "base", "configs/col16.toml", col16.pdk_dir)
+    print(f"zs_cell: {base_w:.3f} x {base_h:.3f} um, wider {width:.3f} x {height:.3f} um")
     assert errors == 0
     assert height > base_h and width > base_w
 
 
 def test_layout_with_a_missing_size_fails(col16, tmp_path):
-    sizes = dict(col16.cell)
+    sizes = dict(SIZED)
     del sizes["ra_w_um"]
     with pytest.raises(RuntimeError, match="Magic failed"):
         layout.draw("zs_cell", sizes, tmp_path, "configs/col16.toml", col16.pdk_dir)
@@ -179,7 +245,7 @@ def test_layout_with_a_missing_size_fails(col16, tmp_path):
 
 def test_layout_of_an_unknown_cell_fails(col16, tmp_path):
     with pytest.raises(RuntimeError, match="nocell.tcl is missing"):
-        layout.draw("nocell", dict(col16.cell), tmp_path, "configs/col16.toml", col16.pdk_dir)
+        layout.draw("nocell", dict(SIZED), tmp_path, "configs/col16.toml", col16.pdk_dir)
 
 
 def test_designs_copies_the_built_views(tmp_path):
@@ -204,7 +270,7 @@ def test_committed_views_are_stamped():
             assert f"configs/{name}.toml" in text
 
 
-@pytest.mark.parametrize("stage", ["schematic", "benches", "layout", "designs"])
+@pytest.mark.parametrize("stage", ["size", "schematic", "benches", "layout", "designs", "accuracy"])
 def test_a_stage_with_a_bad_configuration_writes_nothing(stage, tmp_path, monkeypatch):
     from khurel.__main__ import main
     text = (ROOT / "configs/col16.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"')

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import benches, config, designs, layout, tables, xschem
+from . import accuracy, benches, config, designs, layout, size, tables, xschem
 
 
 def _layout(cfg, build_dir):
@@ -13,10 +13,12 @@ def _layout(cfg, build_dir):
 
 STAGES = {
     "tables": tables.build,
+    "size": size.build,
     "schematic": xschem.build,
     "benches": benches.build,
     "layout": _layout,
     "designs": lambda cfg, build_dir: designs.copy(cfg.name),
+    "accuracy": accuracy.build,
 }
 
 

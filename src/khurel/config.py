@@ -26,15 +26,12 @@ KEYS: dict[str, Any] = {
         "temp_nom_c": ("number", "temp_c"),
         "temp_max_c": ("number", "temp_c"),
     },
-    "cell": {
-        "pd_w_um": ("number", "nmos_w_um"),
-        "pd_l_um": ("number", "nmos_l_um"),
-        "pu_w_um": ("number", "pmos_w_um"),
-        "pu_l_um": ("number", "pmos_l_um"),
-        "wa_w_um": ("number", "nmos_w_um"),
-        "wa_l_um": ("number", "nmos_l_um"),
-        "ra_w_um": ("number", "nmos_w_um"),
-        "ra_l_um": ("number", "nmos_l_um"),
+    "sizing": {
+        "snm_margin_mv": ("number", "margin_mv"),
+        "mismatch_sigmas": ("number", "sigmas"),
+        "write_trip_min_v": ("number", "write_trip_v"),
+        "rbl_cap_ff": ("number", "cap_ff"),
+        "sense_ns": ("number", "time_ns"),
     },
     "grid": {
         "nmos_w_um": ("list", "nmos_w_um"),
@@ -87,6 +84,17 @@ KITS: dict[str, dict[str, Any]] = {
             # Raise at least two rows, because one raised row is a plain read, and at most eight, one for each
             # comparator (Khurel: architecture, section 2.1).
             "compute_rows": (2, 8),
+            # Refuse a negative SNM margin, which would size the cell below the 120 mV limit. The upper bound of
+            # 500 mV is a limit of this tool.
+            "margin_mv": (0.0, 500.0),
+            # Absorb at least one sigma of mismatch and at most six, a limit of this tool
+            "sigmas": (1.0, 6.0),
+            # Ask the cell to write with WBL at least 50 mV above ground, to keep room for the write driver's drop,
+            # and at most 0.9 V, half the nominal supply, where WBL no longer counts as low.
+            "write_trip_v": (0.05, 0.9),
+            # Bound the RBL load and the time left after SE, limits of this tool
+            "cap_ff": (1.0, 1000.0),
+            "time_ns": (0.01, 10.0),
             # Keep W and L inside the bins nshort_model.* and pshort_model.* of sky130_fd_pr__nfet_01v8 and
             # sky130_fd_pr__pfet_01v8 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the
             # models that every simulation loads. Both devices start at W 0.42 um and L 0.15 um. Their bins end at
@@ -138,7 +146,7 @@ class Config:
     compute_rows: int
     supply: Mapping[str, float]
     temperature: Mapping[str, float]
-    cell: Mapping[str, float]
+    sizing: Mapping[str, float]
     grid: Mapping[str, Any]
 
 

@@ -461,6 +461,62 @@ def interpolate(values: np.ndarray, axes: list[tuple[str, list[float]]], point: 
     return total
 
 
+def _brackets(grid: np.ndarray, values: np.ndarray, axis: str, where: str,
+              step: float | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Find the lower grid index and fraction of every value; any value outside the grid raises TableError.
+
+    A grid of even step is indexed by arithmetic, the rest by search.
+    """
+    low, high = grid[0], grid[-1]
+    tolerance = 1e-9 * max(1.0, abs(high - low))
+    if not (np.all(values >= low - tolerance) and np.all(values <= high + tolerance)):
+        outside = ~((values >= low - tolerance) & (values <= high + tolerance))
+        bad = float(values[outside].flat[0])
+        raise TableError(f"{where}: {axis} = {bad:g} is outside the table ({low:g} to {high:g})")
+    values = np.clip(values, low, high)
+    if step:
+        lower = np.minimum(((values - low) / step).astype(np.intp), len(grid) - 2)
+    else:
+        lower = np.clip(np.searchsorted(grid, values, side="right") - 1, 0, len(grid) - 2)
+    return lower, (values - grid[lower]) / (grid[lower + 1] - grid[lower])
+
+
+def _even_step(grid: np.ndarray) -> float | None:
+    steps = np.diff(grid)
+    return float(steps[0]) if np.allclose(steps, steps[0], rtol=1e-6, atol=1e-12) else None
+
+
+class Surface:
+    """One quantity of one device size at one corner and temperature, over source-bulk, gate and drain bias."""
+
+    def __init__(self, values: np.ndarray, vsb: list[float], bias: list[float], where: str):
+        self.values = np.asarray(values, dtype=float)
+        self.vsb = np.asarray(vsb, dtype=float)
+        self.bias = np.asarray(bias, dtype=float)
+        self.where = where
+        if self.values.shape != (len(vsb), len(bias), len(bias)) or len(vsb) < 2 or len(bias) < 2:
+            raise TableError(f"{where}: surface of shape {self.values.shape} does not fit its axes")
+        self.flat = self.values.ravel()
+        self.strides = (len(bias) * len(bias), len(bias), 1)
+        self.vsb_step = _even_step(self.vsb)
+        self.bias_step = _even_step(self.bias)
+
+    def __call__(self, vgs, vds, vsb=0.0) -> np.ndarray:
+        """Interpolate linearly at every point of the broadcast arrays (magnitudes in V)."""
+        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
+        b0, fb = _brackets(self.vsb, vsb, "vsb", self.where, self.vsb_step)
+        g0, fg = _brackets(self.bias, vgs, "vgs", self.where, self.bias_step)
+        d0, fd = _brackets(self.bias, vds, "vds", self.where, self.bias_step)
+        base = b0 * self.strides[0] + g0 * self.strides[1] + d0
+        total = np.zeros(vgs.shape)
+        for pick_b, weight_b in ((0, 1 - fb), (1, fb)):
+            for pick_g, weight_g in ((0, 1 - fg), (1, fg)):
+                weight = weight_b * weight_g
+                offset = base + pick_b * self.strides[0] + pick_g * self.strides[1]
+                total += weight * ((1 - fd) * self.flat[offset] + fd * self.flat[offset + 1])
+        return total
+
+
 class Tables:
     """Read-only view of a tables folder; every file is checked against the index when opened."""
 
@@ -533,6 +589,31 @@ class Tables:
         names = ("temp", "w", "l", "vsb", "vgs", "vds")
         return interpolate(values, [(name, axes[name]) for name in names], [temp, w, l, vsb, vgs, vds], where)
 
+    def surface(self, device: str, corner: str, quantity: str, *, temp: float, w: float, l: float) -> Surface:
+        """Return one quantity of one size at one corner and temperature as a Surface over the bias axes."""
+        axes = self.axes(device)
+        where = f"{self.folder.name} {device} {corner} {quantity} w={w:g} l={l:g} {temp:g} C"
+        if corner not in axes["corner"]:
+            raise TableError(f"{where}: corner {corner!r} is not in the table ({', '.join(axes['corner'])})")
+        if quantity not in axes["quantity"]:
+            raise TableError(f"{where}: quantity {quantity!r} is not in the table ({', '.join(axes['quantity'])})")
+        if axes["vgs"] != axes["vds"]:
+            raise TableError(f"{where}: gate and drain axes differ, so the table is not a bias surface")
+        values = self._iv[device][axes["corner"].index(corner), :, axes["quantity"].index(quantity)]
+
+        # Blend the neighbouring temperatures and sizes
+        brackets = [bracket(axes[name], value, name, where) for name, value in (("temp", temp), ("w", w), ("l", l))]
+        blended = np.zeros(values.shape[3:])
+        for choice in itertools.product((0, 1), repeat=3):
+            weight = 1.0
+            index = []
+            for (lower, upper, fraction), pick in zip(brackets, choice):
+                weight *= fraction if pick else 1 - fraction
+                index.append(upper if pick else lower)
+            if weight:
+                blended += weight * np.asarray(values[tuple(index)], dtype=float)
+        return Surface(blended, axes["vsb"], axes["vgs"], where)
+
     def extreme(self, device: str, quantity: str, pick: str, *, w: float, l: float, vgs: float, vds: float,
                 vsb: float = 0.0, corners: Iterable[str] | None = None,
                 temps: Iterable[float] | None = None) -> tuple[float, str, float]:
@@ -560,24 +641,38 @@ class Tables:
                 "sigma_id": sigma[:, 1], "fit": self.index["mismatch"]["fit"][device]}
 
     def a_vt(self, device: str, w: float, l: float) -> float:
-        """Return the pair A_VT (V um) at this geometry from the device's geometry fit."""
-        return self._per_geometry(device, w, l, "a_vt")
+        """Return the pair A_VT (V um) at this geometry, between the measured sizes."""
+        return self._per_geometry(device, w, l, 0)
 
     def a_id(self, device: str, w: float, l: float) -> float:
         """Return the pair coefficient of relative current A_ID (um) at this geometry."""
-        return self._per_geometry(device, w, l, "a_id")
+        return self._per_geometry(device, w, l, 1)
 
     def sigma_vt(self, device: str, w: float, l: float) -> float:
         """Return the sigma (V) of the threshold difference of two devices of this geometry."""
         return self.a_vt(device, w, l) / math.sqrt(w * l)
 
-    def _per_geometry(self, device: str, w: float, l: float, name: str) -> float:
+    def _per_geometry(self, device: str, w: float, l: float, column: int) -> float:
         self._entry(device)
         entry = self.index["mismatch"]
         where = f"{self.folder.name} {device} mismatch"
         bracket(entry["widths"], w, "w", where)
         bracket(entry["lengths"], l, "l", where)
-        return geometry_value(entry["fit"][device][f"{name}_terms"], w, l)
+
+        # Place each measured coefficient on a grid of 1/L and 1/W
+        inverse_l = sorted(1 / value for value in entry["lengths"])
+        inverse_w = sorted(1 / value for value in entry["widths"])
+        grid = np.full((len(inverse_l), len(inverse_w)), np.nan)
+        sigma = self._mismatch[f"{device}_sigma"][:, column]
+        for width, length, value in zip(self._mismatch["w"], self._mismatch["l"], sigma):
+            row = int(np.argmin(np.abs(np.array(inverse_l) - 1 / length)))
+            col = int(np.argmin(np.abs(np.array(inverse_w) - 1 / width)))
+            grid[row, col] = value * math.sqrt(width * length)
+        if np.isnan(grid).any():
+            raise TableError(f"{where}: garbled mismatch table (a size of the grid was not measured)")
+
+        # Interpolate bilinearly, the local form of the fit A0 + a/L + b/W + c/(WL)
+        return interpolate(grid, [("1/l", inverse_l), ("1/w", inverse_w)], [1 / l, 1 / w], where)
 
     # Passives
 

@@ -1,5 +1,9 @@
 """zs_cell, the 7T bitcell."""
 
+import json
+import math
+from pathlib import Path
+
 from .. import stamp, xschem
 
 NAME = "zs_cell"
@@ -19,13 +23,35 @@ DEVICES = [
 ]
 
 
+# Sizes that the sizing record gives, in um
+SIZE_KEYS = ("pd_w_um", "pd_l_um", "pu_w_um", "pu_l_um", "wa_w_um", "wa_l_um", "ra_w_um", "ra_l_um")
+
+
 def ports(cfg):
     return PORTS
 
 
+def record_path(cfg):
+    return Path("build", cfg.name, "sizing.json")
+
+
 def sizes(cfg):
-    """Device sizes in um, from the configuration's starting sizes until the sizing stage exists."""
-    return dict(cfg.cell)
+    """Device sizes in um from the sizing record that `khurel size` wrote."""
+    path = record_path(cfg)
+    try:
+        record = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise RuntimeError(f"{path} is missing: size the cell first (make size NAME={cfg.name})") from None
+    except (OSError, ValueError) as error:
+        raise RuntimeError(f"{path}: garbled sizing record ({error})") from None
+    cell = record.get("cell") if isinstance(record, dict) else None
+    if not isinstance(cell, dict) or sorted(cell) != sorted(SIZE_KEYS):
+        raise RuntimeError(f"{path}: garbled sizing record (its cell entry must hold {', '.join(SIZE_KEYS)})")
+    for key in SIZE_KEYS:
+        value = cell[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
+            raise RuntimeError(f"{path}: garbled sizing record (cell {key} is {value!r})")
+    return {key: float(cell[key]) for key in SIZE_KEYS}
 
 
 def schematic(cfg, source):

@@ -31,6 +31,19 @@ quit -noprompt
 """
 
 
+PLACE_TCL = """\
+source {{{common}}}
+source {{{proc}}}
+foreach sizes {{{candidates}}} {{
+    if {{[catch {{{cell}::place $sizes}} placed]}} {{
+        puts "refused [join [split $placed "\\n"] " "]"
+    }} else {{
+        puts "box [dict get $placed width] [dict get $placed pitch]"
+    }}
+}}
+"""
+
+
 def _tcl(value):
     return f"{value:.3f}" if isinstance(value, float) else str(value)
 
@@ -59,6 +72,35 @@ def draw(cell, sizes, build_dir, source, pdk_dir):
         raise RuntimeError(f"Magic failed to draw {cell} (exit {done.returncode}); see {run_dir / (cell + '.log')}: "
                            + " | ".join(tail))
     return float(size[1]), float(size[2]), int(errors[1])
+
+
+def place(cell, candidates):
+    """Place each size set with the cell's own proc in tclsh, without drawing.
+
+    Returns (width_um, height_um) for each set, or the proc's reason when it refuses the sizes.
+    """
+    proc = HERE / f"{cell}.tcl"
+    if not proc.is_file():
+        raise RuntimeError(f"placement of {cell}: {proc} is missing")
+    sets = " ".join("{" + " ".join(f"{key} {_tcl(value)}" for key, value in sizes.items()) + "}"
+                    for sizes in candidates)
+    script = PLACE_TCL.format(common=HERE / "draw.tcl", proc=proc, cell=cell, candidates=sets)
+    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, timeout=600)
+    lines = done.stdout.splitlines()
+    if done.returncode != 0 or len(lines) != len(candidates):
+        raise RuntimeError(f"tclsh failed to place {cell} (exit {done.returncode}, {len(lines)} of "
+                           f"{len(candidates)} answers): {done.stderr.strip()[:400]}")
+    found = []
+    for line in lines:
+        word, _, rest = line.partition(" ")
+        if word == "box":
+            width, height = rest.split()
+            found.append((float(width), float(height)))
+        elif word == "refused":
+            found.append(rest)
+        else:
+            raise RuntimeError(f"tclsh placing {cell} printed an unknown line: {line!r}")
+    return found
 
 
 def build(cfg, build_dir):

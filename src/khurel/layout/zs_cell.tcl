@@ -39,13 +39,22 @@ proc zs_cell::up {x} {
     return [expr {ceil($x / $g - 1e-6) * $g}]
 }
 
-# Draw a contact column, as many cuts at 0.34 um pitch as fit in h
-proc zs_cell::cuts {layer x y0 h} {
+# Place a contact column, as many cuts at 0.34 um pitch as fit in h; returns the bottom, top and count
+proc zs_cell::cutspan {y0 h} {
     variable rule
     set c $rule(licon)
     set n [expr {max(1, int(floor(($h - 2 * 0.06 - $c) / 0.34 + 1e-6)) + 1)}]
     set span [expr {$c + ($n - 1) * 0.34}]
     set yb [up [expr {$y0 + ($h - $span) / 2.0}]]
+    return [list $yb [expr {$yb + $span}] $n]
+}
+
+# Draw a contact column
+proc zs_cell::cuts {layer x y0 h} {
+    variable rule
+    set c $rule(licon)
+    lassign [cutspan $y0 $h] yb top n
+    set span [expr {$top - $yb}]
     for {set i 0} {$i < $n} {incr i} {
         set y [expr {$yb + $i * 0.34}]
         rect $layer $x $y [expr {$x + $c}] [expr {$y + $c}]
@@ -95,11 +104,20 @@ proc zs_cell::taprow {tap contact x0 x1 y0 y1 width} {
     }
 }
 
-proc zs_cell::draw {sizes} {
+# Place every edge from the sizes; returns the sizes, positions and box as a dict
+proc zs_cell::place {sizes} {
     variable rule
     foreach key {pd_w_um pd_l_um pu_w_um pu_l_um wa_w_um wa_l_um ra_w_um ra_l_um} {
-        if {![dict exists $sizes $key]} { error "zs_cell::draw: size $key missing" }
+        if {![dict exists $sizes $key]} { error "zs_cell: size $key missing" }
         set $key [dict get $sizes $key]
+    }
+
+    # Hold the template: one poly strip gates each inverter, and the n row steps down from pull-down to access
+    if {abs($pd_l_um - $pu_l_um) > 1e-9} {
+        error "zs_cell: pull-down and pull-up share one gate length, not $pd_l_um and $pu_l_um um"
+    }
+    if {$wa_w_um > $pd_w_um + 1e-9} {
+        error "zs_cell: write access $wa_w_um um is wider than the pull-down $pd_w_um um"
     }
     set c $rule(licon)
     set lg $rule(licon_gate)
@@ -142,23 +160,43 @@ proc zs_cell::draw {sizes} {
     set yT0 [expr {-$yT1}]
     # Keep the RWL poly contact licon.9 from the p-tap and its m1 pad met1.2 from the VSS rail
     set yRpc [up [expr {$yT1 + max($rule(pc_pdiff), 0.14 + $rule(m1_pad_y) - $c / 2.0)}]]
-    # Keep N5 licon.14, poly to diff and li.3 above the RWL pad
+    # Keep N5 licon.14, poly to diff and li.3 above the RWL pad, counting every cut of a wide N5
+    set r5off [lindex [cutspan 0 $ra_w_um] 0]
     set y5b [up [expr {max($yRpc + $c + $rule(pc_diff), $yRpc + $c + $rule(pc_enc_y) + 0.075,
-                           $yRpc + $c + 2 * $rule(li_enc) + $rule(li_sp) - ($ra_w_um - $c) / 2.0)}]]
+                           $yRpc + $c + 2 * $rule(li_enc) + $rule(li_sp) - $r5off)}]]
     set y5t [expr {$y5b + $ra_w_um}]
     set yW [up [expr {$y5t + $rule(poly_end) + $rule(poly_sp) + ($rule(pc_enc_y) + ($c - 0.15) / 2.0)}]]
     set yWpc [expr {$yW - ($c - 0.15) / 2.0}]
     set yN0 [up [expr {$yWpc + $c + $rule(pc_enc_y) + $rule(poly_sp) + $rule(poly_end)}]]
     set yNt [expr {$yN0 + $wN}]
-    set y1 [up [expr {$yNt + $rule(pc_diff)}]]
+    # Keep the QB poly contact's li one li space (li.3) from the corner of the VSS column's cut cover, which
+    # comes within reach when the n row is narrow
+    set nVtop [lindex [cutspan $yN0 $wN] 1]
+    set y1 [up [expr {max($yNt + $rule(pc_diff), $nVtop + 2 * $rule(li_enc) + $rule(li_sp))}]]
     set y2 [expr {$y1 + $c + 2 * $rule(li_enc) + $rule(li_sp)}]
-    set yP0 [up [expr {$y2 + $c + $rule(pc_pdiff)}]]
+    # Keep the VDD column's cut cover one li space above the Q poly contact's li, which it reaches when the p
+    # row is just wide enough for one more cut
+    set pVoff [lindex [cutspan 0 $pu_w_um] 0]
+    set yP0 [up [expr {max($y2 + $c + $rule(pc_pdiff), $y2 + $c + 2 * $rule(li_enc) + $rule(li_sp) - $pVoff)}]]
     set yPt [expr {$yP0 + $pu_w_um}]
     set yS0 [expr {$yPt + $rule(diff_sp)}]
     set yS1 [expr {$yS0 + $c + 2 * $rule(diff_enc)}]
     set yWell0 [expr {$yP0 - $rule(well_pdiff)}]
     set pitch [expr {($yS0 + $yS1) / 2.0}]
     set height [up [expr {$yS1 + $rule(well_tap)}]]
+
+    set placed [dict create]
+    foreach name [info locals] {
+        if {$name ni {sizes placed key rule}} { dict set placed $name [set $name] }
+    }
+    return $placed
+}
+
+proc zs_cell::draw {sizes} {
+    variable rule
+    set placed [place $sizes]
+    dict with placed {}
+    set c $rule(licon)
 
     # Draw the p-tap, the n-well and the n-tap
     set xt0 $rule(margin)

@@ -1,0 +1,262 @@
+"""Prediction accuracy of the bitcell."""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any
+
+import numpy as np
+
+from . import ngspice, stamp
+from .cells import zs_cell
+from .measure import snm
+from .predict import cell as predict
+from .tables import Tables
+
+# Band that the plan accepts between a prediction and ngspice
+BAND = 0.25
+
+# Figures with their pending item (None: reported, gated by its own specification row instead)
+FIGURES = {
+    "read_snm_mv": ("read SNM", "mV", None),
+    "read_current_ua": ("read current", "uA", "khurel:accuracy:read_current"),
+    "write_trip_v": ("write trip", "V", None),
+}
+
+# Step the forced node and WBL by 1/400 of the supply, as the snm bench does
+STEP = 0.0025
+
+HEAD = """\
+* {title}
+{models}
+.include {netlist}
+.temp {temp:g}
+.options itl1=500 itl2=200
+vvdd vdd 0 {vdd:g}
+vvss vss 0 0
+xcell rbl rwl wbl wblb wwl q qb vdd vss zs_cell
+"""
+
+SNM_BODY = """\
+vrbl rbl 0 {vdd:g}
+vrwl rwl 0 {vdd:g}
+vwwl wwl 0 0
+vwbl wbl 0 {vdd:g}
+vwblb wblb 0 {vdd:g}
+vsweep frac 0 0
+eforce force 0 frac 0 {vdd:g}
+r{forced} force {forced} 1m
+r{held} force {held} 1e12
+.save v(q) v(qb) v(frac)
+.dc vsweep 0 1 {step:g}
+.end
+"""
+
+CURRENT_BODY = """\
+vrbl rbl 0 {vdd:g}
+vrwl rwl 0 {vdd:g}
+vwwl wwl 0 0
+vwbl wbl 0 {vdd:g}
+vwblb wblb 0 {vdd:g}
+.nodeset v(q)={vdd:g} v(qb)=0
+.save v(q) v(qb) i(vrbl)
+.op
+.end
+"""
+
+WRITE_BODY = """\
+vrbl rbl 0 {vdd:g}
+vrwl rwl 0 0
+vwwl wwl 0 {vdd:g}
+vwbl wbl 0 {vdd:g}
+vwblb wblb 0 {vdd:g}
+.nodeset v(q)={vdd:g} v(qb)=0
+.save v(q) v(qb) v(wbl)
+.dc vwbl {vdd:g} 0 {step:g}
+.end
+"""
+
+
+class AccuracyError(RuntimeError):
+    """A comparison that can't be made, named by its corner or file."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(path: Path) -> list[Corner]:
+    """Read the corners of the specification's limits file."""
+    try:
+        spec = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise AccuracyError(f"{path}: no limits file") from None
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise AccuracyError(f"{path}: unreadable limits file ({error})") from None
+    entries = spec.get("corner", [])
+    if not isinstance(entries, list):
+        raise AccuracyError(f"{path}: corner must be an array of tables [[corner]]")
+    found = []
+    for index, entry in enumerate(entries):
+        if not isinstance(entry, dict):
+            raise AccuracyError(f"{path}: corner {index + 1} is not a table")
+        values = [entry.get(key) for key in ("name", "process", "vdd", "temp")]
+        numbers = values[2:]
+        if not all(isinstance(text, str) for text in values[:2]) or not all(
+                isinstance(number, (int, float)) and not isinstance(number, bool) for number in numbers):
+            raise AccuracyError(f"{path}: corner {entry.get('name', index + 1)!r} needs a name, a process and "
+                                "numbers vdd and temp")
+        found.append(Corner(values[0], values[1], float(numbers[0]), float(numbers[1])))
+    if not found:
+        raise AccuracyError(f"{path}: no [[corner]] entries")
+    return found
+
+
+def _vector(vectors: dict[str, np.ndarray], name: str, deck: str) -> np.ndarray:
+    for key, wave in vectors.items():
+        if key.lower() == name:
+            return np.real(np.asarray(wave))
+    raise AccuracyError(f"{deck}: vector {name} missing from the run")
+
+
+def decks(corner: Corner, netlist: Path, pdk_dir: Path) -> dict[str, str]:
+    """The four decks of one corner: both SNM sweeps, the read current and the write sweep."""
+    head = dict(models="\n".join(ngspice.model_lines(pdk_dir, corner.process)), netlist=netlist.resolve(),
+                temp=corner.temp, vdd=corner.vdd)
+    return {
+        "snm_q": HEAD.format(title=f"read SNM, Q forced, {corner.name}", **head)
+        + SNM_BODY.format(vdd=corner.vdd, forced="q", held="qb", step=STEP),
+        "snm_qb": HEAD.format(title=f"read SNM, QB forced, {corner.name}", **head)
+        + SNM_BODY.format(vdd=corner.vdd, forced="qb", held="q", step=STEP),
+        "current": HEAD.format(title=f"read current of a cell holding 1, {corner.name}", **head)
+        + CURRENT_BODY.format(vdd=corner.vdd),
+        "write": HEAD.format(title=f"write trip of a cell holding 1, {corner.name}", **head)
+        + WRITE_BODY.format(vdd=corner.vdd, step=-STEP * corner.vdd),
+    }
+
+
+def measured(corner: Corner, runs: dict[str, dict[str, np.ndarray]]) -> dict[str, float]:
+    """The three figures of one corner from its runs."""
+    q_forced = _vector(runs["snm_q"], "v(q)", "snm_q")
+    qb_resp = _vector(runs["snm_q"], "v(qb)", "snm_q")
+    qb_forced = _vector(runs["snm_qb"], "v(qb)", "snm_qb")
+    q_resp = _vector(runs["snm_qb"], "v(q)", "snm_qb")
+    read_snm = snm.read_snm_mv(q_forced, qb_resp, qb_forced, q_resp)[0]
+
+    # Keep the read current only where the cell still holds 1
+    qb = float(_vector(runs["current"], "v(qb)", "current")[0])
+    if not qb < corner.vdd / 2:
+        raise AccuracyError(f"{corner.name}: the cell did not hold 1 in the read current run (QB {qb:.3f} V)")
+    current = -float(_vector(runs["current"], "i(vrbl)", "current")[0])
+
+    # Find the first WBL level, from the top down, at which Q falls below half the supply
+    wbl = _vector(runs["write"], "v(wbl)", "write")
+    q = _vector(runs["write"], "v(q)", "write")
+    if not q[0] > corner.vdd / 2:
+        raise AccuracyError(f"{corner.name}: the cell did not hold 1 at the start of the write sweep")
+    fallen = np.nonzero(q < corner.vdd / 2)[0]
+    trip = float(wbl[fallen[0]]) if fallen.size else 0.0
+    return {"read_snm_mv": read_snm, "read_current_ua": current * 1e6, "write_trip_v": trip}
+
+
+def predicted(tables: Tables, sizes: dict[str, float], corner: Corner) -> dict[str, float]:
+    cell = predict.Cell.from_tables(tables, sizes, predict.Condition(corner.process, corner.vdd, corner.temp))
+    return {"read_snm_mv": predict.read_snm_mv(cell), "read_current_ua": predict.read_current_a(cell) * 1e6,
+            "write_trip_v": predict.write_trip_v(cell)}
+
+
+def error(prediction: float, measurement: float) -> float:
+    """Relative error of a prediction; a zero measurement has an infinite error unless both are zero."""
+    if measurement == 0:
+        return 0.0 if prediction == 0 else float("inf")
+    return (prediction - measurement) / abs(measurement)
+
+
+def misses(rows: list[dict[str, Any]], pending: set[str]) -> list[str]:
+    """Gated figures whose error leaves the band at some corner while no pending row holds them."""
+    found = []
+    for figure, (label, _, item) in FIGURES.items():
+        if item is None or item in pending:
+            continue
+        for row in rows:
+            if not abs(row["error"][figure]) <= BAND:
+                found.append(f"{label} at {row['corner']}: error {row['error'][figure]:+.1%}, outside "
+                             f"{BAND:.0%} and not on signoff/pending ({item})")
+    return found
+
+
+def report(name: str, rows: list[dict[str, Any]], sizes: dict[str, float]) -> str:
+    lines = [f"<!-- {stamp.line('accuracy', f'configs/{name}.toml')} -->", f"# Prediction accuracy: {name}", "",
+             "Each corner of the specification's limits file was run in ngspice on the schematic netlist of "
+             "zs_cell (build/" + name + "/spice/zs_cell.spice) and predicted from the device tables. Sizes: "
+             + ", ".join(f"{key} {value:g}" for key, value in sizes.items()) + ".", "",
+             "| corner | " + " | ".join(f"{label} predicted ({unit}) | measured | error"
+                                      for label, unit, _ in FIGURES.values()) + " |",
+             "|---" * (1 + 3 * len(FIGURES)) + "|"]
+    for row in rows:
+        cells = [row["corner"]]
+        for figure in FIGURES:
+            digits = 3 if figure == "write_trip_v" else 1
+            cells += [f"{row['predicted'][figure]:.{digits}f}", f"{row['measured'][figure]:.{digits}f}",
+                      f"{row['error'][figure]:+.1%}"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+    for figure, (label, _, item) in FIGURES.items():
+        worst = max(rows, key=lambda row: abs(row["error"][figure]))
+        within = abs(worst["error"][figure]) <= BAND
+        gate = f"pending item {item}" if item else "reported only"
+        lines.append(f"- {label}: largest error {worst['error'][figure]:+.1%} at {worst['corner']}, "
+                     f"{'within' if within else 'outside'} the {BAND:.0%} band ({gate}).")
+    return "\n".join(lines) + "\n"
+
+
+def build(cfg, build_dir: Path) -> list[str]:
+    """Compare the sized cell's predictions with ngspice at every corner and write build_dir/accuracy.md."""
+    sizes = zs_cell.sizes(cfg)
+    netlist = build_dir / "spice" / "zs_cell.spice"
+    if not netlist.is_file():
+        raise AccuracyError(f"{netlist} is missing: netlist the cell first (make schematic NAME={cfg.name})")
+    tables = Tables(Path("build", "tables"))
+    where = corners(Path("signoff", f"{cfg.name}.limits.toml"))
+
+    # Run every deck of every corner, one folder a run
+    jobs, keys = [], []
+    for corner in where:
+        for kind, deck in decks(corner, netlist, cfg.pdk_dir).items():
+            jobs.append(ngspice.Job(build_dir / "accuracy" / f"{corner.name}-{kind}", deck))
+            keys.append((corner.name, kind))
+    results = ngspice.run_all(jobs, keep_raw=False)
+    runs: dict[str, dict[str, Any]] = {}
+    for (corner_name, kind), vectors in zip(keys, results):
+        runs.setdefault(corner_name, {})[kind] = vectors
+
+    # Compare
+    rows = []
+    for corner in where:
+        measurement = measured(corner, runs[corner.name])
+        prediction = predicted(tables, sizes, corner)
+        rows.append({"corner": corner.name, "predicted": prediction, "measured": measurement,
+                     "error": {key: error(prediction[key], measurement[key]) for key in FIGURES}})
+    path = build_dir / "accuracy.md"
+    path.write_text(report(cfg.name, rows, sizes))
+
+    # Fail on an error outside the band that no pending row holds
+    pending_path = Path("signoff", "pending")
+    try:
+        pending = {line.split()[0] for line in pending_path.read_text().splitlines()
+                   if line.strip() and not line.startswith("#")}
+    except OSError as problem:
+        raise AccuracyError(f"{pending_path}: cannot read the pending list ({problem})") from None
+    lines = [f"{row['corner']}: " + ", ".join(f"{FIGURES[key][0]} {row['error'][key]:+.1%}" for key in FIGURES)
+             for row in rows]
+    lines.append(f"written {path}")
+    missed = misses(rows, pending)
+    if missed:
+        raise AccuracyError("; ".join(missed))
+    return lines

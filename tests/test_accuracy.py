@@ -1,0 +1,268 @@
+"""Accuracy stage tests."""
+
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from khurel import accuracy, config, ngspice, xschem
+from khurel.accuracy import AccuracyError, Corner
+from khurel.cells import zs_cell
+from khurel.measure import snm
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Sizes of the sized cell, in um
+SIZED = {"pd_w_um": 0.42, "pd_l_um": 0.15, "pu_w_um": 0.42, "pu_l_um": 0.15,
+         "wa_w_um": 0.42, "wa_l_um": 0.15, "ra_w_um": 0.42, "ra_l_um": 0.18}
+
+PENDING = {"khurel:accuracy:read_current"}
+
+TT = Corner("tt", "tt", 1.8, 27.0)
+
+LIMITS = """\
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "ss_hot"
+process = "ss"
+vdd = 1.62
+temp = 125
+res = "high"
+
+[[spec]]
+name = "read_snm"
+min = 120
+"""
+
+
+# Corners
+
+def test_corners_reads_every_corner(tmp_path):
+    path = tmp_path / "col16.limits.toml"
+    path.write_text(LIMITS)
+    found = accuracy.corners(path)
+    print(found)
+    assert found == [Corner("tt", "tt", 1.8, 27.0), Corner("ss_hot", "ss", 1.62, 125.0)]
+    assert all(type(corner.vdd) is float and type(corner.temp) is float for corner in found)
+
+
+def test_corners_without_a_file_fails(tmp_path):
+    with pytest.raises(AccuracyError, match="no limits file"):
+        accuracy.corners(tmp_path / "col16.limits.toml")
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("[[corner]]\nname = \"tt\nprocess = \"tt\"\n", "unreadable limits file"),
+    ("kind = \"analog\"\n\n[[spec]]\nname = \"read_snm\"\nmin = 120\n", r"no \[\[corner\]\] entries"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 27\n", "needs a name, a process and numbers"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"high\"\ntemp = 27\n", "needs a name, a process and numbers"),
+    ("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = true\ntemp = 27\n", "needs a name, a process and numbers"),
+    ("corner = [\"tt\", \"ss_hot\"]\n", "corner 1 is not a table"),
+    ("[corner]\nname = \"tt\"\n", r"must be an array of tables"),
+], ids=["not-toml", "no-corners", "no-vdd", "text-vdd", "boolean-vdd", "corner-names-only", "one-table"])
+def test_corners_of_a_garbled_file_fails(tmp_path, text, reason):
+    path = tmp_path / "col16.limits.toml"
+    path.write_text(text)
+    with pytest.raises(AccuracyError, match=reason) as caught:
+        accuracy.corners(path)
+    print(caught.value)
+
+
+def test_corners_of_a_file_that_is_not_utf8_fails(tmp_path):
+    path = tmp_path / "col16.limits.toml"
+    path.write_bytes(b"kind = \"\xff\"\n")
+    with pytest.raises(AccuracyError, match="unreadable limits file"):
+        accuracy.corners(path)
+
+
+# Errors and misses
+
+def test_error_is_signed_against_the_measurement():
+    assert accuracy.error(110.0, 100.0) == pytest.approx(0.1)
+    assert accuracy.error(90.0, 100.0) == pytest.approx(-0.1)
+    assert accuracy.error(-90.0, -100.0) == pytest.approx(0.1)
+    assert accuracy.error(-110.0, -100.0) == pytest.approx(-0.1)
+
+
+def test_error_of_a_zero_measurement():
+    assert accuracy.error(0.0, 0.0) == 0.0
+    assert accuracy.error(1e-9, 0.0) == math.inf
+    assert accuracy.error(-1e-9, 0.0) == math.inf
+
+
+def row(corner, current, snm_error=0.0, write_error=0.0):
+    return {"corner": corner, "error": {"read_snm_mv": snm_error, "read_current_ua": current,
+                                        "write_trip_v": write_error}}
+
+
+@pytest.mark.parametrize("current, missed", [(0.249, False), (-0.249, False), (0.251, True), (-0.251, True),
+                                             (math.inf, True), (math.nan, True)])
+def test_misses_of_the_read_current_without_its_pending_row(current, missed):
+    found = accuracy.misses([row("tt", 0.0), row("ss_hot", current)], set())
+    print(found)
+    assert len(found) == int(missed)
+    if missed:
+        assert found[0].startswith("read current at ss_hot") and "khurel:accuracy:read_current" in found[0]
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3)])
+def test_misses_name_the_corner_that_leaves_the_band(first, second):
+    found = accuracy.misses([row("tt", first), row("ss_hot", second)], set())
+    print(found)
+    assert len(found) == 1 and found[0].startswith(f"read current at {'tt' if first > second else 'ss_hot'}:")
+    assert "+30.0%" in found[0]
+
+
+@pytest.mark.parametrize("current", [0.251, -0.251, math.inf])
+def test_misses_with_the_pending_row_are_none(current):
+    assert accuracy.misses([row("tt", current), row("ss_hot", current)], PENDING) == []
+
+
+def test_misses_only_report_the_snm_and_write_trip():
+    rows = [row("tt", 0.0, snm_error=40.0, write_error=-0.9), row("ss_hot", 0.1, snm_error=-5.0,
+                                                                   write_error=math.inf)]
+    assert accuracy.misses(rows, set()) == []
+    text = accuracy.report("col16", [full_row(r) for r in rows], SIZED)
+    print(text)
+    assert "read SNM: largest error +4000.0% at tt, outside the 25% band (reported only)." in text
+
+
+def test_misses_of_another_pending_row_still_fail():
+    found = accuracy.misses([row("tt", 0.3)], {"khurel:accuracy:step", "col16:spec:read_access"})
+    assert len(found) == 1
+
+
+# Measured figures
+
+def inverter(forced, vdd, gain=20.0):
+    """A steep symmetric inverter's response."""
+    return vdd / 2 * (1 - np.tanh(gain * (forced - vdd / 2) / vdd))
+
+
+def runs(vdd=1.8, qb_current=0.0, rbl_current=-91.5e-6, trip=0.45, q_start=None):
+    forced = np.linspace(0.0, vdd, 401)
+    wbl = np.round(np.linspace(vdd, 0.0, 721), 6)
+    q = np.where(wbl > trip + 1e-9, vdd, 0.02)
+    if q_start is not None:
+        q[0] = q_start
+    return {
+        "snm_q": {"v(q)": forced, "v(qb)": inverter(forced, vdd), "v(frac)": forced / vdd},
+        "snm_qb": {"v(qb)": forced, "v(q)": inverter(forced, vdd), "v(frac)": forced / vdd},
+        "current": {"v(q)": np.array([vdd]), "v(qb)": np.array([qb_current]), "i(vrbl)": np.array([rbl_current])},
+        "write": {"v(q)": q, "v(qb)": vdd - q, "v(wbl)": wbl},
+    }
+
+
+def test_measured_figures_of_a_hand_made_cell():
+    vectors = runs()
+    figures = accuracy.measured(TT, vectors)
+    print(figures)
+    expected = snm.read_snm_mv(vectors["snm_q"]["v(q)"], vectors["snm_q"]["v(qb)"], vectors["snm_qb"]["v(qb)"],
+                               vectors["snm_qb"]["v(q)"])[0]
+    assert figures["read_snm_mv"] == pytest.approx(expected) and 300 < expected < 900
+    assert figures["read_current_ua"] == pytest.approx(91.5)
+    assert figures["write_trip_v"] == pytest.approx(0.45)
+
+
+@pytest.mark.parametrize("trip", [0.45, 1.2])
+def test_measured_write_trip_is_the_first_level_where_q_falls(trip):
+    assert accuracy.measured(TT, runs(trip=trip))["write_trip_v"] == pytest.approx(trip)
+
+
+def test_measured_write_trip_of_a_cell_that_never_flips_is_zero():
+    vectors = runs()
+    vectors["write"]["v(q)"] = np.full(721, 1.8)
+    assert accuracy.measured(TT, vectors)["write_trip_v"] == 0.0
+
+
+@pytest.mark.parametrize("rbl_current, reported", [(-91.5e-6, 91.5), (91.5e-6, -91.5), (-20e-6, 20.0)])
+def test_measured_read_current_out_of_the_source_is_positive(rbl_current, reported):
+    assert accuracy.measured(TT, runs(rbl_current=rbl_current))["read_current_ua"] == pytest.approx(reported)
+
+
+@pytest.mark.parametrize("qb", [0.9, 1.8])
+def test_measured_of_a_cell_that_did_not_hold_1_fails(qb):
+    with pytest.raises(AccuracyError, match="did not hold 1 in the read current run"):
+        accuracy.measured(TT, runs(qb_current=qb))
+
+
+def test_measured_just_below_half_the_supply_holds():
+    assert accuracy.measured(TT, runs(qb_current=0.899))["read_current_ua"] == pytest.approx(91.5)
+
+
+@pytest.mark.parametrize("q_start", [0.9, 0.0])
+def test_measured_of_a_write_sweep_from_0_fails(q_start):
+    with pytest.raises(AccuracyError, match="did not hold 1 at the start of the write sweep"):
+        accuracy.measured(TT, runs(q_start=q_start))
+
+
+@pytest.mark.parametrize("run, name", [("current", "i(vrbl)"), ("write", "v(wbl)"), ("snm_qb", "v(q)")])
+def test_measured_with_a_missing_vector_fails(run, name):
+    vectors = runs()
+    del vectors[run][name]
+    with pytest.raises(AccuracyError, match=rf"{run}: vector {re.escape(name)} missing"):
+        accuracy.measured(TT, vectors)
+
+
+def test_measured_takes_vector_names_in_any_case():
+    vectors = runs()
+    vectors["current"] = {key.upper(): value for key, value in vectors["current"].items()}
+    assert accuracy.measured(TT, vectors)["read_current_ua"] == pytest.approx(91.5)
+
+
+# Report
+
+def full_row(errors):
+    predicted = {"read_snm_mv": 330.0, "read_current_ua": 100.0, "write_trip_v": 0.7}
+    measured = {key: value / (1 + errors["error"][key]) if math.isfinite(errors["error"][key]) else 0.0
+                for key, value in predicted.items()}
+    return {"corner": errors["corner"], "predicted": predicted, "measured": measured, "error": errors["error"]}
+
+
+def test_report_holds_one_row_a_corner():
+    rows = [full_row(row("tt", 0.094)), full_row(row("ss_hot", -0.3)), full_row(row("ff_cold", 0.129))]
+    text = accuracy.report("col16", rows, SIZED)
+    print(text)
+    assert text.startswith("<!-- generated by khurel accuracy from configs/col16.toml; do not edit -->")
+    table = [line for line in text.splitlines() if line.startswith("| ")]
+    assert len(table) == 1 + len(rows)
+    assert [line.split(" | ")[0] for line in table[1:]] == ["| tt", "| ss_hot", "| ff_cold"]
+    assert all(line.count("|") == 11 for line in table)
+    assert "read current: largest error -30.0% at ss_hot, outside the 25% band" in text
+    assert "ra_l_um 0.18" in text
+
+
+# One real corner
+
+def test_tt_corner_of_the_sized_cell_in_ngspice(tmp_path, monkeypatch):
+    cfg = config.load(ROOT / "configs/col16.toml")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("HOME", str(tmp_path))
+    record = zs_cell.record_path(cfg)
+    record.parent.mkdir(parents=True)
+    record.write_text(json.dumps({"cell": SIZED}))
+    print(f"netlisting {cfg.name} in {tmp_path}")
+    netlist = {path.stem: path for path in xschem.build(cfg, Path("build", cfg.name))}["zs_cell"]
+
+    # Run the four decks on two workers
+    decks = accuracy.decks(TT, netlist, cfg.pdk_dir)
+    assert sorted(decks) == ["current", "snm_q", "snm_qb", "write"]
+    jobs = [ngspice.Job(tmp_path / "runs" / kind, deck) for kind, deck in decks.items()]
+    print(f"running {len(jobs)} decks at {TT.name}")
+    results = ngspice.run_all(jobs, count=2, keep_raw=False)
+    figures = accuracy.measured(TT, dict(zip(decks, results)))
+    print(f"{TT.name}: read SNM {figures['read_snm_mv']:.1f} mV, read current {figures['read_current_ua']:.1f} uA, "
+          f"write trip {figures['write_trip_v']:.3f} V")
+    assert 200 < figures["read_snm_mv"] < 450
+    assert 50 < figures["read_current_ua"] < 200
+    assert 0.3 < figures["write_trip_v"] < 1.2

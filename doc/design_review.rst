@@ -142,7 +142,8 @@ finding, no test".
      - None in the design. The fault stays as the specification states it. If the chosen design lets it
        survive, it is a listed miss with its reason, and the design is not weakened to catch it.
      - faults check of ``signoff run signoff/col16.toml``
-     - not built yet (step 3)
+     - run: the fault survives, because the sized cell's pull-down already has N5's width (0.42 um) and
+       N5's 0.18 um length holds the read SNM (doc/cell-sizing.md); a listed miss on signoff/pending
    * - S1
      - C[8:1] were bare latch nodes. About 10 fF of user load on OUT alone shifts a threshold by tens of mV
        against a 30 mV step and slows the ladder tap before CSE.
@@ -170,8 +171,9 @@ finding, no test".
      - medium
      - The write margin is held at fs, 1.62 V, -40 and 125 C. A device-table test asserts the current
        ordering of the corners (NMOS sf > tt > fs, PMOS fs > tt > sf).
-     - device-table test of that ordering (tests/test_tables_kit.py), march bench at fs_hot
-     - ordering test run; march bench not built yet (step 6)
+     - device-table test of that ordering (tests/test_tables_kit.py), the sizer's write trip at fs
+       (doc/cell-sizing.md), march bench at fs_hot
+     - ordering test and sizer run; march bench not built yet (step 6)
    * - T3
      - The seven corners do not bound the box. The starting cell's read SNM is 302 mV at sf 1.62 V 125 C,
        34 mV under the least corner (336 mV at sf_cold), so a cell with less margin could pass every corner

@@ -105,7 +105,7 @@ def test_search_with_no_pass_names_the_figure_never_met():
     def check(sizes):
         return "read_snm", Result(False, 100.0 + sizes["pd_w_um"], "sf 1.98 V 125 C"), ["read_current"]
 
-    with pytest.raises(SizingError, match=r"none of the 5 smallest of 5 .*no set met the read_snm 100.46"):
+    with pytest.raises(SizingError, match=r"none of the 5 smallest of 5 .*read_snm 100.46 \(the best of any set"):
         size.search(sets, boxes, check, lambda name, result: f"{name} {result.value:.2f}")
 
 
@@ -189,7 +189,7 @@ def test_the_smallest_cell_is_taken_when_it_passes_and_skipped_just_past_it(kit_
 
 
 def test_a_target_that_no_size_meets_fails_naming_it(kit_search):
-    with pytest.raises(SizingError, match="no set met the read_snm_mismatch"):
+    with pytest.raises(SizingError, match=r"read_snm_mismatch \(the best of any set\)"):
         run_search(kit_search, 1000.0)
 
 

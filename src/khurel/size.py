@@ -182,7 +182,8 @@ class Figures:
             return Result(values[name] >= self.target.snm_min_mv, values[name], name, {"by_condition": values})
         return self._kept("read_snm", sizes, ("pd", "pu", "ra"), compute)
 
-    def _spread(self, figure, sizes, condition, instances):
+    def spread(self, figure, sizes, condition, instances):
+        """Nominal value and mismatch sigma of a figure at one condition."""
         sigmas = predict.single_sigmas_v(self.tables, sizes, instances)
         nominal = figure(self._cell(sizes, condition))
         sigma = predict.sigma_of(figure, lambda shifts: self._cell(sizes, condition, shifts), sigmas)
@@ -192,7 +193,7 @@ class Figures:
         def compute():
             rows = {}
             for condition in self.where.mismatch:
-                nominal, sigma = self._spread(predict.read_snm_mv, sizes, condition, predict.READ_INSTANCES)
+                nominal, sigma = self.spread(predict.read_snm_mv, sizes, condition, predict.READ_INSTANCES)
                 rows[condition.name] = {"nominal_mv": nominal, "sigma_mv": sigma,
                                         "low_mv": nominal - self.target.sigmas * sigma}
             name = min(rows, key=lambda n: rows[n]["low_mv"])
@@ -204,7 +205,7 @@ class Figures:
         def compute():
             rows = {}
             for condition in self.where.write:
-                nominal, sigma = self._spread(predict.write_trip_v, sizes, condition, predict.WRITE_INSTANCES)
+                nominal, sigma = self.spread(predict.write_trip_v, sizes, condition, predict.WRITE_INSTANCES)
                 rows[condition.name] = {"nominal_v": nominal, "sigma_v": sigma,
                                         "low_v": nominal - self.target.sigmas * sigma}
             name = min(rows, key=lambda n: rows[n]["low_v"])
@@ -248,8 +249,7 @@ def search(sets: list[dict[str, float]], boxes: list[tuple[float, float]], check
     """Walk the sets from the least box area up and return the first that passes, with the smaller misses.
 
     check(sizes) returns None for a pass, or the first miss's figure name and Result with the names passed
-    before it. Ties in area go to the
-    smaller total gate area, then to the sizes in key order.
+    before it. Ties in area go to the smaller total gate area, then to the sizes in key order.
     """
     def order(index):
         sizes = sets[index]
@@ -272,10 +272,11 @@ def search(sets: list[dict[str, float]], boxes: list[tuple[float, float]], check
         if len(rejected) < REJECTED_KEPT:
             rejected.append({"cell": sets[index], "area_um2": boxes[index][0] * boxes[index][1],
                              "missed": describe_miss(name, result)})
-    never = [f"no set met the {describe_miss(name, best[name])} (best)" for name in best if name not in met]
+    never = [f"{describe_miss(name, best[name])} (the best of any set)" for name in best if name not in met]
     searched = min(len(sets), MAX_SETS)
     raise SizingError(f"none of the {searched} smallest of {len(sets)} size sets meets every target: "
-                      + "; ".join(never or [f"best {describe_miss(name, result)}" for name, result in best.items()]))
+                      + "; ".join(never or [f"{describe_miss(name, result)} (the best of the first misses)"
+                                        for name, result in best.items()]))
 
 
 def _rounded(value: Any) -> Any:
@@ -300,6 +301,12 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
     current = figures.read_current(sizes)
     t_se_ns = target.rbl_cap_ff * 1e-15 * target.swing_mv * 1e-3 / current.value * 1e9
     snm, snm_mismatch, write = figures.read_snm(sizes), figures.read_snm_mismatch(sizes), figures.write_trip(sizes)
+
+    # Record the read stack's current mismatch, which sets how far compute steps spread
+    stack = {}
+    for condition in where.mismatch:
+        nominal, sigma = figures.spread(predict.read_current_a, sizes, condition, ("N2", "N5"))
+        stack[condition.name] = {"nominal_ua": nominal * 1e6, "sigma_percent": 100 * sigma / nominal}
     return _rounded({
         "generated": stamp.line("size", f"configs/{cfg.name}.toml"),
         "cell": sizes,
@@ -318,6 +325,7 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
             "read_current_ua": {"value": current.value * 1e6, "where": current.where},
             "t_se_ns": {"value": t_se_ns, "where": current.where},
         },
+        "read_current_mismatch": stack,
         "by_condition": by_condition,
         "smaller_cells_rejected": rejected,
     })

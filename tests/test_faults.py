@@ -1,0 +1,45 @@
+"""Planted fault tests."""
+
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+FAULTS = tomllib.loads((ROOT / "signoff/col16.toml").read_text()).get("fault", [])
+
+
+def test_col16_declares_the_cell_fault():
+    names = [fault["name"] for fault in FAULTS]
+    print("faults:", names)
+    assert "cell_pulldown_at_access_width" in names
+
+
+@pytest.mark.parametrize("fault", FAULTS, ids=[fault["name"] for fault in FAULTS])
+def test_each_patch_says_what_it_is_and_applies(fault, tmp_path):
+    patch = ROOT / fault["patch"]
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+    # Apply to a copy of the sources, as signoff does
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    done = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                          text=True)
+    print(done.stdout.strip())
+    assert done.returncode == 0 and "offset" not in done.stdout and "fuzz" not in done.stdout
+
+
+def test_the_cell_fault_sets_the_pull_down_to_the_read_access_width(tmp_path):
+    fault = next(fault for fault in FAULTS if fault["name"] == "cell_pulldown_at_access_width")
+    shutil.copytree(ROOT / "src", tmp_path / "src")
+    subprocess.run(["patch", "-p1", "-i", str(ROOT / fault["patch"])], cwd=tmp_path, check=True,
+                   capture_output=True)
+    text = (tmp_path / "src/khurel/size.py").read_text()
+    assert re.search(r'sizes = dict\(sets\[chosen\], pd_w_um=sets\[chosen\]\["ra_w_um"\]\)', text)
+
+    # Rebuild every file that signoff reads: record, schematic, benches and layout
+    stages = re.findall(r"python3 -m khurel (\w+) configs/col16\.toml", fault["build"])
+    assert stages == ["size", "schematic", "benches", "layout"]
+    assert fault["fails"] == "spec:read_snm"

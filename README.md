@@ -11,7 +11,7 @@ configuration (`signoff/col16.limits.toml` and `signoff/col32.limits.toml`).
 
 You run Khurel from the root of this tree with two commands:
 
-    make          # build col16 (device tables, schematics, benches, Magic layouts) and sign it off
+    make          # build col16 (device tables, cell sizes, schematics, benches, Magic layouts) and sign it off
     make check    # the tests, every layout and netlist of col16 and col32 built from source, signoff run on
                   # both, and the list of what is unmet (signoff/pending)
 
@@ -20,13 +20,19 @@ stamp (build/setup.stamp) holds the install, so a second `make` does not reinsta
 than the stamp, or `make clean`, installs again. Khurel itself is never installed and runs from this tree
 with PYTHONPATH=src.
 
-Other targets are `make NAME=col32`, `tables`, `schematic`, `benches`, `layout`, `designs` (which copies the
-small generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
+Other targets are `make NAME=col32`, `tables`, `size`, `schematic`, `benches`, `layout`, `accuracy`,
+`designs` (which copies the small generated views into designs/NAME/ for committing), `signoff`, `test` and
+`clean`.
 
 `make tables` simulates the kit's transistors, mismatch pairs, MiM capacitor and res_high_po resistor over
-the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs, 78 s on
-two cores in a clean clone of commit 52a7277, the install check included). doc/device-tables.md describes
+the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs). In the CI
+run of commit 7f05de7 the tables, the sizing and the layouts of both configurations took 3 min 34 s on two
+cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
+
+`make size` sizes the bitcell from those tables and writes build/NAME/sizing.json, which the schematic and
+layout stages read. `make accuracy` compares the sized cell's predictions with ngspice on its schematic at
+every corner of the specification. doc/cell-sizing.md describes both.
 
 ## Tools
 
@@ -55,12 +61,16 @@ findings of the design review with the test or run that covers each.
 
 | figure | col16 | col32 | limit | run |
 |---|---|---|---|---|
-| read SNM, least of 7 corners, extracted zs_cell | 336.1 mV at sf_cold | 336.1 mV at sf_cold | at least 120 mV | `signoff run` of both configurations in the CI run of 2026-12-24 on commit 84730fd (runs/ci-time.md) |
-| read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 282.8 mV at 125 C | 282.8 mV at 125 C | at least 120 mV | the same run |
-| read SNM, least of the 20 crossings of the box | 302.4 mV at sf, 1.62 V, 125 C | not run | at least 120 mV | run of 2026-12-24 in runs/crossings-col16.md |
+| zs_cell sizes (W/L in um) | pull-down 0.42/0.15, pull-up 0.42/0.15, write access 0.42/0.15, read access 0.42/0.18 | the same | | `make size` in the build of commit 7f05de7 (doc/cell-sizing.md) |
+| read SNM, least of 7 corners, extracted zs_cell | 249.6 mV at sf_cold | 249.6 mV at sf_cold | at least 120 mV | `signoff run` of both configurations on the build of commit 7f05de7 |
+| read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 195.8 mV at 125 C | 195.8 mV at 125 C | at least 120 mV | the same run |
+| read SNM, least of the 20 crossings of the box | 236.4 mV at sf, 1.98 V, 125 C | not run | at least 120 mV | runs/crossings-col16.md, commit 7f05de7 |
+| largest prediction error against ngspice (read SNM, read current, write trip) | +4.7%, +12.9%, -1.7% | +1.5%, +12.1%, -0.9% | 25% | runs/accuracy-col16.md and the accuracy stage of the same build |
 | zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | the same run |
-| zs_cell area (stretch) | 17.95 um2 | 17.95 um2 | at most 10 um2 | the same run |
+| zs_cell area (stretch) | 16.03 um2 | 16.03 um2 | at most 10 um2 | the same run |
 
-Both configurations still use the starting sizes of their configuration files, so their cell figures agree.
-The cell takes 16.03 um2 in zs_array, where each tap row is shared by two cells (doc/cell-taps.md).
-Everything else of the specification is not built yet and stands on signoff/pending with its reason.
+Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
+its drawn bounding box. In zs_array each tap row is shared by two cells, so a cell takes 14.17 um2 there
+(3.115 by 4.550 um, doc/cell-taps.md). The planted fault cell_pulldown_at_access_width is not caught, because
+the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). Everything else of the
+specification is not built yet and stands on signoff/pending with its reason.

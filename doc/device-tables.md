@@ -42,7 +42,10 @@ The grid of both configurations:
 |---|---|---|
 | W (um) | 0.42 0.55 0.84 1.0 1.5 2.0 3.0 5.0 | the same |
 | L (um) | 0.15 0.18 0.25 0.35 0.5 1.0 | the same |
-| source-bulk bias (V) | 0 0.3 0.6 0.9 | the same |
+| source-bulk bias (V) | 0 0.3 0.6 0.9 1.2 1.5 1.98 | the same |
+
+The source-bulk bias reaches the highest supply because the read access N5 of zs_cell has its body at VSS
+and its source on QB, which the transfer curves sweep from 0 to the supply.
 
 The narrowest width and the longest length that a configuration accepts (0.42 um and 20 um) are those of the
 models' bins. An NMOS of W 0.36 um has no bin, and ngspice stops with "could not find a valid modelname".
@@ -75,10 +78,12 @@ percent on the NMOS. Each device therefore gets a geometry fit,
 
     A_VT(W, L) = A0 + a/L + b/W + c/(W L)
 
-by least squares on relative error, and `Tables.a_vt(device, w, l)` evaluates it. It stops outside the
-mismatch sizes. The same form is fitted to the current coefficient A_ID. Note that A_ID holds at the 1.8 V
-bias of the pairs only. The kit draws threshold shifts alone, so for another bias (col32 runs at 1.62 V) you
-take the current mismatch as sigma(delta VT) times gm/id from the sweeps at that bias.
+by least squares on relative error. The fit gives the terms in the table below. `Tables.a_vt(device, w,
+l)` does not evaluate the fit itself. It interpolates the measured coefficients bilinearly in 1/W and 1/L,
+which is the fit's own form taken between neighbouring sizes, so that a measured size returns its measured
+value. It stops outside the mismatch sizes. The same holds for the current coefficient A_ID. Note that A_ID
+holds at the 1.8 V bias of the pairs only. The kit draws threshold shifts alone, so for another bias (col32
+runs at 1.62 V) you take the current mismatch as sigma(delta VT) times gm/id from the sweeps at that bias.
 
 | device | A0 (mV um) | a (mV um2) | b (mV um2) | c (mV um3) | rms residual | A_VT at 0.42/0.15 | A_VT at 5/1 | single coefficient, rms residual |
 |---|---|---|---|---|---|---|---|---|
@@ -86,8 +91,11 @@ take the current mismatch as sigma(delta VT) times gm/id from the sweeps at that
 | PMOS | 7.872 | 0.019 | 0.329 | -0.007 | 2.3 % | 8.66 mV um | 7.96 mV um | 8.47 mV um, 5 % |
 
 With 200 pairs a size, each measured sigma carries about 5 percent of sampling error, which is the size of the
-residuals. At 0.42/0.15 the measured NMOS value is 21.38 mV um and the fit 18.74. The kit's own scaling
-formula gives 19.7 mV um there, so most of that gap is sampling error.
+residuals. At 0.42/0.15 the measured NMOS value is 21.38 mV um and the fit 18.74, 12 percent lower. The
+sized cell decided between the two. Its read SNM sigma predicted with the measured values (42.4 mV at tt,
+1.62 V, 125 C) lies within 2 percent of the 40 samples of signoff's read_snm_mismatch row (41.7 mV), and with
+the fit it would fall about 10 percent short (doc/cell-sizing.md). The reader therefore keeps each measured
+value.
 
 ## Passives
 
@@ -132,8 +140,8 @@ separate ngspice runs. At W 0.84 um, L 0.18 um, tt, 27 C, `vgs` 1.2 V, `vds` 0.9
 source lifted off ground, the table matches a separate operating point in drain current, `gm`, `gds` and
 `vth` to within 1 percent (it agrees to the printed digits) and an AC run's gate capacitance to within 5
 percent (1.6 and 2.1 percent for NMOS and PMOS). One pair at a size that is not a mismatch size, simulated
-over 100 seeds, gives a threshold sigma of 10.30 mV against the fit's 9.81 mV (NMOS 1.5/0.35 um) and 25.30 mV
-against 24.40 mV (PMOS 0.6/0.2 um). The test also asserts the corner ordering of the current (NMOS sf > tt >
+over 100 seeds, gives a threshold sigma of 10.30 mV against the reader's 9.62 mV (NMOS 1.5/0.35 um) and
+25.30 mV against 24.64 mV (PMOS 0.6/0.2 um). The test also asserts the corner ordering of the current (NMOS sf > tt >
 fs, PMOS fs > tt > sf), the MiM density against 2 fF/um2 and the res_high_po sheet against 325 ohm/sq.
 
 The figures on this page come from the tables that the CI run of commit 52a7277 built on 2026-12-24, read

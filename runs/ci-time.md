@@ -6,6 +6,24 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Cell sizing from the tables'
+
+Commit 7f05de7. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on
+signoff/pending.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 2 s | 3 min |
+| pytest (505 tests) | 1 min 19 s | 5 min |
+| device tables (71 ngspice runs, now over seven source-bulk biases), cell sizing of both configurations (about 16 s each), schematics, benches and layouts | 3 min 34 s | 8 min |
+| accuracy of both configurations (28 ngspice runs each) | 14 s | part of the 8 min above |
+| signoff run col16 (drc, lvs, pex of zs_cell and zs_array, rebuilt, lock; snm bench: 7 corners + 80 mismatch runs; fault cell_pulldown_at_access_width, 22 s) | 53 s | 20 min |
+| signoff run col32 (the same without the fault, zs_array of 32 rows) | 29 s | 13 min |
+| whole .ci/run | 6 min 31 s | 49 min |
+
+Peak memory was 0.88 GB, set by the table build, whose sweep decks now hold 336 devices each (192 before)
+because the source-bulk bias reaches 1.98 V.
+
 ## Run of 2026-12-24: issue 'Device tables from batch ngspice sweeps'
 
 Commit 52a7277. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

@@ -35,35 +35,34 @@ signoff sim signoff/col16.toml snm --samples 0
 The last line runs the seven named corners for comparison. You must run the commands one after another,
 because every `signoff sim` empties build/signoff/col16.sim.snm/ before it starts.
 
-### Run of 2026-12-24
+### Run of 2026-12-24: the sized cell
 
-The twenty crossings and the seven corners were run on commit bd4d5be, with the zs_cell redrawn by the repairs
-issue (`Khurel: architecture`, section 9, step 1a) in the working tree, uncommitted. ngspice ran on one
-thread. Every run exited with status 0 and printed a figure. The redrawn cell was committed as 31ba7e8 while
-this work was under way, and a repeat of all the runs on a clean export of 31ba7e8 printed the same figures.
+The twenty crossings and the seven corners were run on commit 7f05de7, the first commit of the cell sized by
+`khurel size` (doc/cell-sizing.md), after `make NAME=col16 build`. ngspice ran on one thread. Every run exited
+with status 0 and printed a figure. Beside each figure stands the sizer's prediction from the device tables
+for the same process, supply and temperature (build/col16/sizing.json of the same build).
 
-Read SNM at the crossings (mV):
+Read SNM at the crossings, extracted and predicted (mV):
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 400.8 | 366.3 | 468.1 | 403.7 |
-| ss (ss_hot) | 419.0 | 396.7 | 499.2 | 438.7 |
-| ff (ff_hot) | 378.1 | 338.8 | 432.4 | 371.9 |
-| sf (sf_cold) | 336.1 | **302.4** | 402.6 | 336.5 |
-| fs (fs_hot) | 449.1 | 416.2 | 522.4 | 459.7 |
+| tt (tt) | 329.4 (327.1) | 317.6 (316.4) | 347.9 (345.7) | 318.4 (316.6) |
+| ss (ss_hot) | 337.3 (334.4) | 331.2 (328.5) | 369.8 (366.5) | 337.4 (335.6) |
+| ff (ff_hot) | 311.3 (308.3) | 287.5 (285.5) | 315.3 (314.0) | 279.7 (278.6) |
+| sf (sf_cold) | 249.6 (246.5) | 240.5 (239.3) | 268.0 (265.1) | **236.4** (234.8) |
+| fs (fs_hot) | 395.2 (392.3) | 374.2 (372.8) | 415.5 (414.3) | 382.4 (380.6) |
 
 Read SNM at the named corners, from the last command above (mV):
 
 | tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| 416.6 | 396.7 | 419.0 | 371.9 | 432.4 | 336.1 | 416.2 |
+| 333.2 | 331.2 | 337.3 | 279.7 | 315.3 | 249.6 | 374.2 |
 
-The bench prints two decimals. Two figures print with a final 5 (338.85 and 522.45), and these are rounded
-from the unrounded result of khurel.measure.snm on the same sweeps (338.848 and 522.446). The six named
-corners other than tt lie on the box and print the same figures as the crossings they sit on. In every run
-the state with Q high sets the figure.
+In every run the state with Q high sets the figure. The least figure is 236.4 mV at sf, 1.98 V and 125 C,
+which clears the 120 mV limit by 116.4 mV. The least of the seven named corners is 249.6 mV at sf_cold, so the
+box reaches 13.2 mV lower than the corners do. The sizer holds every crossing, and its least prediction lies
+at the same crossing, 1.6 mV under the extracted figure. No crossing falls under 120 mV, so no row is added
+to the project's configuration.
 
-The least figure is 302.4 mV at sf, 1.62 V and 125 C, which clears the 120 mV limit by 182.4 mV. The least of
-the seven named corners is 336.1 mV at sf_cold, so the box reaches 33.7 mV lower than the corners do, and this
-is the only crossing below that corner figure. No crossing falls under 120 mV, so no row is added to the
-project's configuration.
+The previous run of this file, on the starting sizes of commit bd4d5be (pull-down 0.84 um, N5 0.42/0.15
+um), found its least figure of 302.4 mV at sf, 1.62 V and 125 C. Those sizes are no longer drawn.

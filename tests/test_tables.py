@@ -418,3 +418,49 @@ def test_subset_of_a_value_not_in_the_table_fails(tmp_path):
     source = make(tmp_path / "full")
     with pytest.raises(TableError, match="subset: nfet w"):
         cut(source, tmp_path / "part", widths={"nfet": [0.5], "pfet": [0.42]})
+
+
+# ---- bias surfaces ----
+
+def test_surface_agrees_with_iv_between_sizes_and_temperatures(made):
+    point = {"temp": 76.0, "w": 0.63, "l": 0.2}
+    surface = made.surface("pfet", "ss", "gm", **point)
+    bias = {"vsb": np.array([0.0, 0.25, 0.5]), "vgs": np.array([1.5, 0.3, 2.0]), "vds": np.array([0.3, 1.9, 0.0])}
+    found = surface(bias["vgs"], bias["vds"], bias["vsb"])
+    for index in range(3):
+        single = {name: float(values[index]) for name, values in bias.items()}
+        assert found[index] == pytest.approx(made.iv("pfet", "ss", "gm", **point, **single))
+
+
+def test_surface_on_an_uneven_axis_is_exact_for_a_linear_table():
+    vsb, bias = [0.0, 0.3, 1.0], [0.0, 0.5, 1.0, 1.5]
+    grid = np.array([[[2 * b + 3 * g - 5 * d for d in bias] for g in bias] for b in vsb])
+    surface = tables.Surface(grid, vsb, bias, "hand-made")
+    vgs, vds, body = np.array([0.25, 1.5, 0.7]), np.array([1.2, 0.0, 0.45]), np.array([0.65, 1.0, 0.1])
+    assert surface(vgs, vds, body) == pytest.approx(2 * body + 3 * vgs - 5 * vds)
+
+
+@pytest.mark.parametrize("vgs, vds, vsb, axis", [(1.5001, 0.5, 0.0, "vgs"), (0.5, -0.0001, 0.0, "vds"),
+                                                  (0.5, 0.5, 1.0001, "vsb"), (float("nan"), 0.5, 0.0, "vgs")])
+def test_surface_outside_its_axes_fails(vgs, vds, vsb, axis):
+    vsb_axis, bias = [0.0, 0.3, 1.0], [0.0, 0.5, 1.0, 1.5]
+    surface = tables.Surface(np.zeros((3, 4, 4)), vsb_axis, bias, "hand-made")
+    with pytest.raises(TableError, match=rf"hand-made: {axis} = "):
+        surface(np.array([0.5, vgs]), np.array([0.5, vds]), np.array([0.0, vsb]))
+
+
+def test_surface_of_the_wrong_shape_fails():
+    with pytest.raises(TableError, match="does not fit its axes"):
+        tables.Surface(np.zeros((2, 4, 4)), [0.0, 0.3, 1.0], [0.0, 0.5, 1.0, 1.5], "hand-made")
+
+
+def test_a_vt_returns_each_measured_size_exactly(tmp_path):
+    # A rule outside the fit's form: the reader keeps the measured values at the sizes it measured
+    def rule(w, l):
+        return 0.01 * (1 + (w * l) ** 2)
+
+    made = Tables(make(tmp_path / "t", a_vt=rule))
+    for w, l in [(0.5, 0.2), (1.0, 0.4), (0.5, 0.4)]:
+        assert made.a_vt("nfet", w, l) == pytest.approx(rule(w, l), rel=1e-9)
+    between = made.a_vt("nfet", 0.7, 0.3)
+    assert min(rule(0.5, 0.2), rule(1.0, 0.4)) <= between <= max(rule(0.5, 0.2), rule(1.0, 0.4))

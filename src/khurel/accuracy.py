@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
@@ -10,6 +9,7 @@ from typing import Any
 import numpy as np
 
 from . import ngspice, stamp
+from . import spec as limits_file
 from .cells import zs_cell
 from .measure import snm
 from .predict import cell as predict
@@ -93,13 +93,7 @@ class Corner:
 
 def corners(path: Path) -> list[Corner]:
     """Read the corners of the specification's limits file."""
-    try:
-        spec = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise AccuracyError(f"{path}: no limits file") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise AccuracyError(f"{path}: unreadable limits file ({error})") from None
-    entries = spec.get("corner", [])
+    entries = limits_file.read(path, AccuracyError).get("corner", [])
     if not isinstance(entries, list):
         raise AccuracyError(f"{path}: corner must be an array of tables [[corner]]")
     found = []

@@ -4,12 +4,12 @@ from __future__ import annotations
 
 import itertools
 import json
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping
 
 from . import layout, stamp
+from . import spec as limits_file
 from .cells import zs_cell
 from .predict import cell as predict
 from .tables import TableError, Tables
@@ -68,12 +68,7 @@ class Result:
 
 def limits(path: Path) -> dict[str, float]:
     """Read the bounds of the rows that the sizer aims at from the specification's limits file."""
-    try:
-        spec = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizingError(f"{path}: no limits file") from None
-    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise SizingError(f"{path}: unreadable limits file ({error})") from None
+    spec = limits_file.read(path, SizingError)
     found = {}
     rows = {row.get("name"): row for row in spec.get("spec", []) if isinstance(row, dict)}
     for name, bound in LIMIT_ROWS.items():
@@ -189,29 +184,25 @@ class Figures:
         sigma = predict.sigma_of(figure, lambda shifts: self._cell(sizes, condition, shifts), sigmas)
         return nominal, sigma
 
+    def _less_sigmas(self, figure, sizes, conditions, instances, unit, least):
+        """Nominal less the configured sigmas of mismatch at each condition, holding the lowest."""
+        rows = {}
+        for condition in conditions:
+            nominal, sigma = self.spread(figure, sizes, condition, instances)
+            rows[condition.name] = {f"nominal_{unit}": nominal, f"sigma_{unit}": sigma,
+                                    f"low_{unit}": nominal - self.target.sigmas * sigma}
+        name = min(rows, key=lambda n: rows[n][f"low_{unit}"])
+        low = rows[name][f"low_{unit}"]
+        return Result(low >= least, low, name, {"by_condition": rows})
+
     def read_snm_mismatch(self, sizes) -> Result:
-        def compute():
-            rows = {}
-            for condition in self.where.mismatch:
-                nominal, sigma = self.spread(predict.read_snm_mv, sizes, condition, predict.READ_INSTANCES)
-                rows[condition.name] = {"nominal_mv": nominal, "sigma_mv": sigma,
-                                        "low_mv": nominal - self.target.sigmas * sigma}
-            name = min(rows, key=lambda n: rows[n]["low_mv"])
-            low = rows[name]["low_mv"]
-            return Result(low >= self.target.snm_min_mv, low, name, {"by_condition": rows})
-        return self._kept("read_snm_mismatch", sizes, ("pd", "pu", "ra"), compute)
+        return self._kept("read_snm_mismatch", sizes, ("pd", "pu", "ra"), lambda: self._less_sigmas(
+            predict.read_snm_mv, sizes, self.where.mismatch, predict.READ_INSTANCES, "mv", self.target.snm_min_mv))
 
     def write_trip(self, sizes) -> Result:
-        def compute():
-            rows = {}
-            for condition in self.where.write:
-                nominal, sigma = self.spread(predict.write_trip_v, sizes, condition, predict.WRITE_INSTANCES)
-                rows[condition.name] = {"nominal_v": nominal, "sigma_v": sigma,
-                                        "low_v": nominal - self.target.sigmas * sigma}
-            name = min(rows, key=lambda n: rows[n]["low_v"])
-            low = rows[name]["low_v"]
-            return Result(low >= self.target.write_trip_min_v, low, name, {"by_condition": rows})
-        return self._kept("write_trip", sizes, ("wa", "pu", "pd"), compute)
+        return self._kept("write_trip", sizes, ("wa", "pu", "pd"), lambda: self._less_sigmas(
+            predict.write_trip_v, sizes, self.where.write, predict.WRITE_INSTANCES, "v",
+            self.target.write_trip_min_v))
 
     # Cheapest first, so that a failing set costs least
     CHECKS = ("read_current", "read_snm_mismatch", "read_snm", "write_trip")

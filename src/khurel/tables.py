@@ -446,10 +446,13 @@ def bracket(grid: list[float], value: float, axis: str, where: str) -> tuple[int
     return lower, lower + 1, fraction
 
 
-def interpolate(values: np.ndarray, axes: list[tuple[str, list[float]]], point: list[float], where: str) -> float:
-    """Interpolate values linearly on every axis at point; values' last dimensions follow axes."""
+def interpolate(values: np.ndarray, axes: list[tuple[str, list[float]]], point: list[float], where: str) -> Any:
+    """Interpolate values linearly on their leading dimensions, which follow axes, at point.
+
+    Returns a float when axes cover every dimension, else an array of the dimensions left over.
+    """
     brackets = [bracket(grid, value, name, where) for (name, grid), value in zip(axes, point)]
-    total = 0.0
+    total: Any = 0.0
     for choice in itertools.product((0, 1), repeat=len(brackets)):
         weight = 1.0
         index = []
@@ -457,8 +460,8 @@ def interpolate(values: np.ndarray, axes: list[tuple[str, list[float]]], point: 
             weight *= fraction if pick else 1 - fraction
             index.append(upper if pick else lower)
         if weight:
-            total += weight * float(values[tuple(index)])
-    return total
+            total = total + weight * np.asarray(values[tuple(index)], dtype=float)
+    return float(total) if np.ndim(total) == 0 else total
 
 
 def _brackets(grid: np.ndarray, values: np.ndarray, axis: str, where: str,
@@ -576,16 +579,20 @@ class Tables:
             raise TableError(f"{self.folder}: no table of device {device!r} (tables hold {', '.join(self._iv)})")
         return self.index["iv"][device]
 
+    def _slab(self, device: str, corner: str, quantity: str, where: str) -> np.ndarray:
+        axes = self.axes(device)
+        if corner not in axes["corner"]:
+            raise TableError(f"{where}: corner {corner!r} is not in the table ({', '.join(axes['corner'])})")
+        if quantity not in axes["quantity"]:
+            raise TableError(f"{where}: quantity {quantity!r} is not in the table ({', '.join(axes['quantity'])})")
+        return self._iv[device][axes["corner"].index(corner), :, axes["quantity"].index(quantity)]
+
     def iv(self, device: str, corner: str, quantity: str, *, temp: float, w: float, l: float, vgs: float,
            vds: float, vsb: float = 0.0) -> float:
         """Interpolate one quantity (id, gm, gds, vth, cgg; magnitudes in SI units) inside the grid."""
         axes = self.axes(device)
         where = f"{self.folder.name} {device} {corner} {quantity}"
-        if corner not in axes["corner"]:
-            raise TableError(f"{where}: corner {corner!r} is not in the table ({', '.join(axes['corner'])})")
-        if quantity not in axes["quantity"]:
-            raise TableError(f"{where}: quantity {quantity!r} is not in the table ({', '.join(axes['quantity'])})")
-        values = self._iv[device][axes["corner"].index(corner), :, axes["quantity"].index(quantity)]
+        values = self._slab(device, corner, quantity, where)
         names = ("temp", "w", "l", "vsb", "vgs", "vds")
         return interpolate(values, [(name, axes[name]) for name in names], [temp, w, l, vsb, vgs, vds], where)
 
@@ -593,25 +600,12 @@ class Tables:
         """Return one quantity of one size at one corner and temperature as a Surface over the bias axes."""
         axes = self.axes(device)
         where = f"{self.folder.name} {device} {corner} {quantity} w={w:g} l={l:g} {temp:g} C"
-        if corner not in axes["corner"]:
-            raise TableError(f"{where}: corner {corner!r} is not in the table ({', '.join(axes['corner'])})")
-        if quantity not in axes["quantity"]:
-            raise TableError(f"{where}: quantity {quantity!r} is not in the table ({', '.join(axes['quantity'])})")
+        values = self._slab(device, corner, quantity, where)
         if axes["vgs"] != axes["vds"]:
             raise TableError(f"{where}: gate and drain axes differ, so the table is not a bias surface")
-        values = self._iv[device][axes["corner"].index(corner), :, axes["quantity"].index(quantity)]
 
         # Blend the neighbouring temperatures and sizes
-        brackets = [bracket(axes[name], value, name, where) for name, value in (("temp", temp), ("w", w), ("l", l))]
-        blended = np.zeros(values.shape[3:])
-        for choice in itertools.product((0, 1), repeat=3):
-            weight = 1.0
-            index = []
-            for (lower, upper, fraction), pick in zip(brackets, choice):
-                weight *= fraction if pick else 1 - fraction
-                index.append(upper if pick else lower)
-            if weight:
-                blended += weight * np.asarray(values[tuple(index)], dtype=float)
+        blended = interpolate(values, [(name, axes[name]) for name in ("temp", "w", "l")], [temp, w, l], where)
         return Surface(blended, axes["vsb"], axes["vgs"], where)
 
     def extreme(self, device: str, quantity: str, pick: str, *, w: float, l: float, vgs: float, vds: float,

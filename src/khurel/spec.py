@@ -1,0 +1,15 @@
+"""Specification limits file."""
+
+import tomllib
+from pathlib import Path
+from typing import Any
+
+
+def read(path: Path, error: type[Exception]) -> dict[str, Any]:
+    """Parse a limits file, raising error with the path when it is missing or unreadable."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no limits file") from None
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: unreadable limits file ({problem})") from None

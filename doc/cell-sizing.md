@@ -79,7 +79,8 @@ The cell box between the tap-row centres is 3.115 by 4.550 um (14.17 um2). The o
 0.15 um, missed the read SNM less 3 sigma by 3.9 mV (146.1 mV at tt, 1.62 V, 125 C). The sizing record lists
 each smaller set that missed with the figure it missed.
 
-Predicted figures of the sized cell in col16 (build/col16/sizing.json):
+Predicted figures of the sized cell in col16, from build/col16/sizing.json of the CI run of commit 6f024b6
+(runs/ci-time.md):
 
 | figure | value | where |
 |---|---|---|

@@ -8,19 +8,15 @@ from typing import Callable, Mapping
 
 import numpy as np
 
+from ..cells import zs_cell
 from ..measure import snm
 from ..tables import TableError, Tables
 
-# Devices of the cell by role: table device, width key, length key
-ROLES = {
-    "pd": ("nfet", "pd_w_um", "pd_l_um"),
-    "pu": ("pfet", "pu_w_um", "pu_l_um"),
-    "wa": ("nfet", "wa_w_um", "wa_l_um"),
-    "ra": ("nfet", "ra_w_um", "ra_l_um"),
-}
+# Take each instance's role (pd, pu, wa, ra) from the prefix of its width key in zs_cell
+INSTANCES = {name: width[:2] for name, _, _, _, _, _, width, _ in zs_cell.DEVICES}
 
-# Instances and their roles (zs_cell: N1 and P1 drive Q, N2 and P2 drive QB, N3 and N4 write, N5 reads)
-INSTANCES = {"N1": "pd", "P1": "pu", "N2": "pd", "P2": "pu", "N3": "wa", "N4": "wa", "N5": "ra"}
+# Give each role its table device, width key and length key
+ROLES = {width[:2]: (model.split("_")[0], width, length) for _, model, _, _, _, _, width, length in zs_cell.DEVICES}
 
 # Instances that carry current in a read (N3 and N4 off) and in a write (N5 off)
 READ_INSTANCES = ("N1", "P1", "N2", "P2", "N5")

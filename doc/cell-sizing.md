@@ -4,7 +4,7 @@
 build/NAME/sizing.json. The schematic and layout stages read the cell's sizes from that record, so every
 netlist and layout of the configuration follows it, and `make designs` copies it to designs/NAME/sizing.json,
 which signoff compares with the one just built. col16 and col32 are sized by the same command, and neither
-configuration holds a device size of its own.
+configuration holds a device size of its own, so you never edit a size by hand.
 
 ## What the sizer holds
 
@@ -24,7 +24,8 @@ write trip is held at fs because in this kit fs is slow NMOS with fast PMOS, so 
 against the pull-up there (`Design review`, T2).
 
 The sizer reads the limits from signoff/NAME.limits.toml and the margins from the `[sizing]` section of the
-configuration, so a change to either sizes the cell again.
+configuration. When you change a margin or the grid, `make size` sizes the cell again, and `make designs`
+copies the new record for you to commit.
 
 ## How the figures are predicted
 

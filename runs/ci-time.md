@@ -24,6 +24,10 @@ signoff/pending.
 Peak memory was 0.88 GB, set by the table build, whose sweep decks now hold 336 devices each (192 before)
 because the source-bulk bias reaches 1.98 V.
 
+A second run of the same issue, on commit 6f024b6 (docs, the read current mismatch in the sizing record and
+a test of the fault patch), exited 0 in 6 min 59 s with 508 tests, both configurations SIGNOFF OPEN with lock
+PASS.
+
 ## Run of 2026-12-24: issue 'Device tables from batch ngspice sweeps'
 
 Commit 52a7277. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

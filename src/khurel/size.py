@@ -283,15 +283,17 @@ def _rounded(value: Any) -> Any:
 def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[str, float],
            box: tuple[float, float], rejected: list[dict[str, Any]], figures: Figures) -> dict[str, Any]:
     """Every prediction of the chosen cell, with where its worst lies."""
+    snm, snm_mismatch, write = figures.read_snm(sizes), figures.read_snm_mismatch(sizes), figures.write_trip(sizes)
+    current = figures.read_current(sizes)
+    t_se_ns = target.rbl_cap_ff * 1e-15 * target.swing_mv * 1e-3 / current.value * 1e9
+
+    # Add the read current and write trip to the read SNM that the search found at each condition
     by_condition = {}
     for condition in where.box:
         cell = predict.Cell.from_tables(tables, sizes, condition)
-        by_condition[condition.name] = {"read_snm_mv": predict.read_snm_mv(cell),
+        by_condition[condition.name] = {"read_snm_mv": snm.detail["by_condition"][condition.name],
                                         "read_current_ua": predict.read_current_a(cell) * 1e6,
                                         "write_trip_v": predict.write_trip_v(cell)}
-    current = figures.read_current(sizes)
-    t_se_ns = target.rbl_cap_ff * 1e-15 * target.swing_mv * 1e-3 / current.value * 1e9
-    snm, snm_mismatch, write = figures.read_snm(sizes), figures.read_snm_mismatch(sizes), figures.write_trip(sizes)
 
     # Record the read stack's current mismatch, which sets how far compute steps spread
     stack = {}

@@ -10,7 +10,7 @@ import numpy as np
 
 from ..cells import zs_cell
 from ..measure import snm
-from ..tables import TableError, Tables
+from ..tables import Tables
 
 # Take each instance's role (pd, pu, wa, ra) from the prefix of its width key in zs_cell
 INSTANCES = {name: width[:2] for name, _, _, _, _, _, width, _ in zs_cell.DEVICES}
@@ -199,6 +199,3 @@ def sigma_of(figure: Callable[[Cell], float], make: Callable[[dict], Cell], sigm
         total += ((up - down) / 2) ** 2
     return math.sqrt(total)
 
-
-__all__ = ["Condition", "Cell", "PredictError", "TableError", "box", "read_snm_mv", "read_current_a",
-           "write_trip_v", "single_sigmas_v", "sigma_of", "curve_q", "curve_qb", "solve"]

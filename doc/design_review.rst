@@ -4,8 +4,11 @@ Design review
 Each finding below is a concrete case that breaks the plan (`Khurel: architecture`) or what was built from
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
-and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell. No
-limit of the specification was eased to close a finding.
+and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell. V1 to
+V3 come from trying the landed tool at commit 75df3bf as a new user would, and W1 to W4 from the review of the
+fourth plan change, which added the write path and split the compute work in two (`Design review of the
+plan`, section "Review of the fourth plan change"). No limit of the specification was eased to close a
+finding.
 
 Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
 the test or run column names what must still pass afterwards. A row that is not built yet names the step of
@@ -13,7 +16,8 @@ the order of work (`Khurel: architecture`, section 9) that builds its test. Ever
 signoff/pending under the key khurel:review:ID (for example khurel:review:R1) until its test or run exists.
 
 The figures of E1, H1, H2, C1 to C3, P1 and L1 come from schematic studies and a Monte Carlo run in scratch
-decks outside the project. Treat them as estimates, because the project's own benches will replace them.
+decks outside the project, and those of W1 to W3 are estimates made by reading the plan. Treat them as
+estimates, because the project's own benches will replace them.
 
 Severity is one of three levels:
 
@@ -275,3 +279,75 @@ finding, no test".
        its input ramp. The read bench and the crossings run the sf cold and ss points.
      - read bench at ss_hot, ss_cold and sf_cold, runs/crossings-NAME.md
      - not built yet (steps 4 and 5)
+   * - V1
+     - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
+       2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.
+       col16's box also reaches 1.98 V, but its mismatch conditions sit at 1.62 V, which hid the fault. The
+       sizer stops instead of giving a size, so no binding row is decided wrongly.
+     - medium
+     - The bias axes of the device tables reach past the top supply (1.98 V) by the largest threshold shift
+       that the sizer applies. khurel.predict.headroom derives that shift from the measured mismatch at the
+       configuration's sigma count, and the tables build sweeps to it. The table reader still stops on a bias
+       outside its axes.
+     - ``tests/test_size.py::test_a_configuration_at_the_top_supply_sizes`` and
+       ``tests/test_tables_kit.py::test_a_bias_past_the_top_of_the_tables_stops``
+     - run
+   * - V2
+     - khurel.xschem took its list of cells from the cell modules, which take their schematic primitives from
+       khurel.xschem. The import circle grew with every cell added.
+     - low
+     - The loop over the cells is placed in the schematic stage (khurel.schematic). khurel.xschem is a library
+       of primitives and imports no cell.
+     - ``tests/test_project.py::test_xschem_imports_no_cell``
+     - run
+   * - V3
+     - The README gave 14.17 um2 as a cell's area in zs_array. The built array is 4.415 by 72.800 um at 16
+       rows, or 20.09 um2 a row, because the column of metal2 VDD and VSS straps beside the cells adds
+       1.300 um to the cell's width of 3.115 um. The cell_area row is judged on signoff's own bounding box, so
+       only the figure was wrong.
+     - medium
+     - The README (section Results) and `Taps of zs_cell` (section Area) give the cell's box and the array's
+       area a row with the straps' share, each with the run that printed it. Moving the straps is the work of
+       the cell area study (`Khurel: architecture`, section 9, step 12).
+     - the layout stage (``make layout``) of col16 and col32 on commit 75df3bf
+     - run
+   * - W1
+     - C_MiM is sized in step 7, before the comparators exist. Eight comparators, each sized for sigma
+       <= 5.8 mV, follow RBL until CSE and add about 100 to 400 fF, the order of C_MiM itself (about 240 fF).
+       A step met in step 7 then falls by a quarter to a half at ss_hot once step 8 adds them, and the
+       replica no longer matches the column.
+     - high
+     - C_RBL in the step formula counts every load on RBL in compute mode from the sizing record (cells, wire,
+       precharge, read latch and, once drawn, the comparators). Adding the comparators then shrinks the MiM
+       and leaves the step as it was. The replica groups carry the same loads.
+     - compute bench after step 8 with every compute row still met, sizer test with a comparator load
+     - not built yet (steps 7 and 8)
+   * - W2
+     - With the write port on, the landed cell is symmetric, so a threshold shift grows one lobe of the
+       half-selected cell's butterfly and shrinks the other. A central difference of the lesser lobe then
+       sees SNM(+d) = SNM(-d) and reports about zero sensitivity, and the predicted sigma is about half the
+       true one. The margin is overstated by 60 mV or more near the 150 mV target (tt, 1.62 V, 125 C), so a
+       cell that the sizer passes can lose its data when half-selected on silicon.
+     - high
+     - The SNM of each lobe and its sigma are computed apart, and the sizer holds the lesser lobe less
+       3 sigma. The prediction is compared once with a Monte Carlo run of the half-selected cell.
+     - accuracy of the half-select sigma against the hsnm samples
+     - not built yet (step 6)
+   * - W3
+     - The pattern test had no line in the CI budget. A March run on col16 with its half-select pass is about
+       200 cycles in one transient, eleven times a compute run. Seven runs a configuration on two cores take
+       about 7 min in col16 and 5 min in col32, more than the slack that the budget leaves
+       (`Khurel: architecture`, section 8).
+     - low
+     - One extracted March run is timed, and the pattern test gets its own line in the budget. If the whole
+       run then passes 60 min, the cycle times are cut to those of the sizing record, never the rows or the
+       corners.
+     - runs/ci-time.md with the march bench's share
+     - not built yet (step 6)
+   * - W4
+     - Once the compute work was split, the ladder is drawn in step 7a, but its planted fault
+       ladder_open_resistor was left in step 8. A planted fault must land with the part that it tests.
+     - low
+     - ladder_open_resistor lands with the ladder in step 7a and is caught by LVS.
+     - faults check of ``signoff run signoff/col16.toml``
+     - not built yet (step 7a)

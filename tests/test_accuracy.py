@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khurel import accuracy, config, ngspice, xschem
+from khurel import accuracy, config, ngspice, schematic
 from khurel.accuracy import AccuracyError, Corner
 from khurel.cells import zs_cell
 from khurel.measure import snm
@@ -252,7 +252,7 @@ def test_tt_corner_of_the_sized_cell_in_ngspice(tmp_path, monkeypatch):
     record.parent.mkdir(parents=True)
     record.write_text(json.dumps({"cell": SIZED}))
     print(f"netlisting {cfg.name} in {tmp_path}")
-    netlist = {path.stem: path for path in xschem.build(cfg, Path("build", cfg.name))}["zs_cell"]
+    netlist = {path.stem: path for path in schematic.build(cfg, Path("build", cfg.name))}["zs_cell"]
 
     # Run the four decks on two workers
     decks = accuracy.decks(TT, netlist, cfg.pdk_dir)

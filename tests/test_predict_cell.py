@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khurel import accuracy, config, ngspice
+from khurel import accuracy, config, ngspice, tables
 from khurel.predict import cell as predict
+from khurel.predict import headroom
 from khurel.tables import TableError, Tables
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,9 +131,14 @@ def test_a_size_outside_the_tables_fails(subset):
         predict.Cell.from_tables(subset, dict(SIZED, pd_w_um=1.0), predict.Condition("tt", 1.8, 27))
 
 
-def test_a_corner_missing_from_the_tables_fails(subset):
+def test_a_corner_missing_from_the_tables_fails(subset, tmp_path):
+    # Cut the fixture again without ss
+    tables.subset(subset.folder, tmp_path, corners=["tt", "sf", "fs"], temps=[27.0],
+                  widths={"nfet": [0.42, 0.84], "pfet": [0.42, 0.84]},
+                  lengths={"nfet": [0.15, 0.18], "pfet": [0.15, 0.18]}, vsb=[0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.98],
+                  stride=1, command="test cut without ss")
     with pytest.raises(TableError, match="corner 'ss' is not in the table"):
-        predict.Cell.from_tables(subset, SIZED, predict.Condition("ss", 1.8, 27))
+        predict.Cell.from_tables(Tables(tmp_path), SIZED, predict.Condition("ss", 1.8, 27))
 
 
 def test_predictions_against_ngspice_at_one_point(subset, tmp_path):
@@ -163,3 +169,35 @@ def test_predictions_against_ngspice_at_one_point(subset, tmp_path):
     assert found["read_snm_mv"] == pytest.approx(measured["read_snm_mv"], rel=0.10)
     assert found["read_current_ua"] == pytest.approx(measured["read_current_ua"], rel=0.25)
     assert found["write_trip_v"] == pytest.approx(measured["write_trip_v"], rel=0.10)
+
+
+# ---- headroom ----
+
+def test_gate_reach_adds_the_sigma_count_of_the_largest_shift():
+    # 1.98 V and three sigmas of 60 mV, and a count under the difference step takes the step
+    assert headroom.gate_reach_v(1.98, 0.060, 3.0) == pytest.approx(2.16)
+    assert headroom.gate_reach_v(1.62, 0.060, 0.5) == pytest.approx(1.62 + headroom.DIFFERENCE_SIGMAS * 0.060)
+
+
+def test_the_solver_asks_for_no_bias_past_its_bound():
+    asked = []
+
+    def balance(v):
+        asked.append(np.max(v))
+        return 1.0 - v
+
+    found = predict.solve(balance, 1.98, (3,))
+    print(f"solver asked up to {max(asked):.6f} V for a bound of 1.98 V")
+    assert np.allclose(found, 1.0, atol=1e-6) and max(asked) < 1.98
+
+
+def test_sigma_of_steps_each_threshold_by_the_difference_step():
+    steps = []
+
+    def make(shifts):
+        steps.extend(shifts.values())
+        return shifts
+
+    sigma = predict.sigma_of(lambda shifts: 3.0 * sum(shifts.values()), make, {"N1": 0.02})
+    assert sorted(steps) == pytest.approx([-headroom.DIFFERENCE_SIGMAS * 0.02, headroom.DIFFERENCE_SIGMAS * 0.02])
+    assert sigma == pytest.approx(3.0 * 0.02)

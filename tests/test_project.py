@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 import khurel
-from khurel import config, designs, layout, xschem
+from khurel import config, designs, layout, schematic, xschem
 from khurel.cells import zs_array, zs_cell
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,7 +53,7 @@ def netlists(cfg, tmp_path, monkeypatch, sizes=SIZED):
     monkeypatch.setenv("HOME", str(tmp_path))
     write_record(cfg, sizes)
     print(f"netlisting {cfg.name} in {tmp_path}")
-    return {path.stem: path.read_text() for path in xschem.build(cfg, Path("build", cfg.name))}
+    return {path.stem: path.read_text() for path in schematic.build(cfg, Path("build", cfg.name))}
 
 
 def subckt_heads(text):
@@ -171,6 +171,17 @@ def test_zs_cell_devices_are_wired_as_the_plan_says():
     assert wiring["N2"] == ("QB", "Q", "VSS") and wiring["N1"] == ("Q", "QB", "VSS")
     assert wiring["N3"] == ("WBL", "WWL", "Q") and wiring["N4"] == ("WBLB", "WWL", "QB")
     assert [name for name, _ in zs_cell.PORTS] == PLAN_PORTS
+
+
+def test_xschem_imports_no_cell():
+    # Import the primitives alone in a fresh interpreter, so that no other test has loaded a cell first
+    probe = ("import sys, khurel.xschem; "
+             "print(' '.join(sorted(name for name in sys.modules if name.startswith('khurel.cells'))))")
+    done = subprocess.run([sys.executable, "-c", probe], capture_output=True, text=True, cwd=ROOT,
+                          env={**os.environ, "PYTHONPATH": "src"}, timeout=60)
+    print(f"cell modules loaded by khurel.xschem: {done.stdout.strip() or 'none'}")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip() == ""
 
 
 def test_xschem_missing_kit_fails(tmp_path):

@@ -1,6 +1,9 @@
 """Sizer tests."""
 
 import json
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -206,3 +209,26 @@ def test_sizing_record_holds_the_chosen_cell(kit_search, col16, tmp_path):
                                     "t_se_ns"}
     assert record["area_um2"] == pytest.approx(boxes[chosen][0] * boxes[chosen][1], abs=1e-3)
     assert "NaN" not in text and "Infinity" not in text
+
+
+# ---- the kit's top supply ----
+
+def test_a_configuration_at_the_top_supply_sizes(tmp_path):
+    # Run the stage command in a tree of its own: the table subset as its tables, col16's specification
+    (tmp_path / "build").mkdir()
+    (tmp_path / "build" / "tables").symlink_to(FIXTURE)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "top198.limits.toml").write_text((ROOT / "signoff/col16.limits.toml").read_text())
+    command = [sys.executable, "-m", "khurel", "size", str(ROOT / "tests/cases/top_supply/top198.toml")]
+    done = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=600,
+                          env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+
+    # The record holds the read SNM less three sigma at 1.98 V
+    record = json.loads((tmp_path / "build/top198/sizing.json").read_text())
+    rows = record["worst"]["read_snm_mismatch_mv"]["by_condition"]
+    assert list(rows) == ["tt 1.98 V 27 C"]
+    row = rows["tt 1.98 V 27 C"]
+    assert row["low_mv"] == pytest.approx(row["nominal_mv"] - 3 * row["sigma_mv"], abs=1e-3)
+    assert row["low_mv"] >= 150.0

@@ -296,6 +296,49 @@ def test_pair_sigmas_of_too_few_or_odd_samples_fail(count):
         tables.pair_sigmas(np.ones((2, count)))
 
 
+# ---- bias reach ----
+
+def hand_mismatch(nfet_mv, pfet_mv):
+    """Pair sigmas of two sizes a device, each sigma sqrt(W L) flat at the given mV um."""
+    sizes = [(0.42, 0.15), (0.42, 0.3), (0.84, 0.15), (0.84, 0.3)]
+    arrays = {"w": np.array([w for w, _ in sizes]), "l": np.array([l for _, l in sizes])}
+    for device, a_mv in (("nfet", nfet_mv), ("pfet", pfet_mv)):
+        arrays[f"{device}_sigma"] = np.array([[a_mv * 1e-3 / math.sqrt(w * l), 0.01] for w, l in sizes])
+    return arrays
+
+
+REACH_GRID = {"nmos_w_um": [0.42, 0.84, 5.0], "nmos_l_um": [0.15, 0.3], "pmos_w_um": [0.84, 5.0],
+              "pmos_l_um": [0.15, 0.3]}
+
+
+@pytest.mark.parametrize("nfet_mv, pfet_mv, device, w", [(20.0, 10.0, "nfet", 0.42), (10.0, 30.0, "pfet", 0.84)])
+def test_largest_single_sigma_picks_the_device_in_either_order(nfet_mv, pfet_mv, device, w):
+    found = tables.largest_single_sigma(hand_mismatch(nfet_mv, pfet_mv), [0.42, 0.84], [0.15, 0.3], REACH_GRID)
+    print(f"largest single sigma {found}")
+    a_mv = nfet_mv if device == "nfet" else pfet_mv
+    assert (found["device"], found["w"], found["l"]) == (device, w, 0.15)
+    assert found["single_sigma_v"] == pytest.approx(a_mv * 1e-3 / math.sqrt(w * 0.15) / math.sqrt(2))
+
+
+def test_largest_single_sigma_leaves_out_sizes_past_the_measured_ones():
+    # W 5 um lies past the measured 0.84 um, where the reader would stop, so only W 0.84 um counts
+    grid = {**REACH_GRID, "nmos_w_um": [0.84, 5.0]}
+    found = tables.largest_single_sigma(hand_mismatch(20.0, 10.0), [0.42, 0.84], [0.15, 0.3], grid)
+    assert (found["device"], found["w"], found["l"]) == ("nfet", 0.84, 0.15)
+
+
+def test_largest_single_sigma_with_no_size_inside_fails():
+    with pytest.raises(TableError, match="no size of the grid lies inside the measured mismatch sizes"):
+        tables.largest_single_sigma(hand_mismatch(20.0, 10.0), [0.42, 0.84], [0.15, 0.3],
+                                    {**REACH_GRID, "nmos_w_um": [5.0], "pmos_w_um": [5.0]})
+
+
+@pytest.mark.parametrize("top, last, count", [(2.0, 2.0, 41), (2.0001, 2.05, 42), (2.1607, 2.2, 45)])
+def test_bias_axis_reaches_the_first_step_at_or_above_the_top(top, last, count):
+    axis = tables.bias_axis(top, 0.05)
+    assert axis[0] == 0 and axis[-1] == pytest.approx(last) and len(axis) == count
+
+
 # ---- passives ----
 
 def test_mim_fit_and_capacitance(made):

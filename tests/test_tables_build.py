@@ -2,6 +2,7 @@
 
 import dataclasses
 import json
+import math
 from pathlib import Path
 from types import MappingProxyType
 
@@ -36,9 +37,10 @@ def built(tmp_path_factory):
     return folder, build(small(), folder)
 
 
-def test_plan_covers_the_supply_with_the_bias_axis():
-    bias = tables.plan(config.load(ROOT / "configs" / "col16.toml"))["bias_v"]
-    assert bias[0] == 0 and bias[-1] == pytest.approx(2.0) and len(bias) == 41
+def test_plan_holds_the_top_supply_and_the_sigma_count():
+    found = tables.plan(config.load(ROOT / "configs" / "col16.toml"))
+    assert found["vdd_top_v"] == 1.98 and found["sigmas"] == 3.0
+    assert "bias_v" not in found
 
 
 def test_both_configurations_share_one_plan():
@@ -54,7 +56,16 @@ def test_build_writes_tables_that_open(built):
     runs = 2 * 5 * 3 + 2 * 4 + 3 * 3
     assert lines[0].startswith(f"running {runs} ngspice runs on {ngspice.workers()} workers")
     assert found.index["runs"] == runs
-    assert found.axes("nfet")["vgs"][-1] == pytest.approx(2.0)
+
+    # The sweeps reach the top supply plus three of the largest single-device sigmas, and no step further
+    largest = max(found.sigma_vt(device, w, l) / math.sqrt(2) for device, kind in (("nfet", "nmos"), ("pfet", "pmos"))
+                  for w in SMALL[f"{kind}_w_um"] for l in SMALL[f"{kind}_l_um"])
+    reach = 1.98 + 3 * largest
+    top = found.axes("nfet")["vgs"][-1]
+    print(f"largest single sigma {largest * 1e3:.1f} mV, reach {reach:.3f} V, sweep top {top:g} V")
+    assert found.index["bias_reach"]["single_sigma_v"] == pytest.approx(largest)
+    assert reach <= top < reach + SMALL["bias_step_v"]
+    assert found.axes("pfet")["vgs"] == found.axes("nfet")["vgs"] == found.axes("nfet")["vds"]
     assert found.iv("nfet", "tt", "id", temp=27.0, w=0.42, l=0.15, vgs=1.8, vds=1.8) > 1e-4
     assert not list((folder / "tables" / "runs").rglob("*.raw"))
 
@@ -81,7 +92,7 @@ def test_failed_run_names_its_deck_and_keeps_the_old_tables(built, monkeypatch, 
     folder, _ = built
     before = (folder / "tables" / "index.json").read_text()
     monkeypatch.setitem(tables.DEVICES, "pfet", "nokit_pfet")
-    with pytest.raises(ngspice.NgspiceError, match=r"iv-pfet-tt-m40/run\.sp: "):
+    with pytest.raises(ngspice.NgspiceError, match=r"mismatch-pfet-w0\.42-l0\.15/run\.sp: "):
         build(small(mismatch_pairs=21), folder)
     assert (folder / "tables" / "index.json").read_text() == before
 

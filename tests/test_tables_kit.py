@@ -9,7 +9,7 @@ import pytest
 
 from khurel import ngspice
 from khurel.ngspice import Job
-from khurel.tables import Tables
+from khurel.tables import TableError, Tables
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "cases" / "tables"
@@ -156,3 +156,16 @@ def test_passives_follow_their_corners_and_temperature(subset):
     assert caps[0] < caps[1] < caps[2]
     assert res[0] < res[1] < res[2]
     assert subset.resistance("nom", -40.0, 0.69, 10.0) < subset.resistance("nom", 125.0, 0.69, 10.0)
+
+
+def test_a_bias_past_the_top_of_the_tables_stops(subset):
+    top = subset.axes("nfet")["vgs"][-1]
+    print(f"subset sweeps reach {top:g} V")
+    assert top >= subset.index["bias_reach"]["gate_reach_v"] >= 1.98
+    surface = subset.surface("nfet", "tt", "id", temp=27.0, w=0.42, l=0.15)
+    assert surface(top, 1.0) > 0
+    for vgs, vds, axis in ((top + 1e-3, 1.0, "vgs"), (1.0, top + 1e-3, "vds")):
+        with pytest.raises(TableError, match=rf"{axis} = {top + 1e-3:g} is outside the table \(0 to {top:g}\)"):
+            surface(vgs, vds)
+        with pytest.raises(TableError, match=rf"{axis} = {top + 1e-3:g} is outside the table \(0 to {top:g}\)"):
+            subset.iv("pfet", "tt", "id", temp=27.0, w=0.42, l=0.15, vgs=vgs, vds=vds)

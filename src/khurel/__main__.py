@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import accuracy, benches, config, designs, layout, size, tables, xschem
+from . import accuracy, benches, config, designs, layout, schematic, size, tables
 
 
 def _layout(cfg, build_dir):
@@ -14,7 +14,7 @@ def _layout(cfg, build_dir):
 STAGES = {
     "tables": tables.build,
     "size": size.build,
-    "schematic": xschem.build,
+    "schematic": schematic.build,
     "benches": benches.build,
     "layout": _layout,
     "designs": lambda cfg, build_dir: designs.copy(cfg.name),

@@ -17,6 +17,7 @@ from typing import Any, Iterable
 import numpy as np
 
 from . import config, ngspice
+from .predict import headroom
 
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -51,21 +52,48 @@ def plan(cfg) -> dict[str, Any]:
     """Return what the tables of this configuration are made from."""
     grid = dict(cfg.grid)
     kit = config.KITS[cfg.kit]
-    step = grid["bias_step_v"]
 
-    # Sweep to the kit's highest supply and bias the pairs at its nominal one, so that every configuration of
-    # the same grid shares the tables
-    top = math.ceil(kit["limits"]["vdd_v"][1] / step - 1e-9) * step
-    sources = [Path(__file__), Path(ngspice.__file__)]
+    # Sweep past the kit's highest supply and bias the pairs at its nominal one, so that every configuration of
+    # the same grid and sigma count shares the tables
+    sources = [Path(__file__), Path(ngspice.__file__), Path(headroom.__file__)]
     return {
         "format": FORMAT,
         "pdk": f"$PDK_ROOT/{cfg.pdk_dir.name}",
         "grid": {key: list(value) if isinstance(value, tuple) else value for key, value in grid.items()},
         "temps": [cfg.temperature[key] for key in ("temp_min_c", "temp_nom_c", "temp_max_c")],
         "vdd_nom_v": kit["vdd_nom_v"],
-        "bias_v": [round(step * index, 9) for index in range(round(top / step) + 1)],
+        "vdd_top_v": kit["limits"]["vdd_v"][1],
+        "sigmas": cfg.sizing["mismatch_sigmas"],
         "sources": hashlib.sha256(b"".join(path.read_bytes() for path in sources)).hexdigest(),
     }
+
+
+def bias_axis(top_v: float, step: float) -> list[float]:
+    """Gate and drain values from 0 in steps of step, up to the first at or above top_v."""
+    count = math.ceil(top_v / step - 1e-9)
+    return [round(step * index, 9) for index in range(count + 1)]
+
+
+def largest_single_sigma(mismatch: dict[str, np.ndarray], widths: list[float], lengths: list[float],
+                         grid: dict[str, Any]) -> dict[str, Any]:
+    """Return the largest single-device threshold sigma (V) that the sizer can meet on the grid, and where.
+
+    The sizer takes sigma at grid sizes only, from the pair sigmas as the reader interpolates them. A size
+    outside the measured mismatch sizes stops the reader, so it shifts nothing and is left out here.
+    """
+    best = None
+    for device in DEVICES:
+        kind = "nmos" if device == "nfet" else "pmos"
+        for w, l in itertools.product(grid[f"{kind}_w_um"], grid[f"{kind}_l_um"]):
+            if not (widths[0] <= w <= widths[-1] and lengths[0] <= l <= lengths[-1]):
+                continue
+            pair = coefficient(mismatch, widths, lengths, device, w, l, 0, f"mismatch {device}") / math.sqrt(w * l)
+            single = pair / math.sqrt(2)
+            if best is None or single > best["single_sigma_v"]:
+                best = {"single_sigma_v": single, "device": device, "w": w, "l": l}
+    if best is None:
+        raise TableError("mismatch: no size of the grid lies inside the measured mismatch sizes")
+    return best
 
 
 def _temp_name(temp: float) -> str:
@@ -317,54 +345,72 @@ def build(cfg, build_dir: Path) -> Iterable[str]:
     runs = work / "runs"
     grid = the_plan["grid"]
     temps = the_plan["temps"]
+    count = 2 * len(CORNERS) * len(temps) + 2 * len(grid["mismatch_w_um"]) * len(grid["mismatch_l_um"]) \
+        + len(PASSIVE_SECTIONS) * len(temps)
+    yield f"running {count} ngspice runs on {ngspice.workers()} workers in {runs}"
 
-    # List the sweeps, the mismatch pairs and the passives
+    # Run the mismatch pairs first, because their sigmas set how far the sweeps reach. Their seeds follow the
+    # sweeps' run count, as when the pairs ran after the sweeps, so that the measured sigmas stay the same.
     jobs: list[ngspice.Job] = []
+    sizes = list(itertools.product(grid["mismatch_w_um"], grid["mismatch_l_um"]))
+    first_seed = 2 * len(CORNERS) * len(temps) + 1
+    for device in DEVICES:
+        for width, length in sizes:
+            seed = first_seed + len(jobs)
+            name = f"mismatch-{device}-w{width:g}-l{length:g}"
+            deck = mismatch_deck(device, width, length, grid["mismatch_pairs"], seed, the_plan, cfg.temperature["temp_nom_c"])
+            jobs.append(ngspice.Job(runs / name, deck))
+    results = iter(ngspice.run_all(jobs, keep_raw=False, reduce=lambda job, vectors: mismatch_reduce(
+        grid["mismatch_pairs"], str(job.folder), vectors)))
+    mismatch: dict[str, np.ndarray] = {}
+    for device in DEVICES:
+        samples = np.stack([next(results) for _ in sizes])
+        mismatch[f"{device}_samples"] = samples
+        mismatch[f"{device}_sigma"] = np.array([pair_sigmas(item) for item in samples])
+    mismatch["w"] = np.array([s[0] for s in sizes])
+    mismatch["l"] = np.array([s[1] for s in sizes])
+
+    # Reach past the top supply by the largest threshold shift of the sizer
+    reach = largest_single_sigma(mismatch, grid["mismatch_w_um"], grid["mismatch_l_um"], grid)
+    reach["vdd_top_v"], reach["sigmas"] = the_plan["vdd_top_v"], the_plan["sigmas"]
+    reach["gate_reach_v"] = headroom.gate_reach_v(the_plan["vdd_top_v"], reach["single_sigma_v"], the_plan["sigmas"])
+    sweep = dict(the_plan, bias_v=bias_axis(reach["gate_reach_v"], grid["bias_step_v"]))
+    yield (f"sweeps reach {sweep['bias_v'][-1]:g} V: {reach['vdd_top_v']:g} V and {reach['sigmas']:g} sigma of "
+           f"{reach['single_sigma_v'] * 1e3:.1f} mV ({reach['device']} {reach['w']:g}/{reach['l']:g} um)")
+
+    # Run the sweeps and the passives, reducing each in its worker
+    jobs = []
     reducers: dict[Path, Any] = {}
     for device in DEVICES:
         for corner in CORNERS:
             for temp in temps:
                 name = f"iv-{device}-{corner}-{_temp_name(temp)}"
-                jobs.append(ngspice.Job(runs / name, iv_deck(device, corner, temp, the_plan)))
-                reducers[runs / name] = lambda job, vectors, device=device: iv_reduce(device, the_plan, str(job.folder),
+                jobs.append(ngspice.Job(runs / name, iv_deck(device, corner, temp, sweep)))
+                reducers[runs / name] = lambda job, vectors, device=device: iv_reduce(device, sweep, str(job.folder),
                                                                                      vectors)
-    sizes = list(itertools.product(grid["mismatch_w_um"], grid["mismatch_l_um"]))
-    for device in DEVICES:
-        for width, length in sizes:
-            seed = len(jobs) + 1
-            name = f"mismatch-{device}-w{width:g}-l{length:g}"
-            deck = mismatch_deck(device, width, length, grid["mismatch_pairs"], seed, the_plan, cfg.temperature["temp_nom_c"])
-            jobs.append(ngspice.Job(runs / name, deck))
-            reducers[runs / name] = lambda job, vectors: mismatch_reduce(grid["mismatch_pairs"], str(job.folder), vectors)
     for level in PASSIVE_SECTIONS:
         for temp in temps:
             name = f"passive-{level}-{_temp_name(temp)}"
             jobs.append(ngspice.Job(runs / name, passive_deck(level, temp, the_plan)))
             reducers[runs / name] = lambda job, vectors: passive_reduce(the_plan, str(job.folder), vectors)
-
-    # Run them, reducing each in its worker
-    yield f"running {len(jobs)} ngspice runs on {ngspice.workers()} workers in {runs}"
     results = iter(ngspice.run_all(jobs, reduce=lambda job, vectors: reducers[job.folder](job, vectors),
                                    keep_raw=False))
 
     # Write the sweeps
-    index: dict[str, Any] = {"plan": the_plan, "made_by": f"khurel tables {cfg.path}", "runs": len(jobs), "iv": {}}
+    index: dict[str, Any] = {"plan": the_plan, "made_by": f"khurel tables {cfg.path}", "runs": count,
+                             "bias_reach": reach, "iv": {}}
     for device in DEVICES:
         kind = "nmos" if device == "nfet" else "pmos"
         parts = [[next(results) for _ in temps] for _ in CORNERS]
         array = np.stack([np.stack(row) for row in parts])
         axes = {"corner": list(CORNERS), "temp": temps, "quantity": list(QUANTITIES), "w": grid[f"{kind}_w_um"],
-                "l": grid[f"{kind}_l_um"], "vsb": grid["vsb_v"], "vgs": the_plan["bias_v"], "vds": the_plan["bias_v"]}
+                "l": grid[f"{kind}_l_um"], "vsb": grid["vsb_v"], "vgs": sweep["bias_v"], "vds": sweep["bias_v"]}
         index["iv"][device] = write_array(work, f"iv-{device}.npy", array, axes)
 
     # Write the mismatch pairs and their fits
-    mismatch: dict[str, np.ndarray] = {}
     fits = {}
     for device in DEVICES:
-        samples = np.stack([next(results) for _ in sizes])
-        sigmas = np.array([pair_sigmas(item) for item in samples])
-        mismatch[f"{device}_samples"] = samples
-        mismatch[f"{device}_sigma"] = sigmas
+        sigmas = mismatch[f"{device}_sigma"]
         widths, lengths = [s[0] for s in sizes], [s[1] for s in sizes]
         fits[device] = {}
         for column, name in ((0, "a_vt"), (1, "a_id")):
@@ -372,8 +418,6 @@ def build(cfg, build_dir: Path) -> Iterable[str]:
             line, line_residual = pelgrom_fit(widths, lengths, sigmas[:, column])
             fits[device].update({f"{name}_terms": terms, f"{name}_residual": residual, f"{name}_line": line,
                                  f"{name}_line_residual": line_residual})
-    mismatch["w"] = np.array([s[0] for s in sizes])
-    mismatch["l"] = np.array([s[1] for s in sizes])
     index["mismatch"] = write_arrays(work, "mismatch.npz", mismatch)
     index["mismatch"].update({"pairs": grid["mismatch_pairs"], "temp": cfg.temperature["temp_nom_c"],
                               "bias_v": the_plan["vdd_nom_v"], "section": MISMATCH_SECTION, "fit": fits,
@@ -444,6 +488,28 @@ def bracket(grid: list[float], value: float, axis: str, where: str) -> tuple[int
     lower = min(max(lower, 0), len(grid) - 2)
     fraction = (value - grid[lower]) / (grid[lower + 1] - grid[lower])
     return lower, lower + 1, fraction
+
+
+def coefficient(mismatch: dict[str, np.ndarray], widths: list[float], lengths: list[float], device: str, w: float,
+                l: float, column: int, where: str) -> float:
+    """Return a pair mismatch coefficient (sigma sqrt(W L)) of one device at w and l, between the measured sizes."""
+    bracket(widths, w, "w", where)
+    bracket(lengths, l, "l", where)
+
+    # Place each measured coefficient on a grid of 1/L and 1/W
+    inverse_l = sorted(1 / value for value in lengths)
+    inverse_w = sorted(1 / value for value in widths)
+    grid = np.full((len(inverse_l), len(inverse_w)), np.nan)
+    sigma = mismatch[f"{device}_sigma"][:, column]
+    for width, length, value in zip(mismatch["w"], mismatch["l"], sigma):
+        row = int(np.argmin(np.abs(np.array(inverse_l) - 1 / length)))
+        col = int(np.argmin(np.abs(np.array(inverse_w) - 1 / width)))
+        grid[row, col] = value * math.sqrt(width * length)
+    if np.isnan(grid).any():
+        raise TableError(f"{where}: garbled mismatch table (a size of the grid was not measured)")
+
+    # Interpolate bilinearly, the local form of the fit A0 + a/L + b/W + c/(WL)
+    return interpolate(grid, [("1/l", inverse_l), ("1/w", inverse_w)], [1 / l, 1 / w], where)
 
 
 def interpolate(values: np.ndarray, axes: list[tuple[str, list[float]]], point: list[float], where: str) -> Any:
@@ -649,24 +715,8 @@ class Tables:
     def _per_geometry(self, device: str, w: float, l: float, column: int) -> float:
         self._entry(device)
         entry = self.index["mismatch"]
-        where = f"{self.folder.name} {device} mismatch"
-        bracket(entry["widths"], w, "w", where)
-        bracket(entry["lengths"], l, "l", where)
-
-        # Place each measured coefficient on a grid of 1/L and 1/W
-        inverse_l = sorted(1 / value for value in entry["lengths"])
-        inverse_w = sorted(1 / value for value in entry["widths"])
-        grid = np.full((len(inverse_l), len(inverse_w)), np.nan)
-        sigma = self._mismatch[f"{device}_sigma"][:, column]
-        for width, length, value in zip(self._mismatch["w"], self._mismatch["l"], sigma):
-            row = int(np.argmin(np.abs(np.array(inverse_l) - 1 / length)))
-            col = int(np.argmin(np.abs(np.array(inverse_w) - 1 / width)))
-            grid[row, col] = value * math.sqrt(width * length)
-        if np.isnan(grid).any():
-            raise TableError(f"{where}: garbled mismatch table (a size of the grid was not measured)")
-
-        # Interpolate bilinearly, the local form of the fit A0 + a/L + b/W + c/(WL)
-        return interpolate(grid, [("1/l", inverse_l), ("1/w", inverse_w)], [1 / l, 1 / w], where)
+        return coefficient(self._mismatch, entry["widths"], entry["lengths"], device, w, l, column,
+                           f"{self.folder.name} {device} mismatch")
 
     # Passives
 
@@ -736,7 +786,9 @@ def subset(source: Path, dest: Path, *, corners: list[str], temps: list[float], 
             except ValueError:
                 raise TableError(f"subset: {device} {name} {wanted} not all in the table ({axes[name]})") from None
         picks["quantity"] = list(range(len(axes["quantity"])))
-        picks["vgs"] = picks["vds"] = list(range(0, len(axes["vgs"]), stride))
+        # Keep the top of the bias axis, which the headroom at the highest supply needs
+        last = len(axes["vgs"]) - 1
+        picks["vgs"] = picks["vds"] = list(range(0, last, stride)) + [last]
         order = ("corner", "temp", "quantity", "w", "l", "vsb", "vgs", "vds")
         array = np.asarray(tables._iv[device][np.ix_(*[picks[name] for name in order])])
         new_axes = {name: [axes[name][i] for i in picks[name]] for name in order}

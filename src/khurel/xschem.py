@@ -5,7 +5,7 @@ import re
 import subprocess
 from pathlib import Path
 
-from . import cells, stamp
+from . import stamp
 
 HEADER = "v {{xschem version=3.4.5 file_version=1.2\n* {stamp}\n}}\n"
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
@@ -111,14 +111,3 @@ def netlist(sch, spice_dir, source, pdk_dir):
     out.write_text(f"** {stamp.line('schematic', source)} (netlisted by xschem)\n" + text)
     return out
 
-
-def build(cfg, build_dir):
-    source = f"configs/{cfg.name}.toml"
-    sch_dir, spice_dir = build_dir / "xschem", build_dir / "spice"
-    sch_dir.mkdir(parents=True, exist_ok=True)
-    built = []
-    for cell in cells.CELLS:
-        (sch_dir / f"{cell.NAME}.sch").write_text(cell.schematic(cfg, source))
-        (sch_dir / f"{cell.NAME}.sym").write_text(box_symbol(cell.ports(cfg), source))
-        built.append(netlist(sch_dir / f"{cell.NAME}.sch", spice_dir, source, cfg.pdk_dir))
-    return built

@@ -11,6 +11,7 @@ import numpy as np
 from ..cells import zs_cell
 from ..measure import snm
 from ..tables import Tables
+from .headroom import DIFFERENCE_SIGMAS
 
 # Take each instance's role (pd, pu, wa, ra) from the prefix of its width key in zs_cell
 INSTANCES = {name: width[:2] for name, _, _, _, _, _, width, _ in zs_cell.DEVICES}
@@ -194,8 +195,9 @@ def sigma_of(figure: Callable[[Cell], float], make: Callable[[dict], Cell], sigm
     """Sigma of a figure from its central-difference slope against each instance's threshold."""
     total = 0.0
     for instance, sigma in sigmas.items():
-        up = figure(make({instance: sigma}))
-        down = figure(make({instance: -sigma}))
-        total += ((up - down) / 2) ** 2
+        step = DIFFERENCE_SIGMAS * sigma
+        up = figure(make({instance: step}))
+        down = figure(make({instance: -step}))
+        total += ((up - down) / (2 * DIFFERENCE_SIGMAS)) ** 2
     return math.sqrt(total)
 

@@ -1,0 +1,39 @@
+# Configuration top198: col16's column run at the kit's top supply alone (1.98 V), at 27 C, on the grid that
+# the device table subset in tests/cases/tables holds. tests/test_size.py sizes it with `khurel size`
+# against col16's specification.
+
+name = "top198"
+kit = "sky130"
+rows = 16
+compute_rows = 8
+
+[supply]
+vdd_nom_v = 1.98
+vdd_min_v = 1.98
+vdd_max_v = 1.98
+
+[temperature]
+temp_min_c = 27
+temp_nom_c = 27
+temp_max_c = 27
+
+[sizing]
+snm_margin_mv = 30
+mismatch_sigmas = 3
+write_trip_min_v = 0.2
+rbl_cap_ff = 13.5
+sense_ns = 1.0
+
+[grid]
+nmos_w_um = [0.42, 0.84]
+nmos_l_um = [0.15, 0.18]
+pmos_w_um = [0.42, 0.84]
+pmos_l_um = [0.15, 0.18]
+vsb_v = [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.98]
+bias_step_v = 0.05
+mismatch_w_um = [0.42, 0.84, 2.0, 5.0]
+mismatch_l_um = [0.15, 0.25, 0.5, 1.0]
+mismatch_pairs = 200
+mim_side_um = [5.0, 10.0, 20.0]
+res_w_um = [0.35, 0.69, 1.41]
+res_l_um = [5.0, 20.0]

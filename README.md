@@ -66,11 +66,17 @@ findings of the design review with the test or run that covers each.
 | read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 195.8 mV at 125 C | 195.8 mV at 125 C | at least 120 mV | the same run |
 | read SNM, least of the 20 crossings of the box | 236.4 mV at sf, 1.98 V, 125 C | not run | at least 120 mV | runs/crossings-col16.md, commit 7f05de7 |
 | largest prediction error against ngspice (read SNM, read current, write trip) | +4.7%, +12.9%, -1.7% | +1.5%, +12.1%, -0.9% | 25% | runs/accuracy-col16.md and the accuracy stage of the same build |
-| zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | the same run |
-| zs_cell area (stretch) | 16.03 um2 | 16.03 um2 | at most 10 um2 | the same run |
+| zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | `signoff run` of both configurations on the build of commit 7f05de7 |
+| zs_cell area, bounding box of the lone cell (stretch) | 16.03 um2 | 16.03 um2 | at most 10 um2 | the same run |
+| zs_cell box between the centre lines of its tap rows | 3.115 x 4.550 um = 14.17 um2 | the same | | `make layout` of both configurations on commit 75df3bf |
+| zs_array | 4.415 x 72.800 um = 321.41 um2, 20.09 um2 a row | 4.415 x 145.600 um = 642.82 um2, 20.09 um2 a row | | the same run |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
-its drawn bounding box. In zs_array each tap row is shared by two cells, so a cell takes 14.17 um2 there
-(3.115 by 4.550 um, doc/cell-taps.md). The planted fault cell_pulldown_at_access_width is not caught, because
-the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). Everything else of the
+the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
+rows, and the cell's box runs between the centre lines of its tap rows (14.17 um2). A row of the array is
+1.300 um wider than the cell, because the metal2 VDD and VSS straps run in a column of their own beside the
+cells. The straps cost 5.92 um2 a row, 42 percent over the cell's box, and bring a row to 20.09 um2. Moving
+them is the work of the cell area study (`Khurel: architecture`, section 9, step 12). `Taps of zs_cell`
+(section Area) has the figures in detail. The planted fault cell_pulldown_at_access_width is not caught,
+because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). Everything else of the
 specification is not built yet and stands on signoff/pending with its reason.

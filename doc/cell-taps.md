@@ -27,30 +27,22 @@ apart, where diff/tap.3 needs 0.27 um. These two failures are why the rows share
 
 ## Area
 
-The figures below are taken from the coordinates that the proc draws at the starting sizes of
-configs/col16.toml (`make layout`, which writes build/col16/mag/zs_cell.mag), except the bounding box, which
-is signoff's figure from the CI run on commit 1a1170e (runs/ci-time.md).
+The figures below were printed by the layout stage (`make layout`) of col16 and col32 on commit 75df3bf,
+except the bounding box, which is signoff's own figure from its run on commit 7f05de7. Both configurations
+draw the same sized cell.
 
-| figure | value |
-|---|---|
-| drawn cell | 3.235 um x 5.525 um = 17.87 um2 |
-| signoff's bounding box, including the label boxes at the edge | 17.95 um2 |
-| pitch of a row in zs_array | 4.955 um |
-| area of a cell in zs_array | 3.235 um x 4.955 um = 16.03 um2 |
-
-The pitch is the drawn height less half the p-tap row (0.49 um) and half the n-tap row with its well overlap
-(0.65 um).
-
-The taps cost the area below. In zs_array every tap row is shared by two cells, so a cell there pays about
-half of what a lone cell pays.
-
-| part | lone cell, height and area | a cell in zs_array, height and area |
+| figure | col16 | col32 |
 |---|---|---|
-| p-tap row, a 0.29 um tap under the VSS rail (which the cell needs anyway). The RWL poly contact must then keep 0.235 um from the tap (licon.9) instead of 0.14 um from the rail (metal1 space). | about 0.10 um, 0.3 um2 | about 0.05 um, 0.16 um2 |
-| n-tap row, made of 0.27 um diffusion space from the p row, the 0.29 um tap and the n-well's 0.18 um overlap past it, less the poly end cap that the p row needs anyway | about 0.56 um, 1.8 um2 | about 0.28 um, 0.9 um2 |
-| both | about 0.66 um of 5.525 um, 2.1 um2, 12 percent of the cell | about 0.33 um of 4.955 um, 1.1 um2, 7 percent of the cell |
+| zs_cell box, between the centre lines of its tap rows | 3.115 x 4.550 um = 14.17 um2 | the same |
+| zs_cell bounding box, the lone cell with both full tap rows (zs_cell.area_um2) | 16.03 um2 | 16.03 um2 |
+| zs_array | 4.415 x 72.800 um = 321.41 um2 (16 rows) | 4.415 x 145.600 um = 642.82 um2 (32 rows) |
+| zs_array, a row | 20.09 um2 | 20.09 um2 |
 
-These costs are worked out from the drawn coordinates, not from a second layout. No layout without taps was
-drawn.
+The row pitch of zs_array is the height of the cell's box (4.550 um), because neighbouring rows share their
+tap rows. The array is wider than the cell, because the metal2 VDD and VSS straps run in a column of their own
+at the side of the cells. That column adds 1.300 um to the cell's 3.115 um width, which is 1.300 x 4.550 =
+5.92 um2 a row. The straps therefore add 42 percent to the cell's box and take 29 percent of a row.
 
-The cell_area stretch row (zs_cell.area_um2 at most 10 um2) is still missed at the starting sizes.
+Moving the straps is the work of the cell area study (`Khurel: architecture`, section 9, step 12). The
+cell_area stretch row (zs_cell.area_um2 at most 10 um2) is judged on the bounding box and is missed by the
+sized cell.

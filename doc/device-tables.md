@@ -2,10 +2,11 @@
 
 The sizer reads transistor and passive figures from tables rather than from hand sweeps. You build them with
 `make tables`, which simulates the kit's models in batch ngspice over the sizing grid of the configuration
-(the `[grid]` section of configs/NAME.toml) and writes the results under build/tables/. The sweeps reach the
-kit's highest supply (1.98 V) and the mismatch pairs sit at its nominal 1.8 V, whatever the configuration's
-own supply, so col16 and col32, which have the same grid and temperatures, share one set of tables and the
-second build runs nothing. A changed grid, temperature range or table source rebuilds them.
+(the `[grid]` section of configs/NAME.toml) and writes the results under build/tables/. The sweeps reach past
+the kit's highest supply (1.98 V) and the mismatch pairs sit at its nominal 1.8 V, whatever the configuration's
+own supply, so col16 and col32, which have the same grid, temperatures and sigma count, share one set of
+tables and the second build runs nothing. A changed grid, temperature range, sigma count or table source
+rebuilds them.
 
 Every run loads the models as the `.include` lines of one section of the kit's
 `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, the same cards that signoff writes into its decks.
@@ -18,9 +19,18 @@ time. The raw files are deleted once read, and the decks and logs stay.
 
 Each of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 is placed at every width, length and source-bulk
 bias of the grid in one deck, with the source grounded. The deck sweeps the drain inside the gate from 0 to
-the first bias step at or above the highest supply (2.0 V in 0.05 V steps), at tt, ss, ff, sf and fs and at
-the configuration's three temperatures (-40, 27 and 125 C). Each narrow device is simulated, not scaled from
-a wide one, because the models are binned.
+the top of the bias axis in steps of `bias_step_v`, at tt, ss, ff, sf and fs and at the configuration's three
+temperatures (-40, 27 and 125 C). Each narrow device is simulated, not scaled from a wide one, because the
+models are binned.
+
+The top of the bias axis is the first step at or above the kit's highest supply plus the largest threshold
+shift that the sizer can apply. The sizer shifts a threshold down by up to the configuration's sigma count
+(`sizing.mismatch_sigmas`) of a single device's sigma, and a device with its threshold lowered by s draws
+the current of one whose gate stands s higher. The mismatch pairs therefore run first, and the largest
+single-device sigma of the sizing grid sets the reach. In the build of the run below that is 60.2 mV (NMOS
+0.42/0.15 um), so the sweeps reach 1.98 + 3 x 0.0602 = 2.16 V and the axis ends at 2.2 V. The reader still
+stops at any bias past 2.2 V. Without that headroom a configuration whose supply is 1.98 V stopped in
+`khurel size` at `vgs` = 2.00064 V (`Design review of the plan`, later finding V1).
 
 | quantity | unit | meaning |
 |---|---|---|

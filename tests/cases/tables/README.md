@@ -6,14 +6,14 @@ need no full table build. The subset holds:
 
 | part | kept |
 |---|---|
-| sweeps (iv-nfet.npy, iv-pfet.npy) | corners tt, sf and fs at 27 C, W 0.42 and 0.84 um, L 0.15 and 0.18 um, source-bulk bias at every value of the grid (0 to 1.98 V), gate and drain voltage in 0.1 V steps (every second point) |
+| sweeps (iv-nfet.npy, iv-pfet.npy) | all five corners at 27 C, W 0.42 and 0.84 um, L 0.15 and 0.18 um, source-bulk bias at every value of the grid (0 to 1.98 V), gate and drain voltage in 0.1 V steps (every second point) up to the top of the sweep (2.2 V) |
 | mismatch.npz | the pair sigmas of every mismatch size and both devices, without the samples |
 | passives.npz | all of it |
 
 index.json keeps the full grid under `plan`, and its `made_by` entry holds the command below. The command
 was run from the root of the tree after `make tables`:
 
-    env PYTHONPATH=src python3 -m khurel.tables subset build/tables tests/cases/tables --corners tt,sf,fs \
+    env PYTHONPATH=src python3 -m khurel.tables subset build/tables tests/cases/tables --corners tt,ss,ff,sf,fs \
         --temps 27 --nfet-w 0.42,0.84 --nfet-l 0.15,0.18 --pfet-w 0.42,0.84 --pfet-l 0.15,0.18 \
         --vsb 0,0.3,0.6,0.9,1.2,1.5,1.98 --stride 2
 

@@ -27,8 +27,8 @@ The top of the bias axis is the first step at or above the kit's highest supply 
 shift that the sizer can apply. The sizer shifts a threshold down by up to the configuration's sigma count
 (`sizing.mismatch_sigmas`) of a single device's sigma, and a device with its threshold lowered by s draws
 the current of one whose gate stands s higher. The mismatch pairs therefore run first, and the largest
-single-device sigma of the sizing grid sets the reach. In the build of the run below that is 60.2 mV (NMOS
-0.42/0.15 um), so the sweeps reach 1.98 + 3 x 0.0602 = 2.16 V and the axis ends at 2.2 V. The reader still
+single-device sigma of the sizing grid sets the reach. In the table build of commit 961cfa1 that is 60.2 mV
+(NMOS 0.42/0.15 um), so the sweeps reach 1.98 + 3 x 0.0602 = 2.16 V and the axis ends at 2.2 V. The reader still
 stops at any bias past 2.2 V. Without that headroom a configuration whose supply is 1.98 V stopped in
 `khurel size` at `vgs` = 2.00064 V (`Design review of the plan`, later finding V1).
 

@@ -6,6 +6,26 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Repairs from the second review'
+
+Commit cfb4442. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on
+signoff/pending. Other simulations ran on cores 2 to 7 of the same machine during this run, so its stages
+are slower than on an idle machine. A run of commit 961cfa1 (the same code, one doc line older) in a clean
+clone without shared/ beside it took 7 min 30 s, with lock N/A.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 3 s | 3 min |
+| pytest (529 tests) | 1 min 46 s | 5 min |
+| device tables (71 ngspice runs, the 32 mismatch runs now first, sweeps to 2.2 V), cell sizing of both configurations, schematics, benches and layouts | 5 min 20 s | 8 min |
+| accuracy of both configurations | 17 s | part of the 8 min above |
+| signoff run col16 | 1 min 10 s | 20 min |
+| signoff run col32 | 43 s | 13 min |
+| whole .ci/run | 9 min 19 s | 49 min |
+
+Peak memory was 1.05 GB, set by the table build, whose sweeps now hold 45 by 45 points of gate and drain
+voltage (41 by 41 before).
+
 ## Run of 2026-12-24: issue 'Cell sizing from the tables'
 
 Commit 7f05de7. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

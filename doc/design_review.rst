@@ -48,8 +48,9 @@ finding, no test".
      - zs_sense gains EQ at the foot of its three added NMOS. The comparators tie EQ to VSS (bias about 0)
        and are sized on their own from the same template (3 sigma <= LSB/2). The sizer fails when a tap falls
        outside [BOT, TOP].
-     - sizer test with a tap outside the span, compute bench at counts 1 and 2 at ss_hot and ff_cold
-     - not built yet (steps 4, 7 and 8)
+     - sizer test with a tap outside the span, compute bench at counts 1 and 2 at ss_hot and ff_cold; zs_sense
+       with EQ at its foot, tied to SE on the trip bench (``signoff run``, read0_equal_inputs)
+     - EQ built (step 4); comparators and tap span not built yet (steps 7 and 8)
    * - R2
      - mim_load could charge only through the CMODE switch. At power-up the MiM sits at 0 V and drags RBL to
        count 8, after a count-8 compute the next count 0 reads as a high count, and an NMOS switch stops at
@@ -115,8 +116,9 @@ finding, no test".
      - high
      - Offset sigma accuracy uses 300 samples at tt (band 0.92 to 1.08), outside CI. The sizer targets
        sigma <= 20 mV with the bias centred in the window.
-     - runs/accuracy-NAME.md from 300 samples, sizer test of the margin
-     - not built yet (steps 4 and 9)
+     - runs/accuracy-offset.md from 300 samples; ``tests/test_sense_sizing.py::test_window_edges`` and
+       ``::test_window_widens_the_predicted_spread_by_the_estimate_ratio``
+     - run: sigma within -0.5 to +17.4 percent of 300 samples; the sizer widens the predicted sigma by 1.22
    * - R9
      - The first step of the order of work bundled about ten pieces, about 30 hours in one chain against
        issues of about three hours.
@@ -204,9 +206,9 @@ finding, no test".
      - high
      - HI carries a drawn capacitance matched to RBL's. The trip bench drives INP and INN through the
        column's capacitances, precharged and then released.
-     - trip bench on released inputs, read bench reading a 0 at tt and ss_hot, HI - RBL at SE in
-       doc/energy-budget.md
-     - not built yet (steps 4 and 5)
+     - trip bench on released inputs loaded by the column's RBL capacitance (``signoff run``); read bench
+       reading a 0 at tt and ss_hot, HI - RBL at SE in doc/energy-budget.md
+     - trip bench run (step 4); HI's capacitance and the read bench not built yet (step 5)
    * - H2
      - The latch needed 350 to 413 mV of swing in the column at 125 C against a static trip of 93 mV. The
        node between N2 (gate on VDD) and N3 floated above VDD before SE (1.67 V at tt 1.62 V 125 C), so a
@@ -214,8 +216,8 @@ finding, no test".
      - high
      - The equal-input path is drawn so that no node floats before SE (in the baseline latch, N3's gate is
        on OUTB). The sizer's bias is checked against the trip bench at 125 C.
-     - trip bench at ss_hot and fs_hot, read bench at the 125 C points
-     - not built yet (steps 4 and 5)
+     - trip bench at ss_hot and fs_hot (runs/crossings-col16.md), read bench at the 125 C points
+     - equal-input path and trip bench run (step 4): MND's gate is on OUTB; read bench not built yet (step 5)
    * - C1
      - With a 121 um2 MiM and t_c of 300 ps, the least step ran from 43.4 mV (ss 1.62 V 125 C) to 148.7 mV
        (ff 1.98 V -40 C). A ladder at fixed fractions of VDD missed at five of seven corners, by up to 381 mV.
@@ -254,8 +256,9 @@ finding, no test".
      - medium
      - The tables hold sigma at each geometry. The prediction takes every pair at its own geometry and refers
        the cross-coupled pairs through the input pair's gain.
-     - offset sigma accuracy against 300 samples (runs/accuracy-NAME.md)
-     - not built yet (steps 2, 4 and 9)
+     - offset sigma accuracy against 300 samples (runs/accuracy-offset.md),
+       ``tests/test_predict_sense.py::test_predicted_sigma_against_a_monte_carlo_of_the_latch``
+     - run: every pair at its own geometry, the pairs referred through the latch's own trip
    * - L1
      - The least-energy StrongARM-like latch that met the offset window spent 93 fJ a decision at tt 1.8 V,
        52 fJ of it restoring its intermediate nodes. The 16-row column then reached 0.642 to 0.672 with the
@@ -268,7 +271,8 @@ finding, no test".
        the precharge (0.62 to 0.71 cut at SE). If no latch meets both rows at 16 rows, read0_energy_ratio
        stays unmet with its best figure after three recorded attempts.
      - trip rows, read bench and doc/energy-budget.md in both configurations
-     - not built yet (steps 4 and 5)
+     - latch search run (step 4), taking the first latch that meets the window without proving it the least
+       in energy; read bench and energy budget not built yet (step 5)
    * - L2
      - With the isolated latch, OUTB follows RBL through its pass device with a lag. SE at 71 ps after RWL
        (150 mV on RBL at ss 1.62 V 125 C) misread eight read-1 cases in the column, one with 442 mV on RBL,
@@ -278,7 +282,9 @@ finding, no test".
      - t_se is sized on the column, on the swing at the latch node. The trip bench fires SE at the end of
        its input ramp. The read bench and the crossings run the sf cold and ss points.
      - read bench at ss_hot, ss_cold and sf_cold, runs/crossings-NAME.md
-     - not built yet (steps 4 and 5)
+     - trip bench fires SE at the end of its ramp (step 4); at ss and sf, 1.62 V, -40 C it gave no figure,
+       the latch still undecided 3 ns after SE at the step nearest its trip; t_se and read bench not built
+       yet (step 5)
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

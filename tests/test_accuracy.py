@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from khurel import accuracy, config, ngspice, schematic
+from khurel import accuracy, config, ngspice, xschem
 from khurel.accuracy import AccuracyError, Corner
 from khurel.cells import zs_cell
 from khurel.measure import snm
@@ -251,8 +251,11 @@ def test_tt_corner_of_the_sized_cell_in_ngspice(tmp_path, monkeypatch):
     record = zs_cell.record_path(cfg)
     record.parent.mkdir(parents=True)
     record.write_text(json.dumps({"cell": SIZED}))
-    print(f"netlisting {cfg.name} in {tmp_path}")
-    netlist = {path.stem: path for path in schematic.build(cfg, Path("build", cfg.name))}["zs_cell"]
+    print(f"netlisting zs_cell of {cfg.name} in {tmp_path}")
+    sch = Path("build", cfg.name, "xschem", "zs_cell.sch")
+    sch.parent.mkdir(parents=True)
+    sch.write_text(zs_cell.schematic(cfg, "configs/col16.toml"))
+    netlist = xschem.netlist(sch, Path("build", cfg.name, "spice"), "configs/col16.toml", cfg.pdk_dir)
 
     # Run the four decks on two workers
     decks = accuracy.decks(TT, netlist, cfg.pdk_dir)

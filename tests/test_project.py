@@ -11,7 +11,7 @@ import pytest
 
 import khurel
 from khurel import config, designs, layout, schematic, xschem
-from khurel.cells import zs_array, zs_cell
+from khurel.cells import zs_array, zs_cell, zs_sense
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN_PORTS = "RBL RWL WBL WBLB WWL Q QB VDD VSS".split()
@@ -39,11 +39,18 @@ def col16():
     return config.load(ROOT / "configs/col16.toml")
 
 
-def write_record(cfg, sizes):
+# Sizes of a latch and its bench, in um, fF and uA
+SENSE = {"sizes": {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_um": 0.15, "np_w_um": 2.0,
+                   "np_l_um": 0.5, "tail_w_um": 2.0, "tail_l_um": 0.15, "dzs_w_um": 0.42, "dzs_l_um": 0.18,
+                   "foot_w_um": 0.42, "foot_l_um": 0.5},
+         "bench": {"c_in_ff": 13.5, "i_cell_ua": 80.0}}
+
+
+def write_record(cfg, sizes, sense=SENSE):
     """Write a sizing record for cfg under the working directory."""
     path = zs_cell.record_path(cfg)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": sizes}))
+    path.write_text(json.dumps({"cell": sizes, "sense": sense}))
     return path
 
 
@@ -171,6 +178,46 @@ def test_zs_cell_devices_are_wired_as_the_plan_says():
     assert wiring["N2"] == ("QB", "Q", "VSS") and wiring["N1"] == ("Q", "QB", "VSS")
     assert wiring["N3"] == ("WBL", "WWL", "Q") and wiring["N4"] == ("WBLB", "WWL", "QB")
     assert [name for name, _ in zs_cell.PORTS] == PLAN_PORTS
+
+
+def test_zs_sense_netlist_is_one_subckt_with_its_ten_devices(col16, tmp_path, monkeypatch):
+    text = netlists(col16, tmp_path, monkeypatch)["zs_sense"]
+    assert subckt_heads(text) == [("zs_sense", "INP INN SE EQ OUT OUTB VDD VSS".split())]
+    devices = re.findall(r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) W=(\S+)", text)
+    print(f"zs_sense devices: {[device[0] for device in devices]}")
+    # Compare drain and source as a pair, because the kit's PMOS symbol names its top pin the source
+    expected = {name: ({drain, source}, gate, bulk, model) for name, model, drain, gate, source, bulk, _, _ in
+                zs_sense.DEVICES}
+    assert {name: ({drain, source}, gate, bulk, model) for name, drain, gate, source, bulk, model, _, _ in
+            devices} == expected
+    sizes = SENSE["sizes"]
+    for name, *_, length, width in devices:
+        width_key, length_key = next(device[6:] for device in zs_sense.DEVICES if device[0] == name)
+        assert (float(width), float(length)) == (sizes[width_key], sizes[length_key])
+
+
+@pytest.mark.parametrize("sense, match", [
+    (None, "no sense entry"),
+    ({"sizes": SENSE["sizes"]}, "sense bench must hold"),
+    ({"sizes": {**SENSE["sizes"], "np_w_um": -1}, "bench": SENSE["bench"]}, "sense sizes np_w_um is -1"),
+    ({"sizes": {**SENSE["sizes"], "extra_um": 1.0}, "bench": SENSE["bench"]}, "sense sizes must hold"),
+])
+def test_a_garbled_latch_record_fails(col16, tmp_path, monkeypatch, sense, match):
+    monkeypatch.chdir(tmp_path)
+    write_record(col16, SIZED, sense)
+    with pytest.raises(RuntimeError, match=match):
+        zs_sense.sizes(col16)
+
+
+def test_trip_deck_searches_on_the_record_bench(col16, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    write_record(col16, SIZED)
+    deck = zs_sense.trip_deck(col16, "configs/col16.toml")
+    assert re.search(r"(?m)^\.param c_in=13\.500f i_cell=80\.000u swing=0$", deck)
+    assert re.search(r"(?m)^xsense inp inn se se out outb vdd vss zs_sense$", deck)
+    assert "trip_search 10 -0.15 0.3" in deck and ".lib" not in deck and "setseed" not in deck
+    # SE fires at the end of the ramp, which ends when the swing is reached at the cell's current
+    assert "{1.0n + t_ramp}" in deck and "{max(abs(swing), 0.001) * c_in / i_cell}" in deck
 
 
 def test_xschem_imports_no_cell():

@@ -32,6 +32,7 @@ KEYS: dict[str, Any] = {
         "write_trip_min_v": ("number", "write_trip_v"),
         "rbl_cap_ff": ("number", "cap_ff"),
         "sense_ns": ("number", "time_ns"),
+        "sense_sigma_mv": ("number", "sense_sigma_mv"),
     },
     "grid": {
         "nmos_w_um": ("list", "nmos_w_um"),
@@ -95,6 +96,8 @@ KITS: dict[str, dict[str, Any]] = {
             # Bound the RBL load and the time left after SE, limits of this tool
             "cap_ff": (1.0, 1000.0),
             "time_ns": (0.01, 10.0),
+            # Keep the latch's offset sigma target inside its 150 mV window, a limit of this tool
+            "sense_sigma_mv": (1.0, 50.0),
             # Keep W and L inside the bins nshort_model.* and pshort_model.* of sky130_fd_pr__nfet_01v8 and
             # sky130_fd_pr__pfet_01v8 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the
             # models that every simulation loads. Both devices start at W 0.42 um and L 0.15 um. Their bins end at

@@ -73,8 +73,12 @@ def model_lines(pdk_dir: Path, section: str) -> list[str]:
     return lines
 
 
-def run(job: Job, keep_raw: bool = True) -> dict[str, np.ndarray]:
-    """Run one deck in its folder and return every saved vector by name; a failed run raises NgspiceError."""
+def run(job: Job, keep_raw: bool = True, vectors: bool = True) -> dict[str, np.ndarray] | str:
+    """Run one deck in its folder and return every saved vector by name; a failed run raises NgspiceError.
+
+    A deck whose .control block does its own analyses writes no raw file; with vectors false, its log is
+    returned instead.
+    """
     folder = Path(job.folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -96,6 +100,11 @@ def run(job: Job, keep_raw: bool = True) -> dict[str, np.ndarray]:
             log += path.read_text(errors="replace")
     faults = [line.strip() for line in log.splitlines() if FAULT.search(line)]
     raw = folder / f"{job.name}.raw"
+    if not vectors:
+        if code != 0 or faults:
+            why = " / ".join(faults[:2]) if faults else f"exit code {code}"
+            raise NgspiceError(f"{deck}: {why}")
+        return log
     if code != 0 or faults or not raw.is_file():
         why = " / ".join(faults[:2]) if faults else f"exit code {code}" if code != 0 else "no raw file written"
         raise NgspiceError(f"{deck}: {why}")
@@ -117,8 +126,8 @@ def workers() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run_all(jobs: list[Job], count: int | None = None, reduce: Callable[[Job, dict], Any] | None = None,
-            keep_raw: bool = True) -> list[Any]:
+def run_all(jobs: list[Job], count: int | None = None, reduce: Callable[[Job, Any], Any] | None = None,
+            keep_raw: bool = True, vectors: bool = True) -> list[Any]:
     """Run the jobs on count workers (the usable cores by default), returning results in the jobs' order.
 
     reduce turns each run's vectors into what is kept, inside the worker, so that large runs are not all held at
@@ -129,8 +138,8 @@ def run_all(jobs: list[Job], count: int | None = None, reduce: Callable[[Job, di
         raise NgspiceError("two jobs share one run folder")
 
     def one(job):
-        vectors = run(job, keep_raw)
-        return reduce(job, vectors) if reduce else vectors
+        found = run(job, keep_raw, vectors)
+        return reduce(job, found) if reduce else found
 
     with ThreadPoolExecutor(max_workers=count or workers()) as pool:
         return list(pool.map(one, jobs))

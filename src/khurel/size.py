@@ -4,30 +4,28 @@ from __future__ import annotations
 
 import itertools
 import json
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping
 
-from . import layout, stamp
+from . import layout, sense_sizing, stamp
 from . import spec as limits_file
 from .cells import zs_cell
 from .predict import cell as predict
+from .predict import sense
+from .sizing import Result, SizingError
 from .tables import TableError, Tables
 
 KEYS = zs_cell.SIZE_KEYS
 
 # Rows of the specification that the sizer aims at
-LIMIT_ROWS = {"read_snm": "min", "read_access": "max", "read1_swing_needed": "max"}
+LIMIT_ROWS = {"read_snm": "min", "read_access": "max", "read1_swing_needed": "max", "read0_equal_inputs": "min"}
 
 # Keep this many of the smaller cells that failed, for the record
 REJECTED_KEPT = 12
 
 # Stop a search that finds no pass among this many of the smallest sets
 MAX_SETS = 400
-
-
-class SizingError(RuntimeError):
-    """No size in the grid meets the targets, or an input is missing; the message names the figure."""
 
 
 @dataclass(frozen=True)
@@ -54,16 +52,6 @@ class Conditions:
     mismatch: list[predict.Condition]
     write: list[predict.Condition]
     access: list[predict.Condition]
-
-
-@dataclass
-class Result:
-    """Figures of one check: passed, the value that decided it and where."""
-
-    passed: bool
-    value: float
-    where: str
-    detail: dict[str, Any] = field(default_factory=dict)
 
 
 def limits(path: Path) -> dict[str, float]:
@@ -324,12 +312,8 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
     })
 
 
-def build(cfg, build_dir: Path) -> list[str]:
-    """Size zs_cell from the device tables and write build_dir/sizing.json."""
-    try:
-        tables = Tables(Path("build", "tables"))
-    except TableError as error:
-        raise SizingError(str(error)) from None
+def size_cell(cfg, tables: Tables) -> dict[str, Any]:
+    """Size zs_cell from the device tables and return its record."""
     target = targets(cfg, limits(Path("signoff", f"{cfg.name}.limits.toml")))
     where = conditions(cfg)
     sets = candidates(cfg.grid)
@@ -338,19 +322,36 @@ def build(cfg, build_dir: Path) -> list[str]:
     try:
         chosen, rejected = search(sets, boxes, figures.first_miss,
                                   lambda name, result: describe(name, result, target))
-        sizes = sets[chosen]
-        result = record(cfg, tables, target, where, sizes, boxes[chosen], rejected, figures)
+        return record(cfg, tables, target, where, sets[chosen], boxes[chosen], rejected, figures)
     except (TableError, predict.PredictError) as error:
+        raise SizingError(f"sizing {cfg.name}: {error}") from None
+
+
+def build(cfg, build_dir: Path) -> list[str]:
+    """Size zs_cell, then zs_sense for that cell's read current, and write build_dir/sizing.json."""
+    try:
+        tables = Tables(Path("build", "tables"))
+    except TableError as error:
+        raise SizingError(str(error)) from None
+    path = Path("signoff", f"{cfg.name}.limits.toml")
+    window = sense_sizing.trip_window(cfg, limits(path), sense_sizing.row_samples(path, "read1_swing_needed"))
+    result = size_cell(cfg, tables)
+    try:
+        result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
+    except (TableError, predict.PredictError, sense.SenseError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)
     path = build_dir / "sizing.json"
     path.write_text(json.dumps(result, indent=2) + "\n")
-    worst = result["worst"]
-    return [f"zs_cell {' '.join(f'{k}={v:g}' for k, v in sizes.items())}",
-            f"area {result['area_um2']:.2f} um2 ({len(rejected)} smaller cells rejected of {len(sets)} sets)",
+    worst, latch = result["worst"], result["sense"]
+    return [f"zs_cell {' '.join(f'{k}={v:g}' for k, v in result['cell'].items())}",
+            f"area {result['area_um2']:.2f} um2 ({len(result['smaller_cells_rejected'])} smaller cells rejected)",
             f"read SNM {worst['read_snm_mv']['value']:.1f} mV at {worst['read_snm_mv']['where']}, "
             f"{worst['read_snm_mismatch_mv']['value']:.1f} mV after mismatch at {worst['read_snm_mismatch_mv']['where']}",
             f"write trip {worst['write_trip_v']['value']:.3f} V after mismatch at {worst['write_trip_v']['where']}",
             f"read current {worst['read_current_ua']['value']:.1f} uA at {worst['read_current_ua']['where']}, "
             f"t_se {worst['t_se_ns']['value'] * 1e3:.1f} ps",
+            f"zs_sense {' '.join(f'{k}={v:g}' for k, v in latch['sizes'].items())}",
+            f"trip window margin {latch['worst']['margin_mv']:.1f} mV at {latch['worst']['where']} after "
+            f"{len(latch['steps'])} steps, decision energy {latch['decision_energy_fj']:.1f} fJ (gate capacitance)",
             f"written {path}"]

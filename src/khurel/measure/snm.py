@@ -2,11 +2,12 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from . import NOT_FINITE, NUMBER
 
 FILE_Q = "snm_q.dat"
 FILE_QB = "snm_qb.dat"
@@ -20,9 +21,6 @@ SPAN_MATCH_FRACTION = 0.01
 # Expect one scale column (wr_singlescale)
 FIELDS_PER_ROW = 3
 
-# Match numbers by pattern, because float() would also take nan and inf.
-_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-_NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 
 
 class SnmDataError(Exception):
@@ -30,7 +28,7 @@ class SnmDataError(Exception):
 
 
 def _parse_field(text):
-    if _NUMBER.fullmatch(text):
+    if NUMBER.fullmatch(text):
         return float(text)
     return None
 
@@ -66,7 +64,7 @@ def load_sweep(path):
         values = [_parse_field(field) for field in fields]
         for field, value in zip(fields, values):
             if value is None:
-                kind = "not finite" if _NOT_FINITE.fullmatch(field) else "not a number"
+                kind = "not finite" if NOT_FINITE.fullmatch(field) else "not a number"
                 raise SnmDataError(f"{path}: line {number}: '{field}' is {kind}")
         rows.append(values)
 

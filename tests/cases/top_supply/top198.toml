@@ -23,6 +23,7 @@ mismatch_sigmas = 3
 write_trip_min_v = 0.2
 rbl_cap_ff = 13.5
 sense_ns = 1.0
+sense_sigma_mv = 20
 
 [grid]
 nmos_w_um = [0.42, 0.84]

@@ -1,0 +1,301 @@
+"""Sense latch sizing."""
+
+from __future__ import annotations
+
+import hashlib
+import json
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any, Callable, Iterable, Mapping
+
+from scipy.stats import chi2
+
+from . import ngspice
+from . import spec as limits_file
+from .cells import zs_sense
+from .measure import trip
+from .predict import cell as predict
+from .predict import sense
+from .sizing import Result, SizingError
+from .tables import Tables
+
+# Stop a latch search that has not met its window after this many steps
+MAX_SENSE_STEPS = 12
+
+# Keep a group's W/L within this factor of its first size while it grows, so that growing trades offset for
+# area and leaves its strength about the same
+LADDER_RATIO = 1.3
+
+# Tune the bias with a coarser search (3.5 mV), which only has to rank the foot lengths
+TUNING_HALVINGS = 7
+
+# Groups that grow to cut the offset, with the devices in each
+MATCHED = {"np": ("MN1", "MN2"), "pp": ("MP1", "MP2"), "dzs": ("MND", "MNM", "MNF"), "pass": ("MPI", "MPIB")}
+
+# Groups that grow in width alone. A longer PMOS pair left the latch undecided near its metastable point for
+# over 2 ns at tt, 1.62 V, -40 C (0.84/0.35 um pairs), and a longer pass device adds lag.
+WIDTH_ONLY = ("pp", "pass")
+
+
+@dataclass(frozen=True)
+class Window:
+    """The latch's trip window: bounds of the swing needed (mV), sigma count and sigma target.
+
+    estimate is the greatest ratio of a sigma estimated from the rows' samples to the true sigma (at 97.5
+    percent), by which the window check widens the predicted spread.
+    """
+
+    low_mv: float
+    high_mv: float
+    sigmas: float
+    sigma_target_mv: float
+    estimate: float = 1.0
+
+    @property
+    def centre_mv(self) -> float:
+        return (self.low_mv + self.high_mv) / 2
+
+    @property
+    def band_mv(self) -> float:
+        """How far the bias may sit from the centre with sigma at its target."""
+        return (self.high_mv - self.low_mv) / 2 - self.sigmas * self.sigma_target_mv
+
+
+def estimate_ratio(samples: int) -> float:
+    """The 97.5th percentile of a sample sigma over the true sigma, for samples drawn from a normal spread."""
+    if samples < 2:
+        raise SizingError(f"a sigma needs two or more samples, not {samples}")
+    return math.sqrt(chi2.ppf(0.975, samples - 1) / (samples - 1))
+
+
+def row_samples(path: Path, name: str) -> int:
+    """The sample count of one row of the specification's limits file."""
+    rows = {row.get("name"): row for row in limits_file.read(path, SizingError).get("spec", []) if isinstance(row, dict)}
+    samples = rows.get(name, {}).get("samples")
+    if not isinstance(samples, int) or isinstance(samples, bool):
+        raise SizingError(f"{path}: row {name} has no sample count")
+    return samples
+
+
+def trip_window(cfg, bounds: Mapping[str, float], samples: int = 0) -> Window:
+    """The trip window of the limits, held against the greatest sigma that the rows' samples can report."""
+    found = Window(bounds["read0_equal_inputs"], bounds["read1_swing_needed"], cfg.sizing["mismatch_sigmas"],
+                   cfg.sizing["sense_sigma_mv"], estimate_ratio(samples) if samples else 1.0)
+    if found.band_mv < 0:
+        raise SizingError(f"configs/{cfg.name}.toml: sizing.sense_sigma_mv {found.sigma_target_mv:g} mV at "
+                          f"{found.sigmas:g} sigma does not fit the window of {found.low_mv:g} to "
+                          f"{found.high_mv:g} mV")
+    return found
+
+
+def window_check(spreads: Mapping[str, sense.Spread], window: Window) -> Result:
+    """Bias less and plus the sigma count of the widened sigma inside the window, and sigma at most its target,
+    at every condition.
+
+    The value is the least margin in mV (negative when missed), where it lies, and the figures by condition.
+    """
+    rows = {}
+    for name, found in spreads.items():
+        low = found.bias_mv - window.sigmas * window.estimate * found.sigma_mv
+        high = found.bias_mv + window.sigmas * window.estimate * found.sigma_mv
+        rows[name] = {"bias_mv": found.bias_mv, "sigma_mv": found.sigma_mv, "low_mv": low, "high_mv": high,
+                      "margin_mv": min(low - window.low_mv, window.high_mv - high,
+                                       window.sigmas * (window.sigma_target_mv - found.sigma_mv))}
+    if not rows:
+        raise SizingError("the latch has no condition to be checked at")
+    worst = min(rows, key=lambda name: rows[name]["margin_mv"])
+    margin = rows[worst]["margin_mv"]
+    return Result(margin >= 0, margin, worst, {"by_condition": rows})
+
+
+def ladder(widths: Iterable[float], lengths: Iterable[float], start: tuple[float, float]) -> list[tuple[float, float]]:
+    """Grid sizes at about the W/L of start, from start up by area."""
+    ratio = start[0] / start[1]
+    found = [(w, l) for w in widths for l in lengths
+             if w * l >= start[0] * start[1] and ratio / LADDER_RATIO <= w / l <= ratio * LADDER_RATIO]
+    return sorted(set(found) | {start}, key=lambda size: (size[0] * size[1], size))
+
+
+def grown(sizes: dict[str, float], group: str, grid) -> dict[str, float] | None:
+    """The next size of one group, or None at its end; the tail follows np, and the foot dzs.
+
+    A group of WIDTH_ONLY widens at its length. The others step along the ladder of the grid's least device,
+    so that their W/L stays near its own wherever the search starts.
+    """
+    width, length = sense.GROUPS[group]
+    kind = "pmos" if group in ("pp", "pass") else "nmos"
+    if group in WIDTH_ONLY:
+        steps = [(w, sizes[length]) for w in grid[f"{kind}_w_um"] if w > sizes[width]]
+    else:
+        least = (grid[f"{kind}_w_um"][0], grid[f"{kind}_l_um"][0])
+        area = sizes[width] * sizes[length]
+        steps = [size for size in ladder(grid[f"{kind}_w_um"], grid[f"{kind}_l_um"], least)
+                 if size[0] * size[1] > area * (1 + 1e-9)]
+    if not steps:
+        return None
+    changed = dict(sizes, **{width: steps[0][0], length: steps[0][1]})
+    if group == "np":
+        changed["tail_w_um"] = changed["np_w_um"]
+    if group == "dzs":
+        changed["foot_w_um"] = changed["dzs_w_um"]
+    return changed
+
+
+def least_sense(grid, tables: Tables, window: Window) -> dict[str, float]:
+    """The latch to start from: every device at the grid's least size but the NMOS pair.
+
+    The NMOS pair starts at the least size of its ladder whose own pair sigma meets the sigma target, because
+    it is the latch's input pair in the first instants after SE.
+    """
+    sizes = {}
+    for _, model, *_, width, length in zs_sense.DEVICES:
+        kind = "pmos" if model.startswith("pfet") else "nmos"
+        sizes[width], sizes[length] = grid[f"{kind}_w_um"][0], grid[f"{kind}_l_um"][0]
+    for w, l in ladder(grid["nmos_w_um"], grid["nmos_l_um"], (sizes["np_w_um"], sizes["np_l_um"])):
+        sizes.update(np_w_um=w, np_l_um=l, tail_w_um=w)
+        if tables.sigma_vt("nfet", w, l) * 1e3 <= window.sigma_target_mv:
+            break
+    return sizes
+
+
+def search(start: dict[str, float], grid, window: Window, biases: Callable, spreads: Callable,
+           steps: int | None = None) -> tuple[dict[str, float], Result, list[dict[str, Any]]]:
+    """Grow the latch from start until its trip window is met.
+
+    biases(sets) gives each set's nominal swing needed (mV) by condition, and spreads(sizes) each condition's
+    sense.Spread. Each step first tunes the foot's length to centre the bias. When no length can, the pass
+    devices widen (a shorter lag of the outputs behind the inputs) or the pull-down widens (a stronger
+    pull-down), whichever centres the bias better. Otherwise the group whose threshold spread adds most to
+    sigma grows along its ladder. Returns the sizes, their window check and the steps taken.
+    """
+    def distance(by_condition):
+        return max(abs(bias - window.centre_mv) for bias in by_condition.values())
+
+    def tuned(sizes):
+        """The foot length that centres the bias best, with its biases and distance from the centre (mV)."""
+        options = [dict(sizes, foot_w_um=sizes["dzs_w_um"], foot_l_um=length) for length in grid["nmos_l_um"]]
+        found = biases(options)
+        pick = min(range(len(options)), key=lambda index: (distance(found[index]), index))
+        return options[pick], found[pick], distance(found[pick])
+
+    sizes = dict(start)
+    history: list[dict[str, Any]] = []
+    best: Result | None = None
+    for _ in range(steps or MAX_SENSE_STEPS):
+        # Keep the foot while it still centres the bias, else tune its length
+        bias = biases([sizes])[0] if history else None
+        if bias is not None and distance(bias) <= window.band_mv:
+            offset = distance(bias)
+        else:
+            sizes, bias, offset = tuned(sizes)
+        step: dict[str, Any] = {"sizes": dict(sizes), "bias_mv": bias}
+        history.append(step)
+
+        # Widen the pass devices or the pull-down when no foot centres the bias
+        if offset > window.band_mv:
+            tries = {"pass": grown(sizes, "pass", grid)}
+            wider = [w for w in grid["nmos_w_um"] if w > sizes["dzs_w_um"]]
+            tries["dzs_width"] = dict(sizes, dzs_w_um=wider[0], foot_w_um=wider[0]) if wider else None
+            results = {group: tuned(candidate) for group, candidate in tries.items() if candidate is not None}
+            # Break a tie, as between two latches that never read a 1, by the side the bias lies on
+            high = min(bias.values()) > window.centre_mv
+            group = min(results, key=lambda name: (results[name][2], (name == "pass") != high), default=None)
+            if group is None:
+                break
+            step["grew"] = group
+            sizes = results[group][0]
+            continue
+
+        # Check the window, else grow the largest contributor that can still grow
+        spread = spreads(sizes)
+        result = window_check(spread, window)
+        step["window"] = {"passed": result.passed, "margin_mv": result.value, "where": result.where,
+                          "sigma_mv": {name: found.sigma_mv for name, found in spread.items()}}
+        if best is None or result.value > best.value:
+            best = result
+        if result.passed:
+            return sizes, result, history
+        shares = {}
+        for group, devices in MATCHED.items():
+            variance = max(sum(found.slopes_mv.get(device, 0.0) ** 2 for device in devices)
+                           for found in spread.values())
+            shares[group] = variance if math.isfinite(variance) else math.inf
+        following = None
+        for group in sorted(shares, key=shares.get, reverse=True):
+            following = grown(sizes, group, grid)
+            if following is not None:
+                step["grew"] = group
+                break
+        if following is None:
+            break
+        sizes = following
+    # Print the steps taken, to show where the search went
+    margin = f"its best margin {best.value:.1f} mV at {best.where}" if best else "no step centred the bias"
+    for index, step in enumerate(history):
+        print(f"size: latch step {index}: bias {step['bias_mv']} mV, window {step.get('window')}, grew "
+              f"{step.get('grew')}, sizes {step['sizes']}", file=sys.stderr)
+    raise SizingError(f"no latch of the grid met the trip window of {window.low_mv:g} to {window.high_mv:g} mV "
+                      f"with sigma at most {window.sigma_target_mv:g} mV after {len(history)} steps; {margin}")
+
+
+def search_key(cfg, tables: Tables, bench: Mapping[str, float], window: Window) -> str:
+    """A digest of everything the latch search reads: configuration, specification, tables, bench and sources."""
+    digest = hashlib.sha256()
+    for path in (cfg.path, Path("signoff", f"{cfg.name}.limits.toml"), tables.folder / "index.json",
+                 Path(__file__), Path(sense.__file__), Path(zs_sense.__file__), Path(trip.__file__),
+                 Path(ngspice.__file__)):
+        digest.update(Path(path).read_bytes())
+    digest.update(json.dumps([bench, vars(window), str(cfg.pdk_dir)], sort_keys=True).encode())
+    return digest.hexdigest()
+
+
+def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, folder: Path) -> dict[str, Any]:
+    """Size zs_sense on its trip bench at the trip rows' conditions and return its record entry.
+
+    A search whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
+    planted fault that leaves the latch's inputs alone does not repeat it.
+    """
+    low = cfg.supply["vdd_min_v"]
+    where = [predict.Condition("tt", low, temp)
+             for temp in sorted({cfg.temperature["temp_min_c"], cfg.temperature["temp_max_c"]})]
+
+    # Lower the bench's RBL at the sized cell's greatest read current of those conditions
+    currents = {c.name: predict.read_current_a(predict.Cell.from_tables(tables, cell_sizes, c)) for c in where}
+    bench = {"c_in_ff": cfg.sizing["rbl_cap_ff"], "i_cell_ua": round(max(currents.values()) * 1e6, 3)}
+
+    # Reuse a search of the same inputs
+    key = search_key(cfg, tables, bench, window)
+    saved = Path(folder) / "search.json"
+    try:
+        found = json.loads(saved.read_text())
+        if found.get("key") == key:
+            print(f"size: latch search read back from {saved}, whose inputs are unchanged", file=sys.stderr)
+            return found["record"]
+    except (OSError, ValueError, AttributeError):
+        pass
+    runs = iter(range(1_000_000))
+
+    def biases(sets):
+        cases = [(sizes, bench, condition, {}) for sizes in sets for condition in where]
+        found = iter(sense.swings_mv(cfg, cases, folder / f"bias{next(runs):02d}", TUNING_HALVINGS))
+        return [{condition.name: next(found) for condition in where} for _ in sets]
+
+    def spreads(sizes):
+        return sense.spread(cfg, tables, sizes, bench, where, folder / f"spread{next(runs):02d}")
+
+    sizes, result, history = search(least_sense(cfg.grid, tables, window), cfg.grid, window, biases, spreads)
+    record = {
+        "sizes": sizes,
+        "bench": bench,
+        "window": {"low_mv": window.low_mv, "high_mv": window.high_mv, "sigmas": window.sigmas,
+                   "sigma_target_mv": window.sigma_target_mv, "estimate_ratio": window.estimate},
+        "worst": {"margin_mv": result.value, "where": result.where},
+        "by_condition": result.detail["by_condition"],
+        "decision_energy_fj": sense.decision_energy_fj(tables, sizes, low),
+        "steps": history,
+    }
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"key": key, "record": record}, indent=1) + "\n")
+    return record

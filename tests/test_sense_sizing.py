@@ -1,0 +1,183 @@
+"""Sense latch sizing tests."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from khurel import config, sense_sizing
+from khurel.predict.sense import Spread
+from khurel.sense_sizing import Window
+from khurel.sizing import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+WINDOW = Window(low_mv=0.0, high_mv=150.0, sigmas=3.0, sigma_target_mv=20.0)
+
+GRID = {"nmos_w_um": (0.42, 0.55, 0.84, 1.0, 1.5, 2.0, 3.0, 5.0), "nmos_l_um": (0.15, 0.18, 0.25, 0.35, 0.5, 1.0),
+        "pmos_w_um": (0.42, 0.55, 0.84, 1.0, 1.5, 2.0, 3.0, 5.0), "pmos_l_um": (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)}
+
+LEAST = {"pass_w_um": 0.42, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_um": 0.15, "np_w_um": 0.42, "np_l_um": 0.15,
+         "tail_w_um": 0.42, "tail_l_um": 0.15, "dzs_w_um": 0.42, "dzs_l_um": 0.15, "foot_w_um": 0.42,
+         "foot_l_um": 0.15}
+
+
+def spread(bias, sigma):
+    return Spread(bias, sigma, {"MN1": sigma}, {"MN1": sigma})
+
+
+# ---- the window ----
+
+@pytest.mark.parametrize("bias, sigma, passed", [
+    (75.0, 20.0, True),
+    (90.0, 19.99, True),        # 149.97 mV at the top
+    (90.0, 20.0, True),         # sigma at its target and 150.0 mV at the top
+    (90.01, 20.0, False),       # 150.01 mV at the top
+    (59.99, 20.0, False),       # -0.01 mV at the bottom
+    (60.0, 20.0, True),         # 0.0 mV at the bottom
+    (75.0, 20.01, False),       # sigma just over its target, inside the window
+])
+def test_window_edges(bias, sigma, passed):
+    result = sense_sizing.window_check({"tt 1.62 V 125 C": spread(bias, sigma)}, WINDOW)
+    print(f"bias {bias} mV, sigma {sigma} mV: margin {result.value:.3f} mV, passed {result.passed}")
+    assert result.passed is passed
+
+
+@pytest.mark.parametrize("first, second, worst", [
+    ((128.0, 5.0), (24.0, 5.0), "hot"),
+    ((24.0, 5.0), (128.0, 5.0), "cold"),
+])
+def test_window_holds_the_worst_condition_in_either_order(first, second, worst):
+    # 128 + 15 leaves 7 mV at the top, and 24 - 15 leaves 9 mV at the bottom
+    result = sense_sizing.window_check({"hot": spread(*first), "cold": spread(*second)}, WINDOW)
+    print(f"worst {result.where}, margin {result.value:.2f} mV")
+    assert result.where == worst and result.value == pytest.approx(7.0)
+
+
+def test_window_with_no_condition_fails():
+    with pytest.raises(SizingError, match="no condition"):
+        sense_sizing.window_check({}, WINDOW)
+
+
+def test_a_sigma_target_that_does_not_fit_the_window_fails():
+    cfg = config.load(ROOT / "configs/col16.toml")
+    bounds = {"read0_equal_inputs": 0.0, "read1_swing_needed": 150.0}
+    assert sense_sizing.trip_window(cfg, bounds).band_mv == pytest.approx(15.0)
+    with pytest.raises(SizingError, match="sense_sigma_mv 20 mV at 3 sigma does not fit"):
+        sense_sizing.trip_window(cfg, {"read0_equal_inputs": 0.0, "read1_swing_needed": 119.9})
+
+
+# ---- ladders ----
+
+def test_ladder_keeps_the_ratio_and_grows_by_area():
+    steps = sense_sizing.ladder(GRID["nmos_w_um"], GRID["nmos_l_um"], (0.42, 0.15))
+    print("ladder from 0.42/0.15:", steps)
+    assert steps[0] == (0.42, 0.15)
+    assert all(2.8 / 1.3 <= w / l <= 2.8 * 1.3 for w, l in steps)
+    areas = [w * l for w, l in steps]
+    assert areas == sorted(areas) and (1.5, 0.5) in steps and (5.0, 0.15) not in steps
+
+
+def test_growing_keeps_the_tail_and_foot_with_what_they_feed():
+    bigger = sense_sizing.grown(LEAST, "np", GRID)
+    assert (bigger["np_w_um"], bigger["np_l_um"]) == (0.42, 0.18) and bigger["tail_w_um"] == 0.42
+    bigger = sense_sizing.grown(bigger, "np", GRID)
+    assert (bigger["np_w_um"], bigger["np_l_um"]) == (0.55, 0.18) and bigger["tail_w_um"] == 0.55
+    bigger = sense_sizing.grown(dict(LEAST, dzs_w_um=0.84, dzs_l_um=0.25, foot_w_um=0.84), "dzs", GRID)
+    assert (bigger["dzs_w_um"], bigger["dzs_l_um"]) == (0.84, 0.35)
+    assert bigger["foot_w_um"] == 0.84 and bigger["foot_l_um"] == 0.15
+    for group in ("pp", "pass"):
+        bigger = sense_sizing.grown(dict(LEAST, pass_l_um=0.15), group, GRID)
+        assert bigger[f"{group}_w_um"] == 0.55 and bigger[f"{group}_l_um"] == 0.15
+    assert sense_sizing.grown(dict(LEAST, pass_w_um=5.0), "pass", GRID) is None
+
+
+# ---- the search, on made-up latches ----
+
+def made_up(bias_of, sigma_of):
+    """Evaluators of a latch whose bias and sigma follow the given functions of its sizes."""
+    calls = {"bias": 0, "spread": 0}
+
+    def biases(sets):
+        calls["bias"] += len(sets)
+        return [{"cold": bias_of(sizes), "hot": bias_of(sizes) - 5.0} for sizes in sets]
+
+    def spreads(sizes):
+        calls["spread"] += 1
+        sigma = sigma_of(sizes)
+        return {"cold": Spread(bias_of(sizes), sigma, {"MN1": sigma, "MP1": 1.0}, {}),
+                "hot": Spread(bias_of(sizes) - 5.0, sigma, {"MN1": sigma, "MP1": 1.0}, {})}
+
+    return biases, spreads, calls
+
+
+def test_search_grows_the_largest_contributor_until_the_window_is_met():
+    # The foot's length sets the bias, and the NMOS pair's area the sigma
+    biases, spreads, calls = made_up(lambda s: 100.0 - 25.0 * s["foot_l_um"],
+                                     lambda s: 8.0 / math.sqrt(s["np_w_um"] * s["np_l_um"]))
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    print(f"{len(history)} steps, {calls}: {sizes}")
+    assert result.passed and sizes["foot_l_um"] == 1.0
+    assert 8.0 / math.sqrt(sizes["np_w_um"] * sizes["np_l_um"]) <= 20.0
+    assert [step.get("grew") for step in history][:-1] == ["np"] * (len(history) - 1)
+
+
+def test_search_widens_the_pass_devices_when_every_foot_leaves_the_bias_high():
+    biases, spreads, _ = made_up(lambda s: 200.0 - 200.0 * s["pass_w_um"] + 84.0, lambda s: 10.0)
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    print([step.get("grew") for step in history], sizes["pass_w_um"])
+    assert history[0]["grew"] == "pass" and result.passed
+
+
+def test_search_that_never_meets_the_window_fails_naming_its_best_margin():
+    biases, spreads, _ = made_up(lambda s: 75.0, lambda s: 30.0)
+    with pytest.raises(SizingError, match=r"after 3 steps; its best margin -30.0 mV"):
+        sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=3)
+
+
+def test_search_key_follows_its_inputs(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cfg = config.load(ROOT / "configs/col16.toml")
+
+    class Folder:
+        folder = ROOT / "tests/cases/tables"
+
+    bench = {"c_in_ff": 13.5, "i_cell_ua": 80.0}
+    key = sense_sizing.search_key(cfg, Folder, bench, WINDOW)
+    assert key == sense_sizing.search_key(cfg, Folder, dict(bench), WINDOW)
+    assert key != sense_sizing.search_key(cfg, Folder, dict(bench, i_cell_ua=80.001), WINDOW)
+    assert key != sense_sizing.search_key(cfg, Folder, bench, Window(0.0, 150.0, 3.0, 19.0))
+
+
+# ---- the spread that forty samples can report ----
+
+@pytest.mark.parametrize("samples, ratio", [(40, 1.22), (300, 1.08)])
+def test_estimate_ratio_gives_the_sampling_band_of_the_plan(samples, ratio):
+    # A sigma from 40 samples lies within 0.78 to 1.22 of the truth, from 300 within 0.92 to 1.08
+    found = sense_sizing.estimate_ratio(samples)
+    print(f"{samples} samples: a sigma estimate reads up to {found:.4f} of the truth")
+    assert found == pytest.approx(ratio, abs=0.005)
+
+
+def test_estimate_ratio_of_one_sample_fails():
+    with pytest.raises(SizingError, match="two or more samples"):
+        sense_sizing.estimate_ratio(1)
+
+
+def test_window_widens_the_predicted_spread_by_the_estimate_ratio():
+    # 86 + 3 x 17.8 = 139.4 mV fits, but 86 + 3 x 1.2208 x 17.8 = 151.2 mV does not
+    found = {"cold": spread(86.0, 17.8)}
+    assert sense_sizing.window_check(found, WINDOW).passed
+    widened = Window(0.0, 150.0, 3.0, 20.0, sense_sizing.estimate_ratio(40))
+    result = sense_sizing.window_check(found, widened)
+    print(f"widened margin {result.value:.2f} mV")
+    assert not result.passed and result.value == pytest.approx(150.0 - 86.0 - 3 * 1.22076 * 17.8, abs=0.01)
+
+
+def test_row_samples_come_from_the_specification(tmp_path):
+    assert sense_sizing.row_samples(ROOT / "signoff/col16.limits.toml", "read1_swing_needed") == 40
+    (tmp_path / "short.toml").write_text('[[spec]]\nname = "read1_swing_needed"\nmax = 150\n')
+    with pytest.raises(SizingError, match="row read1_swing_needed has no sample count"):
+        sense_sizing.row_samples(tmp_path / "short.toml", "read1_swing_needed")
+    with pytest.raises(SizingError, match="no limits file"):
+        sense_sizing.row_samples(tmp_path / "none.toml", "read1_swing_needed")

@@ -30,9 +30,10 @@ run of commit 7f05de7 the tables, the sizing and the layouts of both configurati
 cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
 
-`make size` sizes the bitcell from those tables and writes build/NAME/sizing.json, which the schematic and
-layout stages read. `make accuracy` compares the sized cell's predictions with ngspice on its schematic at
-every corner of the specification. doc/cell-sizing.md describes both.
+`make size` sizes the bitcell from those tables, then the sense latch on its own trip bench in ngspice, and
+writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make accuracy` compares the
+sized cell's predictions with ngspice on its schematic at every corner of the specification.
+doc/cell-sizing.md and doc/sense-latch.md describe them.
 
 ## Tools
 
@@ -52,6 +53,7 @@ item is on signoff/pending, which `make check` prints.
 |---|---|---|
 | `zs_cell` | 7T bitcell with its own p-tap and n-tap rows | RBL RWL WBL WBLB WWL Q QB VDD VSS |
 | `zs_array` | the configuration's rows of zs_cell, every second row mirrored so that neighbours share a tap row, with metal2 VDD and VSS straps joining every rail | RBL WBL WBLB RWL[rows-1:0] WWL[rows-1:0] VDD VSS |
+| `zs_sense` | the DZS latch: an isolated latch and three NMOS that pull OUT low on equal inputs, their foot gated by EQ | INP INN SE EQ OUT OUTB VDD VSS |
 
 Each cell has a module under src/khurel/cells/ (ports, schematic, benches) and a Magic Tcl proc under
 src/khurel/layout/. doc/cell-taps.md explains how the rows share their taps. doc/design_review.rst holds the
@@ -70,6 +72,11 @@ findings of the design review with the test or run that covers each.
 | zs_cell area, bounding box of the lone cell (stretch) | 16.03 um2 | 16.03 um2 | at most 10 um2 | the same run |
 | zs_cell box between the centre lines of its tap rows | 3.115 x 4.550 um = 14.17 um2 | the same | | `make layout` of both configurations on commit 75df3bf |
 | zs_array | 4.415 x 72.800 um = 321.41 um2, 20.09 um2 a row | 4.415 x 145.600 um = 642.82 um2, 20.09 um2 a row | | the same run |
+| zs_sense sizes (W/L in um) | pass 0.84/0.15, PMOS pair 0.42/0.15, NMOS pair 1.5/0.5, tail 1.5/0.15, pull-down 0.42/0.15, foot 0.42/1.0 | the same but the foot 0.42/0.5 | | `make size` (doc/sense-latch.md) |
+| read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense | 142.7 mV at -40 C | 156.7 mV at -40 C, missed | at most 150 mV | `signoff run` of both configurations (doc/sense-latch.md) |
+| read0_equal_inputs, mean - 3 sigma of 40 samples | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV | the same run |
+| offset sigma predicted against 300 samples of the schematic | -0.5 to +17.4 percent | | 25% | runs/accuracy-offset.md |
+| zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -78,5 +85,8 @@ rows, and the cell's box runs between the centre lines of its tap rows (14.17 um
 cells. The straps cost 5.92 um2 a row, 42 percent over the cell's box, and bring a row to 20.09 um2. Moving
 them is the work of the cell area study (`Khurel: architecture`, section 9, step 12). `Taps of zs_cell`
 (section Area) has the figures in detail. The planted fault cell_pulldown_at_access_width is not caught,
-because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). Everything else of the
-specification is not built yet and stands on signoff/pending with its reason.
+because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). The fault
+sa_no_equal_pulldown is caught by read0_equal_inputs. col32's extracted latch misses read1_swing_needed,
+because the sizer predicts on the schematic and the layout's wiring adds about 15 mV of bias
+(doc/sense-latch.md). Everything else of the specification is not built yet and stands on signoff/pending
+with its reason.

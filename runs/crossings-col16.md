@@ -66,3 +66,50 @@ to the project's configuration.
 
 The previous run of this file, on the starting sizes of commit bd4d5be (pull-down 0.84 um, N5 0.42/0.15
 um), found its least figure of 302.4 mV at sf, 1.62 V and 125 C. Those sizes are no longer drawn.
+
+## trip bench
+
+The trip bench prints `swing_needed_mv`, the least input difference at which the extracted zs_sense
+resolves OUT = 1 (doc/sense-latch.md). Its rows judge 40 samples at tt, 1.62 V, -40 and 125 C only, so the
+nominal latch is run here at the same twenty crossings, with `--samples 0`:
+
+```sh
+for corner in tt ss_hot ff_hot sf_cold fs_hot; do
+    for vdd in 1.62 1.98; do
+        for temp in -40 125; do
+            signoff sim signoff/col16.toml trip --corner $corner --at vdd=$vdd --at temp=$temp --samples 0
+        done
+    done
+done
+signoff sim signoff/col16.toml trip --samples 0
+```
+
+### Run of 2026-12-24: the first sized latch
+
+The crossings and the seven corners were run on the build of the change that added zs_sense (the commit
+that added this section), after `make NAME=col16 build`.
+
+Swing needed at the crossings, extracted (mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 73.65 | 70.67 | 76.43 | 77.89 |
+| ss (ss_hot) | no figure | 74.16 | 78.19 | 81.13 |
+| ff (ff_hot) | 75.60 | 70.84 | 79.52 | 78.12 |
+| sf (sf_cold) | no figure | 90.14 | **98.05** | 93.23 |
+| fs (fs_hot) | 58.19 | 57.41 | 63.81 | 65.71 |
+
+Swing needed at the named corners (mV):
+
+| tt | ss_hot | ss_cold | ff_hot | ff_cold | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| 74.22 | 74.16 | no figure | 78.12 | 79.52 | no figure | 57.41 |
+
+The nominal swing needed runs from 57.4 mV (fs) to 98.1 mV (sf, 1.98 V, -40 C), inside the 0 to 150 mV
+window everywhere it was measured, so the bias stays positive and no crossing reads equal inputs as 1. At
+ss and sf, 1.62 V, -40 C the run gave no figure. There, at the step of the search nearest the trip, OUT and
+OUTB still sat within 0.02 V of each other near 0.65 V, 3 ns after SE, and the measure fails such a run. The
+latch regenerates slowest at its metastable point when both NMOS and PMOS are slow and cold at the lowest
+supply. A read swing of 150 mV lies far past that point, but the read bench must show that the latch still
+resolves a read in time at these points, as `Design review of the plan`, L2 asks. Until it exists this is
+listed under khurel:review:L2 in signoff/pending.

@@ -1,0 +1,115 @@
+# Sense latch
+
+zs_sense is the DZS latch of the read path. It is a latch with isolated inputs (seven devices) and three
+added NMOS that pull OUT low when its inputs are equal, so a read 0, which leaves RBL at the precharge level
+beside HI, resolves as 0. The foot of the added path is gated by EQ. The read latch ties EQ to SE, and the
+compute comparators will tie it to VSS, so that the same template serves both (`Design review of the plan`,
+R1).
+
+| device | drain, gate, source | size keys | role |
+|---|---|---|---|
+| MPI, MPIB | OUT, SE, INP and OUTB, SE, INN | pass_w_um, pass_l_um | PMOS that let OUT and OUTB follow INP and INN until SE rises |
+| MP1, MP2 | OUT, OUTB, VDD and OUTB, OUT, VDD | pp_w_um, pp_l_um | cross-coupled PMOS pair |
+| MN1, MN2 | OUT, OUTB, TAIL and OUTB, OUT, TAIL | np_w_um, np_l_um | cross-coupled NMOS pair |
+| MNT | TAIL, SE, VSS | tail_w_um, tail_l_um | tail, as wide as the NMOS pair |
+| MND | OUT, OUTB, X | dzs_w_um, dzs_l_um | pulls OUT low while OUTB is high |
+| MNM | OUTB, VSS, X | dzs_w_um, dzs_l_um | held off, gives OUTB the drain that MND gives OUT |
+| MNF | X, EQ, VSS | foot_w_um, foot_l_um | foot of the equal-input path, as wide as MND |
+
+| port | direction | use |
+|---|---|---|
+| INP | in | HI in a read, a ladder tap in compute |
+| INN | in | RBL |
+| SE | in | fires the latch |
+| EQ | in | SE in a read, VSS in compute |
+| OUT, OUTB | out | OUT = 1 when INN lies below INP by more than the bias |
+| VDD, VSS | inout | supply |
+
+MND's gate is on OUTB, which follows RBL through MPIB before SE, so no node of the equal-input path floats
+before SE. X is tied to OUT through MND until the foot turns on (`Design review of the plan`, H2).
+
+## Trip bench
+
+The trip bench (build/NAME/benches/trip.spice) gives `trip.swing_needed_mv`, the least INP - INN at which
+the latch resolves OUT = 1 in one mismatch sample. Both inputs carry the column's RBL load (`sizing.rbl_cap_ff`),
+are precharged by a PMOS and released. One input is then lowered at the sized cell's read current (the
+greatest of tt, lowest supply, both temperature edges), INN for a positive swing and INP for a negative one,
+and SE (with EQ) fires at the end of that ramp. The kickback of SE and PRE_N and the lag of OUTB behind INN
+are therefore inside the figure (H1, L2).
+
+Within one sample the bench bisects the swing from -150 to +300 mV ten times (0.44 mV) with `alterparam` and
+`reset`, and runs the least passing swing again. Each run prints a `trip_step` line, and
+khurel.measure.trip reads them. It takes a step's decision from the sign of OUT - OUTB 3 ns after the latest
+SE, and it fails the run when the outputs lie less than a tenth of the higher one apart, when the steps are
+not a bisection that narrowed, or when the decisions contradict each other. read1_swing_needed holds the
+mean plus 3 sigma of 40 samples to at most 150 mV, and read0_equal_inputs the mean less 3 sigma to at least 0.
+
+## Sizing
+
+`make size` sizes the latch after the bitcell, on the trip bench itself, in ngspice with the kit's models at
+tt, the lowest supply and both temperature edges (the conditions of the two trip rows). The bias is the
+nominal swing needed. The offset sigma is Pelgrom's: each device's threshold is shifted by its own sigma
+either way, that sigma being the tables' pair sigma at its own width and length over the square root of 2,
+and the slopes of the swing needed add in quadrature. The cross-coupled pairs and the pass devices are thus
+referred to the input through the latch itself. MNM is left out, because a device held off moves nothing.
+
+The latch meets its window when, at both temperatures, sigma is at most `sizing.sense_sigma_mv` (20 mV) and
+the bias less and plus 3 sigma lies inside 0 to 150 mV. The predicted sigma is widened by 1.22 for that check,
+the most that a sigma estimated from the rows' 40 samples reads over the true one (97.5 percent), so a true
+spread inside the window is not lost to an unlucky set of samples (R8).
+
+The search starts from the grid's least devices, with the NMOS pair at the least size of its ladder whose own
+pair sigma is at most 20 mV. Each step does this:
+
+1. The foot's length is tuned over the grid's lengths to bring the bias nearest the middle of the window.
+2. When no length brings it within 15 mV of the middle, the pass devices widen (the outputs lag the inputs
+   less) or MND and the foot widen (a stronger pull-down), whichever centres the bias better.
+3. Otherwise the offset sigma is computed. When the window is not met, the group whose devices add most to
+   sigma grows: the NMOS pair, MND with MNM, or the pass devices along the ladder of grid sizes at about the
+   least device's W/L, and the PMOS pair in width alone.
+
+A PMOS pair longer than the minimum left the latch near its metastable point for over 2 ns at tt, 1.62 V,
+-40 C, so the pair only widens. The search stops after 12 steps. It walks from small to large and takes the
+first latch that meets the window, so it does not prove that latch the least in energy. The decision energy
+in the record counts the gate capacitance that SE and EQ drive and the heavier output's, from the tables,
+because the tables hold no junction capacitance, so it ranks sizes but understates the energy.
+
+A search is saved with a digest of its inputs (configuration, specification, tables, bench and sources) in
+build/NAME/sense/search.json and read back when none of them changed, so that a planted fault of the bitcell
+does not repeat it.
+
+## Results
+
+Sizes from `make size` on the build of this change (designs/NAME/sizing.json), in um:
+
+| group | col16 | col32 |
+|---|---|---|
+| pass (MPI, MPIB) | 0.84/0.15 | 0.84/0.15 |
+| PMOS pair | 0.42/0.15 | 0.42/0.15 |
+| NMOS pair | 1.5/0.5 | 1.5/0.5 |
+| tail | 1.5/0.15 | 1.5/0.15 |
+| MND, MNM | 0.42/0.15 | 0.42/0.15 |
+| foot | 0.42/1.0 | 0.42/0.5 |
+| bench: load, read current | 13.5 fF, 87.2 uA | 27 fF, 87.2 uA |
+| predicted bias at -40 / 125 C | 82.1 / 77.6 mV | 70.8 / 70.4 mV |
+| predicted sigma at -40 / 125 C | 14.8 / 16.8 mV | 17.5 / 17.2 mV |
+| decision energy, gate capacitance only | 34.6 fJ | 31.1 fJ |
+
+The two trip rows on the extracted latch (`signoff run`, 40 samples at tt, 1.62 V, -40 and 125 C):
+
+| row | col16 | col32 | limit |
+|---|---|---|---|
+| read1_swing_needed, mean + 3 sigma | 142.7 mV at -40 C | 156.7 mV at -40 C, missed | at most 150 mV |
+| read0_equal_inputs, mean - 3 sigma | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV |
+
+col32 misses read1_swing_needed on the extracted latch. Its nominal swing needed at tt, 1.62 V, -40 C is
+85.7 mV extracted against 70.8 mV on the schematic, because the wiring capacitance of OUT and OUTB adds to the
+lag behind the inputs, and its first 40 samples read a sigma of 23.5 mV where 300 samples of the schematic
+give 17.6 mV. The sizer predicts on the schematic and knows no wiring, which is the next thing to mend.
+
+The fault sa_no_equal_pulldown (tests/faults/sa_no_equal_pulldown.patch) removes MND, MNM and MNF from the
+schematic template and the layout proc alike. signoff catches it by read0_equal_inputs: -39.2 mV at tt,
+1.62 V, -40 C.
+
+The accuracy of the predicted sigma against 300 samples is in runs/accuracy-offset.md, and the trip bench at
+the crossings of the box in runs/crossings-col16.md.

@@ -1,0 +1,27 @@
+# Offset sigma of zs_sense against 300 samples
+
+The sizer predicts the latch's offset sigma by Pelgrom, from each device's own threshold sigma and the slope
+of the swing needed against it (doc/sense-latch.md). Forty samples estimate a sigma only to within 0.78 to
+1.22 of the truth, so the prediction is checked here against 300 samples (0.92 to 1.08), outside CI.
+
+Each line below is one `signoff sim` of the trip bench on the schematic of the sized latch, run on the
+build of commit HEAD_OF_THIS_RUN for both configurations:
+
+    signoff sim signoff/NAME.toml trip --schematic --samples 300 --at vdd=1.62 --at temp=TEMP
+
+| configuration | condition | predicted bias (mV) | mean of 300 (mV) | predicted sigma (mV) | sigma of 300 (mV) | error of sigma |
+|---|---|---|---|---|---|---|
+| col16 | tt, 1.62 V, -40 C | 82.1 | 82.2 | 14.84 | 14.57 | +1.9% |
+| col16 | tt, 1.62 V, 125 C | 77.6 | 76.3 | 16.82 | 14.33 | +17.4% |
+| col32 | tt, 1.62 V, -40 C | 70.8 | 71.3 | 17.49 | 17.58 | -0.5% |
+| col32 | tt, 1.62 V, 125 C | 70.4 | 69.6 | 17.19 | 15.95 | +7.8% |
+
+Every error lies within the 25 percent band, so no pending row khurel:accuracy:offset_sigma stands. The
+means and sigmas are worked out from the mean less and plus 3 sigma that signoff printed. The largest error, +17.4
+percent at 125 C in col16, errs on the safe side, because the prediction is larger than the samples.
+
+The schematic is not the extracted latch. On the extracted col32 latch the nominal swing needed at tt,
+1.62 V, -40 C is 85.7 mV against 70.8 mV on the schematic, a bias that the sizer does not predict.
+
+tests/test_predict_sense.py checks the same prediction against 40 samples of one latch in every CI run
+(16.14 mV predicted against 15.76 mV at tt, 1.62 V, 125 C when written).

@@ -1,8 +1,10 @@
 """Planted fault tests."""
 
+import os
 import re
 import shutil
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -54,8 +56,8 @@ def test_the_latch_fault_removes_the_equal_input_pull_down_from_schematic_and_la
 
     # Load the patched cell module from the copy and list its devices
     probe = "from khurel.cells import zs_sense; print(' '.join(device[0] for device in zs_sense.DEVICES))"
-    done = subprocess.run(["python3", "-c", probe], cwd=tmp_path, capture_output=True, text=True,
-                          env={"PYTHONPATH": "src", "PATH": "/usr/bin:/bin"})
+    done = subprocess.run([sys.executable, "-c", probe], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "PYTHONPATH": "src"})
     print(f"patched zs_sense devices: {done.stdout.strip()}")
     assert done.stdout.split() == ["MPI", "MPIB", "MP1", "MP2", "MN1", "MN2", "MNT"]
     tcl = (tmp_path / "src/khurel/layout/zs_sense.tcl").read_text()

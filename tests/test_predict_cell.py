@@ -135,7 +135,7 @@ def test_a_corner_missing_from_the_tables_fails(subset, tmp_path):
     # Cut the fixture again without ss
     tables.subset(subset.folder, tmp_path, corners=["tt", "sf", "fs"], temps=[27.0],
                   widths={"nfet": [0.42, 0.84], "pfet": [0.42, 0.84]},
-                  lengths={"nfet": [0.15, 0.18], "pfet": [0.15, 0.18]}, vsb=[0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.98],
+                  lengths={"nfet": [0.15, 0.18], "pfet": [0.15, 0.18]}, vsb=subset.axes("nfet")["vsb"],
                   stride=1, command="test cut without ss")
     with pytest.raises(TableError, match="corner 'ss' is not in the table"):
         predict.Cell.from_tables(Tables(tmp_path), SIZED, predict.Condition("ss", 1.8, 27))

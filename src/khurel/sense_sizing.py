@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 import hashlib
+import itertools
 import json
 import math
 import sys
@@ -273,9 +274,9 @@ def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, fold
         if found.get("key") == key:
             print(f"size: latch search read back from {saved}, whose inputs are unchanged", file=sys.stderr)
             return found["record"]
-    except (OSError, ValueError, AttributeError):
+    except (OSError, ValueError, AttributeError, KeyError):
         pass
-    runs = iter(range(1_000_000))
+    runs = itertools.count()
 
     def biases(sets):
         cases = [(sizes, bench, condition, {}) for sizes in sets for condition in where]

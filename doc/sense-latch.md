@@ -80,7 +80,7 @@ does not repeat it.
 
 ## Results
 
-Sizes from `make size` on the build of this change (designs/NAME/sizing.json), in um:
+Sizes and predictions from `make size` in the build of commit 2185547 (designs/NAME/sizing.json), in um:
 
 | group | col16 | col32 |
 |---|---|---|
@@ -95,7 +95,8 @@ Sizes from `make size` on the build of this change (designs/NAME/sizing.json), i
 | predicted sigma at -40 / 125 C | 14.8 / 16.8 mV | 17.5 / 17.2 mV |
 | decision energy, gate capacitance only | 34.6 fJ | 31.1 fJ |
 
-The two trip rows on the extracted latch (`signoff run`, 40 samples at tt, 1.62 V, -40 and 125 C):
+The two trip rows on the extracted latch, from `signoff run` of both configurations on the same build (40
+samples at tt, 1.62 V, -40 and 125 C):
 
 | row | col16 | col32 | limit |
 |---|---|---|---|

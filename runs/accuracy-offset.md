@@ -5,7 +5,7 @@ of the swing needed against it (doc/sense-latch.md). Forty samples estimate a si
 1.22 of the truth, so the prediction is checked here against 300 samples (0.92 to 1.08), outside CI.
 
 Each line below is one `signoff sim` of the trip bench on the schematic of the sized latch, run on the
-build of commit HEAD_OF_THIS_RUN for both configurations:
+build that commit 2185547 holds in designs/NAME/, for both configurations:
 
     signoff sim signoff/NAME.toml trip --schematic --samples 300 --at vdd=1.62 --at temp=TEMP
 

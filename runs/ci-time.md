@@ -6,6 +6,26 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Sense latch'
+
+Commit 2185547. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on
+signoff/pending.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 2 s | 3 min |
+| pytest (628 tests) | 2 min 11 s | 5 min |
+| device tables (71 runs), cell and latch sizing of both configurations, schematics, benches and layouts | 8 min 2 s | 8 min |
+| accuracy of both configurations | 13 s | part of the 8 min above |
+| signoff run col16 (now with zs_sense, the trip bench's 80 mismatch runs and the fault sa_no_equal_pulldown) | 2 min 47 s | 20 min |
+| signoff run col32 | 1 min 18 s | 13 min |
+| whole .ci/run | 14 min 32 s | 49 min |
+
+Peak memory was 1.12 GB. The latch search takes about 2.5 min a configuration on two cores (some 280
+trip runs of about 1 s each), which brings the build stage to its budget of 8 min. The fault
+cell_pulldown_at_access_width reads the latch search back from build/col16/sense/search.json, because the
+latch's inputs do not change under it.
+
 ## Run of 2026-12-24: issue 'Repairs from the second review'
 
 Commit cfb4442. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

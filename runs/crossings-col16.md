@@ -86,8 +86,8 @@ signoff sim signoff/col16.toml trip --samples 0
 
 ### Run of 2026-12-24: the first sized latch
 
-The crossings and the seven corners were run on the build of the change that added zs_sense (the commit
-that added this section), after `make NAME=col16 build`.
+The crossings and the seven corners were run on the build that commit 2185547 holds in designs/col16/,
+after `make NAME=col16 build`.
 
 Swing needed at the crossings, extracted (mV):
 

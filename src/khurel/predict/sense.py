@@ -45,13 +45,9 @@ class Spread:
     slopes_mv: dict[str, float] = field(default_factory=dict)
     device_sigmas_mv: dict[str, float] = field(default_factory=dict)
 
-    def contributions_mv(self) -> dict[str, float]:
-        """Each device's share of sigma, as slope times its own sigma (mV)."""
-        return {name: abs(slope) for name, slope in self.slopes_mv.items()}
-
 
 def netlist(sizes: Mapping[str, float], shifts: Mapping[str, float] | None = None) -> str:
-    """zs_sense as a subcircuit, each gate through a source that shifts its device's threshold (V).
+    """zs_sense as a subcircuit, the gate of each shifted device through a source that shifts its threshold (V).
 
     A positive shift weakens the device: the NMOS gate sits lower and the PMOS gate higher by the shift.
     """

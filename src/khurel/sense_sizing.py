@@ -73,8 +73,7 @@ def estimate_ratio(samples: int) -> float:
 
 def row_samples(path: Path, name: str) -> int:
     """The sample count of one row of the specification's limits file."""
-    rows = {row.get("name"): row for row in limits_file.read(path, SizingError).get("spec", []) if isinstance(row, dict)}
-    samples = rows.get(name, {}).get("samples")
+    samples = limits_file.rows(path, SizingError).get(name, {}).get("samples")
     if not isinstance(samples, int) or isinstance(samples, bool):
         raise SizingError(f"{path}: row {name} has no sample count")
     return samples

@@ -56,9 +56,8 @@ class Conditions:
 
 def limits(path: Path) -> dict[str, float]:
     """Read the bounds of the rows that the sizer aims at from the specification's limits file."""
-    spec = limits_file.read(path, SizingError)
     found = {}
-    rows = {row.get("name"): row for row in spec.get("spec", []) if isinstance(row, dict)}
+    rows = limits_file.rows(path, SizingError)
     for name, bound in LIMIT_ROWS.items():
         value = rows.get(name, {}).get(bound)
         if not isinstance(value, (int, float)) or isinstance(value, bool):

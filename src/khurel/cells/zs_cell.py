@@ -1,10 +1,7 @@
 """zs_cell, the 7T bitcell."""
 
-import json
-import math
-from pathlib import Path
-
 from .. import stamp, xschem
+from . import record
 
 NAME = "zs_cell"
 
@@ -32,26 +29,12 @@ def ports(cfg):
 
 
 def record_path(cfg):
-    return Path("build", cfg.name, "sizing.json")
+    return record.path(cfg)
 
 
 def sizes(cfg):
     """Device sizes in um from the sizing record that `khurel size` wrote."""
-    path = record_path(cfg)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RuntimeError(f"{path} is missing: size the cell first (make size NAME={cfg.name})") from None
-    except (OSError, ValueError) as error:
-        raise RuntimeError(f"{path}: garbled sizing record ({error})") from None
-    cell = record.get("cell") if isinstance(record, dict) else None
-    if not isinstance(cell, dict) or sorted(cell) != sorted(SIZE_KEYS):
-        raise RuntimeError(f"{path}: garbled sizing record (its cell entry must hold {', '.join(SIZE_KEYS)})")
-    for key in SIZE_KEYS:
-        value = cell[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-            raise RuntimeError(f"{path}: garbled sizing record (cell {key} is {value!r})")
-    return {key: float(cell[key]) for key in SIZE_KEYS}
+    return record.numbers(cfg, record.entry(cfg, "cell"), SIZE_KEYS, "cell")
 
 
 def schematic(cfg, source):

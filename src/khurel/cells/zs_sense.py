@@ -1,10 +1,7 @@
 """zs_sense, the DZS sense latch."""
 
-import json
-import math
-from pathlib import Path
-
 from .. import stamp, xschem
+from . import record as sizing_record
 
 NAME = "zs_sense"
 
@@ -41,29 +38,14 @@ def ports(cfg):
 
 def record(cfg):
     """The latch's entry of the sizing record that `khurel size` wrote."""
-    path = Path("build", cfg.name, "sizing.json")
-    try:
-        found = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RuntimeError(f"{path} is missing: size the column first (make size NAME={cfg.name})") from None
-    except (OSError, ValueError) as error:
-        raise RuntimeError(f"{path}: garbled sizing record ({error})") from None
-    sense = found.get("sense") if isinstance(found, dict) else None
-    if not isinstance(sense, dict):
-        raise RuntimeError(f"{path}: garbled sizing record (no sense entry)")
+    sense = sizing_record.entry(cfg, "sense")
     for part, keys in (("sizes", SIZE_KEYS), ("bench", BENCH_KEYS)):
-        entry = sense.get(part)
-        if not isinstance(entry, dict) or sorted(entry) != sorted(keys):
-            raise RuntimeError(f"{path}: garbled sizing record (sense {part} must hold {', '.join(keys)})")
-        for key in keys:
-            value = entry[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-                raise RuntimeError(f"{path}: garbled sizing record (sense {part} {key} is {value!r})")
+        sense[part] = sizing_record.numbers(cfg, sense.get(part), keys, f"sense {part}")
     return sense
 
 
 def sizes(cfg):
-    return {key: float(value) for key, value in record(cfg)["sizes"].items()}
+    return record(cfg)["sizes"]
 
 
 def schematic(cfg, source):

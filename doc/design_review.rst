@@ -4,11 +4,11 @@ Design review
 Each finding below is a concrete case that breaks the plan (`Khurel: architecture`) or what was built from
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
-and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell. V1 to
-V3 come from trying the landed tool at commit 75df3bf as a new user would, and W1 to W4 from the review of the
-fourth plan change, which added the write path and split the compute work in two (`Design review of the
-plan`, section "Review of the fourth plan change"). No limit of the specification was eased to close a
-finding.
+and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
+H3, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf as a
+new user would, and W1 to W4 from the review of the fourth plan change, which added the write path and split
+the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"). No limit
+of the specification was eased to close a finding.
 
 Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
 the test or run column names what must still pass afterwards. A row that is not built yet names the step of
@@ -68,7 +68,7 @@ finding, no test".
      - Access is measured to the half-swing fall of the node that falls (OUT on a read 0, OUTB on a read 1),
        and DOUT is OUTB inverted. A wrong read then finds no edge and voids the run.
      - read bench on both reads, and a test of the measure on a hand-made waveform of each kind
-     - not built yet (step 5)
+     - run: ``tests/test_measure_read.py``, and the read bench of both configurations (doc/read-column.md)
    * - R4
      - With khurel installed (site-packages or editable), the fault copy that signoff builds imports the
        original, unpatched generators and Tcl. Every planted fault is then reported uncaught, or caught by the
@@ -107,7 +107,8 @@ finding, no test".
        charge, and prints the ratio without drivers too. The MiM has its own precharge, so the read
        precharge stays sized for RBL.
      - read bench printing both ratios, hand calculation of energy from a constant current over a window
-     - not built yet (step 5)
+     - run: ``tests/test_measure_read.py::test_energy_matches_hand_calculation`` and
+       ``::test_inverter_charging_a_capacitor``, and the read bench of both configurations
    * - R8
      - Sigma from 40 samples lies within 0.78 to 1.22 of the true sigma (95 percent). A perfect Pelgrom
        prediction then misses the 25 percent band about 4 percent of the time, and bias + 3 sigma at a true
@@ -198,7 +199,7 @@ finding, no test".
        inputs, and energy_ratio_with_drivers and energy_ratio_column are printed beside it. t_rwl is the
        shortest pulse that meets the ratio with margin. No capacitance is added to RBL.
      - read bench printing the three ratios, doc/energy-budget.md with the split and the ratio against t_rwl
-     - not built yet (step 5)
+     - run: the read bench of both configurations and doc/energy-budget.md
    * - H1
      - A bare HI node (precharge drain and latch gate, about 1 fF) was pushed up 290 mV by the PRE_N edge
        and down 650 mV by SE through the latch's input device, while RBL (13.5 fF) barely moved. A read 0
@@ -208,7 +209,8 @@ finding, no test".
        column's capacitances, precharged and then released.
      - trip bench on released inputs loaded by the column's RBL capacitance (``signoff run``); read bench
        reading a 0 at tt and ss_hot, HI - RBL at SE in doc/energy-budget.md
-     - trip bench run (step 4); HI's capacitance and the read bench not built yet (step 5)
+     - run: HI's capacitor is sized not lighter than RBL (H3), and the extracted column reads every 0 at
+       the seven corners and the twenty crossings of col16 with HI - RBL at SE between -9 and -35 mV
    * - H2
      - The latch needed 350 to 413 mV of swing in the column at 125 C against a static trip of 93 mV. The
        node between N2 (gate on VDD) and N3 floated above VDD before SE (1.67 V at tt 1.62 V 125 C), so a
@@ -217,7 +219,8 @@ finding, no test".
      - The equal-input path is drawn so that no node floats before SE (in the baseline latch, N3's gate is
        on OUTB). The sizer's bias is checked against the trip bench at 125 C.
      - trip bench at ss_hot and fs_hot (runs/crossings-col16.md), read bench at the 125 C points
-     - equal-input path and trip bench run (step 4): MND's gate is on OUTB; read bench not built yet (step 5)
+     - run: MND's gate is on OUTB, and the read bench reads right at every 125 C point of both
+       configurations (runs/crossings-col16.md)
    * - C1
      - With a 121 um2 MiM and t_c of 300 ps, the least step ran from 43.4 mV (ss 1.62 V 125 C) to 148.7 mV
        (ff 1.98 V -40 C). A ladder at fixed fractions of VDD missed at five of seven corners, by up to 381 mV.
@@ -271,8 +274,9 @@ finding, no test".
        the precharge (0.62 to 0.71 cut at SE). If no latch meets both rows at 16 rows, read0_energy_ratio
        stays unmet with its best figure after three recorded attempts.
      - trip rows, read bench and doc/energy-budget.md in both configurations
-     - latch search run (step 4), taking the first latch that meets the window without proving it the least
-       in energy; read bench and energy budget not built yet (step 5)
+     - run: col32 meets the ratio on the extracted column and col16 misses it (0.711 at tt, 1.98 V,
+       125 C) after three recorded attempts (doc/energy-budget.md); the latch search takes the first latch
+       that meets the window without proving it the least in energy
    * - L2
      - With the isolated latch, OUTB follows RBL through its pass device with a lag. SE at 71 ps after RWL
        (150 mV on RBL at ss 1.62 V 125 C) misread eight read-1 cases in the column, one with 442 mV on RBL,
@@ -282,9 +286,41 @@ finding, no test".
      - t_se is sized on the column, on the swing at the latch node. The trip bench fires SE at the end of
        its input ramp. The read bench and the crossings run the sf cold and ss points.
      - read bench at ss_hot, ss_cold and sf_cold, runs/crossings-NAME.md
-     - trip bench fires SE at the end of its ramp (step 4); at ss and sf, 1.62 V, -40 C it gave no figure,
-       the latch still undecided 3 ns after SE at the step nearest its trip; t_se and read bench not built
-       yet (step 5)
+     - run: t_se is lengthened until the schematic column's latch node carries the swing at ss_hot,
+       ss_cold and sf 1.62 V -40 C, and the extracted column reads right at those points and at the
+       twenty crossings of col16 (runs/crossings-col16.md)
+   * - H3
+     - HI's capacitor was taken as the grid's nearest to RBL's load and came out 2.4 fF lighter on the
+       extraction (28.2 against 30.6 fF at ss, 1.62 V, 125 C), and PRE_N was drawn past HI and SA_OUT but
+       not past RBL and SA_OUTB. The PRE_N edge then lifted HI 16 mV more than RBL, and the extracted col16
+       column read a 0 as a 1 at ss_hot and ss_cold.
+     - high
+     - HI's capacitor is the least of the grid whose load is not lighter than RBL's at tt and at ss, 1.62 V,
+       125 C. PRE_N runs past RBL and SA_OUTB as far as it runs past HI and SA_OUT.
+     - ``tests/test_column_sizing.py::test_least_capacitor_never_falls_short``, and the read bench at the
+       seven corners and the twenty crossings of col16
+     - run
+   * - E2
+     - The sizer's read bench carried wire on RBL and HI only. The extracted column's wire on SA_OUT,
+       SA_OUTB, SE and PRE_N (11.7 fF in col16) adds to both reads alike and put the extracted ratio 0.08 to
+       0.10 over the sizer's, so col32's wordline pulse, sized to 0.566 on the schematic, gave 0.65 on the
+       extraction.
+     - high
+     - The sizer's netlists carry the wire of every drawn net of the column from the col16 extraction. Its
+       prediction then lies 0.02 to 0.03 under the extracted ratio (doc/energy-budget.md).
+     - read bench on the extracted column beside the sizer's figure at each tt point
+     - run
+   * - R13
+     - On a correct read 0 the tail pulls OUT and OUTB down together, and at ss and sf, 1.62 V, -40 C OUTB
+       dipped to 0.81 V before it rose back. The first read measure called any dip of the holding node
+       below half swing a wrong read and voided correct reads.
+     - medium
+     - A read is wrong when the falling node never falls through half swing, when a node stands on the
+       wrong side of half swing at the end of the sense time, or when DOUT is wrong then. A holding node that
+       dips and rises back makes the read slower, and the access runs until it is back above half swing.
+     - ``tests/test_measure_read.py::test_dip_of_the_holding_node_lengthens_access`` and the wrong-read
+       cases of the same file
+     - run
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

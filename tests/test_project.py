@@ -46,11 +46,18 @@ SENSE = {"sizes": {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_
          "bench": {"c_in_ff": 13.5, "i_cell_ua": 80.0}}
 
 
-def write_record(cfg, sizes, sense=SENSE):
+# Sizes and read times of a column, in um and ns
+COLUMN = {"sizes": {"pre_w_um": 1.5, "pre_l_um": 0.15, "hi_w_um": 5.0, "hi_l_um": 0.5, "inv_n_w_um": 0.42,
+                    "inv_n_l_um": 0.15, "inv_p_w_um": 0.84, "inv_p_l_um": 0.15},
+          "timing": {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.215, "t_rwl_ns": 1.215, "t_sense_ns": 1.0,
+                     "t_write_ns": 2.0, "t_edge_ns": 0.02}}
+
+
+def write_record(cfg, sizes, sense=SENSE, column=COLUMN):
     """Write a sizing record for cfg under the working directory."""
     path = zs_cell.record_path(cfg)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": sizes, "sense": sense}))
+    path.write_text(json.dumps({"cell": sizes, "sense": sense, "column": column}))
     return path
 
 
@@ -328,7 +335,7 @@ def test_committed_views_are_stamped():
             assert f"configs/{name}.toml" in text
 
 
-@pytest.mark.parametrize("stage", ["size", "schematic", "benches", "layout", "designs", "accuracy"])
+@pytest.mark.parametrize("stage", ["size", "schematic", "benches", "layout", "designs", "accuracy", "energy"])
 def test_a_stage_with_a_bad_configuration_writes_nothing(stage, tmp_path, monkeypatch):
     from khurel.__main__ import main
     text = (ROOT / "configs/col16.toml").read_text().replace('kit = "sky130"', 'kit = "nokit"')

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import accuracy, benches, config, designs, layout, schematic, size, tables
+from . import accuracy, benches, config, designs, energy, layout, schematic, size, tables
 
 
 def _layout(cfg, build_dir):
@@ -19,6 +19,7 @@ STAGES = {
     "layout": _layout,
     "designs": lambda cfg, build_dir: designs.copy(cfg.name),
     "accuracy": accuracy.build,
+    "energy": energy.build,
 }
 
 

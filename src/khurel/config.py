@@ -33,6 +33,10 @@ KEYS: dict[str, Any] = {
         "rbl_cap_ff": ("number", "cap_ff"),
         "sense_ns": ("number", "time_ns"),
         "sense_sigma_mv": ("number", "sense_sigma_mv"),
+        "sense_margin_mv": ("number", "margin_mv"),
+        "precharge_ns": ("number", "time_ns"),
+        "precharge_residual_mv": ("number", "residual_mv"),
+        "energy_ratio_margin": ("number", "ratio_margin"),
     },
     "grid": {
         "nmos_w_um": ("list", "nmos_w_um"),
@@ -98,6 +102,10 @@ KITS: dict[str, dict[str, Any]] = {
             "time_ns": (0.01, 10.0),
             # Keep the latch's offset sigma target inside its 150 mV window, a limit of this tool
             "sense_sigma_mv": (1.0, 50.0),
+            # Restore RBL to within at least 0.1 mV and at most 50 mV of the supply, limits of this tool
+            "residual_mv": (0.1, 50.0),
+            # Keep the read energy ratio's margin below half of any ratio limit, a limit of this tool
+            "ratio_margin": (0.0, 0.5),
             # Keep W and L inside the bins nshort_model.* and pshort_model.* of sky130_fd_pr__nfet_01v8 and
             # sky130_fd_pr__pfet_01v8 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the
             # models that every simulation loads. Both devices start at W 0.42 um and L 0.15 um. Their bins end at

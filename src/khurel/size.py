@@ -8,10 +8,11 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping
 
-from . import layout, sense_sizing, stamp
+from . import column_sizing, layout, sense_sizing, stamp
 from . import spec as limits_file
 from .cells import zs_cell
 from .predict import cell as predict
+from .predict import column as predict_column
 from .predict import sense
 from .sizing import Result, SizingError
 from .tables import TableError, Tables
@@ -19,7 +20,8 @@ from .tables import TableError, Tables
 KEYS = zs_cell.SIZE_KEYS
 
 # Rows of the specification that the sizer aims at
-LIMIT_ROWS = {"read_snm": "min", "read_access": "max", "read1_swing_needed": "max", "read0_equal_inputs": "min"}
+LIMIT_ROWS = {"read_snm": "min", "read_access": "max", "read1_swing_needed": "max", "read0_equal_inputs": "min",
+              "read0_energy_ratio": "max"}
 
 # Keep this many of the smaller cells that failed, for the record
 REJECTED_KEPT = 12
@@ -333,11 +335,14 @@ def build(cfg, build_dir: Path) -> list[str]:
     except TableError as error:
         raise SizingError(str(error)) from None
     path = Path("signoff", f"{cfg.name}.limits.toml")
-    window = sense_sizing.trip_window(cfg, limits(path), sense_sizing.row_samples(path, "read1_swing_needed"))
+    bounds = limits(path)
+    window = sense_sizing.trip_window(cfg, bounds, sense_sizing.row_samples(path, "read1_swing_needed"))
     result = size_cell(cfg, tables)
     try:
         result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
-    except (TableError, predict.PredictError, sense.SenseError) as error:
+        result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
+                                                       build_dir / "column"))
+    except (TableError, predict.PredictError, sense.SenseError, predict_column.ColumnError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)
     path = build_dir / "sizing.json"
@@ -353,4 +358,18 @@ def build(cfg, build_dir: Path) -> list[str]:
             f"zs_sense {' '.join(f'{k}={v:g}' for k, v in latch['sizes'].items())}",
             f"trip window margin {latch['worst']['margin_mv']:.1f} mV at {latch['worst']['where']} after "
             f"{len(latch['steps'])} steps, decision energy {latch['decision_energy_fj']:.1f} fJ (gate capacitance)",
+            *column_lines(result["column"]),
             f"written {path}"]
+
+
+def column_lines(column: dict[str, Any]) -> list[str]:
+    sizes, timing, predicted = column["sizes"], column["timing"], column["predicted"]
+    energy = predicted["energy"]
+    return [f"zs_column {' '.join(f'{k}={v:g}' for k, v in sizes.items())}",
+            f"precharge restores in {predicted['restore_ns']['value']:.3f} ns at {predicted['restore_ns']['where']}, "
+            f"t_se {timing['t_se_ns'] * 1e3:.0f} ps after {len(predicted['t_se_rounds'])} column runs, "
+            f"t_rwl {timing['t_rwl_ns'] * 1e3:.0f} ps",
+            f"read energy ratio {energy['worst']['value']:.3f} at {energy['worst']['where']} on the schematic "
+            f"({'meets' if energy['met'] else 'misses'} the target {column['targets']['energy_ratio_target']:g})",
+            *(f"read 0 wrong on the schematic at {name}, t_se {predicted['t_se_rounds'][-1]['t_se_ns'] * 1e3:.0f} ps: "
+              f"{'; '.join(messages)}" for name, messages in predicted["t_se_rounds"][-1]["read0_wrong"].items())]

@@ -25,6 +25,17 @@ rbl_cap_ff = 13.5
 sense_ns = 1.0
 sense_sigma_mv = 20
 
+# Add to the latch's bias and 3 sigma before SE fires
+sense_margin_mv = 10
+
+# Restore RBL and HI from 0 V to within 2 mV of the supply in 1 ns at ss, 1.62 V, 125 C. 2 mV is small
+# against the 13 mV by which the latch's bias clears 3 sigma.
+precharge_ns = 1.0
+precharge_residual_mv = 2
+
+# Size the wordline pulse for a read energy ratio this far under its limit
+energy_ratio_margin = 0.02
+
 [grid]
 nmos_w_um = [0.42, 0.84]
 nmos_l_um = [0.15, 0.18]

@@ -1,0 +1,221 @@
+"""Read column predictions."""
+
+from __future__ import annotations
+
+import math
+import os
+from pathlib import Path
+from types import SimpleNamespace
+from typing import Mapping, Sequence
+
+import numpy as np
+
+from .. import ngspice
+from ..cells import zs_array, zs_cell, zs_column, zs_sense
+from ..measure import read
+from ..tables import Tables
+from .cell import Condition
+from .sense import DEVICE_LINE, DIFFUSION_UM, OPTIONS
+from .sense import netlist as sense_netlist
+
+# Wire capacitance from Magic's extraction of the col16 zs_column with the layout of zs_column.tcl. RBL has
+# 15.66 fF on its 16 rows of 4.55 um and its 7.7 um above the array, where it runs beside WBL and WBLB. The
+# substrate term of the tech file alone (0.078 fF/um) leaves out the coupling to the write bitlines and gave HI
+# 9 fF less than RBL. The latch's output nets and the control inputs carry wire that both reads charge alike,
+# so it is in the read energy of a 0 and of a 1.
+RBL_WIRE_FF_PER_UM = 0.1945
+RBL_ABOVE_ARRAY_UM = 7.7
+WIRE_FF = {"HI": 2.13, "SA_OUT": 3.71, "SA_OUTB": 3.93, "SE": 2.86, "PRE_N": 1.20}
+
+# Measure node capacitance at 1 GHz, where the bias inductor is open and every junction and gate is charged
+CAP_FREQUENCY_HZ = 1e9
+BIAS_HENRY = 1.0
+
+# Restore RBL on a grid of this many points from 0 V
+RESTORE_POINTS = 2000
+
+
+class ColumnError(RuntimeError):
+    """A column prediction that can't be made, named by its condition."""
+
+
+def _devices(devices, sizes) -> list[str]:
+    lines = []
+    for name, model, drain, gate, source, bulk, width, length in devices:
+        w, l = sizes[width], sizes[length]
+        lines.append(DEVICE_LINE.format(name=name, drain=drain, gate=gate, source=source, bulk=bulk, model=model,
+                                        length=l, width=w, ad=w * DIFFUSION_UM, pd=2 * (w + DIFFUSION_UM),
+                                        nr=DIFFUSION_UM / w))
+    return lines
+
+
+def cell_netlist(cell_sizes: Mapping[str, float]) -> str:
+    ports = " ".join(name for name, _ in zs_cell.PORTS)
+    return "\n".join([f".subckt zs_cell {ports}", *_devices(zs_cell.DEVICES, cell_sizes), ".ends"]) + "\n"
+
+
+def array_netlist(rows: int) -> str:
+    lines = [f".subckt zs_array {' '.join(zs_array.port_names(SimpleNamespace(rows=rows)))}"]
+    for row in range(rows):
+        lines.append(f"xrow{row} RBL RWL[{row}] WBL WBLB WWL[{row}] Q[{row}] QB[{row}] VDD VSS zs_cell")
+    return "\n".join(lines + [".ends"]) + "\n"
+
+
+def body(rows: int, sizes: Mapping[str, float]) -> list[str]:
+    """The column's own elements: the array, the latch and the seven devices."""
+    bits = range(rows - 1, -1, -1)
+    array = ["RBL", "WBL", "WBLB"] + [f"RWL[{row}]" for row in bits] + [f"WWL[{row}]" for row in bits] + ["VDD", "VSS"]
+    sense = [zs_column.SENSE_NETS[name] for name, _ in zs_sense.PORTS]
+    return [f"xarray {' '.join(array)} zs_array", f"xsense {' '.join(sense)} zs_sense",
+            *_devices(zs_column.DEVICES, sizes)]
+
+
+def wires(rows: int, pitch_um: float) -> dict[str, float]:
+    """Wire capacitance (fF) of RBL and of the column's other drawn nets."""
+    return {"RBL": (rows * pitch_um + RBL_ABOVE_ARRAY_UM) * RBL_WIRE_FF_PER_UM, **WIRE_FF}
+
+
+def netlists(rows: int, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float]) -> str:
+    """zs_cell, zs_array, zs_sense and zs_column as plain subcircuits, as the schematic stage draws them, with
+    the wire of RBL and HI as a capacitor on each (the drawn column carries no such element)."""
+    column = [f".subckt zs_column {' '.join(zs_column.port_names(SimpleNamespace(rows=rows)))}", *body(rows, column_sizes),
+              *(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()), ".ends"]
+    return (cell_netlist(cell_sizes) + array_netlist(rows) + sense_netlist(sense_sizes)
+            + "\n".join(column) + "\n")
+
+
+def _head(cfg, condition: Condition) -> list[str]:
+    return [*ngspice.model_lines(Path(os.path.expandvars(str(cfg.pdk_dir))), condition.process),
+            f".temp {condition.temp:g}", OPTIONS]
+
+
+# Capacitance of RBL and HI, every other node held at its level between reads
+CAP_DECK = """\
+* capacitance of RBL and HI between reads
+{head}
+{netlists}
+vvdd VDD 0 {vdd:g}
+vvss VSS 0 0
+vpre PRE_N 0 {vdd:g}
+vse SE 0 0
+vwbl WBL 0 {vdd:g}
+vwblb WBLB 0 {vdd:g}
+vrwl RWLS 0 0
+vwwl WWLS 0 0
+{rails}
+{body}
+{wire}
+vbias_rbl rbl_bias 0 {vdd:g}
+lbias_rbl rbl_bias RBL {henry:g}
+vbias_hi hi_bias 0 {vdd:g}
+lbias_hi hi_bias HI {henry:g}
+irbl 0 RBL dc 0 ac {rbl_ac:g}
+ihi 0 HI dc 0 ac {hi_ac:g}
+.control
+ac lin 1 {frequency:g} {frequency:g}
+let c_rbl_ff = 1e15 / (2 * pi * {frequency:g} * mag(v(rbl)))
+let c_hi_ff = 1e15 / (2 * pi * {frequency:g} * mag(v(hi)))
+echo "column_cap $&c_rbl_ff $&c_hi_ff"
+.endc
+.end
+"""
+
+
+def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
+                    conditions: Sequence[Condition], folder: Path) -> list[tuple[float, float]]:
+    """Capacitance (fF) of RBL and of HI at each condition, from ngspice on the schematic netlists.
+
+    Each node is driven alone in its own run, so that the coupling through the latch's pass devices does not
+    count twice.
+    """
+    rows = cfg.rows
+    rails = [f"vrwl{row} RWL[{row}] RWLS 0" for row in range(rows)] + [f"vwwl{row} WWL[{row}] WWLS 0"
+                                                                        for row in range(rows)]
+    jobs = []
+    for index, condition in enumerate(conditions):
+        for node, rbl_ac, hi_ac in (("rbl", 1, 0), ("hi", 0, 1)):
+            text = CAP_DECK.format(head="\n".join(_head(cfg, condition)),
+                                   netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, {}).rstrip("\n"),
+                                   wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()),
+                                   vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, column_sizes)),
+                                   henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=rbl_ac, hi_ac=hi_ac)
+            jobs.append(ngspice.Job(Path(folder) / f"cap{index:02d}_{node}", text))
+
+    def reduce(job, log):
+        found = [line.split() for line in log.splitlines() if line.startswith("column_cap ")]
+        if len(found) != 1 or len(found[0]) != 3:
+            raise ColumnError(f"{job.folder}: the capacitance run printed no column_cap line")
+        values = [float(word) for word in found[0][1:]]
+        if not all(0 < value < math.inf for value in values):
+            raise ColumnError(f"{job.folder}: capacitance {values} is not a positive finite number")
+        return values
+
+    found = ngspice.run_all(jobs, reduce=reduce, vectors=False)
+    return [(found[2 * index][0], found[2 * index + 1][1]) for index in range(len(conditions))]
+
+
+def mos_cap_f(tables: Tables, w: float, l: float, vdd: float) -> float:
+    """Gate capacitance (F) of the HI capacitor, an NMOS in inversion with its gate at the precharge level."""
+    return tables.iv("nfet", "tt", "cgg", temp=27.0, w=w, l=l, vgs=vdd, vds=0.0)
+
+
+def restore_ns(tables: Tables, w: float, l: float, condition: Condition, cap_ff: float, residual_v: float) -> float:
+    """Time (ns) for a precharge PMOS to lift a node of cap_ff from 0 V to within residual_v of the supply."""
+    vdd = condition.vdd
+    if not 0 < residual_v < vdd:
+        raise ColumnError(f"precharge residual {residual_v:g} V must lie inside the supply {vdd:g} V")
+    level = np.linspace(0.0, vdd - residual_v, RESTORE_POINTS)
+    current = np.array([tables.iv("pfet", condition.process, "id", temp=condition.temp, w=w, l=l, vgs=vdd,
+                                  vds=vdd - v) for v in level])
+    if not np.all(current > 0):
+        raise ColumnError(f"precharge {w:g}/{l:g} um draws no current at {condition.name}")
+    return float(np.trapezoid(cap_ff * 1e-15 / current, level) * 1e9)
+
+
+def read_deck(cfg, cell_sizes, sense_sizes, column: Mapping[str, Mapping[str, float]],
+              condition: Condition, wire_ff: Mapping[str, float]) -> str:
+    """The read bench at one condition on the schematic netlists, with the kit's models inline."""
+    text = zs_column.read_deck(cfg, f"configs/{cfg.name}.toml", column)
+    title, rest = text.split("\n", 1)
+    if ".param vdd=1.8\n" not in rest:
+        raise ColumnError("the read bench lost its supply parameter")
+    rest = rest.replace(".param vdd=1.8\n", f".param vdd={condition.vdd:g}\n", 1)
+    head = [title, *_head(cfg, condition),
+            netlists(cfg.rows, cell_sizes, sense_sizes, column["sizes"], wire_ff).rstrip("\n")]
+    return "\n".join(head) + "\n" + rest
+
+
+def read_figures(cfg, cell_sizes, sense_sizes, wire_ff: Mapping[str, float], cases: Sequence[tuple[Mapping, Condition]],
+                 folder: Path, tolerate: bool = False) -> list[dict[str, float] | None]:
+    """Run the read bench of each case (column sizes and timing, condition) and return its figures.
+
+    With tolerate, a run whose reads the measure refuses (a wrong read among them) gives None.
+    """
+    jobs = [ngspice.Job(Path(folder) / f"read{index:03d}", read_deck(cfg, cell_sizes, sense_sizes, column, condition, wire_ff))
+            for index, (column, condition) in enumerate(cases)]
+
+    def reduce(job, log):
+        try:
+            return read.figures(job.folder)
+        except read.ReadDataError as error:
+            if tolerate:
+                return None
+            raise ColumnError(str(error)) from None
+
+    return ngspice.run_all(jobs, reduce=reduce, vectors=False)
+
+
+def read_outcomes(cfg, cell_sizes, sense_sizes, wire_ff: Mapping[str, float],
+                  cases: Sequence[tuple[Mapping, Condition]], folder: Path) -> list[list]:
+    """Run the read bench of each case and return its reads as read.outcomes gives them, a wrong read as None
+    with its message."""
+    jobs = [ngspice.Job(Path(folder) / f"read{index:03d}", read_deck(cfg, cell_sizes, sense_sizes, column, condition, wire_ff))
+            for index, (column, condition) in enumerate(cases)]
+
+    def reduce(job, log):
+        try:
+            return read.outcomes(job.folder)
+        except read.ReadDataError as error:
+            raise ColumnError(str(error)) from None
+
+    return ngspice.run_all(jobs, reduce=reduce, vectors=False)

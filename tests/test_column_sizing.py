@@ -1,0 +1,269 @@
+"""Read column sizing tests."""
+
+import json
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from khurel import column_sizing, config, ngspice
+from khurel.cells import zs_column
+from khurel.column_sizing import Plan
+from khurel.predict import column as predict
+from khurel.predict.cell import Condition
+from khurel.predict.sense import OPTIONS
+from khurel.sizing import SizingError
+from khurel.tables import Tables
+
+ROOT = Path(__file__).resolve().parents[1]
+FIXTURE = ROOT / "tests" / "cases" / "tables"
+
+PLAN = Plan(t_pre_ns=1.0, residual_v=0.002, t_sense_ns=1.0, sense_margin_mv=10.0, ratio_max=0.6, ratio_margin=0.02,
+            access_max_ns=3.0)
+
+# Widths inside the fixture tables, which hold 0.42 and 0.84 um
+WIDTHS = (0.42, 0.6, 0.84)
+
+# The fixture tables hold 27 C only
+SS_ROOM = Condition("ss", 1.62, 27)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return Tables(FIXTURE)
+
+
+@pytest.fixture(scope="module")
+def col16():
+    return config.load(ROOT / "configs" / "col16.toml")
+
+
+# ---- t_se ----
+
+def test_t_se_by_hand():
+    # 18 fF lowered 150 mV by 50 uA takes 54 ps
+    found = column_sizing.t_se_ns(18.0, 150.0, 50.0)
+    print(f"t_se {found * 1e3:.2f} ps")
+    assert found == pytest.approx(0.054)
+
+
+def test_t_se_just_inside_the_access_passes():
+    # 2.0 ns for SE and 1.0 ns for the latch fill the 3.0 ns access exactly
+    current = 18.0 * 150.0 / 2.0 * 1e-3
+    t_se = column_sizing.t_se_ns(18.0, 150.0, current)
+    print(f"cell current {current:.4f} uA gives t_se {t_se:.4f} ns")
+    column_sizing.check_access(t_se, PLAN)
+
+
+def test_a_cell_current_one_step_lower_misses_the_access():
+    current = 18.0 * 150.0 / 2.0 * 1e-3 * 0.999
+    t_se = column_sizing.t_se_ns(18.0, 150.0, current)
+    print(f"cell current {current:.4f} uA gives t_se {t_se:.4f} ns")
+    with pytest.raises(SizingError, match="exceed the read access"):
+        column_sizing.check_access(t_se, PLAN)
+
+
+@pytest.mark.parametrize("load, swing, current", [(0.0, 150.0, 50.0), (18.0, -1.0, 50.0), (18.0, 150.0, 0.0)])
+def test_t_se_refuses_a_non_positive_input(load, swing, current):
+    print(f"t_se of {load} fF, {swing} mV, {current} uA")
+    with pytest.raises(SizingError, match="positive"):
+        column_sizing.t_se_ns(load, swing, current)
+
+
+# ---- precharge ----
+
+def restore_of(tables, cap_ff=18.0):
+    return lambda w: predict.restore_ns(tables, w, 0.15, SS_ROOM, cap_ff, 0.002)
+
+
+def test_least_precharge_at_its_limit(tables):
+    restore = restore_of(tables)
+    limit = restore(0.6)
+    found = column_sizing.least_precharge(WIDTHS, restore, limit)
+    print(f"0.6 um restores in {limit:.4f} ns; chosen {found} um")
+    assert found == 0.6
+
+
+def test_a_precharge_time_one_step_shorter_takes_the_next_width(tables):
+    restore = restore_of(tables)
+    limit = restore(0.6) - 0.001
+    found = column_sizing.least_precharge(WIDTHS, restore, limit)
+    print(f"limit {limit:.4f} ns; chosen {found} um")
+    assert found == 0.84
+
+
+def test_no_width_restores_in_time(tables):
+    restore = restore_of(tables)
+    limit = restore(0.84) - 0.001
+    print(f"limit {limit:.4f} ns, under the widest width's restore")
+    with pytest.raises(SizingError, match="no precharge width"):
+        column_sizing.least_precharge(WIDTHS, restore, limit)
+
+
+def test_restore_shortens_with_width_and_lengthens_with_load(tables):
+    narrow, wide = restore_of(tables)(0.42), restore_of(tables)(0.84)
+    heavy = restore_of(tables, 36.0)(0.42)
+    print(f"0.42 um {narrow:.4f} ns, 0.84 um {wide:.4f} ns, 0.42 um on twice the load {heavy:.4f} ns")
+    assert wide < narrow and heavy == pytest.approx(2 * narrow)
+
+
+def test_restore_refuses_a_residual_outside_the_supply(tables):
+    with pytest.raises(predict.ColumnError, match="residual"):
+        predict.restore_ns(tables, 1.0, 0.15, SS_ROOM, 18.0, 1.62)
+
+
+RESTORE_DECK = """\
+* precharge PMOS lifting a capacitor from 0 V
+{models}
+.temp {temp:g}
+{options}
+vvdd vdd 0 {vdd:g}
+xpre node 0 vdd vdd sky130_fd_pr__pfet_01v8 w={w:g} l={l:g} nf=1 ad={ad:.4f} as={ad:.4f} pd={pd:.4f} ps={pd:.4f}
++ nrd={nr:.4f} nrs={nr:.4f} sa=0 sb=0 sd=0
+cnode node 0 {cap_ff:g}f
+.ic v(node)=0
+.control
+tran 1p 3n uic
+meas tran t_restore when v(node)={level:g} rise=1
+echo "restore_ns $&t_restore"
+.endc
+.end
+"""
+
+
+def test_restore_against_a_transient(tables, col16, tmp_path):
+    # Hold the table integral within 15 percent of ngspice, which catches a swapped device or a factor of 2. The
+    # integral leaves out the PMOS's own drain junction, which the sizer counts in C_RBL instead.
+    width, length, cap_ff = 0.84, 0.15, 18.0
+    predicted = predict.restore_ns(tables, width, length, SS_ROOM, cap_ff, 0.002)
+    models = ngspice.model_lines(Path(os.path.expandvars(str(col16.pdk_dir))), SS_ROOM.process)
+    deck = RESTORE_DECK.format(models="\n".join(models), temp=SS_ROOM.temp, options=OPTIONS, vdd=SS_ROOM.vdd,
+                               w=width, l=length, ad=width * 0.29, pd=2 * (width + 0.29), nr=0.29 / width,
+                               cap_ff=cap_ff, level=SS_ROOM.vdd - 0.002)
+    log = ngspice.run(ngspice.Job(tmp_path / "restore", deck), vectors=False)
+    found = re.search(r"^restore_ns (\S+)", log, re.M)
+    assert found, "the transient printed no restore time"
+    simulated = float(found[1]) * 1e9
+    print(f"restore of {cap_ff} fF by {width}/{length} um at {SS_ROOM.name}: tables {predicted:.4f} ns, "
+          f"ngspice {simulated:.4f} ns")
+    assert predicted == pytest.approx(simulated, rel=0.15)
+
+
+# ---- HI's capacitor ----
+
+@pytest.mark.parametrize("over", [0.99, 1.01])
+def test_least_capacitor_never_falls_short(tables, over):
+    capacitance = lambda w, l: predict.mos_cap_f(tables, w, l, 1.8)
+    target = capacitance(0.6, 0.18) * over
+    found = column_sizing.least_capacitor(WIDTHS, (0.15, 0.18), capacitance, target)
+    print(f"target {target * 1e15:.3f} fF: {found}, {capacitance(*found) * 1e15:.3f} fF")
+    assert capacitance(*found) >= target
+    larger = [capacitance(w, l) for w in WIDTHS for l in (0.15, 0.18) if capacitance(w, l) >= target]
+    assert capacitance(*found) == min(larger)
+    assert (found == (0.6, 0.18)) == (over < 1)
+
+
+def test_least_capacitor_refuses_a_negative_target():
+    with pytest.raises(SizingError, match="HI already carries more"):
+        column_sizing.least_capacitor(WIDTHS, (0.15,), lambda w, l: 1e-15, -1e-15)
+
+
+def test_least_capacitor_refuses_a_target_past_the_grid():
+    with pytest.raises(SizingError, match="no MOS capacitor of the grid reaches"):
+        column_sizing.least_capacitor(WIDTHS, (0.15,), lambda w, l: 1e-15, 2e-15)
+
+
+def test_mos_capacitor_by_hand(tables):
+    # Oxide of 4.15 nm gives 8.3 fF/um2, so 0.84 x 0.18 um carries 1.25 fF before its overlap
+    found = predict.mos_cap_f(tables, 0.84, 0.18, 1.8) * 1e15
+    print(f"0.84/0.18 um NMOS capacitor {found:.3f} fF")
+    assert 1.25 < found < 1.25 * 1.8
+
+
+# ---- wordline pulse ----
+
+@pytest.mark.parametrize("edge", [0.3, 0.55, 0.9])
+def test_shortest_pulse_finds_the_edge(edge):
+    found = column_sizing.shortest_pulse(0.1, 1.1, lambda pulse: pulse >= edge, 10)
+    print(f"edge {edge} ns: found {found} ns")
+    assert edge <= found <= edge + 0.002
+
+
+def test_shortest_pulse_takes_the_low_end_when_it_meets():
+    assert column_sizing.shortest_pulse(0.1, 1.1, lambda pulse: True, 4) == 0.1
+
+
+# ---- the bench's schedule ----
+
+TIMING = {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.12, "t_rwl_ns": 1.12, "t_sense_ns": 1.0,
+          "t_write_ns": 2.0, "t_edge_ns": 0.02}
+
+
+def test_schedule_reads_the_farthest_and_nearest_rows_after_a_settled_read():
+    signals, cycles, stop, rows = zs_column.read_schedule(16, TIMING)
+    print(f"rows {rows}, {len(cycles)} measured cycles, stop {stop:.3f} ns")
+    assert rows == {"far": 0, "near": 15}
+    assert [row for row, *_ in cycles] == ["far", "near"]
+    for row, start, rise, sense, end, finish in cycles:
+        assert start < rise < sense < end < finish <= stop
+        assert sense - rise == pytest.approx(TIMING["t_se_ns"]) and finish - end == pytest.approx(TIMING["t_pre_ns"])
+
+        # Check the read before it: same row, the cycle just ended
+        edges = [time for time, level in signals[f"rwl_{row}"].levels if level == "1"]
+        assert len(edges) == 2 and edges[0] < start < edges[1] == pytest.approx(rise)
+
+
+def test_schedule_writes_the_row_against_the_background():
+    signals, cycles, _, _ = zs_column.read_schedule(16, TIMING)
+    levels = [level for _, level in signals["wbl"].levels]
+    print(f"WBL levels {levels}")
+    assert levels == ["bg", "1", "nbg", "1", "bg", "1", "nbg", "1", "bg", "1"]
+    assert [level for _, level in signals["wblb"].levels][0] == "nbg"
+
+
+# ---- the sizing record ----
+
+def write_record(folder, column):
+    (folder / "build" / "col16").mkdir(parents=True)
+    (folder / "build" / "col16" / "sizing.json").write_text(json.dumps({"column": column}))
+
+
+def good_column():
+    sizes = {key: 0.42 if key.endswith("_w_um") else 0.15 for key in zs_column.SIZE_KEYS}
+    return {"sizes": sizes, "timing": dict(TIMING)}
+
+
+def test_record_reads_back(col16, tmp_path, monkeypatch):
+    write_record(tmp_path, good_column())
+    monkeypatch.chdir(tmp_path)
+    found = zs_column.record(col16)
+    print(f"timing {found['timing']}")
+    assert found["timing"]["t_se_ns"] == 0.12 and found["sizes"]["pre_w_um"] == 0.42
+
+
+def test_missing_record_fails(col16, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(RuntimeError, match="is missing"):
+        zs_column.record(col16)
+
+
+@pytest.mark.parametrize("damage", ["drop_timing_key", "string_size", "negative_time", "no_column", "not_json"])
+def test_garbled_record_fails(col16, tmp_path, monkeypatch, damage):
+    column = good_column()
+    if damage == "drop_timing_key":
+        del column["timing"]["t_rwl_ns"]
+    elif damage == "string_size":
+        column["sizes"]["hi_w_um"] = "5"
+    elif damage == "negative_time":
+        column["timing"]["t_se_ns"] = -0.1
+    write_record(tmp_path, column)
+    path = tmp_path / "build" / "col16" / "sizing.json"
+    if damage == "no_column":
+        path.write_text(json.dumps({"sense": {}}))
+    elif damage == "not_json":
+        path.write_text("{ column")
+    monkeypatch.chdir(tmp_path)
+    print(f"record damaged by {damage}")
+    with pytest.raises(RuntimeError, match="garbled sizing record"):
+        zs_column.record(col16)

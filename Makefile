@@ -7,7 +7,7 @@ export PYTHONPATH := src
 KHUREL := $(PYTHON) -m khurel
 STAMP := build/setup.stamp
 
-.PHONY: all col16 col32 setup config tables size schematic benches layout build designs accuracy signoff test check clean
+.PHONY: all col16 col32 setup config tables size schematic benches layout build designs accuracy energy signoff test check clean
 
 # Main job
 all: $(NAME)
@@ -51,6 +51,10 @@ build: tables size schematic benches layout
 # Compare the cell's predictions with ngspice on its schematic
 accuracy: schematic
 	$(KHUREL) accuracy $(CONFIG)
+
+# Run the read energy study on the schematic
+energy: size
+	$(KHUREL) energy $(CONFIG)
 
 # Copy small views into designs/NAME
 designs: schematic benches

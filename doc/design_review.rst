@@ -5,10 +5,10 @@ Each finding below is a concrete case that breaks the plan (`Khurel: architectur
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
 and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
-H3, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf as a
-new user would, and W1 to W4 from the review of the fourth plan change, which added the write path and split
-the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"). No limit
-of the specification was eased to close a finding.
+H3, H4, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
+as a new user would, and W1 to W4 from the review of the fourth plan change, which added the write path and
+split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"). No
+limit of the specification was eased to close a finding.
 
 Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
 the test or run column names what must still pass afterwards. A row that is not built yet names the step of
@@ -300,6 +300,21 @@ finding, no test".
      - ``tests/test_column_sizing.py::test_least_capacitor_never_falls_short``, and the read bench at the
        seven corners and the twenty crossings of col16
      - run
+   * - H4
+     - After a read 1 with the wordline held, 1 ns of precharge left RBL 31 mV short of the supply and HI 8 mV
+       over it (extracted col16, ss_hot), although the tables gave a restore of 0.78 ns. OUTB and the latch's
+       inner nodes refill through the pass device behind RBL, which the tables leave out. A read 0 right
+       after it was read as a 1 at ss_hot at both temperatures. The read bench read each row only after a
+       read of the same kind, so it hid the case.
+     - high
+     - The read bench reads the other row before the settled read, so that the first read of each row follows
+       a read of the other value, and every read must be right. It prints restore_mv, and the sizer widens
+       the precharge until the bench at ss, 1.62 V, 125 C leaves RBL and HI within 2 mV of the supply after
+       every read. The precharge time is 1.5 ns.
+     - ``tests/test_measure_read.py::test_a_wrong_checked_read_fails`` and
+       ``::test_restore_is_the_largest_shortfall``, and the read bench at the seven corners and the twenty
+       crossings of col16
+     - run
    * - E2
      - The sizer's read bench carried wire on RBL and HI only. The extracted column's wire on SA_OUT,
        SA_OUTB, SE and PRE_N (11.7 fF in col16) adds to both reads alike and put the extracted ratio 0.08 to
@@ -311,8 +326,8 @@ finding, no test".
      - read bench on the extracted column beside the sizer's figure at each tt point
      - run
    * - R13
-     - On a correct read 0 the tail pulls OUT and OUTB down together, and at ss and sf, 1.62 V, -40 C OUTB
-       dipped to 0.81 V before it rose back. The first read measure called any dip of the holding node
+     - On a correct read 0 the tail pulls OUT and OUTB down together, and on the schematic column at sf,
+       1.62 V, -40 C OUTB dipped to 0.81 V before it rose back. The first read measure called any dip of the holding node
        below half swing a wrong read and voided correct reads.
      - medium
      - A read is wrong when the falling node never falls through half swing, when a node stands on the

@@ -4,6 +4,7 @@ import json
 import os
 import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -202,16 +203,34 @@ TIMING = {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.12, "t_rwl_ns": 1.12, "
 
 def test_schedule_reads_the_farthest_and_nearest_rows_after_a_settled_read():
     signals, cycles, stop, rows = zs_column.read_schedule(16, TIMING)
-    print(f"rows {rows}, {len(cycles)} measured cycles, stop {stop:.3f} ns")
+    print(f"rows {rows}, {len(cycles)} cycles, stop {stop:.3f} ns")
     assert rows == {"far": 0, "near": 15}
-    assert [row for row, *_ in cycles] == ["far", "near"]
-    for row, start, rise, sense, end, finish in cycles:
+    assert [(row, background, measured) for row, background, measured, *_ in cycles] == [
+        ("near", True, False), ("far", False, False), ("far", False, True),
+        ("far", True, False), ("near", False, False), ("near", False, True)]
+    for row, _, measured, start, rise, sense, end, finish in cycles:
         assert start < rise < sense < end < finish <= stop
         assert sense - rise == pytest.approx(TIMING["t_se_ns"]) and finish - end == pytest.approx(TIMING["t_pre_ns"])
 
-        # Check the read before it: same row, the cycle just ended
-        edges = [time for time, level in signals[f"rwl_{row}"].levels if level == "1"]
-        assert len(edges) == 2 and edges[0] < start < edges[1] == pytest.approx(rise)
+    # Check that each measured read follows a read of the same row, which follows a read of the other row
+    for index, (row, _, measured, start, *_) in enumerate(cycles):
+        if measured:
+            before, first = cycles[index - 1], cycles[index - 2]
+            assert before[0] == row and before[-1] == pytest.approx(start)
+            assert first[0] != row and first[-1] == pytest.approx(before[3])
+
+
+def test_bench_echoes_the_bits_of_every_read(col16):
+    column = {"sizes": {key: 0.42 for key in zs_column.SIZE_KEYS}, "timing": dict(TIMING)}
+    deck = zs_column.read_deck(col16, "configs/col16.toml", column)
+    lines = [line.split()[1:5] for line in deck.splitlines() if line.startswith('echo "read_c')]
+    print("read lines:", lines)
+    assert lines == [['"read_check', "read_bg1.dat", "near", "1"], ['"read_check', "read_bg1.dat", "far", "0"],
+                     ['"read_cycle', "read_bg1.dat", "far", "0"], ['"read_check', "read_bg1.dat", "far", "1"],
+                     ['"read_check', "read_bg1.dat", "near", "0"], ['"read_cycle', "read_bg1.dat", "near", "0"],
+                     ['"read_check', "read_bg0.dat", "near", "0"], ['"read_check', "read_bg0.dat", "far", "1"],
+                     ['"read_cycle', "read_bg0.dat", "far", "1"], ['"read_check', "read_bg0.dat", "far", "0"],
+                     ['"read_check', "read_bg0.dat", "near", "1"], ['"read_cycle', "read_bg0.dat", "near", "1"]]
 
 
 def test_schedule_writes_the_row_against_the_background():
@@ -267,3 +286,81 @@ def test_garbled_record_fails(col16, tmp_path, monkeypatch, damage):
     print(f"record damaged by {damage}")
     with pytest.raises(RuntimeError, match="garbled sizing record"):
         zs_column.record(col16)
+
+
+# ---- read outcomes in the t_se loop ----
+
+def outcome(bit, swing=None, message=""):
+    cycle = SimpleNamespace(bit=bit)
+    return cycle, (None if swing is None else SimpleNamespace(se_swing_mv=swing)), message
+
+
+@pytest.mark.parametrize("far, near", [(120.0, 180.0), (180.0, 120.0)])
+def test_read1_swing_is_the_least_of_the_reads_of_1(far, near):
+    reads = [outcome(0, 5.0), outcome(0, 90.0), outcome(1, far), outcome(1, near)]
+    found = column_sizing.read1_swing_mv(reads)
+    print(f"read 1 swings {far} and {near} mV: {found} mV")
+    assert found == 120.0
+
+
+def test_a_wrong_read1_counts_as_no_swing():
+    assert column_sizing.read1_swing_mv([outcome(1, 200.0), outcome(1, None, "wrong read")]) == 0.0
+
+
+def test_a_wrong_read0_does_not_touch_the_swing():
+    reads = [outcome(0, None, "far read 0: wrong read"), outcome(1, 200.0), outcome(1, 150.0)]
+    assert column_sizing.read1_swing_mv(reads) == 150.0
+    assert column_sizing.read0_misreads(reads) == ["far read 0: wrong read"]
+
+
+def test_outcomes_without_a_read1_fail():
+    with pytest.raises(SizingError, match="no read 1"):
+        column_sizing.read1_swing_mv([outcome(0, 10.0)])
+
+
+@pytest.mark.parametrize("first, second", [(1.5, 4.0), (4.0, 1.5)])
+def test_restore_is_the_largest_shortfall_of_the_reads(first, second):
+    reads = [(SimpleNamespace(bit=0), SimpleNamespace(restore_mv=first), ""),
+             (SimpleNamespace(bit=1), SimpleNamespace(restore_mv=second), "")]
+    print(f"shortfalls {first} and {second} mV: {column_sizing.restore_mv(reads)} mV")
+    assert column_sizing.restore_mv(reads) == 4.0
+
+
+def test_a_wrong_read_counts_as_never_restored():
+    reads = [(SimpleNamespace(bit=0), SimpleNamespace(restore_mv=0.5), ""), (SimpleNamespace(bit=1), None, "wrong")]
+    assert column_sizing.restore_mv(reads) == float("inf")
+
+
+# ---- reuse of a sizing with the same inputs ----
+
+def test_search_key_follows_its_inputs(monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cfg = config.load(ROOT / "configs/col16.toml")
+
+    class Folder:
+        folder = FIXTURE
+
+    cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {"ss": {"read_current_ua": 50.8}}}
+    latch = {"sizes": {"np_w_um": 1.5}, "bench": {"c_in_ff": 13.5}}
+    bounds = {"read_access": 3.0, "read0_energy_ratio": 0.6}
+    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds)
+    assert key == column_sizing.search_key(cfg, Folder, json.loads(json.dumps(cell)), dict(latch), dict(bounds))
+    assert key != column_sizing.search_key(cfg, Folder, {**cell, "cell": {"pd_w_um": 0.55}}, latch, bounds)
+    assert key != column_sizing.search_key(cfg, Folder, cell, {**latch, "sizes": {"np_w_um": 1.0}}, bounds)
+    assert key != column_sizing.search_key(cfg, Folder, cell, latch, {**bounds, "read0_energy_ratio": 0.5})
+
+
+def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    cfg = config.load(ROOT / "configs/col16.toml")
+
+    class Folder:
+        folder = FIXTURE
+
+    cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {}}
+    latch, bounds = {"sizes": {}}, {"read0_energy_ratio": 0.6}
+    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds)
+    (tmp_path / "search.json").write_text(json.dumps({"key": key, "record": {"sizes": {"pre_w_um": 1.5}}}))
+    found = column_sizing.size(cfg, Folder, cell, latch, bounds, tmp_path)
+    print(f"read back: {found}")
+    assert found == {"sizes": {"pre_w_um": 1.5}}

@@ -152,8 +152,8 @@ def test_col16_reads_back():
     assert cfg.supply == {"vdd_nom_v": 1.8, "vdd_min_v": 1.62, "vdd_max_v": 1.98}
     assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
     assert cfg.sizing == {"snm_margin_mv": 30, "mismatch_sigmas": 3, "write_trip_min_v": 0.2, "rbl_cap_ff": 13.5,
-                          "sense_ns": 1.0, "sense_sigma_mv": 20.0, "sense_margin_mv": 10.0, "precharge_ns": 1.0,
-                          "precharge_residual_mv": 2.0, "energy_ratio_margin": 0.02}
+                          "sense_ns": 1.0, "sense_sigma_mv": 20.0, "sense_margin_mv": 10.0, "precharge_ns": 1.5,
+                          "precharge_residual_mv": 2.0, "energy_ratio_margin": 0.04}
     assert all(type(value) is float for value in cfg.sizing.values())
     assert cfg.grid["nmos_l_um"] == (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
     assert cfg.grid["mim_side_um"] == (5.0, 10.0, 20.0) and cfg.grid["vsb_v"][0] == 0

@@ -74,6 +74,7 @@ class Spec:
     falls: tuple | None = None
     dip_ns: float = 0.0
     rises_back: bool = False
+    short_mv: float = 0.0
     dout_high: bool | None = None
     rwl_rises: bool = True
     se_rises: bool = True
@@ -125,7 +126,9 @@ def waves(spec, slot):
         points["dout"] += [(fall_ns, 0.0), (fall_ns + 0.1, VDD_V), (s + T_END + 0.5, VDD_V), (s + T_END + 0.6, 0.0)]
     low_v = VDD_V - spec.drop_mv / 1e3 if spec.bit == 1 else VDD_V - spec.se_mv / 1e3
     low_at = s + T_RWL + 1.5 if spec.bit == 1 else s + SE_START
-    points["rbl"] += [(s + RWL_HALF, VDD_V), (low_at, low_v), (s + T_END + 0.2, low_v), (s + T_END + 0.5, VDD_V)]
+    points["rbl"] += [(s + RWL_HALF, VDD_V), (low_at, low_v), (s + T_END + 0.2, low_v),
+                      (s + T_END + 0.5, VDD_V - spec.short_mv / 1e3), (s + T1 + 0.5, VDD_V - spec.short_mv / 1e3),
+                      (s + T1 + 0.6, VDD_V)]
 
     # Draw the supplies, flat over the whole window
     points["i_vdd"] += [(s + 0.4, -spec.column_ua * 1e-6), (s + 9.6, -spec.column_ua * 1e-6)]
@@ -167,25 +170,29 @@ def table(specs):
     return np.column_stack(rows)
 
 
-def cycle_line(name, spec, slot):
+def cycle_line(name, spec, slot, tag="read_cycle"):
     s = slot * SLOT_NS
     times = " ".join(f"{s + time:.4f}" for time in (T0, T_RWL, T_SE, T_END, T1))
-    return f"read_cycle {name} {spec.row} {spec.bit} {times}"
+    return f"{tag} {name} {spec.row} {spec.bit} {times}"
 
 
 def write_table(path, rows, header=HEADER):
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
-def bench(folder, specs=None, lines=None):
-    """Write a run folder of the four reads in specs; lines replaces the read lines of the log."""
+def bench(folder, specs=None, lines=None, checks=None):
+    """Write a run folder of the four reads in specs, and of the checked reads in checks ({file: [Spec]}) in the
+    slots after them; lines replaces the read lines of the log."""
     specs = specs or default_specs()
+    checks = checks or {}
     folder.mkdir(parents=True, exist_ok=True)
     made = [f"read_supply {VDD_V:g} {VDRV_V:g}"]
     for name, kinds in FILES.items():
         chosen = [specs[f"{row}{bit}"] for row, bit in kinds]
-        write_table(folder / name, table(chosen))
+        extra = checks.get(name, [])
+        write_table(folder / name, table(chosen + extra))
         made += [cycle_line(name, spec, slot) for slot, spec in enumerate(chosen)]
+        made += [cycle_line(name, spec, slot, "read_check") for slot, spec in enumerate(extra, start=len(chosen))]
     log = LOG_HEAD + "\n".join(made if lines is None else lines(made)) + "\nNote: Simulation executed from .control section\n"
     (folder / read.FILE_LOG).write_text(log)
     return folder
@@ -286,6 +293,51 @@ def test_outcomes_raise_on_a_bench_fault(tmp_path):
 def test_outcomes_raise_on_a_missing_log(tmp_path):
     with pytest.raises(read.ReadDataError, match="no such file"):
         read.outcomes(tmp_path)
+
+
+# Checked reads
+
+CHECKS = {"read_bg1.dat": [Spec("near", 1), Spec("far", 0)], "read_bg0.dat": [Spec("near", 0), Spec("far", 1)]}
+
+
+def test_checked_reads_leave_the_energy_alone(tmp_path):
+    plain = read.figures(bench(tmp_path / "plain"))
+    found = read.figures(bench(tmp_path / "checked", checks=CHECKS))
+    print(f"read 0 {plain['read0_fj']:.3f} and {found['read0_fj']:.3f} fJ, {found['reads_checked']:.0f} checked")
+    assert found["reads_checked"] == 4
+    for name in ("read0_fj", "read1_fj", "energy_ratio", "swing_at_se_mv"):
+        assert found[name] == pytest.approx(plain[name], rel=1e-9)
+
+
+@pytest.mark.parametrize("file, position", [("read_bg1.dat", 1), ("read_bg0.dat", 0)])
+def test_a_wrong_checked_read_fails(capsys, tmp_path, file, position):
+    checks = {name: list(specs) for name, specs in CHECKS.items()}
+    checks[file][position] = replace(checks[file][position], falls=())
+    code, out, err = run_main(capsys, bench(tmp_path, checks=checks), "wrong checked read")
+    assert_fails_naming(code, out, err, "(checked)")
+    assert "wrong read" in err
+
+
+def test_a_slower_checked_read_sets_the_access(tmp_path):
+    checks = {name: list(specs) for name, specs in CHECKS.items()}
+    checks["read_bg1.dat"][1] = replace(checks["read_bg1.dat"][1], access_ns=2.9)
+    found = read.figures(bench(tmp_path, checks=checks))
+    print(f"checked read 0 at 2.9 ns: access_ns {found['access_ns']:.4f}")
+    assert found["access_ns"] == pytest.approx(2.9, abs=1e-6)
+
+
+def test_a_garbled_check_line_fails(capsys, tmp_path):
+    lines = lambda made: made + ["read_check read_bg1.dat far 0 1 2 3"]
+    assert_fails_naming(*run_main(capsys, bench(tmp_path, lines=lines), "short read_check"),
+                        "read_check has 7 fields, expected 9")
+
+
+@pytest.mark.parametrize("far_mv, near_mv", [(5.0, 12.0), (12.0, 5.0)])
+def test_restore_is_the_largest_shortfall(tmp_path, far_mv, near_mv):
+    specs = default_specs(far1={"short_mv": far_mv}, near1={"short_mv": near_mv})
+    found = read.figures(bench(tmp_path, specs))
+    print(f"RBL short by {far_mv} and {near_mv} mV at T1: restore_mv {found['restore_mv']:.3f}")
+    assert found["restore_mv"] == pytest.approx(12.0, abs=1e-6)
 
 
 # Energy
@@ -404,7 +456,7 @@ def test_swings_at_se_and_rbl_drop(tmp_path):
 
 EXPECTED_NAMES = ["access_ns", "read0_fj", "read1_fj", "energy_ratio", "energy_ratio_column",
                   "energy_ratio_with_drivers", "swing_at_se_mv", "hi_minus_rbl_at_se_mv", "rbl_drop_mv",
-                  "read0_column_fj", "read1_column_fj", "read0_pre_n_fj", "read1_pre_n_fj", "read0_se_fj",
+                  "restore_mv", "reads_checked", "read0_column_fj", "read1_column_fj", "read0_pre_n_fj", "read1_pre_n_fj", "read0_se_fj",
                   "read1_se_fj", "read0_rwl_fj", "read1_rwl_fj", "read0_drivers_fj", "read1_drivers_fj",
                   "access_far0_ns", "access_far1_ns", "access_near0_ns", "access_near1_ns"]
 
@@ -465,7 +517,7 @@ def log_faults():
         "read_supply nan": (supply("read_supply nan 1.6"), "'nan' is not finite"),
         "read_supply word": (supply("read_supply 1.8 vdrv_now"), "'vdrv_now' is not a number"),
         "read_supply zero": (supply("read_supply 0 1.6"), "VDD 0 V is not above 0 V"),
-        "read_supply garbled tag": (supply("read_supply: 1.8 1.6"), "'read_supply:' is neither"),
+        "read_supply garbled tag": (supply("read_supply: 1.8 1.6"), "'read_supply:' is none of"),
         "no near read 1": (lambda lines: [line for line in lines if " near 1 " not in line], "for the near read 1"),
         "no read_cycle lines": (lambda lines: lines[:1], "far read 0, far read 1, near read 0, near read 1"),
         "duplicate far read 0": (lambda lines: lines + [lines[1]], "second far read 0"),
@@ -478,7 +530,7 @@ def log_faults():
         "read_cycle bit 2": (edit_cycle("far0", 3, "2"), "BIT '2' is not 0 or 1"),
         "read_cycle row middle": (edit_cycle("near1", 2, "middle"), "ROW 'middle'"),
         "read_cycle garbled tag": (lambda lines: lines + ["read_cycles read_bg1.dat far 0 1 2 3 4 5"],
-                                   "'read_cycles' is neither"),
+                                   "'read_cycles' is none of"),
         "read_cycle file path": (edit_cycle("far0", 1, "../read_bg1.dat"), "not a file name"),
         "SE before RWL": (edit_cycle("far0", 6, "1.5000"), "do not increase"),
         "T_END equal to T_SE": (edit_cycle("near1", 7, "14.0000"), "do not increase"),

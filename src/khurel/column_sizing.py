@@ -2,11 +2,17 @@
 
 from __future__ import annotations
 
+import hashlib
+import json
 import math
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Mapping, Sequence
 
+from . import ngspice
+from .cells import zs_array, zs_cell, zs_column, zs_sense
+from .measure import read, trip
 from .predict import column as predict
 from .predict import sense
 from .predict.cell import Condition
@@ -30,6 +36,9 @@ SE_ROUNDS = 4
 
 # Halve the wordline pulse's search this many times
 RWL_BISECTIONS = 4
+
+# Fire SE this many times the first t_se late while the precharge is checked on the read bench
+RESTORE_SE_FACTOR = 3
 
 
 @dataclass(frozen=True)
@@ -154,6 +163,12 @@ def read1_swing_mv(reads) -> float:
     return 0.0 if any(result is None for result in ones) else min(result.se_swing_mv for result in ones)
 
 
+def restore_mv(reads) -> float:
+    """The most that the precharge leaves RBL or HI short of the supply after any read of one run's outcomes;
+    a wrong read gives no figure, so it counts as never restored."""
+    return max(math.inf if result is None else result.restore_mv for _, result, _ in reads)
+
+
 def read0_misreads(reads) -> list[str]:
     """The wrong reads of 0 in one run's outcomes, by their messages."""
     return [message for cycle, result, message in reads if cycle.bit == 0 and result is None]
@@ -161,9 +176,43 @@ def read0_misreads(reads) -> list[str]:
 
 # Search
 
+def search_key(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float]) -> str:
+    """A digest of everything the column sizing reads: configuration, specification, tables, the cell's and the
+    latch's entries, and the sources that build and measure its benches."""
+    digest = hashlib.sha256()
+    for path in (cfg.path, Path("signoff", f"{cfg.name}.limits.toml"), tables.folder / "index.json",
+                 Path(__file__), Path(predict.__file__), Path(sense.__file__), Path(zs_cell.__file__),
+                 Path(zs_array.__file__), Path(zs_sense.__file__), Path(zs_column.__file__), Path(read.__file__),
+                 Path(trip.__file__), Path(ngspice.__file__)):
+        digest.update(Path(path).read_bytes())
+    digest.update(json.dumps([cell["cell"], cell["box_um"], cell["by_condition"], latch, dict(bounds),
+                              str(cfg.pdk_dir)], sort_keys=True).encode())
+    return digest.hexdigest()
+
+
 def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float],
          folder: Path) -> dict[str, Any]:
-    """Size the precharge, HI's capacitor and the read times; return the column's sizing entry."""
+    """Size the precharge, HI's capacitor and the read times; return the column's sizing entry.
+
+    A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
+    planted fault that leaves the column's inputs alone does not repeat it.
+    """
+    key = search_key(cfg, tables, cell, latch, bounds)
+    saved = Path(folder) / "search.json"
+    try:
+        found = json.loads(saved.read_text())
+        if found.get("key") == key:
+            print(f"size: column sizing read back from {saved}, whose inputs are unchanged", file=sys.stderr)
+            return found["record"]
+    except (OSError, ValueError, AttributeError, KeyError):
+        pass
+    record = _size(cfg, tables, cell, latch, bounds, folder)
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"key": key, "record": record}, indent=1) + "\n")
+    return record
+
+
+def _size(cfg, tables, cell, latch, bounds, folder):
     plan_ = plan(cfg, bounds)
     where = conditions(cfg)
     grid = cfg.grid
@@ -178,22 +227,27 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
         return {point.name: {"rbl_ff": rbl, "hi_ff": hi, "rbl_wire_ff": wire["RBL"], "hi_wire_ff": wire["HI"]}
                 for point, (rbl, hi) in zip(points, found)}
 
-    # Settle the precharge width and HI's capacitor together, because each loads the other's figure
-    for _ in range(3):
-        before = dict(sizes)
-        load = loads(sizes, [nominal, restore_at])
-        c_rbl = load[restore_at.name]["rbl_ff"]
-        sizes["pre_w_um"] = least_precharge(
-            grid["pmos_w_um"], lambda w: predict.restore_ns(tables, w, sizes["pre_l_um"], restore_at, c_rbl,
-                                                            plan_.residual_v), plan_.t_pre_ns)
-        hi_cap_f = predict.mos_cap_f(tables, sizes["hi_w_um"], sizes["hi_l_um"], nominal.vdd)
-        target_f = max((load[point.name]["rbl_ff"] - load[point.name]["hi_ff"]) * 1e-15 + hi_cap_f
-                       for point in (nominal, restore_at))
-        sizes["hi_w_um"], sizes["hi_l_um"] = least_capacitor(
-            grid["nmos_w_um"], grid["nmos_l_um"], lambda w, l: predict.mos_cap_f(tables, w, l, nominal.vdd), target_f)
-        if sizes == before:
-            break
-    load = loads(sizes, [nominal, restore_at] + where["sense"])
+    def settle_hi():
+        for _ in range(3):
+            before = dict(sizes)
+            load = loads(sizes, [nominal, restore_at])
+            hi_cap_f = predict.mos_cap_f(tables, sizes["hi_w_um"], sizes["hi_l_um"], nominal.vdd)
+            target_f = max((load[point.name]["rbl_ff"] - load[point.name]["hi_ff"]) * 1e-15 + hi_cap_f
+                           for point in (nominal, restore_at))
+            sizes["hi_w_um"], sizes["hi_l_um"] = least_capacitor(
+                grid["nmos_w_um"], grid["nmos_l_um"], lambda w, l: predict.mos_cap_f(tables, w, l, nominal.vdd),
+                target_f)
+            if sizes == before:
+                return load
+        return loads(sizes, [nominal, restore_at])
+
+    # Start the precharge from the tables, then settle HI's capacitor on the loads that it gives
+    load = loads(sizes, [nominal, restore_at])
+    sizes["pre_w_um"] = least_precharge(
+        grid["pmos_w_um"], lambda w: predict.restore_ns(tables, w, sizes["pre_l_um"], restore_at,
+                                                        load[restore_at.name]["rbl_ff"], plan_.residual_v),
+        plan_.t_pre_ns)
+    load = settle_hi()
     restore = predict.restore_ns(tables, sizes["pre_w_um"], sizes["pre_l_um"], restore_at,
                                  load[restore_at.name]["rbl_ff"], plan_.residual_v)
 
@@ -207,6 +261,30 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
     if not all(math.isfinite(value) for value in needed.values()):
         raise SizingError(f"the latch resolves no read 1 inside its trip search at {', '.join(needed)}")
     currents = cell["by_condition"]
+    load = loads(sizes, where["sense"])
+    first_t_se = rounded_ns(max(t_se_ns(load[name]["rbl_ff"], needed[name], currents[name]["read_current_ua"])
+                                for name in needed))
+
+    # Widen the precharge until the read bench leaves RBL and HI within the residual of the supply after every
+    # read, because OUTB and the latch's inner nodes refill through the pass device behind RBL, which the
+    # tables' restore leaves out. SE fires late here so that every read is right whatever t_se becomes.
+    restores = []
+    while True:
+        late = {"sizes": sizes, "timing": timing(plan_, RESTORE_SE_FACTOR * first_t_se,
+                                                 held_ns(plan_, RESTORE_SE_FACTOR * first_t_se))}
+        found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire, [(late, restore_at)],
+                                      folder / f"restore{len(restores):02d}")[0]
+        short_mv = restore_mv(found)
+        restores.append({"pre_w_um": sizes["pre_w_um"], "restore_mv": short_mv if math.isfinite(short_mv) else None})
+        if short_mv <= plan_.residual_v * 1e3:
+            break
+        wider = [width for width in grid["pmos_w_um"] if width > sizes["pre_w_um"] + 1e-9]
+        if not wider:
+            raise SizingError(f"the widest precharge, {sizes['pre_w_um']:g} um, leaves RBL or HI {short_mv:.1f} mV "
+                              f"short at {restore_at.name} after {plan_.t_pre_ns:g} ns")
+        sizes["pre_w_um"] = wider[0]
+        settle_hi()
+    load = loads(sizes, [nominal, restore_at] + where["sense"])
     predicted = {name: t_se_ns(load[name]["rbl_ff"], needed[name], currents[name]["read_current_ua"])
                  for name in needed}
     t_se = rounded_ns(max(predicted.values()))
@@ -266,6 +344,7 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
         "capacitance": load,
         "predicted": {
             "restore_ns": {"value": restore, "where": restore_at.name},
+            "restore_rounds": restores,
             "swing_needed_mv": needed,
             "t_se_ns": predicted,
             "t_se_rounds": rounds,

@@ -10,10 +10,6 @@ from typing import Any, Mapping
 from . import column_sizing, stamp
 from .predict import column as predict
 
-# Figures that each study row keeps
-KEPT = ("energy_ratio", "energy_ratio_column", "energy_ratio_with_drivers", "read0_fj", "read1_fj",
-        "read0_column_fj", "read1_column_fj", "read0_pre_n_fj", "read0_se_fj", "read0_rwl_fj", "access_ns")
-
 
 @dataclass(frozen=True)
 class Variant:
@@ -53,6 +49,7 @@ def variants(record: Mapping[str, Any], grid: Mapping[str, list]) -> list[Varian
 
 def build(cfg, build_dir: Path) -> list[str]:
     """Run the read bench of each variant on the schematic at every tt point and write the study."""
+    # Read the sizing record and the parts that the study takes from it
     path = build_dir / "sizing.json"
     try:
         record = json.loads(path.read_text())
@@ -65,27 +62,22 @@ def build(cfg, build_dir: Path) -> list[str]:
     wire = predict.wires(cfg.rows, record["box_um"][1])
     points = column_sizing.conditions(cfg)["energy"]
     chosen = variants(record, cfg.grid)
-    cases, keys = [], []
-    for variant in chosen:
-        sized = {"sizes": {**column["sizes"], **variant.column}, "timing": {**column["timing"], **variant.timing}}
-        for point in points:
-            cases.append((variant, sized, point))
-            keys.append((variant.name, point.name))
 
-    # Run every latch size apart, because the latch goes into the netlist
+    # Run each variant apart, because its latch goes into the netlist
     results = {}
-    for variant in chosen:
-        mine = [(sized, point) for chosen_variant, sized, point in cases if chosen_variant is variant]
-        found = predict.read_figures(cfg, cell, {**latch, **variant.latch}, wire, mine,
-                                     build_dir / "energy" / f"v{chosen.index(variant):02d}", tolerate=True)
-        for (sized, point), figures in zip(mine, found):
+    for index, variant in enumerate(chosen):
+        sized = {"sizes": {**column["sizes"], **variant.column}, "timing": {**column["timing"], **variant.timing}}
+        found = predict.read_figures(cfg, cell, {**latch, **variant.latch}, wire, [(sized, point) for point in points],
+                                     build_dir / "energy" / f"v{index:02d}", tolerate=True)
+        for point, figures in zip(points, found):
             results[(variant.name, point.name)] = figures
 
     # Write the table
     lines = [f"# Read energy study, {cfg.name}", "",
              f"<!-- {stamp.line('energy', f'build/{cfg.name}/sizing.json')} -->", "",
              "Each row is the read bench on the schematic netlists, with the sizer's wire capacitors, at tt. The",
-             "latch variants below the sized latch miss the trip window and show only what the latch's share is.", "",
+             "latch variants are smaller than the sized latch, the first that the latch search found to meet the",
+             "trip window, and are run only to show the latch's share.", "",
              "| variant | point | ratio | ratio, column | ratio, drivers | read 0 (fJ) | read 1 (fJ) | "
              "read 0 column (fJ) | read 0 PRE_N (fJ) | read 0 SE (fJ) | access (ns) |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]

@@ -81,7 +81,8 @@ def layout(cfg):
 
 
 # Read bench: every control input through an inverter on VDRV, the cells written through WBL and WBLB, and a
-# read 0 and a read 1 of the farthest and the nearest row, each after a settled read of the same kind
+# read 0 and a read 1 of the farthest and the nearest row, each after a settled read of the same kind, which
+# itself follows a read of the other value
 READ_DECK = """\
 * read: access time and read energy of zs_column
 * {stamp}
@@ -121,8 +122,10 @@ READ_VECTORS = ("v(pre_n)", "v(se)", "v(rwl_far)", "v(rwl_near)", "v(xcol.sa_out
                 "v(xcol.rbl)", "v(xcol.hi)", "v(dout)", "i(vvdd)", "i(vvdrv)", "i(vi_pre_n)", "i(vi_se)",
                 "i(vi_rwl_far)", "i(vi_rwl_near)")
 
-# Driver widths (n, p) in um: the wordlines, precharge and SE from one size, the write bitlines stronger
-DRIVERS = {"control": (1.0, 2.0), "wwl": (0.42, 0.84), "wbl": (3.0, 3.0)}
+# Driver widths (n, p) in um: the wordlines, precharge and SE from one size, the write bitlines stronger. The
+# write bitlines write the background into every row at once at the operating point, and at 3 um the 32 rows
+# of col32 pulled both of them low, so that no row took the background.
+DRIVERS = {"control": (1.0, 2.0), "wwl": (0.42, 0.84), "wbl": (12.0, 24.0)}
 
 # Hold every wordline high for the operating point, which writes the background into every row, then drop
 # it this long after the start (ns)
@@ -153,7 +156,8 @@ class Signal:
 
 
 def read_schedule(rows, timing):
-    """Control levels and the measured read cycles of the read bench."""
+    """Control levels and the read cycles of the read bench, each as (row, whether the row holds the background,
+    whether the read is measured, and its times)."""
     far, near = 0, rows - 1
     edge = timing["t_edge_ns"]
     signals = {name: Signal(start) for name, start in
@@ -177,7 +181,7 @@ def read_schedule(rows, timing):
         signals["wblb"].at(now + 2 * WRITE_SETUP_NS + timing["t_write_ns"], "1")
         now += 3 * WRITE_SETUP_NS + timing["t_write_ns"]
 
-    def read(row, measured):
+    def read(row, measured, background):
         nonlocal now
         start = now
         rise = start + timing["t_gap_ns"]
@@ -190,14 +194,15 @@ def read_schedule(rows, timing):
         signals["pre_n"].at(end, "0")
         signals["se"].at(end, "0")
         now = end + timing["t_pre_ns"]
-        if measured:
-            cycles.append((row, start, rise, sense, end, now))
+        cycles.append((row, background, measured, start, rise, sense, end, now))
 
-    # Write the row the other way from the background, read it twice, and write it back
-    for row in ("far", "near"):
+    # Write the row the other way from the background, read the other row and then the row twice, so that the
+    # first read of the row follows a read of the other value, and write the row back
+    for row, other in (("far", "near"), ("near", "far")):
         write(row, "nbg")
-        read(row, False)
-        read(row, True)
+        read(other, False, True)
+        read(row, False, False)
+        read(row, True, False)
         write(row, "bg")
     return signals, cycles, now, {"far": far, "near": near}
 
@@ -230,9 +235,9 @@ def read_deck(cfg, source, column=None):
     nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "WBL": "wbl", "WBLB": "wblb", "SE": "se",
                  "DOUT": "dout"})
     column_nets = " ".join(nets[port] for port in port_names(cfg))
-    echoes = [f'echo "read_cycle {"read_bg1.dat" if bit == 0 else "read_bg0.dat"} {row} {bit} '
-              + " ".join(f"{time:.4f}" for time in times) + '"'
-              for bit in (0, 1) for row, *times in cycles]
+    echoes = [f'echo "{"read_cycle" if measured else "read_check"} {"read_bg1.dat" if bit == 0 else "read_bg0.dat"} '
+              f'{row} {bit if not background else 1 - bit} ' + " ".join(f"{time:.4f}" for time in times) + '"'
+              for bit in (0, 1) for row, background, measured, *times in cycles]
     return READ_DECK.format(stamp=stamp.line("benches", source), sources="\n".join(sources),
                             drivers="\n".join(drivers), column_nets=column_nets, step=READ_STEP_NS,
                             stop=f"{stop + timing['t_edge_ns']:.4f}", vectors=" ".join(READ_VECTORS),

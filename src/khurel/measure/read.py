@@ -18,9 +18,13 @@ SUPPLY_TAG = "read_supply"
 SE_START_V = 0.01
 CYCLE_TAG = "read_cycle"
 
+# A read that is checked for its data but not measured, such as a read 0 right after a read 1
+CHECK_TAG = "read_check"
+
 # Fields per line, with the tag
 SUPPLY_FIELDS = ("read_supply", "VDD", "VDRV")
 CYCLE_FIELDS = ("read_cycle", "FILE", "ROW", "BIT", "T0", "T_RWL", "T_SE", "T_END", "T1")
+CHECK_FIELDS = ("read_check",) + CYCLE_FIELDS[1:]
 
 # Reads that a bench must measure, each exactly once
 ROWS = ("far", "near")
@@ -35,7 +39,7 @@ FIELDS_PER_ROW = len(COLUMNS)
 COLUMN = {name: position for position, name in enumerate(COLUMNS)}
 
 # Printed figures and their decimals
-DIGITS = {"ns": 4, "fj": 3, "mv": 2, "ratio": 4}
+DIGITS = {"ns": 4, "fj": 3, "mv": 2, "ratio": 4, "checked": 0}
 
 
 
@@ -61,10 +65,11 @@ class Cycle:
     t_se_s: float
     t_end_s: float
     t1_s: float
+    measured: bool = True
 
     @property
     def label(self):
-        return f"{self.row} read {self.bit}"
+        return f"{self.row} read {self.bit}" + ("" if self.measured else " (checked)")
 
 
 @dataclass(frozen=True)
@@ -78,6 +83,7 @@ class Read:
     drivers_fj: float
     se_swing_mv: float
     rbl_drop_mv: float
+    restore_mv: float
 
     @property
     def energy_fj(self):
@@ -125,7 +131,7 @@ def _supply(path, number, fields):
 
 
 def _cycle(path, number, fields):
-    _check_count(path, number, fields, CYCLE_FIELDS)
+    _check_count(path, number, fields, CYCLE_FIELDS if fields[0] == CYCLE_TAG else CHECK_FIELDS)
     _, name, row, bit = fields[:4]
     if "/" in name or name in (".", ".."):
         raise ReadDataError(f"{path}: line {number}: FILE '{name}' is not a file name in the run folder")
@@ -137,26 +143,28 @@ def _cycle(path, number, fields):
     if not all(early < late for early, late in zip(times_ns, times_ns[1:])):
         raise ReadDataError(f"{path}: line {number}: times {' '.join(fields[4:])} ns do not increase "
                             "(T0 < T_RWL < T_SE < T_END < T1)")
-    return Cycle(number, name, row, int(bit), *(time * 1e-9 for time in times_ns))
+    return Cycle(number, name, row, int(bit), *(time * 1e-9 for time in times_ns), measured=fields[0] == CYCLE_TAG)
 
 
 def load_log(path):
-    """Return (Supply, [Cycle]) from the run log, the cycles in the order of KINDS.
+    """Return (Supply, [Cycle], [checked Cycle]) from the run log, the measured cycles in the order of KINDS.
 
-    Every line whose first word begins with read_supply or read_cycle is read, and all others are ngspice's own.
-    The log must hold exactly one read_supply line and one read_cycle line for each of the four reads.
+    Every line whose first word begins with read_supply, read_cycle or read_check is read, and all others are
+    ngspice's own. The log must hold exactly one read_supply line and one read_cycle line for each of the four
+    reads, and any number of read_check lines.
     """
     path = Path(path)
     text = _read_text(path)
 
     # Pick out the read lines
-    supplies, cycles = [], {}
+    supplies, cycles, checks = [], {}, []
+    tags = (SUPPLY_TAG, CYCLE_TAG, CHECK_TAG)
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields or not fields[0].startswith((SUPPLY_TAG, CYCLE_TAG)):
+        if not fields or not fields[0].startswith(tags):
             continue
-        if fields[0] not in (SUPPLY_TAG, CYCLE_TAG):
-            raise ReadDataError(f"{path}: line {number}: '{fields[0]}' is neither {SUPPLY_TAG} nor {CYCLE_TAG}")
+        if fields[0] not in tags:
+            raise ReadDataError(f"{path}: line {number}: '{fields[0]}' is none of {', '.join(tags)}")
 
         # Read a supply line
         if fields[0] == SUPPLY_TAG:
@@ -168,6 +176,9 @@ def load_log(path):
 
         # Read a cycle line
         cycle = _cycle(path, number, fields)
+        if not cycle.measured:
+            checks.append(cycle)
+            continue
         kind = (cycle.row, cycle.bit)
         if kind in cycles:
             raise ReadDataError(f"{path}: line {number}: second {cycle.label} (the first is on line "
@@ -180,7 +191,7 @@ def load_log(path):
     missing = [f"{row} read {bit}" for row, bit in KINDS if (row, bit) not in cycles]
     if missing:
         raise ReadDataError(f"{path}: no {CYCLE_TAG} line for the {', '.join(missing)}")
-    return supplies[0], [cycles[kind] for kind in KINDS]
+    return supplies[0], [cycles[kind] for kind in KINDS], checks
 
 
 def load_table(path, fields=FIELDS_PER_ROW):
@@ -316,39 +327,38 @@ def measure(table, supply, cycle, path):
     high, low = ("sa_out", "sa_outb") if cycle.bit == 1 else ("hi", "rbl")
     swing_v = np.interp(se_s, time, column(high)) - np.interp(se_s, time, column(low))
 
-    # Take the bitline drop
+    # Take the bitline drop, and what the precharge leaves short of the supply on RBL or HI at T1
     _, rbl_v = window(time, column("rbl"), cycle.t_rwl_s, cycle.t_end_s)
+    short_v = max(supply.vdd_v - float(np.interp(cycle.t1_s, time, column(name))) for name in ("rbl", "hi"))
 
     return Read(cycle, (decided_s - rwl_s) * 1e9, -supply.vdd_v * charge_fc("i_vdd"), pins_fj["pre_n"],
                 pins_fj["se"], pins_fj[rwl], -supply.vdrv_v * charge_fc("i_vdrv"), float(swing_v) * 1e3,
-                (supply.vdd_v - float(np.min(rbl_v))) * 1e3)
+                (supply.vdd_v - float(np.min(rbl_v))) * 1e3, short_v * 1e3)
 
 
 def reads(folder):
-    """Return the four Reads of a run folder, in the order of KINDS."""
-    folder = Path(folder)
-    supply, cycles = load_log(folder / FILE_LOG)
-    tables = {}
-    found = []
-    for cycle in cycles:
-        path = folder / cycle.file
-        if cycle.file not in tables:
-            tables[cycle.file] = load_table(path)
-        found.append(measure(tables[cycle.file], supply, cycle, path))
-    return found
+    """Return the four measured Reads and the checked Reads of a run folder, the measured in the order of KINDS;
+    a wrong read, measured or checked, raises ReadDataError."""
+    found = outcomes(folder)
+    for _, result, message in found:
+        if result is None:
+            raise ReadDataError(message)
+    return ([result for cycle, result, _ in found if cycle.measured],
+            [result for cycle, result, _ in found if not cycle.measured])
 
 
 def outcomes(folder):
-    """Return (Cycle, Read or None, message) for each read of a run folder, in the order of KINDS.
+    """Return (Cycle, Read or None, message) for each read of a run folder, the measured in the order of KINDS
+    and then the checked.
 
     A wrong read gives None and the message that figures() would raise, so that a caller can tell a read 0
     from a read 1; a fault of the log or of a waveform file still raises.
     """
     folder = Path(folder)
-    supply, cycles = load_log(folder / FILE_LOG)
+    supply, cycles, checks = load_log(folder / FILE_LOG)
     tables = {}
     found = []
-    for cycle in cycles:
+    for cycle in cycles + checks:
         path = folder / cycle.file
         if cycle.file not in tables:
             tables[cycle.file] = load_table(path)
@@ -369,7 +379,7 @@ def _ratio(path, name, over, under):
 
 def figures(folder):
     """Return the read figures of a run folder by their printed names."""
-    found = reads(folder)
+    found, checked = reads(folder)
     zeros = [read for read in found if read.cycle.bit == 0]
     ones = [read for read in found if read.cycle.bit == 1]
     path = Path(folder) / FILE_LOG
@@ -384,7 +394,7 @@ def figures(folder):
     if not read1_fj > 0:
         raise ReadDataError(f"{path}: read-1 energy {read1_fj:.4g} fJ is not above 0 fJ")
     result = {
-        "access_ns": max(read.access_ns for read in found),
+        "access_ns": max(read.access_ns for read in found + checked),
         "read0_fj": read0_fj,
         "read1_fj": read1_fj,
         "energy_ratio": read0_fj / read1_fj,
@@ -393,6 +403,8 @@ def figures(folder):
         "swing_at_se_mv": min(read.se_swing_mv for read in ones),
         "hi_minus_rbl_at_se_mv": max((read.se_swing_mv for read in zeros), key=abs),
         "rbl_drop_mv": min(read.rbl_drop_mv for read in ones),
+        "restore_mv": max(read.restore_mv for read in found + checked),
+        "reads_checked": float(len(checked)),
     }
 
     # Add the energy budget

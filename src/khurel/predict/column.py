@@ -185,14 +185,19 @@ def read_deck(cfg, cell_sizes, sense_sizes, column: Mapping[str, Mapping[str, fl
     return "\n".join(head) + "\n" + rest
 
 
+def _read_jobs(cfg, cell_sizes, sense_sizes, wire_ff, cases, folder) -> list:
+    return [ngspice.Job(Path(folder) / f"read{index:03d}", read_deck(cfg, cell_sizes, sense_sizes, column, condition,
+                                                                      wire_ff))
+            for index, (column, condition) in enumerate(cases)]
+
+
 def read_figures(cfg, cell_sizes, sense_sizes, wire_ff: Mapping[str, float], cases: Sequence[tuple[Mapping, Condition]],
                  folder: Path, tolerate: bool = False) -> list[dict[str, float] | None]:
     """Run the read bench of each case (column sizes and timing, condition) and return its figures.
 
     With tolerate, a run whose reads the measure refuses (a wrong read among them) gives None.
     """
-    jobs = [ngspice.Job(Path(folder) / f"read{index:03d}", read_deck(cfg, cell_sizes, sense_sizes, column, condition, wire_ff))
-            for index, (column, condition) in enumerate(cases)]
+    jobs = _read_jobs(cfg, cell_sizes, sense_sizes, wire_ff, cases, folder)
 
     def reduce(job, log):
         try:
@@ -209,8 +214,7 @@ def read_outcomes(cfg, cell_sizes, sense_sizes, wire_ff: Mapping[str, float],
                   cases: Sequence[tuple[Mapping, Condition]], folder: Path) -> list[list]:
     """Run the read bench of each case and return its reads as read.outcomes gives them, a wrong read as None
     with its message."""
-    jobs = [ngspice.Job(Path(folder) / f"read{index:03d}", read_deck(cfg, cell_sizes, sense_sizes, column, condition, wire_ff))
-            for index, (column, condition) in enumerate(cases)]
+    jobs = _read_jobs(cfg, cell_sizes, sense_sizes, wire_ff, cases, folder)
 
     def reduce(job, log):
         try:

@@ -21,8 +21,8 @@ than the stamp, or `make clean`, installs again. Khurel itself is never installe
 with PYTHONPATH=src.
 
 Other targets are `make NAME=col32`, `tables`, `size`, `schematic`, `benches`, `layout`, `accuracy`,
-`designs` (which copies the small generated views into designs/NAME/ for committing), `signoff`, `test` and
-`clean`.
+`energy` (the read energy study on the schematic, doc/energy-budget.md), `designs` (which copies the small
+generated views into designs/NAME/ for committing), `signoff`, `test` and `clean`.
 
 `make tables` simulates the kit's transistors, mismatch pairs, MiM capacitor and res_high_po resistor over
 the configuration's sizing grid and writes the device tables under build/tables/ (71 ngspice runs). In the CI
@@ -30,10 +30,11 @@ run of commit 7f05de7 the tables, the sizing and the layouts of both configurati
 cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
 
-`make size` sizes the bitcell from those tables, then the sense latch on its own trip bench in ngspice, and
-writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make accuracy` compares the
-sized cell's predictions with ngspice on its schematic at every corner of the specification.
-doc/cell-sizing.md and doc/sense-latch.md describe them.
+`make size` sizes the bitcell from those tables, then the sense latch on its own trip bench in ngspice, then
+the read column (precharge, HI's capacitor, t_se and the wordline pulse) on the column's read bench in
+ngspice, and writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make
+accuracy` compares the sized cell's predictions with ngspice on its schematic at every corner of the
+specification. doc/cell-sizing.md, doc/sense-latch.md and doc/read-column.md describe them.
 
 ## Tools
 
@@ -54,6 +55,7 @@ item is on signoff/pending, which `make check` prints.
 | `zs_cell` | 7T bitcell with its own p-tap and n-tap rows | RBL RWL WBL WBLB WWL Q QB VDD VSS |
 | `zs_array` | the configuration's rows of zs_cell, every second row mirrored so that neighbours share a tap row, with metal2 VDD and VSS straps joining every rail | RBL WBL WBLB RWL[rows-1:0] WWL[rows-1:0] VDD VSS |
 | `zs_sense` | the DZS latch: an isolated latch and three NMOS that pull OUT low on equal inputs, their foot gated by EQ | INP INN SE EQ OUT OUTB VDD VSS |
+| `zs_column` | the read path: zs_array, the RBL and HI precharge pair, an NMOS capacitor on HI, zs_sense with INP = HI, INN = RBL and EQ = SE, and the output inverter with its dummy load | VDD VSS PRE_N RWL[rows-1:0] WWL[rows-1:0] WBL WBLB SE DOUT |
 
 Each cell has a module under src/khurel/cells/ (ports, schematic, benches) and a Magic Tcl proc under
 src/khurel/layout/. doc/cell-taps.md explains how the rows share their taps. doc/design_review.rst holds the
@@ -77,6 +79,12 @@ findings of the design review with the test or run that covers each.
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV | the same run |
 | offset sigma predicted against 300 samples of the schematic | -0.5 to +17.4 percent | | 25% | runs/accuracy-offset.md |
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
+| zs_column sizes (W/L in um) | precharge 1.5/0.15, HI capacitor 5/0.5, inverter 0.42/0.15 and 0.84/0.15 | precharge 2/0.15, HI capacitor 5/1, the same inverter | | `make size` in the build of commit 35a6f6e (doc/read-column.md) |
+| read times t_se, t_rwl | 183 ps, 1183 ps (held to the precharge) | 239 ps, 864 ps | | the same build |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.398 ns at ss_hot | 0.432 ns at ss_hot | at most 3 ns | `signoff sim signoff/NAME.toml read` on the build of commit 35a6f6e |
+| read0_energy_ratio, extracted zs_column, worst tt point | 0.711 at 1.98 V, 125 C, missed | 0.593 at 1.62 V, 125 C | at most 0.6 | the same runs (doc/energy-budget.md) |
+| read access and energy ratio, worst of the 20 crossings | 0.415 ns at fs, 1.62 V, 125 C; 0.727 at ff, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 35a6f6e |
+| zs_column DRC, LVS and extraction with "rc" | pass (5.870 x 92.785 um) | pass (6.075 x 166.085 um) | clean | `signoff run --only drc,lvs,pex` of both configurations on the build of commit 35a6f6e |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -88,5 +96,7 @@ them is the work of the cell area study (`Khurel: architecture`, section 9, step
 because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). The fault
 sa_no_equal_pulldown is caught by read0_equal_inputs. col32's extracted latch misses read1_swing_needed,
 because the sizer predicts on the schematic and the layout's wiring adds about 15 mV of bias
-(doc/sense-latch.md). Everything else of the specification is not built yet and stands on signoff/pending
-with its reason.
+(doc/sense-latch.md). The read column meets read_access in both configurations and read0_energy_ratio in
+col32. col16 misses read0_energy_ratio (0.711 against 0.6) after three recorded attempts, because a read 0
+pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). Everything else
+of the specification is not built yet and stands on signoff/pending with its reason.

@@ -113,3 +113,67 @@ latch regenerates slowest at its metastable point when both NMOS and PMOS are sl
 supply. A read swing of 150 mV lies far past that point, but the read bench must show that the latch still
 resolves a read in time at these points, as `Design review of the plan`, L2 asks. Until it exists this is
 listed under khurel:review:L2 in signoff/pending.
+
+## read bench
+
+The read bench reads a 0 and a 1 from the far and the near row of the extracted zs_column
+(doc/read-column.md). Its rows judge access at ss_hot and ss_cold and the energy ratio at tt only, so the
+column is run here at the twenty crossings. Each process is reached from its own named corner with `--at`:
+
+```sh
+for corner in tt ss_hot ff_hot sf_cold fs_hot; do
+    signoff sim signoff/col16.toml read --corner $corner --at vdd=1.62,1.98 --at temp=-40,125
+done
+signoff sim signoff/col16.toml read
+```
+
+### Run of 2026-12-24: the first read column
+
+The crossing of passives against transistors is not run, because zs_column contains no resistor or
+capacitor device of the PDK. HI's capacitor is an NMOS, and the extraction gives the wire as plain resistors
+and capacitors, which the res and cap corners do not move.
+
+The crossings and the rows' own points were run on the build of commit 35a6f6e, after `make NAME=col16
+build`. ngspice ran on one thread a run. Every run exited with status 0, and every read of every run was
+right, so each printed all its figures.
+
+Access at the crossings (ns, limit at most 3 ns at ss_hot and ss_cold):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.347 | 0.381 | 0.295 | 0.328 |
+| ss (ss_hot) | 0.366 | 0.398 | 0.308 | 0.343 |
+| ff (ff_hot) | 0.331 | 0.362 | 0.283 | 0.315 |
+| sf (sf_cold) | 0.327 | 0.356 | 0.287 | 0.313 |
+| fs (fs_hot) | 0.373 | **0.415** | 0.306 | 0.349 |
+
+Energy ratio at the crossings (limit at most 0.6 at tt):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.633 | 0.674 | 0.660 | 0.711 |
+| ss (ss_hot) | 0.636 | 0.657 | 0.646 | 0.692 |
+| ff (ff_hot) | 0.642 | 0.698 | 0.671 | **0.727** |
+| sf (sf_cold) | 0.646 | 0.663 | 0.655 | 0.698 |
+| fs (fs_hot) | 0.629 | 0.692 | 0.662 | 0.725 |
+
+Read-0 and read-1 energy at the crossings (fJ):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 100.9, 159.5 | 114.0, 169.2 | 160.9, 243.9 | 183.5, 258.1 |
+| ss (ss_hot) | 99.4, 156.2 | 109.4, 166.5 | 158.7, 245.7 | 177.8, 257.1 |
+| ff (ff_hot) | 102.3, 159.3 | 118.9, 170.5 | 162.6, 242.3 | 189.4, 260.7 |
+| sf (sf_cold) | 98.0, 151.8 | 109.6, 165.4 | 156.7, 239.0 | 176.9, 253.3 |
+| fs (fs_hot) | 103.2, 163.9 | 119.3, 172.5 | 164.7, 248.6 | **191.3**, **263.9** |
+
+HI - RBL at SE on a read 0 lay between -7.3 mV (fs, 1.98 V, -40 C) and -34.6 mV (sf, 1.62 V, -40 C), so
+RBL stood above HI at every crossing and pushed the latch towards 0. The least swing at the latch node at
+SE on a read 1 was 173 mV (fs, 1.62 V, 125 C), over the 153.7 mV that the sizer holds at ss, 1.62 V, 125 C,
+and 361 mV at sf, 1.62 V, -40 C, where the trip bench gave no figure (design review L2).
+
+The slowest access is 0.415 ns at fs, 1.62 V, 125 C, 0.017 ns over the slowest named corner (ss_hot,
+0.398 ns) and far inside 3 ns. The ratio, which binds at tt only, misses 0.6 at every crossing. Its worst,
+0.727 at ff, 1.98 V, 125 C, lies 0.016 over the worst tt point. That miss is the one of read0_energy_ratio
+on signoff/pending (doc/energy-budget.md), so no row is added to the project's configuration. No crossing
+read wrong.

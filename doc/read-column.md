@@ -1,0 +1,134 @@
+# Read column
+
+zs_column is the column's read path: the array of zs_cell, the RBL and HI precharge pair, a MOS capacitor
+on HI, the DZS latch zs_sense and the output inverter. A cell holding 1 discharges RBL through its read stack
+while its RWL is high, and a cell holding 0 leaves RBL at the precharge level. HI is a second precharged node
+that no cell touches. The latch compares HI (INP) with RBL (INN) and resolves equal inputs as 0, so a read 0
+needs no bitline swing at all.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | inout | supply |
+| PRE_N | in | precharge of RBL and HI while low |
+| RWL[rows-1:0] | in | read wordlines |
+| WWL[rows-1:0] | in | write wordlines |
+| WBL, WBLB | inout | write bitlines (driven from outside until the write driver is drawn) |
+| SE | in | sense enable, also the latch's EQ |
+| DOUT | out | read data, OUTB inverted |
+
+## Devices
+
+| device | type | connection | size |
+|---|---|---|---|
+| MPR | PMOS | RBL precharge, gate PRE_N | pre_w_um / pre_l_um |
+| MPH | PMOS | HI precharge, gate PRE_N | as MPR |
+| MCH | NMOS capacitor | gate HI, source, drain and body VSS | hi_w_um / hi_l_um |
+| MPO, MNO | inverter | SA_OUTB to DOUT | inv_p and inv_n |
+| MPD, MND | dummy gate load | on SA_OUT | as MPO and MNO |
+
+The latch's connections are INP = HI, INN = RBL, EQ = SE, OUT = SA_OUT and OUTB = SA_OUTB. You find the
+sizes of each configuration in designs/NAME/sizing.json under `column`.
+
+## Layout
+
+The periphery is placed above the array and the latch is placed upside down on top of it, so that INN sits
+over RBL. HI and RBL run in metal2 from the precharge drains to the latch inputs on mirrored paths. MCH lies
+under HI. PRE_N is contacted at the centre of the precharge gate bar and runs in metal1 to the left edge, and
+also runs on past RBL and SA_OUTB as far as it runs past HI and SA_OUT. A PRE_N wire that passes one input
+only lifts that input further at the end of the precharge (design review H3). RBL, HI, SA_OUT and SA_OUTB
+are labelled as inner nets for the benches.
+
+## Read cycle
+
+A read cycle starts when PRE_N rises. The read row's RWL rises t_gap later, SE rises t_se after RWL, and the
+latch has t_sense to resolve. RWL falls t_rwl after it rose. PRE_N and SE then fall together, and the
+precharge lasts t_pre. Every time is in the sizing record:
+
+| time (ns) | col16 | col32 |
+|---|---|---|
+| t_pre | 1.0 | 1.0 |
+| t_gap | 0.1 | 0.1 |
+| t_se | 0.183 | 0.239 |
+| t_rwl | 1.183 | 0.864 |
+| t_sense | 1.0 | 1.0 |
+| cycle | 2.283 | 2.339 |
+
+The wordline of col16 stays high until the precharge, because no shorter pulse meets the energy target. While
+SE is low the latch's pass devices join SA_OUT to HI and SA_OUTB to RBL, so the output nodes follow the
+inputs before SE.
+
+## Sizing
+
+`khurel size` sizes the column after the cell and the latch, on ngspice runs of the schematic netlists:
+
+- The precharge width starts at the narrowest of the grid that restores RBL from 0 V to within 2 mV of the
+  supply in t_pre at ss, 1.62 V, 125 C, by integrating the PMOS current of the device tables. It is then
+  widened until the read bench at that point leaves RBL and HI within 2 mV of the supply after every read.
+  The tables leave out OUTB and the latch's inner nodes, which refill through the pass device behind RBL,
+  and a precharge that leaves RBL short makes the next read 0 look like a read 1 (design review H4).
+- C_RBL and C_HI come from an AC run of the column between reads. Each netlist carries the wire capacitance
+  of every drawn net from the col16 extraction (RBL at 0.1945 fF/um, and HI, SA_OUT, SA_OUTB, SE and PRE_N
+  as fixed values), because the extracted wire adds 0.08 to 0.10 to the energy ratio (design review E2).
+- HI's capacitor is the least of the grid that makes HI no lighter than RBL at tt and at ss, 1.62 V, 125 C.
+  A lighter HI takes a larger kick than RBL from the PRE_N and SE edges, and that kick reads as a read 1.
+- The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is
+  its bias on the trip bench there, plus 3 sigma of its offset times 1.22 and sense_margin_mv. t_se starts
+  at C_RBL x swing / I_cell. It is then lengthened until the latch node itself carries the swing on every
+  read 1 of the read bench, because OUTB follows RBL through the pass device with a lag (design review L2).
+  A wrong read 0 is recorded and does not lengthen t_se.
+- t_rwl is the shortest pulse, at least t_se, whose read energy ratio is under 0.6 less
+  energy_ratio_margin at every tt point of the box, by bisection. If even the pulse held to the precharge
+  misses, the held pulse is kept and the record says so.
+
+## Read bench
+
+The bench `read` (designs/NAME/benches/read.spice) runs on the extracted column. You run it alone with
+`signoff sim signoff/NAME.toml read`, which prints every figure below at the rows' corners. Every control input
+comes from an inverter on a second supply VDRV, and VDRV's charge into PRE_N, SE and the read rows' RWL is
+metered apart from VDD. The cells are written through WBL and WBLB, and every row takes the background at
+the operating point with all write wordlines on. The far row (row 0) and the near row (the last row) are
+each written opposite to the background. The other row is then read, and the row is read twice and written
+back. The second read of the row is measured, and it follows a read of the same kind. The first follows a
+read of the other value. The background is 1 for the reads of 0 and 0 for the reads of 1, so the other rows
+leak against the read. Every read, measured or not, must be right.
+
+khurel.measure.read prints:
+
+| figure | meaning |
+|---|---|
+| access_ns | RWL at half swing to the half-swing fall of the node that falls (SA_OUT on a read 0, SA_OUTB on a read 1), the slowest of all reads |
+| read0_fj, read1_fj | VDD's energy plus VDRV's charge into PRE_N, SE and RWL, over one whole cycle including the precharge that follows, the worst read of each kind |
+| energy_ratio | read0_fj / read1_fj |
+| energy_ratio_column | the same on VDD alone |
+| energy_ratio_with_drivers | the same with VDRV's whole charge |
+| swing_at_se_mv | SA_OUT - SA_OUTB as SE leaves ground, the least of the reads of 1 |
+| hi_minus_rbl_at_se_mv | HI - RBL at the same instant on a read 0 |
+| rbl_drop_mv | RBL's drop on a read 1 |
+| restore_mv | the most that the precharge leaves RBL or HI short of the supply at the end of any read's cycle |
+| reads_checked | the reads that are checked for their data but not measured |
+
+A read is wrong, and the run is void, when the falling node never falls through half swing, when either
+node stands on the wrong side of half swing at the end of the sense time, or when DOUT is wrong then. As
+the tail turns on, both nodes fall together, and on a read 0 at low supply and cold the holding node can
+dip through half swing before it rises back. Such a read is slower, not wrong, and its access runs until
+the holding node is back above half swing (design review R13).
+
+## Results
+
+The read rows were run with `signoff sim signoff/NAME.toml read` on the build of commit 35a6f6e. The same
+build's twenty crossings of col16 are in runs/crossings-col16.md.
+
+| figure | col16 | col32 | limit |
+|---|---|---|---|
+| access, ss_hot | 0.398 ns | 0.432 ns | at most 3 ns |
+| access, ss_cold | 0.367 ns | 0.397 ns | at most 3 ns |
+| energy ratio, worst tt point | 0.711 at 1.98 V, 125 C | 0.593 at 1.62 V, 125 C | at most 0.6 |
+| HI - RBL at SE on a read 0, ss_hot | -22.3 mV | -14.4 mV | |
+| swing at SE on a read 1, ss_hot | 186.5 mV | 120.6 mV | |
+
+col16 misses the energy ratio. doc/energy-budget.md has the split and the attempts. In col32, the latch node
+carries 120.6 mV at SE at ss_hot on the extracted column, less than the 135.7 mV that the sizer held at
+that point on the schematic (163.8 mV there). Every read is right, but a latch sample 3 sigma off its
+mean could misread at that point, so the shortfall is listed in signoff/pending.

@@ -210,7 +210,7 @@ finding, no test".
      - trip bench on released inputs loaded by the column's RBL capacitance (``signoff run``); read bench
        reading a 0 at tt and ss_hot, HI - RBL at SE in doc/energy-budget.md
      - run: HI's capacitor is sized not lighter than RBL (H3), and the extracted column reads every 0 at
-       the seven corners and the twenty crossings of col16 with HI - RBL at SE between -9 and -35 mV
+       the seven corners and the twenty crossings of col16, with HI - RBL at SE between -2.3 and -8.7 mV
    * - H2
      - The latch needed 350 to 413 mV of swing in the column at 125 C against a static trip of 93 mV. The
        node between N2 (gate on VDD) and N3 floated above VDD before SE (1.67 V at tt 1.62 V 125 C), so a
@@ -274,7 +274,7 @@ finding, no test".
        the precharge (0.62 to 0.71 cut at SE). If no latch meets both rows at 16 rows, read0_energy_ratio
        stays unmet with its best figure after three recorded attempts.
      - trip rows, read bench and doc/energy-budget.md in both configurations
-     - run: col32 meets the ratio on the extracted column and col16 misses it (0.711 at tt, 1.98 V,
+     - run: col32 meets the ratio on the extracted column and col16 misses it (0.722 at tt, 1.98 V,
        125 C) after three recorded attempts (doc/energy-budget.md); the latch search takes the first latch
        that meets the window without proving it the least in energy
    * - L2
@@ -317,12 +317,13 @@ finding, no test".
      - run
    * - E2
      - The sizer's read bench carried wire on RBL and HI only. The extracted column's wire on SA_OUT,
-       SA_OUTB, SE and PRE_N (11.7 fF in col16) adds to both reads alike and put the extracted ratio 0.08 to
-       0.10 over the sizer's, so col32's wordline pulse, sized to 0.566 on the schematic, gave 0.65 on the
-       extraction.
+       SA_OUTB, SE and PRE_N (11.7 fF in col16) adds to both reads alike and put the extracted col16 ratio
+       0.08 to 0.10 over the sizer's at every tt point (0.713 against 0.622 at 1.98 V, 125 C). A wordline
+       pulse sized to the target on the schematic could then miss the row on the extraction.
      - high
      - The sizer's netlists carry the wire of every drawn net of the column from the col16 extraction. Its
-       prediction then lies 0.02 to 0.03 under the extracted ratio (doc/energy-budget.md).
+       prediction then lies 0.026 to 0.034 under the extracted ratio, and it aims 0.04 under the limit
+       (doc/energy-budget.md).
      - read bench on the extracted column beside the sizer's figure at each tt point
      - run
    * - R13

@@ -5,7 +5,6 @@ from __future__ import annotations
 import hashlib
 import json
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Mapping, Sequence
@@ -16,7 +15,7 @@ from .measure import read, trip
 from .predict import column as predict
 from .predict import sense
 from .predict.cell import Condition
-from .sizing import SizingError
+from .sizing import SizingError, reuse
 
 # Raise the wordline this long after the precharge ends, so that the precharge device is off before a cell
 # conducts (ns)
@@ -197,19 +196,8 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
     A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
     planted fault that leaves the column's inputs alone does not repeat it.
     """
-    key = search_key(cfg, tables, cell, latch, bounds)
-    saved = Path(folder) / "search.json"
-    try:
-        found = json.loads(saved.read_text())
-        if found.get("key") == key:
-            print(f"size: column sizing read back from {saved}, whose inputs are unchanged", file=sys.stderr)
-            return found["record"]
-    except (OSError, ValueError, AttributeError, KeyError):
-        pass
-    record = _size(cfg, tables, cell, latch, bounds, folder)
-    saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(json.dumps({"key": key, "record": record}, indent=1) + "\n")
-    return record
+    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds), "column sizing",
+                 lambda: _size(cfg, tables, cell, latch, bounds, folder))
 
 
 def _size(cfg, tables, cell, latch, bounds, folder):

@@ -19,7 +19,7 @@ from .cells import zs_sense
 from .measure import trip
 from .predict import cell as predict
 from .predict import sense
-from .sizing import Result, SizingError
+from .sizing import Result, SizingError, reuse
 from .tables import Tables
 
 # Stop a latch search that has not met its window after this many steps
@@ -266,15 +266,12 @@ def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, fold
     bench = {"c_in_ff": cfg.sizing["rbl_cap_ff"], "i_cell_ua": round(max(currents.values()) * 1e6, 3)}
 
     # Reuse a search of the same inputs
-    key = search_key(cfg, tables, bench, window)
-    saved = Path(folder) / "search.json"
-    try:
-        found = json.loads(saved.read_text())
-        if found.get("key") == key:
-            print(f"size: latch search read back from {saved}, whose inputs are unchanged", file=sys.stderr)
-            return found["record"]
-    except (OSError, ValueError, AttributeError, KeyError):
-        pass
+    return reuse(Path(folder) / "search.json", search_key(cfg, tables, bench, window), "latch search",
+                 lambda: _search(cfg, tables, window, bench, where, low, folder))
+
+
+def _search(cfg, tables: Tables, window: Window, bench, where, low, folder: Path) -> dict[str, Any]:
+    """Run the latch search and return the latch's record entry."""
     runs = itertools.count()
 
     def biases(sets):
@@ -286,7 +283,7 @@ def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, fold
         return sense.spread(cfg, tables, sizes, bench, where, folder / f"spread{next(runs):02d}")
 
     sizes, result, history = search(least_sense(cfg.grid, tables, window), cfg.grid, window, biases, spreads)
-    record = {
+    return {
         "sizes": sizes,
         "bench": bench,
         "window": {"low_mv": window.low_mv, "high_mv": window.high_mv, "sigmas": window.sigmas,
@@ -296,6 +293,3 @@ def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, fold
         "decision_energy_fj": sense.decision_energy_fj(tables, sizes, low),
         "steps": history,
     }
-    saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(json.dumps({"key": key, "record": record}, indent=1) + "\n")
-    return record

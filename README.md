@@ -79,12 +79,12 @@ findings of the design review with the test or run that covers each.
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV | the same run |
 | offset sigma predicted against 300 samples of the schematic | -0.5 to +17.4 percent | | 25% | runs/accuracy-offset.md |
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
-| zs_column sizes (W/L in um) | precharge 1.5/0.15, HI capacitor 5/0.5, inverter 0.42/0.15 and 0.84/0.15 | precharge 2/0.15, HI capacitor 5/1, the same inverter | | `make size` in the build of commit 35a6f6e (doc/read-column.md) |
-| read times t_se, t_rwl | 183 ps, 1183 ps (held to the precharge) | 239 ps, 864 ps | | the same build |
-| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.398 ns at ss_hot | 0.432 ns at ss_hot | at most 3 ns | `signoff sim signoff/NAME.toml read` on the build of commit 35a6f6e |
-| read0_energy_ratio, extracted zs_column, worst tt point | 0.711 at 1.98 V, 125 C, missed | 0.593 at 1.62 V, 125 C | at most 0.6 | the same runs (doc/energy-budget.md) |
-| read access and energy ratio, worst of the 20 crossings | 0.415 ns at fs, 1.62 V, 125 C; 0.727 at ff, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 35a6f6e |
-| zs_column DRC, LVS and extraction with "rc" | pass (5.870 x 92.785 um) | pass (6.075 x 166.085 um) | clean | `signoff run --only drc,lvs,pex` of both configurations on the build of commit 35a6f6e |
+| zs_column sizes (W/L in um) | precharge 1.5/0.15, HI capacitor 5/0.5, inverter 0.42/0.15 and 0.84/0.15 | precharge 2/0.15, HI capacitor 5/1, the same inverter | | `make size` in the build of commit 25dcd9b (doc/read-column.md) |
+| read times t_pre, t_se, t_rwl | 1.5 ns, 282 ps, 1282 ps (held to the precharge) | 1.5 ns, 324 ps, 949 ps | | the same build |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.525 ns at ss_hot | 0.532 ns at ss_hot | at most 3 ns | `signoff sim signoff/NAME.toml read` on the build of commit 25dcd9b |
+| read0_energy_ratio, extracted zs_column, worst tt point | 0.722 at 1.98 V, 125 C, missed | 0.588 at 1.62 V, 125 C | at most 0.6 | the same runs (doc/energy-budget.md) |
+| read access and energy ratio, worst of the 20 crossings | 0.534 ns at fs, 1.62 V, 125 C; 0.736 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 25dcd9b |
+| zs_column DRC, LVS and extraction with "rc" | pass (5.870 x 92.785 um) | pass (6.075 x 166.085 um) | clean | `signoff run` in the CI run of commit 25dcd9b (runs/ci-time.md) |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -97,6 +97,6 @@ because the sized cell already has its pull-downs at N5's width (doc/cell-sizing
 sa_no_equal_pulldown is caught by read0_equal_inputs. col32's extracted latch misses read1_swing_needed,
 because the sizer predicts on the schematic and the layout's wiring adds about 15 mV of bias
 (doc/sense-latch.md). The read column meets read_access in both configurations and read0_energy_ratio in
-col32. col16 misses read0_energy_ratio (0.711 against 0.6) after three recorded attempts, because a read 0
+col32. col16 misses read0_energy_ratio (0.722 against 0.6) after three recorded attempts, because a read 0
 pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). Everything else
 of the specification is not built yet and stands on signoff/pending with its reason.

@@ -48,12 +48,12 @@ precharge lasts t_pre. Every time is in the sizing record:
 
 | time (ns) | col16 | col32 |
 |---|---|---|
-| t_pre | 1.0 | 1.0 |
+| t_pre | 1.5 | 1.5 |
 | t_gap | 0.1 | 0.1 |
-| t_se | 0.183 | 0.239 |
-| t_rwl | 1.183 | 0.864 |
+| t_se | 0.282 | 0.324 |
+| t_rwl | 1.282 | 0.949 |
 | t_sense | 1.0 | 1.0 |
-| cycle | 2.283 | 2.339 |
+| cycle | 2.882 | 2.924 |
 
 The wordline of col16 stays high until the precharge, because no shorter pulse meets the energy target. While
 SE is low the latch's pass devices join SA_OUT to HI and SA_OUTB to RBL, so the output nodes follow the
@@ -117,18 +117,20 @@ the holding node is back above half swing (design review R13).
 
 ## Results
 
-The read rows were run with `signoff sim signoff/NAME.toml read` on the build of commit 35a6f6e. The same
+The read rows were run with `signoff sim signoff/NAME.toml read` on the build of commit 25dcd9b. The same
 build's twenty crossings of col16 are in runs/crossings-col16.md.
 
 | figure | col16 | col32 | limit |
 |---|---|---|---|
-| access, ss_hot | 0.398 ns | 0.432 ns | at most 3 ns |
-| access, ss_cold | 0.367 ns | 0.397 ns | at most 3 ns |
-| energy ratio, worst tt point | 0.711 at 1.98 V, 125 C | 0.593 at 1.62 V, 125 C | at most 0.6 |
-| HI - RBL at SE on a read 0, ss_hot | -22.3 mV | -14.4 mV | |
-| swing at SE on a read 1, ss_hot | 186.5 mV | 120.6 mV | |
+| access, ss_hot | 0.525 ns | 0.532 ns | at most 3 ns |
+| access, ss_cold | 0.510 ns | 0.506 ns | at most 3 ns |
+| energy ratio, worst tt point | 0.722 at 1.98 V, 125 C | 0.588 at 1.62 V, 125 C | at most 0.6 |
+| swing at SE on a read 1, ss_hot | 266.3 mV | 202.4 mV | |
+| HI - RBL at SE on a read 0, ss_hot | -3.7 mV | -0.2 mV | |
+| restore_mv, ss_hot and ss_cold | 1.52 and 4.38 mV | 1.53 and 5.04 mV | |
 
-col16 misses the energy ratio. doc/energy-budget.md has the split and the attempts. In col32, the latch node
-carries 120.6 mV at SE at ss_hot on the extracted column, less than the 135.7 mV that the sizer held at
-that point on the schematic (163.8 mV there). Every read is right, but a latch sample 3 sigma off its
-mean could misread at that point, so the shortfall is listed in signoff/pending.
+Every read of every run was right, the four checked reads of each file included. col16 misses the energy
+ratio, and doc/energy-budget.md has the split and the attempts. The sizer holds the precharge's restore to
+2 mV at ss, 1.62 V, 125 C, which both columns meet. At ss, 1.62 V, -40 C the PMOS is weaker, and the restore
+leaves 4.4 mV (col16) and 5.0 mV (col32). That is listed in signoff/pending, because the sizer does not
+hold it there.

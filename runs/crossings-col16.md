@@ -111,8 +111,8 @@ ss and sf, 1.62 V, -40 C the run gave no figure. There, at the step of the searc
 OUTB still sat within 0.02 V of each other near 0.65 V, 3 ns after SE, and the measure fails such a run. The
 latch regenerates slowest at its metastable point when both NMOS and PMOS are slow and cold at the lowest
 supply. A read swing of 150 mV lies far past that point, but the read bench must show that the latch still
-resolves a read in time at these points, as `Design review of the plan`, L2 asks. Until it exists this is
-listed under khurel:review:L2 in signoff/pending.
+resolves a read in time at these points, as `Design review of the plan`, L2 asks. The read bench below
+shows it.
 
 ## read bench
 
@@ -127,53 +127,69 @@ done
 signoff sim signoff/col16.toml read
 ```
 
-### Run of 2026-12-24: the first read column
+### Run of 2026-12-24: the read column with checked reads
 
 The crossing of passives against transistors is not run, because zs_column contains no resistor or
 capacitor device of the PDK. HI's capacitor is an NMOS, and the extraction gives the wire as plain resistors
 and capacitors, which the res and cap corners do not move.
 
-The crossings and the rows' own points were run on the build of commit 35a6f6e, after `make NAME=col16
+The crossings and the rows' own points were run on the build of commit 25dcd9b, after `make NAME=col16
 build`. ngspice ran on one thread a run. Every run exited with status 0, and every read of every run was
-right, so each printed all its figures.
+right, the four checked reads of each file included (a read 0 right after a read 1, and the reverse), so
+each run printed all its figures.
 
 Access at the crossings (ns, limit at most 3 ns at ss_hot and ss_cold):
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 0.347 | 0.381 | 0.295 | 0.328 |
-| ss (ss_hot) | 0.366 | 0.398 | 0.308 | 0.343 |
-| ff (ff_hot) | 0.331 | 0.362 | 0.283 | 0.315 |
-| sf (sf_cold) | 0.327 | 0.356 | 0.287 | 0.313 |
-| fs (fs_hot) | 0.373 | **0.415** | 0.306 | 0.349 |
+| tt (tt) | 0.464 | 0.493 | 0.396 | 0.430 |
+| ss (ss_hot) | 0.510 | 0.525 | 0.411 | 0.448 |
+| ff (ff_hot) | 0.437 | 0.468 | 0.383 | 0.415 |
+| sf (sf_cold) | 0.454 | 0.467 | 0.496 | 0.490 |
+| fs (fs_hot) | 0.490 | **0.534** | 0.407 | 0.452 |
 
 Energy ratio at the crossings (limit at most 0.6 at tt):
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 0.633 | 0.674 | 0.660 | 0.711 |
-| ss (ss_hot) | 0.636 | 0.657 | 0.646 | 0.692 |
-| ff (ff_hot) | 0.642 | 0.698 | 0.671 | **0.727** |
-| sf (sf_cold) | 0.646 | 0.663 | 0.655 | 0.698 |
-| fs (fs_hot) | 0.629 | 0.692 | 0.662 | 0.725 |
+| tt (tt) | 0.636 | 0.693 | 0.665 | 0.722 |
+| ss (ss_hot) | 0.620 | 0.675 | 0.655 | 0.711 |
+| ff (ff_hot) | 0.648 | 0.709 | 0.670 | 0.727 |
+| sf (sf_cold) | 0.634 | 0.681 | 0.662 | 0.711 |
+| fs (fs_hot) | 0.637 | 0.709 | 0.668 | **0.736** |
 
 Read-0 and read-1 energy at the crossings (fJ):
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 100.9, 159.5 | 114.0, 169.2 | 160.9, 243.9 | 183.5, 258.1 |
-| ss (ss_hot) | 99.4, 156.2 | 109.4, 166.5 | 158.7, 245.7 | 177.8, 257.1 |
-| ff (ff_hot) | 102.3, 159.3 | 118.9, 170.5 | 162.6, 242.3 | 189.4, 260.7 |
-| sf (sf_cold) | 98.0, 151.8 | 109.6, 165.4 | 156.7, 239.0 | 176.9, 253.3 |
-| fs (fs_hot) | 103.2, 163.9 | 119.3, 172.5 | 164.7, 248.6 | **191.3**, **263.9** |
+| tt (tt) | 102.3, 160.9 | 117.3, 169.2 | 162.1, 243.7 | 186.0, 257.6 |
+| ss (ss_hot) | 100.3, 161.9 | 113.6, 168.2 | 160.8, 245.5 | 182.0, 256.2 |
+| ff (ff_hot) | 103.5, 159.6 | 121.1, 170.8 | 163.3, 243.6 | 191.2, 263.2 |
+| sf (sf_cold) | 99.9, 157.6 | 113.0, 166.0 | 158.4, 239.3 | 179.8, 253.0 |
+| fs (fs_hot) | 104.5, 164.0 | 122.6, 172.8 | 165.6, 248.0 | **194.0**, **263.7** |
 
-HI - RBL at SE on a read 0 lay between -7.3 mV (fs, 1.98 V, -40 C) and -34.6 mV (sf, 1.62 V, -40 C), so
-RBL stood above HI at every crossing and pushed the latch towards 0. The least swing at the latch node at
-SE on a read 1 was 173 mV (fs, 1.62 V, 125 C), over the 153.7 mV that the sizer holds at ss, 1.62 V, 125 C,
-and 361 mV at sf, 1.62 V, -40 C, where the trip bench gave no figure (design review L2).
+What the precharge leaves RBL or HI short of the supply after a read (restore_mv, mV):
 
-The slowest access is 0.415 ns at fs, 1.62 V, 125 C, 0.017 ns over the slowest named corner (ss_hot,
-0.398 ns) and far inside 3 ns. The ratio, which binds at tt only, misses 0.6 at every crossing. Its worst,
-0.727 at ff, 1.98 V, 125 C, lies 0.016 over the worst tt point. That miss is the one of read0_energy_ratio
-on signoff/pending (doc/energy-budget.md), so no row is added to the project's configuration. No crossing
-read wrong.
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.91 | 0.54 | 0.23 | 0.37 |
+| ss (ss_hot) | **4.38** | 1.52 | 0.24 | 0.41 |
+| ff (ff_hot) | 0.22 | 0.36 | 0.19 | 0.32 |
+| sf (sf_cold) | 4.30 | 0.91 | 0.21 | 0.32 |
+| fs (fs_hot) | 0.27 | 0.46 | 0.25 | 0.41 |
+
+HI - RBL at SE on a read 0 lay between -2.3 mV (fs, 1.62 V, -40 C) and -8.7 mV (ff, 1.98 V, 125 C), so RBL
+stood above HI at every crossing. The least swing at the latch node at SE on a read 1 was 266 mV (ss,
+1.62 V, 125 C), over the 153.7 mV that the sizer holds there, and 393 mV at sf, 1.62 V, -40 C, where the
+trip bench gave no figure (design review L2).
+
+The slowest access is 0.534 ns at fs, 1.62 V, 125 C, 0.009 ns over the slowest named corner (ss_hot,
+0.525 ns) and far inside 3 ns. The ratio, which binds at tt only, misses 0.6 at every crossing. Its worst,
+0.736 at fs, 1.98 V, 125 C, lies 0.014 over the worst tt point. That miss is the one of read0_energy_ratio on
+signoff/pending (doc/energy-budget.md), so no row is added to the project's configuration. The precharge
+leaves RBL 4.4 mV short at ss and sf, 1.62 V, -40 C, over the 2 mV that the sizer holds at ss, 1.62 V,
+125 C only. The reads there are right, and the shortfall stands on signoff/pending. No crossing read wrong.
+
+The run of commit 35a6f6e, with 1 ns of precharge and no checked reads, is not repeated here. Its bench
+read each row only after a read of the same kind, and a read 0 right after a read 1 was later found to be
+read as 1 at ss_hot (design review H4).

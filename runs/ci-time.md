@@ -6,6 +6,32 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Read column'
+
+Commit 6822e4f, in a clean clone without shared/ beside it, so lock is N/A. Exit 0, both configurations
+SIGNOFF OPEN, and every open item is on signoff/pending. No other simulation ran on the machine during this
+run. The stage times below come from the time stamps that .ci/run printed and from the times at which each
+stage's first line appeared in its log, read every 10 s, so each is good to about 10 s. Peak memory was not
+measured in this run.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 0 s | 3 min |
+| pytest (760 tests) | 2 min 3 s | 5 min |
+| device tables (71 runs) and the sizing of col16 (cell, latch search, read column), schematics, benches and layouts | about 8 min 55 s | 8 min |
+| sizing of col32 (the column's 20 read-bench runs of 32 rows are most of it) | 8 min 42 s | part of the 8 min above |
+| accuracy of both configurations | about 10 s | part of the 8 min above |
+| signoff run col16 (now with zs_column's drc, lvs and pex, and the read bench: 6 runs) | 9 min 33 s | 20 min |
+| signoff run col32 (the same, with 4 read runs of 32 rows) | 13 min 43 s | 13 min |
+| whole .ci/run | 43 min 16 s | 49 min |
+
+The build stage now passes its 8 min budget twice over, and col32's sign-off its 13 min, because the read
+column adds read-bench runs to both: the sizer runs the column's read bench 20 times in col32 (precharge,
+t_se and the wordline search), and each extracted read run of col32 takes about 6 min on one core. The
+whole run stays inside 49 min with 5 min 44 s to spare, which the write-driver and March steps still have to
+share. The fault cell_pulldown_at_access_width reads the column sizing back from build/col16/column/
+search.json, as it reads the latch search back, because the column's inputs do not change under it.
+
 ## Run of 2026-12-24: issue 'Sense latch'
 
 Commit 2185547. Exit 0, both configurations SIGNOFF OPEN with lock PASS, and every open item is on

@@ -13,13 +13,13 @@ from . import NOT_FINITE, NUMBER
 FILE_LOG = "run.log"
 
 SUPPLY_TAG = "read_supply"
-
-# Read the latch inputs as SE leaves ground, as the trip bench does
-SE_START_V = 0.01
 CYCLE_TAG = "read_cycle"
 
 # A read that is checked for its data but not measured, such as a read 0 right after a read 1
 CHECK_TAG = "read_check"
+
+# Read the latch inputs as SE leaves ground, as the trip bench does
+SE_START_V = 0.01
 
 # Fields per line, with the tag
 SUPPLY_FIELDS = ("read_supply", "VDD", "VDRV")
@@ -40,7 +40,6 @@ COLUMN = {name: position for position, name in enumerate(COLUMNS)}
 
 # Printed figures and their decimals
 DIGITS = {"ns": 4, "fj": 3, "mv": 2, "ratio": 4, "checked": 0}
-
 
 
 class ReadDataError(Exception):
@@ -251,25 +250,15 @@ def integral(time, values, start, stop, positive=False):
     return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2)
 
 
-def crossing(time, values, level, start, stop, rising):
-    """Return the first time in [start, stop] at which values cross level in the given sense, or None."""
+def crossing(time, values, level, start, stop, rising, last=False):
+    """Return the first time in [start, stop] (with last, the last) at which values cross level in the given
+    sense, or None."""
     t, v = window(time, values, start, stop)
     before = v < level if rising else v > level
     found = np.nonzero(before[:-1] & ~before[1:])[0]
     if not found.size:
         return None
-    k = int(found[0])
-    return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
-
-
-def last_rise(time, values, level, start, stop):
-    """Return the last time in [start, stop] at which values rise through level, or None."""
-    t, v = window(time, values, start, stop)
-    below = v < level
-    found = np.nonzero(below[:-1] & ~below[1:])[0]
-    if not found.size:
-        return None
-    k = int(found[-1])
+    k = int(found[-1 if last else 0])
     return float(t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
 
 
@@ -311,7 +300,7 @@ def measure(table, supply, cycle, path):
     dout_v = end_v["dout"]
     if (dout_v > half_v) != (cycle.bit == 1) or dout_v == half_v:
         raise ReadDataError(f"{where}: wrong read, DOUT is {dout_v:.4g} V at T_END")
-    decided_s = max(fall_s, last_rise(time, column(holding), half_v, rwl_s, cycle.t_end_s) or fall_s)
+    decided_s = max(fall_s, crossing(time, column(holding), half_v, rwl_s, cycle.t_end_s, rising=True, last=True) or fall_s)
 
     # Integrate the energies
     def charge_fc(name, positive=False):

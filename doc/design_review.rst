@@ -5,7 +5,7 @@ Each finding below is a concrete case that breaks the plan (`Khurel: architectur
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
 and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
-H3, H4, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
+H3, H4, H5, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
 as a new user would, and W1 to W4 from the review of the fourth plan change, which added the write path and
 split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"). No
 limit of the specification was eased to close a finding.
@@ -337,6 +337,15 @@ finding, no test".
      - ``tests/test_measure_read.py::test_dip_of_the_holding_node_lengthens_access`` and the wrong-read
        cases of the same file
      - run
+   * - H5
+     - The sizer widens the precharge until RBL and HI are back within 2 mV of the supply after every read at
+       ss, 1.62 V, 125 C only. At ss, 1.62 V, -40 C the precharge PMOS is weaker, and the extracted columns
+       leave 4.38 mV (col16) and 5.04 mV (col32) short (build of 25dcd9b). Every read there was right, but a
+       larger shortfall at a lower temperature edge would move the latch's inputs apart before SE.
+     - medium
+     - The restore loop of the column sizer holds the 2 mV at both temperature edges of ss, 1.62 V.
+     - read bench at ss_cold, restore_mv within 2 mV
+     - not built yet: the restore loop runs at 125 C only
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

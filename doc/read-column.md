@@ -132,5 +132,5 @@ build's twenty crossings of col16 are in runs/crossings-col16.md.
 Every read of every run was right, the four checked reads of each file included. col16 misses the energy
 ratio, and doc/energy-budget.md has the split and the attempts. The sizer holds the precharge's restore to
 2 mV at ss, 1.62 V, 125 C, which both columns meet. At ss, 1.62 V, -40 C the PMOS is weaker, and the restore
-leaves 4.4 mV (col16) and 5.0 mV (col32). That is listed in signoff/pending, because the sizer does not
-hold it there.
+leaves 4.4 mV (col16) and 5.0 mV (col32). That is finding H5 of `Design review`, open in signoff/pending
+under khurel:review:H5, because the sizer does not hold it there.

@@ -80,6 +80,9 @@ check: $(STAMP)
 	signoff run signoff/col16.toml
 	@date -u +'---- %H:%M:%S signoff run col32'
 	signoff run signoff/col32.toml
+	@date -u +'---- %H:%M:%S half-select sigma col16 and col32'
+	$(KHUREL) lobes configs/col16.toml
+	$(KHUREL) lobes configs/col32.toml
 	@date -u +'---- %H:%M:%S done'
 	@echo "---- signoff/pending: what is unmet or not built yet ----"
 	@cat signoff/pending

@@ -100,9 +100,10 @@ def test_error_of_a_zero_measurement():
     assert accuracy.error(-1e-9, 0.0) == math.inf
 
 
-def row(corner, current, snm_error=0.0, write_error=0.0):
+def row(corner, current, snm_error=0.0, write_error=0.0, half_error=0.0, flip_error=0.0):
     return {"corner": corner, "error": {"read_snm_mv": snm_error, "read_current_ua": current,
-                                        "write_trip_v": write_error}}
+                                        "write_trip_v": write_error, "half_select_snm_mv": half_error,
+                                        "flip_ns": flip_error}}
 
 
 @pytest.mark.parametrize("current, missed", [(0.249, False), (-0.249, False), (0.251, True), (-0.251, True),
@@ -129,8 +130,8 @@ def test_misses_with_the_pending_row_are_none(current):
 
 
 def test_misses_only_report_the_snm_and_write_trip():
-    rows = [row("tt", 0.0, snm_error=40.0, write_error=-0.9), row("ss_hot", 0.1, snm_error=-5.0,
-                                                                   write_error=math.inf)]
+    rows = [row("tt", 0.0, snm_error=40.0, write_error=-0.9, half_error=0.5), row(
+        "ss_hot", 0.1, snm_error=-5.0, write_error=math.inf, flip_error=-0.6)]
     assert accuracy.misses(rows, set()) == []
     text = accuracy.report("col16", [full_row(r) for r in rows], SIZED)
     print(text)
@@ -158,6 +159,8 @@ def runs(vdd=1.8, qb_current=0.0, rbl_current=-91.5e-6, trip=0.45, q_start=None)
     return {
         "snm_q": {"v(q)": forced, "v(qb)": inverter(forced, vdd), "v(frac)": forced / vdd},
         "snm_qb": {"v(qb)": forced, "v(q)": inverter(forced, vdd), "v(frac)": forced / vdd},
+        "hsnm_q": {"v(q)": forced, "v(qb)": inverter(forced, vdd, 8.0), "v(frac)": forced / vdd},
+        "hsnm_qb": {"v(qb)": forced, "v(q)": inverter(forced, vdd, 8.0), "v(frac)": forced / vdd},
         "current": {"v(q)": np.array([vdd]), "v(qb)": np.array([qb_current]), "i(vrbl)": np.array([rbl_current])},
         "write": {"v(q)": q, "v(qb)": vdd - q, "v(wbl)": wbl},
     }
@@ -170,6 +173,9 @@ def test_measured_figures_of_a_hand_made_cell():
     expected = snm.read_snm_mv(vectors["snm_q"]["v(q)"], vectors["snm_q"]["v(qb)"], vectors["snm_qb"]["v(qb)"],
                                vectors["snm_qb"]["v(q)"])[0]
     assert figures["read_snm_mv"] == pytest.approx(expected) and 300 < expected < 900
+    half = snm.read_snm_mv(vectors["hsnm_q"]["v(q)"], vectors["hsnm_q"]["v(qb)"], vectors["hsnm_qb"]["v(qb)"],
+                           vectors["hsnm_qb"]["v(q)"])[0]
+    assert figures["half_select_snm_mv"] == pytest.approx(half) and 0 < half < expected
     assert figures["read_current_ua"] == pytest.approx(91.5)
     assert figures["write_trip_v"] == pytest.approx(0.45)
 
@@ -206,7 +212,8 @@ def test_measured_of_a_write_sweep_from_0_fails(q_start):
         accuracy.measured(TT, runs(q_start=q_start))
 
 
-@pytest.mark.parametrize("run, name", [("current", "i(vrbl)"), ("write", "v(wbl)"), ("snm_qb", "v(q)")])
+@pytest.mark.parametrize("run, name", [("current", "i(vrbl)"), ("write", "v(wbl)"), ("snm_qb", "v(q)"),
+                                       ("hsnm_q", "v(qb)")])
 def test_measured_with_a_missing_vector_fails(run, name):
     vectors = runs()
     del vectors[run][name]
@@ -223,7 +230,8 @@ def test_measured_takes_vector_names_in_any_case():
 # Report
 
 def full_row(errors):
-    predicted = {"read_snm_mv": 330.0, "read_current_ua": 100.0, "write_trip_v": 0.7}
+    predicted = {"read_snm_mv": 330.0, "read_current_ua": 100.0, "write_trip_v": 0.7, "half_select_snm_mv": 300.0,
+                 "flip_ns": 0.06}
     measured = {key: value / (1 + errors["error"][key]) if math.isfinite(errors["error"][key]) else 0.0
                 for key, value in predicted.items()}
     return {"corner": errors["corner"], "predicted": predicted, "measured": measured, "error": errors["error"]}
@@ -237,7 +245,7 @@ def test_report_holds_one_row_a_corner():
     table = [line for line in text.splitlines() if line.startswith("| ")]
     assert len(table) == 1 + len(rows)
     assert [line.split(" | ")[0] for line in table[1:]] == ["| tt", "| ss_hot", "| ff_cold"]
-    assert all(line.count("|") == 11 for line in table)
+    assert all(line.count("|") == 17 for line in table)
     assert "read current: largest error -30.0% at ss_hot, outside the 25% band" in text
     assert "ra_l_um 0.18" in text
 
@@ -257,9 +265,9 @@ def test_tt_corner_of_the_sized_cell_in_ngspice(tmp_path, monkeypatch):
     sch.write_text(zs_cell.schematic(cfg, "configs/col16.toml"))
     netlist = xschem.netlist(sch, Path("build", cfg.name, "spice"), "configs/col16.toml", cfg.pdk_dir)
 
-    # Run the four decks on two workers
+    # Run the six decks on two workers
     decks = accuracy.decks(TT, netlist, cfg.pdk_dir)
-    assert sorted(decks) == ["current", "snm_q", "snm_qb", "write"]
+    assert sorted(decks) == ["current", "hsnm_q", "hsnm_qb", "snm_q", "snm_qb", "write"]
     jobs = [ngspice.Job(tmp_path / "runs" / kind, deck) for kind, deck in decks.items()]
     print(f"running {len(jobs)} decks at {TT.name}")
     results = ngspice.run_all(jobs, count=2, keep_raw=False)
@@ -269,3 +277,50 @@ def test_tt_corner_of_the_sized_cell_in_ngspice(tmp_path, monkeypatch):
     assert 200 < figures["read_snm_mv"] < 450
     assert 50 < figures["read_current_ua"] < 200
     assert 0.3 < figures["write_trip_v"] < 1.2
+    assert 200 < figures["half_select_snm_mv"] < 450
+
+
+# Half-select lobes of the signed-off samples
+
+def sample_folders(folder, lobes, text=None):
+    for index, (one, zero) in enumerate(lobes, start=1):
+        run = folder / f"tt_temp_125_vdd_1.62_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(text if text is not None else
+                                      f"read_snm_mv = {min(one, zero):.2f}\nsnm_state1_mv = {one:.2f}\n"
+                                      f"snm_state0_mv = {zero:.2f}\n")
+
+
+def test_sample_lobes_reads_both_lobes_of_every_sample(tmp_path):
+    # Lobes that move apart by +-d around 300 mV: each lobe's sigma is that of d
+    shifts = np.linspace(-60, 60, 40)
+    sample_folders(tmp_path, [(300 + d, 300 - d) for d in shifts])
+    found = accuracy.sample_lobes(tmp_path)
+    print(f"lobe sigmas {found.std(axis=0, ddof=1)}, least-lobe sigma {found.min(axis=1).std(ddof=1):.2f}")
+    assert found.shape == (40, 2)
+    assert found.std(axis=0, ddof=1) == pytest.approx([shifts.std(ddof=1)] * 2, rel=1e-3)
+    assert found.min(axis=1).std(ddof=1) < found.std(axis=0, ddof=1)[0]
+
+
+def test_sample_lobes_with_a_sample_missing_fails(tmp_path):
+    sample_folders(tmp_path, [(300, 300)] * 39)
+    with pytest.raises(AccuracyError, match="39 sample folders, expected 40"):
+        accuracy.sample_lobes(tmp_path)
+
+
+@pytest.mark.parametrize("text, match", [
+    ("read_snm_mv = 280.0\n", "needs one finite"),
+    ("snm_state1_mv = high\nsnm_state0_mv = 300\n", "snm_state1_mv is 'high'"),
+    ("snm_state1_mv = nan\nsnm_state0_mv = 300\n", "needs one finite"),
+])
+def test_sample_lobes_of_a_garbled_log_fails(tmp_path, text, match):
+    sample_folders(tmp_path, [(300, 300)] * 40, text)
+    with pytest.raises(AccuracyError, match=match):
+        accuracy.sample_lobes(tmp_path)
+
+
+def test_sample_lobes_without_a_log_fails(tmp_path):
+    sample_folders(tmp_path, [(300, 300)] * 40)
+    (tmp_path / "tt_temp_125_vdd_1.62_sample_7" / "post.log").unlink()
+    with pytest.raises(AccuracyError, match="cannot read"):
+        accuracy.sample_lobes(tmp_path)

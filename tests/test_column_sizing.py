@@ -198,7 +198,7 @@ def test_shortest_pulse_takes_the_low_end_when_it_meets():
 # ---- the bench's schedule ----
 
 TIMING = {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.12, "t_rwl_ns": 1.12, "t_sense_ns": 1.0,
-          "t_write_ns": 2.0, "t_edge_ns": 0.02}
+          "t_wset_ns": 0.3, "t_write_ns": 0.2, "t_wrec_ns": 1.0, "t_edge_ns": 0.02}
 
 
 def test_schedule_reads_the_farthest_and_nearest_rows_after_a_settled_read():
@@ -235,10 +235,22 @@ def test_bench_echoes_the_bits_of_every_read(col16):
 
 def test_schedule_writes_the_row_against_the_background():
     signals, cycles, _, _ = zs_column.read_schedule(16, TIMING)
-    levels = [level for _, level in signals["wbl"].levels]
-    print(f"WBL levels {levels}")
-    assert levels == ["bg", "1", "nbg", "1", "bg", "1", "nbg", "1", "bg", "1"]
-    assert [level for _, level in signals["wblb"].levels][0] == "nbg"
+    data = [level for _, level in signals["d"].levels]
+    enable = [level for _, level in signals["we"].levels]
+    print(f"D levels {data}, WE levels {enable}")
+    assert data == ["bg", "nbg", "bg", "nbg", "bg"]
+    assert enable == ["1", "0", "1", "0", "1", "0", "1", "0", "1", "0"]
+
+
+def test_schedule_leaves_the_write_recovery_after_every_write():
+    signals, cycles, _, _ = zs_column.read_schedule(16, TIMING)
+    falls = [time for time, level in signals["we"].levels if level == "0"]
+    starts = [start for _, _, _, start, *_ in cycles]
+    print(f"WE falls {falls}, read starts {starts}")
+    for fall in falls:
+        following = [start for start in starts if start > fall]
+        if following:
+            assert following[0] - fall >= TIMING["t_wrec_ns"] - 1e-9
 
 
 # ---- the sizing record ----
@@ -343,11 +355,14 @@ def test_search_key_follows_its_inputs(monkeypatch):
     cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {"ss": {"read_current_ua": 50.8}}}
     latch = {"sizes": {"np_w_um": 1.5}, "bench": {"c_in_ff": 13.5}}
     bounds = {"read_access": 3.0, "read0_energy_ratio": 0.6}
-    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds)
-    assert key == column_sizing.search_key(cfg, Folder, json.loads(json.dumps(cell)), dict(latch), dict(bounds))
-    assert key != column_sizing.search_key(cfg, Folder, {**cell, "cell": {"pd_w_um": 0.55}}, latch, bounds)
-    assert key != column_sizing.search_key(cfg, Folder, cell, {**latch, "sizes": {"np_w_um": 1.0}}, bounds)
-    assert key != column_sizing.search_key(cfg, Folder, cell, latch, {**bounds, "read0_energy_ratio": 0.5})
+    driver = {"sizes": {"pd_w_um": 3.0}, "timing": {"t_wwl_ns": 0.17}}
+    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, driver)
+    assert key == column_sizing.search_key(cfg, Folder, json.loads(json.dumps(cell)), dict(latch), dict(bounds),
+                                           json.loads(json.dumps(driver)))
+    assert key != column_sizing.search_key(cfg, Folder, {**cell, "cell": {"pd_w_um": 0.55}}, latch, bounds, driver)
+    assert key != column_sizing.search_key(cfg, Folder, cell, {**latch, "sizes": {"np_w_um": 1.0}}, bounds, driver)
+    assert key != column_sizing.search_key(cfg, Folder, cell, latch, {**bounds, "read0_energy_ratio": 0.5}, driver)
+    assert key != column_sizing.search_key(cfg, Folder, cell, latch, bounds, {**driver, "timing": {"t_wwl_ns": 0.2}})
 
 
 def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
@@ -358,9 +373,9 @@ def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
         folder = FIXTURE
 
     cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {}}
-    latch, bounds = {"sizes": {}}, {"read0_energy_ratio": 0.6}
-    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds)
+    latch, bounds, driver = {"sizes": {}}, {"read0_energy_ratio": 0.6}, {"sizes": {}, "timing": {}}
+    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, driver)
     (tmp_path / "search.json").write_text(json.dumps({"key": key, "record": {"sizes": {"pre_w_um": 1.5}}}))
-    found = column_sizing.size(cfg, Folder, cell, latch, bounds, tmp_path)
+    found = column_sizing.size(cfg, Folder, cell, latch, bounds, driver, tmp_path)
     print(f"read back: {found}")
     assert found == {"sizes": {"pre_w_um": 1.5}}

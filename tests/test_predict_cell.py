@@ -141,9 +141,9 @@ def test_a_corner_missing_from_the_tables_fails(subset, tmp_path):
         predict.Cell.from_tables(Tables(tmp_path), SIZED, predict.Condition("ss", 1.8, 27))
 
 
-def test_predictions_against_ngspice_at_one_point(subset, tmp_path):
-    # One cell of the kit's devices at tt, 1.8 V, 27 C: both SNM sweeps, the read current and the write sweep
-    netlist = tmp_path / "zs_cell.spice"
+def cell_netlist(folder):
+    """One cell of the kit's devices at the sized cell's sizes, as a netlist file in folder."""
+    netlist = folder / "zs_cell.spice"
     devices = [("N1", "q qb vss vss", "pd"), ("P1", "q qb vdd vdd", "pu"), ("N2", "qb q vss vss", "pd"),
                ("P2", "qb q vdd vdd", "pu"), ("N3", "wbl wwl q vss", "wa"), ("N4", "wblb wwl qb vss", "wa"),
                ("N5", "rbl rwl qb vss", "ra")]
@@ -152,6 +152,12 @@ def test_predictions_against_ngspice_at_one_point(subset, tmp_path):
         model = "pfet" if role == "pu" else "nfet"
         lines.append(f"X{name} {nets} sky130_fd_pr__{model}_01v8 w={SIZED[role + '_w_um']} l={SIZED[role + '_l_um']}")
     netlist.write_text("\n".join(lines + [".ends"]) + "\n")
+    return netlist
+
+
+def test_predictions_against_ngspice_at_one_point(subset, tmp_path):
+    # One cell of the kit's devices at tt, 1.8 V, 27 C: both SNM sweeps, the read current and the write sweep
+    netlist = cell_netlist(tmp_path)
     corner = accuracy.Corner("tt", "tt", 1.8, 27.0)
     pdk = Path(config.load(ROOT / "configs/col16.toml").pdk_dir)
     decks = accuracy.decks(corner, netlist, pdk)
@@ -201,3 +207,55 @@ def test_sigma_of_steps_each_threshold_by_the_difference_step():
     sigma = predict.sigma_of(lambda shifts: 3.0 * sum(shifts.values()), make, {"N1": 0.02})
     assert sorted(steps) == pytest.approx([-headroom.DIFFERENCE_SIGMAS * 0.02, headroom.DIFFERENCE_SIGMAS * 0.02])
     assert sigma == pytest.approx(3.0 * 0.02)
+
+
+# ---- half select ----
+
+def symmetric_lobes(cell):
+    """Two lobes that a shift of N1 or P1 moves by as much in opposite senses, as in a half-selected cell."""
+    shift = 3.0 * cell.shifts.get("N1", 0.0) - 2.0 * cell.shifts.get("P1", 0.0)
+    return 200.0 + 1e3 * shift, 200.0 - 1e3 * shift
+
+
+def test_least_lobe_difference_cancels_where_each_lobe_keeps_its_sigma():
+    sigmas = {"N1": 0.01, "P1": 0.02}
+
+    def make(shifts):
+        return predict.Cell({}, 1.8, shifts)
+
+    least = predict.sigma_of(lambda cell: min(symmetric_lobes(cell)), make, sigmas)
+    lobes = predict.lobe_sigmas(symmetric_lobes, make, sigmas)
+    single = 1e3 * math.hypot(3.0 * 0.01, 2.0 * 0.02)
+    print(f"least-lobe difference {least:.3f} mV, lobe sigmas {lobes}, single lobe by hand {single:.3f} mV")
+    assert least == pytest.approx(0.0, abs=1e-9)
+    assert lobes == pytest.approx([single, single])
+
+
+@pytest.mark.parametrize("nominal, sigmas", [((300.0, 280.0), (40.0, 10.0)), ((280.0, 300.0), (10.0, 40.0))])
+def test_the_lesser_lobe_less_its_sigmas_is_held_in_either_order(nominal, sigmas):
+    # 300 - 3 x 40 = 180 against 280 - 3 x 10 = 250: the larger lobe holds the lesser margin
+    found = predict.least_lobe_low(nominal, sigmas, 3.0)
+    print(f"lobes {nominal}, sigmas {sigmas}: held {found} mV")
+    assert found == pytest.approx(180.0)
+
+
+def test_lobes_without_sigmas_fail():
+    with pytest.raises(predict.PredictError, match="2 lobes against 1 sigmas"):
+        predict.least_lobe_low((300.0, 280.0), (40.0,), 3.0)
+
+
+def test_half_select_against_ngspice_at_one_point(subset, tmp_path):
+    # The half-selected cell at tt, 1.62 V, 27 C: both sweeps with WWL on and RWL off
+    netlist = cell_netlist(tmp_path)
+    corner = accuracy.Corner("tt", "tt", 1.62, 27.0)
+    pdk = Path(config.load(ROOT / "configs/col16.toml").pdk_dir)
+    decks = {kind: deck for kind, deck in accuracy.decks(corner, netlist, pdk).items() if kind.startswith("hsnm")}
+    print("running both half-select sweeps at tt 1.62 V 27 C")
+    runs = dict(zip(decks, ngspice.run_all([ngspice.Job(tmp_path / kind, deck) for kind, deck in decks.items()], 2,
+                                           keep_raw=False)))
+    measured = accuracy.snm.read_snm_mv(runs["hsnm_q"]["v(q)"], runs["hsnm_q"]["v(qb)"], runs["hsnm_qb"]["v(qb)"],
+                                        runs["hsnm_qb"]["v(q)"])
+    lobes = predict.half_select_lobes_mv(predict.Cell.from_tables(subset, SIZED, predict.Condition("tt", 1.62, 27)))
+    print(f"half-select lobes predicted {lobes}, ngspice {measured[1:]}")
+    assert min(lobes) == pytest.approx(measured[0], rel=0.10)
+    assert lobes[0] == pytest.approx(measured[1], rel=0.10) and lobes[1] == pytest.approx(measured[2], rel=0.10)

@@ -11,7 +11,7 @@ import pytest
 
 import khurel
 from khurel import config, designs, layout, schematic, xschem
-from khurel.cells import zs_array, zs_cell, zs_sense
+from khurel.cells import zs_array, zs_cell, zs_sense, zs_wdrv
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN_PORTS = "RBL RWL WBL WBLB WWL Q QB VDD VSS".split()
@@ -50,14 +50,20 @@ SENSE = {"sizes": {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_
 COLUMN = {"sizes": {"pre_w_um": 1.5, "pre_l_um": 0.15, "hi_w_um": 5.0, "hi_l_um": 0.5, "inv_n_w_um": 0.42,
                     "inv_n_l_um": 0.15, "inv_p_w_um": 0.84, "inv_p_l_um": 0.15},
           "timing": {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.215, "t_rwl_ns": 1.215, "t_sense_ns": 1.0,
-                     "t_write_ns": 2.0, "t_edge_ns": 0.02}}
+                     "t_wset_ns": 0.3, "t_write_ns": 0.2, "t_wrec_ns": 1.0, "t_edge_ns": 0.02}}
 
 
-def write_record(cfg, sizes, sense=SENSE, column=COLUMN):
+# Sizes and write times of a write driver, in um and ns
+WDRV = {"sizes": {"pd_w_um": 3.0, "pd_l_um": 0.15, "pu_w_um": 0.84, "pu_l_um": 0.15, "inv_n_w_um": 0.42,
+                  "inv_n_l_um": 0.15, "inv_p_w_um": 0.84, "inv_p_l_um": 0.15},
+        "timing": {"t_wset_ns": 0.3, "t_wwl_ns": 0.2, "t_wrec_ns": 1.0}}
+
+
+def write_record(cfg, sizes, sense=SENSE, column=COLUMN, wdrv=WDRV):
     """Write a sizing record for cfg under the working directory."""
     path = zs_cell.record_path(cfg)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": sizes, "sense": sense, "column": column}))
+    path.write_text(json.dumps({"cell": sizes, "sense": sense, "column": column, "wdrv": wdrv}))
     return path
 
 
@@ -344,3 +350,58 @@ def test_a_stage_with_a_bad_configuration_writes_nothing(stage, tmp_path, monkey
     monkeypatch.chdir(tmp_path)
     assert main([stage, "configs/col16.toml"]) == 1
     assert sorted(path.name for path in tmp_path.iterdir()) == ["configs"]
+
+
+def test_zs_wdrv_netlist_is_one_subckt_with_its_ten_devices(col16, tmp_path, monkeypatch):
+    text = netlists(col16, tmp_path, monkeypatch)["zs_wdrv"]
+    assert subckt_heads(text) == [("zs_wdrv", "D WE WBL WBLB VDD VSS".split())]
+    devices = re.findall(r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) W=(\S+)", text)
+    print(f"zs_wdrv devices: {[device[0] for device in devices]}")
+    expected = {name: ({drain, source}, gate, bulk, model) for name, model, drain, gate, source, bulk, _, _ in
+                zs_wdrv.DEVICES}
+    assert {name: ({drain, source}, gate, bulk, model) for name, drain, gate, source, bulk, model, _, _ in
+            devices} == expected
+    for name, *_, length, width in devices:
+        width_key, length_key = next(device[6:] for device in zs_wdrv.DEVICES if device[0] == name)
+        assert (float(width), float(length)) == (WDRV["sizes"][width_key], WDRV["sizes"][length_key])
+
+
+def test_zs_column_takes_d_and_we_and_keeps_the_write_bitlines_inside(col16, tmp_path, monkeypatch):
+    text = netlists(col16, tmp_path, monkeypatch)["zs_column"]
+    ports = subckt_heads(text)[0][1]
+    print(f"zs_column ports: {ports}")
+    assert "D" in ports and "WE" in ports and "WBL" not in ports and "WBLB" not in ports
+    assert re.search(r"(?m)^xwdrv D WE WBL WBLB VDD VSS zs_wdrv$", text)
+
+
+@pytest.mark.parametrize("d, we, wbl, wblb", [(0, 1, 0, 1), (1, 1, 1, 0), (0, 0, 1, 1), (1, 0, 1, 1)])
+def test_zs_wdrv_pulls_one_write_bitline_only_while_enabled(d, we, wbl, wblb):
+    # Treat each device as a switch: an NMOS conducts with its gate high, a PMOS with its gate low
+    levels = {"D": d, "WE": we, "VDD": 1, "VSS": 0}
+    levels["DN"] = 1 - d
+
+    def on(model, gate):
+        return levels[gate] == (1 if model.startswith("nfet") else 0)
+
+    def reaches(node, rail, seen=()):
+        for _, model, drain, gate, source, *_ in zs_wdrv.DEVICES:
+            if not on(model, gate) or node not in (drain, source):
+                continue
+            other = source if node == drain else drain
+            if other == rail or (other not in seen and other not in levels and reaches(other, rail, seen + (node,))):
+                return True
+        return False
+
+    found = {net: (1 if reaches(net, "VDD") else 0) for net in ("WBL", "WBLB")}
+    assert not any(reaches(net, "VDD") and reaches(net, "VSS") for net in ("WBL", "WBLB"))
+    print(f"D {d}, WE {we}: {found}")
+    assert found == {"WBL": wbl, "WBLB": wblb}
+
+
+def test_hsnm_deck_raises_the_write_wordline_with_the_read_wordline_off(col16):
+    deck = zs_cell.hsnm_deck(col16, "configs/col16.toml")
+    assert deck.startswith("* hsnm: half-select static noise margin of zs_cell")
+    assert re.search(r"(?m)^vrwl rwl 0 0$", deck) and re.search(r"(?m)^vwwl wwl 0 \{vdd\}$", deck)
+    assert re.search(r"(?m)^vwbl wbl 0 \{vdd\}$", deck) and re.search(r"(?m)^vwblb wblb 0 \{vdd\}$", deck)
+    assert deck.replace("hsnm: half-select", "snm: read").replace("vrwl rwl 0 0", "vrwl rwl 0 {vdd}").replace(
+        "vwwl wwl 0 {vdd}", "vwwl wwl 0 0") == zs_cell.snm_deck(col16, "configs/col16.toml")

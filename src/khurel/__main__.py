@@ -19,6 +19,7 @@ STAGES = {
     "layout": _layout,
     "designs": lambda cfg, build_dir: designs.copy(cfg.name),
     "accuracy": accuracy.build,
+    "lobes": accuracy.lobes,
     "energy": energy.build,
 }
 

@@ -2,17 +2,19 @@
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Any
 
 import numpy as np
 
-from . import ngspice, stamp
+from . import ngspice, stamp, write_sizing
 from . import spec as limits_file
 from .cells import zs_cell
 from .measure import snm
 from .predict import cell as predict
+from .predict import column as predict_column
 from .tables import Tables
 
 # Band that the plan accepts between a prediction and ngspice
@@ -23,7 +25,12 @@ FIGURES = {
     "read_snm_mv": ("read SNM", "mV", None),
     "read_current_ua": ("read current", "uA", "khurel:accuracy:read_current"),
     "write_trip_v": ("write trip", "V", None),
+    "half_select_snm_mv": ("half-select SNM", "mV", None),
+    "flip_ns": ("write flip", "ns", None),
 }
+
+# Digits of each figure in the report
+DIGITS = {"write_trip_v": 3, "flip_ns": 3}
 
 # Step the forced node and WBL by 1/400 of the supply, as the snm bench does
 STEP = 0.0025
@@ -41,8 +48,8 @@ xcell rbl rwl wbl wblb wwl q qb vdd vss zs_cell
 
 SNM_BODY = """\
 vrbl rbl 0 {vdd:g}
-vrwl rwl 0 {vdd:g}
-vwwl wwl 0 0
+vrwl rwl 0 {rwl:g}
+vwwl wwl 0 {wwl:g}
 vwbl wbl 0 {vdd:g}
 vwblb wblb 0 {vdd:g}
 vsweep frac 0 0
@@ -120,14 +127,19 @@ def _vector(vectors: dict[str, np.ndarray], name: str, deck: str) -> np.ndarray:
 
 
 def decks(corner: Corner, netlist: Path, pdk_dir: Path) -> dict[str, str]:
-    """The four decks of one corner: both SNM sweeps, the read current and the write sweep."""
+    """The six decks of one corner: both sweeps of the read and of the half-select SNM, the read current and the
+    write sweep."""
     head = dict(models="\n".join(ngspice.model_lines(pdk_dir, corner.process)), netlist=netlist.resolve(),
                 temp=corner.temp, vdd=corner.vdd)
     return {
         "snm_q": HEAD.format(title=f"read SNM, Q forced, {corner.name}", **head)
-        + SNM_BODY.format(vdd=corner.vdd, forced="q", held="qb", step=STEP),
+        + SNM_BODY.format(vdd=corner.vdd, rwl=corner.vdd, wwl=0, forced="q", held="qb", step=STEP),
         "snm_qb": HEAD.format(title=f"read SNM, QB forced, {corner.name}", **head)
-        + SNM_BODY.format(vdd=corner.vdd, forced="qb", held="q", step=STEP),
+        + SNM_BODY.format(vdd=corner.vdd, rwl=corner.vdd, wwl=0, forced="qb", held="q", step=STEP),
+        "hsnm_q": HEAD.format(title=f"half-select SNM, Q forced, {corner.name}", **head)
+        + SNM_BODY.format(vdd=corner.vdd, rwl=0, wwl=corner.vdd, forced="q", held="qb", step=STEP),
+        "hsnm_qb": HEAD.format(title=f"half-select SNM, QB forced, {corner.name}", **head)
+        + SNM_BODY.format(vdd=corner.vdd, rwl=0, wwl=corner.vdd, forced="qb", held="q", step=STEP),
         "current": HEAD.format(title=f"read current of a cell holding 1, {corner.name}", **head)
         + CURRENT_BODY.format(vdd=corner.vdd),
         "write": HEAD.format(title=f"write trip of a cell holding 1, {corner.name}", **head)
@@ -142,6 +154,9 @@ def measured(corner: Corner, runs: dict[str, dict[str, np.ndarray]]) -> dict[str
     qb_forced = _vector(runs["snm_qb"], "v(qb)", "snm_qb")
     q_resp = _vector(runs["snm_qb"], "v(q)", "snm_qb")
     read_snm = snm.read_snm_mv(q_forced, qb_resp, qb_forced, q_resp)[0]
+    half_select = snm.read_snm_mv(_vector(runs["hsnm_q"], "v(q)", "hsnm_q"), _vector(runs["hsnm_q"], "v(qb)", "hsnm_q"),
+                                  _vector(runs["hsnm_qb"], "v(qb)", "hsnm_qb"),
+                                  _vector(runs["hsnm_qb"], "v(q)", "hsnm_qb"))[0]
 
     # Keep the read current only where the cell still holds 1
     qb = float(_vector(runs["current"], "v(qb)", "current")[0])
@@ -156,13 +171,34 @@ def measured(corner: Corner, runs: dict[str, dict[str, np.ndarray]]) -> dict[str
         raise AccuracyError(f"{corner.name}: the cell did not hold 1 at the start of the write sweep")
     fallen = np.nonzero(q < corner.vdd / 2)[0]
     trip = float(wbl[fallen[0]]) if fallen.size else 0.0
-    return {"read_snm_mv": read_snm, "read_current_ua": current * 1e6, "write_trip_v": trip}
+    return {"read_snm_mv": read_snm, "read_current_ua": current * 1e6, "write_trip_v": trip,
+            "half_select_snm_mv": half_select}
 
 
 def predicted(tables: Tables, sizes: dict[str, float], corner: Corner) -> dict[str, float]:
     cell = predict.Cell.from_tables(tables, sizes, predict.Condition(corner.process, corner.vdd, corner.temp))
     return {"read_snm_mv": predict.read_snm_mv(cell), "read_current_ua": predict.read_current_a(cell) * 1e6,
-            "write_trip_v": predict.write_trip_v(cell)}
+            "write_trip_v": predict.write_trip_v(cell), "half_select_snm_mv": predict.half_select_snm_mv(cell)}
+
+
+def flips_ns(cfg, tables: Tables, record: dict[str, Any], where: list[Corner], folder: Path) -> list[tuple[float, float]]:
+    """Predicted and simulated write flip (ns) at each corner: the slower of a write of 0 and of 1 through zs_wdrv
+    on the schematic column's write path, against the tables with Q's capacitance from ngspice."""
+    conditions = [predict.Condition(c.process, c.vdd, c.temp) for c in where]
+    cell_sizes, driver = record["cell"], record["wdrv"]["sizes"]
+    wire = predict_column.wires(cfg.rows, record["box_um"][1])
+    caps = write_sizing.q_capacitance_ff(cfg, cell_sizes, conditions, folder / "cq")
+    runs = write_sizing.run_writes(cfg, cell_sizes, driver, wire,
+                                   [((write_sizing.LONG_SETUP_NS, write_sizing.LONG_PULSE_NS), c)
+                                    for c in conditions], folder / "write",
+                                   cfg.sizing["precharge_residual_mv"] * 1e-3)
+    found = []
+    for condition, cap, result in zip(conditions, caps, runs):
+        if isinstance(result, str):
+            raise AccuracyError(f"write run: {result}")
+        found.append((write_sizing.predicted_flip_ns(tables, cell_sizes, driver, condition, cap),
+                      max(w.flip_ns for w in result)))
+    return found
 
 
 def error(prediction: float, measurement: float) -> float:
@@ -189,14 +225,16 @@ def report(name: str, rows: list[dict[str, Any]], sizes: dict[str, float]) -> st
     lines = [f"<!-- {stamp.line('accuracy', f'configs/{name}.toml')} -->", f"# Prediction accuracy: {name}", "",
              "Each corner of the specification's limits file was run in ngspice on the schematic netlist of "
              "zs_cell (build/" + name + "/spice/zs_cell.spice) and predicted from the device tables. Sizes: "
-             + ", ".join(f"{key} {value:g}" for key, value in sizes.items()) + ".", "",
+             + ", ".join(f"{key} {value:g}" for key, value in sizes.items()) + ". The write flip runs two writes "
+             "of the farthest row through zs_wdrv on every row's cell and the write bitlines' wire (the sizer's write "
+             "bench), and its prediction takes Q's capacitance from an ngspice AC run of the cell.", "",
              "| corner | " + " | ".join(f"{label} predicted ({unit}) | measured | error"
                                       for label, unit, _ in FIGURES.values()) + " |",
              "|---" * (1 + 3 * len(FIGURES)) + "|"]
     for row in rows:
         cells = [row["corner"]]
         for figure in FIGURES:
-            digits = 3 if figure == "write_trip_v" else 1
+            digits = DIGITS.get(figure, 1)
             cells += [f"{row['predicted'][figure]:.{digits}f}", f"{row['measured'][figure]:.{digits}f}",
                       f"{row['error'][figure]:+.1%}"]
         lines.append("| " + " | ".join(cells) + " |")
@@ -231,10 +269,12 @@ def build(cfg, build_dir: Path) -> list[str]:
         runs.setdefault(corner_name, {})[kind] = vectors
 
     # Compare
+    record = json.loads((build_dir / "sizing.json").read_text())
+    flips = flips_ns(cfg, tables, record, where, build_dir / "accuracy" / "flip")
     rows = []
-    for corner in where:
-        measurement = measured(corner, runs[corner.name])
-        prediction = predicted(tables, sizes, corner)
+    for corner, (flip_predicted, flip_measured) in zip(where, flips):
+        measurement = dict(measured(corner, runs[corner.name]), flip_ns=flip_measured)
+        prediction = dict(predicted(tables, sizes, corner), flip_ns=flip_predicted)
         rows.append({"corner": corner.name, "predicted": prediction, "measured": measurement,
                      "error": {key: error(prediction[key], measurement[key]) for key in FIGURES}})
     path = build_dir / "accuracy.md"
@@ -254,3 +294,72 @@ def build(cfg, build_dir: Path) -> list[str]:
     if missed:
         raise AccuracyError("; ".join(missed))
     return lines
+
+
+# Half-select sigma against the samples of the signed-off row
+
+# Samples of the half_select_snm_mismatch row that the comparison reads, and where
+LOBE_SAMPLES = 40
+LOBE_CONDITION = "tt 1.62 V 125 C"
+LOBE_GLOB = "tt_temp_125_vdd_1.62_sample_*"
+LOBE_NAMES = ("snm_state1_mv", "snm_state0_mv")
+
+
+def sample_lobes(folder: Path, count: int = LOBE_SAMPLES) -> np.ndarray:
+    """Both lobes (mV) of every sample in the run folders under folder, one row a sample."""
+    runs = sorted(Path(folder).glob(LOBE_GLOB))
+    if len(runs) != count:
+        raise AccuracyError(f"{folder}: {len(runs)} sample folders, expected {count}")
+    found = []
+    for run in runs:
+        path = run / "post.log"
+        try:
+            text = path.read_text()
+        except OSError as problem:
+            raise AccuracyError(f"{path}: cannot read ({problem.strerror})") from None
+        values = {}
+        for line in text.splitlines():
+            name, equals, value = line.partition(" = ")
+            if name in LOBE_NAMES and equals:
+                try:
+                    values[name] = float(value)
+                except ValueError:
+                    raise AccuracyError(f"{path}: {name} is {value!r}, not a number") from None
+        if sorted(values) != sorted(LOBE_NAMES) or not all(np.isfinite(list(values.values()))):
+            raise AccuracyError(f"{path}: needs one finite {' and one '.join(LOBE_NAMES)}")
+        found.append([values[name] for name in LOBE_NAMES])
+    return np.array(found)
+
+
+def lobes(cfg, build_dir: Path) -> list[str]:
+    """Compare the sizer's sigma of each half-select lobe with the row's samples and write
+    build_dir/half-select-sigma.md."""
+    folder = Path("build", "signoff", cfg.name, "spec", "hsnm")
+    samples = sample_lobes(folder)
+    record = json.loads((build_dir / "sizing.json").read_text())
+    try:
+        predicted = record["worst"]["half_select_mismatch_mv"]["by_condition"][LOBE_CONDITION]
+        sigma, nominal = [float(x) for x in predicted["sigma_mv"]], [float(x) for x in predicted["lobes_mv"]]
+    except (KeyError, TypeError, ValueError) as problem:
+        raise AccuracyError(f"{build_dir / 'sizing.json'}: no half-select lobes at {LOBE_CONDITION} ({problem!r})")
+    spread = samples.std(axis=0, ddof=1)
+    least = samples.min(axis=1)
+    rows = [f"<!-- {stamp.line('accuracy', f'configs/{cfg.name}.toml')} -->",
+            f"# Half-select sigma: {cfg.name}", "",
+            f"The {len(samples)} samples of the row half_select_snm_mismatch at {LOBE_CONDITION} (the hsnm bench on "
+            f"the extracted zs_cell, {folder}) against the sizer's prediction from the device tables.", "",
+            "| lobe | predicted nominal (mV) | sample mean | predicted sigma (mV) | sample sigma | error |",
+            "|---|---|---|---|---|---|"]
+    lines = []
+    for index, name in enumerate(("state 1", "state 0")):
+        err = error(sigma[index], float(spread[index]))
+        rows.append(f"| {name} | {nominal[index]:.1f} | {samples[:, index].mean():.1f} | {sigma[index]:.1f} | "
+                    f"{spread[index]:.1f} | {err:+.1%} |")
+        lines.append(f"{name} lobe: sigma predicted {sigma[index]:.1f} mV, {spread[index]:.1f} mV in the samples "
+                     f"({err:+.1%})")
+    rows += ["", f"The least lobe of the samples runs from {least.min():.1f} to {least.max():.1f} mV, and its own "
+             f"sample sigma is {least.std(ddof=1):.1f} mV, less than either lobe's, because the two lobes move apart.",
+             ""]
+    path = build_dir / "half-select-sigma.md"
+    path.write_text("\n".join(rows))
+    return lines + [f"written {path}"]

@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import Any, Callable, Mapping, Sequence
 
 from . import ngspice
-from .cells import zs_array, zs_cell, zs_column, zs_sense
+from .cells import zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
 from .measure import read, trip
 from .predict import column as predict
 from .predict import sense
@@ -23,9 +23,6 @@ GAP_NS = 0.1
 
 # Edge of every bench source (ns)
 EDGE_NS = 0.02
-
-# Write pulse of the bench's data writes until the write driver is sized (ns)
-WRITE_NS = 2.0
 
 # Round every time to this step (ns)
 TIME_STEP_NS = 0.001
@@ -129,9 +126,12 @@ def check_access(t_se: float, plan_: Plan) -> None:
                           f"of {plan_.access_max_ns:g} ns")
 
 
-def timing(plan_: Plan, t_se: float, t_rwl: float) -> dict[str, float]:
+def timing(plan_: Plan, t_se: float, t_rwl: float, write: Mapping[str, float]) -> dict[str, float]:
+    """The read cycle's times, with the write driver's pulse and recovery for the bench's writes."""
     return {"t_pre_ns": plan_.t_pre_ns, "t_gap_ns": GAP_NS, "t_se_ns": t_se, "t_rwl_ns": t_rwl,
-            "t_sense_ns": plan_.t_sense_ns, "t_write_ns": WRITE_NS, "t_edge_ns": EDGE_NS}
+            "t_sense_ns": plan_.t_sense_ns, "t_wset_ns": write["t_wset_ns"], "t_write_ns": write["t_wwl_ns"],
+            "t_wrec_ns": write["t_wrec_ns"],
+            "t_edge_ns": EDGE_NS}
 
 
 def held_ns(plan_: Plan, t_se: float) -> float:
@@ -175,43 +175,46 @@ def read0_misreads(reads) -> list[str]:
 
 # Search
 
-def search_key(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float]) -> str:
+def search_key(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float],
+               driver: Mapping[str, Any]) -> str:
     """A digest of everything the column sizing reads: configuration, specification, tables, the cell's and the
     latch's entries, and the sources that build and measure its benches."""
     digest = hashlib.sha256()
     for path in (cfg.path, Path("signoff", f"{cfg.name}.limits.toml"), tables.folder / "index.json",
                  Path(__file__), Path(predict.__file__), Path(sense.__file__), Path(zs_cell.__file__),
-                 Path(zs_array.__file__), Path(zs_sense.__file__), Path(zs_column.__file__), Path(read.__file__),
+                 Path(zs_array.__file__), Path(zs_sense.__file__), Path(zs_wdrv.__file__), Path(zs_column.__file__),
+                 Path(read.__file__),
                  Path(trip.__file__), Path(ngspice.__file__)):
         digest.update(Path(path).read_bytes())
-    digest.update(json.dumps([cell["cell"], cell["box_um"], cell["by_condition"], latch, dict(bounds),
+    digest.update(json.dumps([cell["cell"], cell["box_um"], cell["by_condition"], latch, dict(bounds), driver,
                               str(cfg.pdk_dir)], sort_keys=True).encode())
     return digest.hexdigest()
 
 
 def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float],
-         folder: Path) -> dict[str, Any]:
+         driver: Mapping[str, Any], folder: Path) -> dict[str, Any]:
     """Size the precharge, HI's capacitor and the read times; return the column's sizing entry.
 
     A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
     planted fault that leaves the column's inputs alone does not repeat it.
     """
-    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds), "column sizing",
-                 lambda: _size(cfg, tables, cell, latch, bounds, folder))
+    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds, driver), "column sizing",
+                 lambda: _size(cfg, tables, cell, latch, bounds, driver, folder))
 
 
-def _size(cfg, tables, cell, latch, bounds, folder):
+def _size(cfg, tables, cell, latch, bounds, driver, folder):
     plan_ = plan(cfg, bounds)
     where = conditions(cfg)
     grid = cfg.grid
     nominal, restore_at = where["nominal"][0], where["restore"][0]
-    cell_sizes, latch_sizes = cell["cell"], latch["sizes"]
+    cell_sizes, latch_sizes, driver_sizes, write = cell["cell"], latch["sizes"], driver["sizes"], driver["timing"]
     wire = predict.wires(cfg.rows, cell["box_um"][1])
     sizes = {"pre_w_um": grid["pmos_w_um"][0], "pre_l_um": grid["pmos_l_um"][0],
              "hi_w_um": grid["nmos_w_um"][0], "hi_l_um": grid["nmos_l_um"][0], **inverter(grid)}
 
     def loads(sizes_, points):
-        found = predict.capacitances_ff(cfg, cell_sizes, latch_sizes, sizes_, wire, points, folder / "cap")
+        found = predict.capacitances_ff(cfg, cell_sizes, latch_sizes, sizes_, wire, points, folder / "cap",
+                                        driver_sizes)
         return {point.name: {"rbl_ff": rbl, "hi_ff": hi, "rbl_wire_ff": wire["RBL"], "hi_wire_ff": wire["HI"]}
                 for point, (rbl, hi) in zip(points, found)}
 
@@ -258,8 +261,9 @@ def _size(cfg, tables, cell, latch, bounds, folder):
     # tables' restore leaves out. SE fires late here so that every read is right whatever t_se becomes.
     restores = []
     while True:
-        late = {"sizes": sizes, "timing": timing(plan_, RESTORE_SE_FACTOR * first_t_se,
-                                                 held_ns(plan_, RESTORE_SE_FACTOR * first_t_se))}
+        late = {"sizes": sizes, "driver": driver_sizes,
+                "timing": timing(plan_, RESTORE_SE_FACTOR * first_t_se, held_ns(plan_, RESTORE_SE_FACTOR * first_t_se),
+                                 write)}
         found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire, [(late, restore_at)],
                                       folder / f"restore{len(restores):02d}")[0]
         short_mv = restore_mv(found)
@@ -283,7 +287,8 @@ def _size(cfg, tables, cell, latch, bounds, folder):
     rounds = []
     for _ in range(SE_ROUNDS):
         found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire,
-                                      [({"sizes": sizes, "timing": timing(plan_, t_se, held_ns(plan_, t_se))}, point)
+                                      [({"sizes": sizes, "driver": driver_sizes,
+                                         "timing": timing(plan_, t_se, held_ns(plan_, t_se), write)}, point)
                                        for point in where["sense"]], folder / "sense")
         swings = {point.name: read1_swing_mv(reads) for point, reads in zip(where["sense"], found)}
         wrong0 = {point.name: read0_misreads(reads) for point, reads in zip(where["sense"], found)}
@@ -305,7 +310,8 @@ def _size(cfg, tables, cell, latch, bounds, folder):
     def ratios(pulse):
         if pulse not in tried:
             found = predict.read_figures(cfg, cell_sizes, latch_sizes, wire,
-                                         [({"sizes": sizes, "timing": timing(plan_, t_se, pulse)}, point)
+                                         [({"sizes": sizes, "driver": driver_sizes,
+                                            "timing": timing(plan_, t_se, pulse, write)}, point)
                                           for point in where["energy"]], folder / "energy")
             tried[pulse] = {point.name: figures for point, figures in zip(where["energy"], found)}
         return tried[pulse]
@@ -325,7 +331,7 @@ def _size(cfg, tables, cell, latch, bounds, folder):
             "access_ns", "swing_at_se_mv", "hi_minus_rbl_at_se_mv", "rbl_drop_mv")
     return {
         "sizes": sizes,
-        "timing": timing(plan_, t_se, t_rwl),
+        "timing": timing(plan_, t_se, t_rwl, write),
         "targets": {"precharge_ns": plan_.t_pre_ns, "precharge_residual_mv": plan_.residual_v * 1e3,
                     "energy_ratio_max": plan_.ratio_max, "energy_ratio_target": plan_.ratio_target,
                     "sense_allowance_mv": allowance_mv},

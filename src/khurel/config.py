@@ -37,6 +37,7 @@ KEYS: dict[str, Any] = {
         "precharge_ns": ("number", "time_ns"),
         "precharge_residual_mv": ("number", "residual_mv"),
         "energy_ratio_margin": ("number", "ratio_margin"),
+        "write_pulse_ratio": ("number", "pulse_ratio"),
     },
     "grid": {
         "nmos_w_um": ("list", "nmos_w_um"),
@@ -106,6 +107,9 @@ KITS: dict[str, dict[str, Any]] = {
             "residual_mv": (0.1, 50.0),
             # Keep the read energy ratio's margin below half of any ratio limit, a limit of this tool
             "ratio_margin": (0.0, 0.5),
+            # Hold the write wordline at least as long as the cell takes to flip, and at most five times, a limit of
+            # this tool
+            "pulse_ratio": (1.0, 5.0),
             # Keep W and L inside the bins nshort_model.* and pshort_model.* of sky130_fd_pr__nfet_01v8 and
             # sky130_fd_pr__pfet_01v8 in $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice, the
             # models that every simulation loads. Both devices start at W 0.42 um and L 0.15 um. Their bins end at

@@ -53,7 +53,7 @@ def build(cfg, build_dir: Path) -> list[str]:
     path = build_dir / "sizing.json"
     try:
         record = json.loads(path.read_text())
-        record["column"]["timing"], record["sense"]["sizes"], record["box_um"][1]
+        record["column"]["timing"], record["sense"]["sizes"], record["box_um"][1], record["wdrv"]["sizes"]
     except FileNotFoundError:
         raise RuntimeError(f"{path} is missing: size the column first (make size NAME={cfg.name})") from None
     except (OSError, ValueError, KeyError, TypeError, IndexError) as error:
@@ -66,7 +66,8 @@ def build(cfg, build_dir: Path) -> list[str]:
     # Run each variant apart, because its latch goes into the netlist
     results = {}
     for index, variant in enumerate(chosen):
-        sized = {"sizes": {**column["sizes"], **variant.column}, "timing": {**column["timing"], **variant.timing}}
+        sized = {"sizes": {**column["sizes"], **variant.column}, "driver": record["wdrv"]["sizes"],
+                 "timing": {**column["timing"], **variant.timing}}
         found = predict.read_figures(cfg, cell, {**latch, **variant.latch}, wire, [(sized, point) for point in points],
                                      build_dir / "energy" / f"v{index:02d}", tolerate=True)
         for point, figures in zip(points, found):

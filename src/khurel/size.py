@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping
 
-from . import column_sizing, layout, sense_sizing, stamp
+from . import column_sizing, layout, sense_sizing, stamp, write_sizing
 from . import spec as limits_file
 from .cells import zs_cell
 from .predict import cell as predict
@@ -188,13 +188,36 @@ class Figures:
         return self._kept("read_snm_mismatch", sizes, ("pd", "pu", "ra"), lambda: self._less_sigmas(
             predict.read_snm_mv, sizes, self.where.mismatch, predict.READ_INSTANCES, "mv", self.target.snm_min_mv))
 
+    def half_select(self, sizes) -> Result:
+        def compute():
+            values = {c.name: predict.half_select_snm_mv(self._cell(sizes, c)) for c in self.where.box}
+            name = min(values, key=values.get)
+            return Result(values[name] >= self.target.snm_min_mv, values[name], name, {"by_condition": values})
+        return self._kept("half_select", sizes, ("pd", "pu", "wa"), compute)
+
+    def half_select_mismatch(self, sizes) -> Result:
+        """Each lobe less its own sigmas at each mismatch condition, holding the lowest."""
+        def compute():
+            sigmas = predict.single_sigmas_v(self.tables, sizes, predict.HALF_SELECT_INSTANCES)
+            rows = {}
+            for condition in self.where.mismatch:
+                nominal = predict.half_select_lobes_mv(self._cell(sizes, condition))
+                spread = predict.lobe_sigmas(predict.half_select_lobes_mv,
+                                             lambda shifts: self._cell(sizes, condition, shifts), sigmas)
+                rows[condition.name] = {"lobes_mv": list(nominal), "sigma_mv": spread,
+                                        "low_mv": predict.least_lobe_low(nominal, spread, self.target.sigmas)}
+            name = min(rows, key=lambda n: rows[n]["low_mv"])
+            low = rows[name]["low_mv"]
+            return Result(low >= self.target.snm_min_mv, low, name, {"by_condition": rows})
+        return self._kept("half_select_mismatch", sizes, ("pd", "pu", "wa"), compute)
+
     def write_trip(self, sizes) -> Result:
         return self._kept("write_trip", sizes, ("wa", "pu", "pd"), lambda: self._less_sigmas(
             predict.write_trip_v, sizes, self.where.write, predict.WRITE_INSTANCES, "v",
             self.target.write_trip_min_v))
 
     # Cheapest first, so that a failing set costs least
-    CHECKS = ("read_current", "read_snm_mismatch", "read_snm", "write_trip")
+    CHECKS = ("read_current", "read_snm_mismatch", "read_snm", "half_select_mismatch", "half_select", "write_trip")
 
     def first_miss(self, sizes) -> tuple[str, Result, list[str]] | None:
         """None when every check passes, else the first miss and the checks passed before it."""
@@ -213,6 +236,8 @@ DESCRIPTIONS = {
     "read_current": ("read current", "uA", 1e6, "at least"),
     "read_snm_mismatch": ("read SNM less the mismatch allowance", "mV", 1.0, "at least"),
     "read_snm": ("read SNM", "mV", 1.0, "at least"),
+    "half_select_mismatch": ("half-select SNM, least lobe less its mismatch allowance", "mV", 1.0, "at least"),
+    "half_select": ("half-select SNM", "mV", 1.0, "at least"),
     "write_trip": ("write trip less the mismatch allowance", "V", 1.0, "at least"),
 }
 
@@ -220,7 +245,8 @@ DESCRIPTIONS = {
 def describe(name: str, result: Result, target: Targets) -> str:
     label, unit, scale, sense = DESCRIPTIONS[name]
     need = {"read_current": target.read_current_min_a, "read_snm_mismatch": target.snm_min_mv,
-            "read_snm": target.snm_min_mv, "write_trip": target.write_trip_min_v}[name]
+            "read_snm": target.snm_min_mv, "half_select_mismatch": target.snm_min_mv,
+            "half_select": target.snm_min_mv, "write_trip": target.write_trip_min_v}[name]
     return f"{label} {result.value * scale:.4g} {unit} at {result.where}, needs {sense} {need * scale:.4g} {unit}"
 
 
@@ -273,6 +299,7 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
            box: tuple[float, float], rejected: list[dict[str, Any]], figures: Figures) -> dict[str, Any]:
     """Every prediction of the chosen cell, with where its worst lies."""
     snm, snm_mismatch, write = figures.read_snm(sizes), figures.read_snm_mismatch(sizes), figures.write_trip(sizes)
+    half, half_mismatch = figures.half_select(sizes), figures.half_select_mismatch(sizes)
     current = figures.read_current(sizes)
     t_se_ns = target.rbl_cap_ff * 1e-15 * target.swing_mv * 1e-3 / current.value * 1e9
 
@@ -282,7 +309,8 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
         cell = predict.Cell.from_tables(tables, sizes, condition)
         by_condition[condition.name] = {"read_snm_mv": snm.detail["by_condition"][condition.name],
                                         "read_current_ua": predict.read_current_a(cell) * 1e6,
-                                        "write_trip_v": predict.write_trip_v(cell)}
+                                        "write_trip_v": predict.write_trip_v(cell),
+                                        "half_select_snm_mv": half.detail["by_condition"][condition.name]}
 
     # Record the read stack's current mismatch, which sets how far compute steps spread
     stack = {}
@@ -304,6 +332,9 @@ def record(cfg, tables: Tables, target: Targets, where: Conditions, sizes: dict[
                                      "by_condition": snm_mismatch.detail["by_condition"]},
             "write_trip_v": {"value": write.value, "where": write.where,
                              "by_condition": write.detail["by_condition"]},
+            "half_select_snm_mv": {"value": half.value, "where": half.where},
+            "half_select_mismatch_mv": {"value": half_mismatch.value, "where": half_mismatch.where,
+                                        "by_condition": half_mismatch.detail["by_condition"]},
             "read_current_ua": {"value": current.value * 1e6, "where": current.where},
             "t_se_ns": {"value": t_se_ns, "where": current.where},
         },
@@ -339,9 +370,10 @@ def build(cfg, build_dir: Path) -> list[str]:
     window = sense_sizing.trip_window(cfg, bounds, sense_sizing.row_samples(path, "read1_swing_needed"))
     result = size_cell(cfg, tables)
     try:
+        result["wdrv"] = _rounded(write_sizing.size(cfg, tables, result, build_dir / "wdrv"))
         result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
         result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
-                                                       build_dir / "column"))
+                                                       result["wdrv"], build_dir / "column"))
     except (TableError, predict.PredictError, sense.SenseError, predict_column.ColumnError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -352,14 +384,26 @@ def build(cfg, build_dir: Path) -> list[str]:
             f"area {result['area_um2']:.2f} um2 ({len(result['smaller_cells_rejected'])} smaller cells rejected)",
             f"read SNM {worst['read_snm_mv']['value']:.1f} mV at {worst['read_snm_mv']['where']}, "
             f"{worst['read_snm_mismatch_mv']['value']:.1f} mV after mismatch at {worst['read_snm_mismatch_mv']['where']}",
+            f"half-select SNM {worst['half_select_snm_mv']['value']:.1f} mV at {worst['half_select_snm_mv']['where']}, "
+            f"least lobe {worst['half_select_mismatch_mv']['value']:.1f} mV after mismatch at "
+            f"{worst['half_select_mismatch_mv']['where']}",
             f"write trip {worst['write_trip_v']['value']:.3f} V after mismatch at {worst['write_trip_v']['where']}",
             f"read current {worst['read_current_ua']['value']:.1f} uA at {worst['read_current_ua']['where']}, "
             f"t_se {worst['t_se_ns']['value'] * 1e3:.1f} ps",
             f"zs_sense {' '.join(f'{k}={v:g}' for k, v in latch['sizes'].items())}",
             f"trip window margin {latch['worst']['margin_mv']:.1f} mV at {latch['worst']['where']} after "
             f"{len(latch['steps'])} steps, decision energy {latch['decision_energy_fj']:.1f} fJ (gate capacitance)",
+            *write_lines(result["wdrv"]),
             *column_lines(result["column"]),
             f"written {path}"]
+
+
+def write_lines(wdrv: dict[str, Any]) -> list[str]:
+    sizes, timing, measured = wdrv["sizes"], wdrv["timing"], wdrv["measured"]
+    return [f"zs_wdrv {' '.join(f'{k}={v:g}' for k, v in sizes.items())}",
+            f"write margin {min(wdrv['predicted']['pulldown_rounds'][-1]['margin_v'].values()):.3f} V with the "
+            f"driver's drop, flip {max(measured['flip_ns'].values()) * 1e3:.0f} ps on the schematic, "
+            f"WWL pulse {timing['t_wwl_ns'] * 1e3:.0f} ps, write recovery {timing['t_wrec_ns'] * 1e3:.0f} ps"]
 
 
 def column_lines(column: dict[str, Any]) -> list[str]:

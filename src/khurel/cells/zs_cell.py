@@ -50,18 +50,19 @@ def layout(cfg):
     return sizes(cfg)
 
 
-# Read SNM bench: read wordline on, read bitline held at the precharge level, write wordline off, write
-# bitlines precharged
+# SNM benches: the read bench holds the read wordline on with the read bitline at the precharge level and the
+# write wordline off; the half-select bench holds the write wordline on with both write bitlines at VDD and the
+# read wordline off
 SNM_DECK = """\
-* snm: read static noise margin of zs_cell
+* {bench}: {title} of zs_cell
 * {stamp}
 .param vdd=1.8
 .param r_q=1m r_qb=1e12
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 vrbl rbl 0 {{vdd}}
-vrwl rwl 0 {{vdd}}
-vwwl wwl 0 0
+vrwl rwl 0 {rwl}
+vwwl wwl 0 {wwl}
 vwbl wbl 0 {{vdd}}
 vwblb wblb 0 {{vdd}}
 * force Q or QB through 1 mOhm, the other side through 1 TOhm
@@ -90,7 +91,13 @@ SNM_STEP = 0.0025
 
 
 def snm_deck(cfg, source):
-    return SNM_DECK.format(stamp=stamp.line("benches", source), step=SNM_STEP)
+    return SNM_DECK.format(bench="snm", title="read static noise margin", stamp=stamp.line("benches", source),
+                           rwl="{vdd}", wwl="0", step=SNM_STEP)
 
 
-BENCHES = {"snm": snm_deck}
+def hsnm_deck(cfg, source):
+    return SNM_DECK.format(bench="hsnm", title="half-select static noise margin",
+                           stamp=stamp.line("benches", source), rwl="0", wwl="{vdd}", step=SNM_STEP)
+
+
+BENCHES = {"snm": snm_deck, "hsnm": hsnm_deck}

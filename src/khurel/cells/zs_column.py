@@ -1,8 +1,8 @@
-"""zs_column, the read path of the column."""
+"""zs_column, the column: its array, write driver and read path."""
 
 from .. import stamp, xschem
 from . import record as sizing_record
-from . import zs_array, zs_sense
+from . import zs_array, zs_sense, zs_wdrv
 
 NAME = "zs_column"
 
@@ -24,27 +24,31 @@ SIZE_KEYS = ("pre_w_um", "pre_l_um", "hi_w_um", "hi_l_um", "inv_n_w_um", "inv_n_
              "inv_p_l_um")
 
 # Read cycle times that the sizing record gives, in ns
-TIMING_KEYS = ("t_pre_ns", "t_gap_ns", "t_se_ns", "t_rwl_ns", "t_sense_ns", "t_write_ns", "t_edge_ns")
+TIMING_KEYS = ("t_pre_ns", "t_gap_ns", "t_se_ns", "t_rwl_ns", "t_sense_ns", "t_wset_ns", "t_write_ns", "t_wrec_ns",
+               "t_edge_ns")
 
 # Latch connections: INP on HI, INN on RBL, EQ on SE
 SENSE_NETS = {"INP": "HI", "INN": "RBL", "SE": "SE", "EQ": "SE", "OUT": "SA_OUT", "OUTB": "SA_OUTB",
               "VDD": "VDD", "VSS": "VSS"}
 
+# Write driver connections: WBL and WBLB are the column's own nets
+WDRV_NETS = {"D": "D", "WE": "WE", "WBL": "WBL", "WBLB": "WBLB", "VDD": "VDD", "VSS": "VSS"}
+
 # Inner nets that benches probe, labelled in the layout too
-PROBED = ("RBL", "HI", "SA_OUT", "SA_OUTB")
+PROBED = ("RBL", "HI", "SA_OUT", "SA_OUTB", "WBL", "WBLB")
 
 
 def ports(cfg):
     top = cfg.rows - 1
     return [("VDD", "inout"), ("VSS", "inout"), ("PRE_N", "in"), (f"RWL[{top}:0]", "in"),
-            (f"WWL[{top}:0]", "in"), ("WBL", "inout"), ("WBLB", "inout"), ("SE", "in"), ("DOUT", "out")]
+            (f"WWL[{top}:0]", "in"), ("D", "in"), ("WE", "in"), ("SE", "in"), ("DOUT", "out")]
 
 
 def port_names(cfg):
     """Ports one bit each, as a netlist's .subckt line gives them."""
     rows = range(cfg.rows - 1, -1, -1)
     return (["VDD", "VSS", "PRE_N"] + [f"RWL[{row}]" for row in rows] + [f"WWL[{row}]" for row in rows]
-            + ["WBL", "WBLB", "SE", "DOUT"])
+            + ["D", "WE", "SE", "DOUT"])
 
 
 def record(cfg):
@@ -69,6 +73,8 @@ def schematic(cfg, source, size=None):
     label = 1 + len(array_nets)
     body += xschem.instance("zs_sense.sym", "xsense", 600, 0, zs_sense.PORTS, SENSE_NETS, label)
     label += len(SENSE_NETS)
+    body += xschem.instance("zs_wdrv.sym", "xwdrv", 200, -400, zs_wdrv.PORTS, WDRV_NETS, label)
+    label += len(WDRV_NETS)
     for index, (name, model, drain, gate, src, bulk, width, length) in enumerate(DEVICES):
         body += xschem.mos(name, model, 900 + 160 * (index % 4), 300 * (index // 4), size[width], size[length],
                            (drain, gate, src, bulk), label + 4 * index)
@@ -80,7 +86,7 @@ def layout(cfg):
 
 
 
-# Read bench: every control input through an inverter on VDRV, the cells written through WBL and WBLB, and a
+# Read bench: every control input through an inverter on VDRV, the cells written through D and WE, and a
 # read 0 and a read 1 of the farthest and the nearest row, each after a settled read of the same kind, which
 # itself follows a read of the other value
 READ_DECK = """\
@@ -100,6 +106,9 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15
 * load DOUT as a minimum inverter of the macro would
 xload dout dout_load vdrv vss read_driver wp=0.84 wn=0.42
 xcol {column_nets} zs_column
+* start the write bitlines at the background, because with every write wordline raised the operating point
+* otherwise can settle with every cell against the driver
+.ic v(xcol.wbl)={{vdd*bg}} v(xcol.wblb)={{vdd*(1-bg)}}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -122,17 +131,15 @@ READ_VECTORS = ("v(pre_n)", "v(se)", "v(rwl_far)", "v(rwl_near)", "v(xcol.sa_out
                 "v(xcol.rbl)", "v(xcol.hi)", "v(dout)", "i(vvdd)", "i(vvdrv)", "i(vi_pre_n)", "i(vi_se)",
                 "i(vi_rwl_far)", "i(vi_rwl_near)")
 
-# Driver widths (n, p) in um: the wordlines, precharge and SE from one size, the write bitlines stronger. The
-# write bitlines write the background into every row at once at the operating point, and at 3 um the 32 rows
-# of col32 pulled both of them low, so that no row took the background.
-DRIVERS = {"control": (1.0, 2.0), "wwl": (0.42, 0.84), "wbl": (12.0, 24.0)}
+# Driver widths (n, p) in um: the wordlines, precharge, SE, D and WE from one size
+DRIVERS = {"control": (1.0, 2.0), "wwl": (0.42, 0.84)}
 
 # Hold every wordline high for the operating point, which writes the background into every row, then drop
 # it this long after the start (ns)
 BACKGROUND_NS = 0.5
 
-# Set the write bitlines this long before and after a write wordline pulse (ns)
-WRITE_SETUP_NS = 0.1
+# Drop WE this long after a write wordline pulse (ns)
+WRITE_HOLD_NS = 0.1
 
 # Sample at most this step (ns)
 READ_STEP_NS = 0.005
@@ -162,24 +169,22 @@ def read_schedule(rows, timing):
     edge = timing["t_edge_ns"]
     signals = {name: Signal(start) for name, start in
                (("pre_n", "0"), ("se", "0"), ("rwl_far", "0"), ("rwl_near", "0"), ("wwl_far", "1"),
-                ("wwl_near", "1"), ("wwl_rest", "1"), ("wbl", "bg"), ("wblb", "nbg"))}
+                ("wwl_near", "1"), ("wwl_rest", "1"), ("d", "bg"), ("we", "1"))}
     for name in ("wwl_far", "wwl_near", "wwl_rest"):
         signals[name].at(BACKGROUND_NS, "0")
-    signals["wbl"].at(BACKGROUND_NS + edge, "1")
-    signals["wblb"].at(BACKGROUND_NS + edge, "1")
-    now = BACKGROUND_NS + 2 * edge + WRITE_SETUP_NS
+    signals["we"].at(BACKGROUND_NS + edge, "0")
+    now = BACKGROUND_NS + 2 * edge + timing["t_wrec_ns"]
     cycles = []
 
     def write(row, value):
         nonlocal now
-        signals["wbl"].at(now, value)
-        signals["wblb"].at(now, {"bg": "nbg", "nbg": "bg"}[value])
+        signals["d"].at(now, value)
+        signals["we"].at(now, "1")
         line = signals[f"wwl_{row}"]
-        line.at(now + WRITE_SETUP_NS, "1")
-        line.at(now + WRITE_SETUP_NS + timing["t_write_ns"], "0")
-        signals["wbl"].at(now + 2 * WRITE_SETUP_NS + timing["t_write_ns"], "1")
-        signals["wblb"].at(now + 2 * WRITE_SETUP_NS + timing["t_write_ns"], "1")
-        now += 3 * WRITE_SETUP_NS + timing["t_write_ns"]
+        line.at(now + timing["t_wset_ns"], "1")
+        line.at(now + timing["t_wset_ns"] + timing["t_write_ns"], "0")
+        signals["we"].at(now + timing["t_wset_ns"] + timing["t_write_ns"] + WRITE_HOLD_NS, "0")
+        now += timing["t_wset_ns"] + timing["t_write_ns"] + WRITE_HOLD_NS + timing["t_wrec_ns"]
 
     def read(row, measured, background):
         nonlocal now
@@ -226,14 +231,13 @@ def read_deck(cfg, source, column=None):
             if kind == "rest":
                 drivers.append(f"x{pin} {line}_rest_in {pin} vdrv vss read_driver wn={DRIVERS['wwl'][0]} "
                                f"wp={DRIVERS['wwl'][1]}")
-    for name in ("pre_n", "se", "rwl_far", "rwl_near", "wwl_far", "wwl_near", "wbl", "wblb"):
-        width = DRIVERS["control"] if name in metered else DRIVERS[name[:3]]
+    for name in ("pre_n", "se", "rwl_far", "rwl_near", "wwl_far", "wwl_near", "d", "we"):
+        width = DRIVERS["wwl"] if name.startswith("wwl") else DRIVERS["control"]
         out = f"{name}_drv" if name in metered else name
         drivers.append(f"x{name} {name}_in {out} vdrv vss read_driver wn={width[0]} wp={width[1]}")
         if name in metered:
             drivers.append(f"vi_{name} {name}_drv {name} 0")
-    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "WBL": "wbl", "WBLB": "wblb", "SE": "se",
-                 "DOUT": "dout"})
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "DOUT": "dout"})
     column_nets = " ".join(nets[port] for port in port_names(cfg))
     echoes = [f'echo "{"read_cycle" if measured else "read_check"} {"read_bg1.dat" if bit == 0 else "read_bg0.dat"} '
               f'{row} {bit if not background else 1 - bit} ' + " ".join(f"{time:.4f}" for time in times) + '"'

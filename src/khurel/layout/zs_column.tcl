@@ -17,6 +17,7 @@ namespace eval zs_column {
         pc_enc_y   0.08
         li_enc     0.08
         li_sp      0.17
+        ptap_well  0.13
         well_enc   0.20
         m1_w       0.23
         m1_sp      0.14
@@ -25,6 +26,7 @@ namespace eval zs_column {
         m1_pad_y   0.16
         via1       0.26
         m2_w       0.14
+        m2_sp      0.14
         strap_w    0.40
         strap_end  0.26
         margin     0.20
@@ -37,8 +39,9 @@ namespace eval zs_column {
     }
 }
 # Rule sources in sky130A.tech: licon_gate licon.11 (0.055), diff_enc licon.5c, tap_enc licon.7, pc_enc
-# licon.8 and 8a, pc_pdiff licon.9 with psdm.5a, li_enc li.5, poly_end poly.8, well_enc diff/tap.8 and
-# diff/tap.10 (0.18) with a margin, m1_pad met1.6 (0.083 um2), via1 Magic's via1 with via.4a and via.5a.
+# licon.8 and 8a, pc_pdiff licon.9 with psdm.5a, li_enc li.5, poly_end poly.8, ptap_well diff/tap.11, well_enc
+# diff/tap.8 and diff/tap.10 (0.18) with a margin, m1_pad met1.6 (0.083 um2), via1 Magic's via1 with via.4a
+# and via.5a, m2_sp met2.2.
 # margin and tap_enc are the lower cells' own tap row insets, which set where their tap cuts lie.
 
 # Round to the manufacturing grid
@@ -255,11 +258,16 @@ proc zs_column::draw {params} {
     set lg $rule(licon_gate)
     set hTap [expr {$h + $e}]
 
-    # Read the array's and the latch's boxes and pins
+    # Read the array's, the latch's and the write driver's boxes and pins
     set array [readcell zs_array]
     set sense [readcell zs_sense]
+    set wdrv [readcell zs_wdrv]
     lassign [dict get $array bbox] aLeft aBottom aRight height
     lassign [dict get $sense bbox] - - senseWidth senseHeight
+    lassign [dict get $wdrv bbox] - - wdrvWidth wdrvHeight
+    foreach name {D WE WBL WBLB VDD VSS} {
+        lassign [at $wdrv $name] wx($name) wy($name)
+    }
     set xRBL [lindex [at $array RBL] 0]
     foreach name {INP INN OUT OUTB EQ VDD VSS} {
         lassign [at $sense $name] sx($name) sy($name)
@@ -317,14 +325,26 @@ proc zs_column::draw {params} {
     set outer [expr {$gI + $lg + $c + $e}]
     set xBL [down [expr {min($axis - $outer, $vH - $e, $mL - $e) - $rule(margin)}]]
     set xBR [up [expr {max($outer, $vR + $c + $e, $mR + $c + $e) + $rule(margin)}]]
-    set left [expr {min($aLeft, $xBL)}]
-    set right [expr {max($aRight, $x0 + $senseWidth, $xBR)}]
+
+    # Place the write driver under the array at its left edge, leaving two metal2 tracks between them for
+    # the write bitlines' jogs. WBL takes the lower track, so that neither jog crosses the other's riser
+    # whichever way the driver's pins lie from the bitlines.
+    set xW $aLeft
+    set hw [expr {$rule(m2_w) / 2.0}]
+    set yJogB [expr {-$rule(m2_sp) - $hw}]
+    set yJog [expr {$yJogB - $rule(m2_w) - $rule(m2_sp)}]
+    set yW [down [expr {min($yJog - $hw, -$hTap - $rule(ptap_well))}]]
+    set bottom [expr {$yW - $wdrvHeight}]
+    set left [expr {min($aLeft, $xBL, $xW)}]
+    set right [expr {max($aRight, $x0 + $senseWidth, $xBR, $xW + $wdrvWidth)}]
 
     # Place the array and the latch
     box [nm $aLeft] 0 [nm $aLeft] 0
     getcell zs_array
     box [nm $x0] [nm $y0] [nm $x0] [nm $y0]
     getcell zs_sense v
+    box [nm $xW] [nm $bottom] [nm $xW] [nm $bottom]
+    getcell zs_wdrv
 
     # Draw the taps and the n-well
     set inset $rule(margin)
@@ -396,7 +416,6 @@ proc zs_column::draw {params} {
 
     # Join EQ to SE and run SE out to the right edge
     pad 1 0 $xEQ $yEQ
-    set hw [expr {$rule(m2_w) / 2.0}]
     rect metal2 $mid [expr {$yEQ - $hw}] $right [expr {$yEQ + $hw}]
 
     # Carry the straps up and tie the n-tap rail and the latch's VSS rail to them
@@ -407,6 +426,28 @@ proc zs_column::draw {params} {
         rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
     }
     rect metal1 [expr {$xVSS - $halfStrap}] [expr {$yVSS - $hTap}] $x0 [expr {$yVSS + $hTap}]
+
+    # Carry the straps down to the write driver's rails
+    foreach {x name} [list $xVDD VDD $xVSS VSS] {
+        set y [expr {$bottom + $wy($name)}]
+        rect metal2 [expr {$x - $halfStrap}] [expr {$y - $end}] [expr {$x + $halfStrap}] 0
+        rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    }
+
+    # Run WBL and WBLB from the write driver over to the array's bitlines
+    foreach name {WBL WBLB} y [list $yJog $yJogB] {
+        set xFrom [expr {$xW + $wx($name)}]
+        set xTo [lindex [at $array $name] 0]
+        riser $xFrom $yW [expr {$y + $hw}]
+        rect metal2 [expr {min($xFrom, $xTo) - $hw}] [expr {$y - $hw}] [expr {max($xFrom, $xTo) + $hw}] \
+            [expr {$y + $hw}]
+        riser $xTo [expr {$y - $hw}] 0.16
+    }
+
+    # Bring D and WE out to the left edge
+    foreach name {D WE} {
+        wire $left [expr {$xW + $wx($name)}] [expr {$bottom + $wy($name)}]
+    }
 
     # Label the ports in order
     set q 0.07
@@ -422,9 +463,9 @@ proc zs_column::draw {params} {
             incr index
         }
     }
-    foreach name {WBL WBLB} {
-        set x [lindex [at $array $name] 0]
-        pin $name metal2 [expr {$x - $q}] 0.02 [expr {$x + $q}] 0.16 $index
+    foreach name {D WE} {
+        set y [expr {$bottom + $wy($name)}]
+        pin $name metal1 [expr {$left + 0.02}] [expr {$y - $q}] [expr {$left + 0.16}] [expr {$y + $q}] $index
         incr index
     }
     pin SE metal2 [expr {$right - 0.16}] [expr {$yEQ - $q}] [expr {$right - 0.02}] [expr {$yEQ + $q}] $index
@@ -433,12 +474,14 @@ proc zs_column::draw {params} {
     # Name the inner nets for probes
     set yLow [expr {($height + $yNt - $wN) / 2.0}]
     set yHigh [expr {($yPt + $yNtap) / 2.0}]
-    foreach {name x y} [list RBL $xR $yLow HI $xH $yHigh SA_OUT $xOut $yHigh SA_OUTB $xOutB $yHigh] {
+    set yBit 0.09
+    foreach {name x y} [list RBL $xR $yLow HI $xH $yHigh SA_OUT $xOut $yHigh SA_OUTB $xOutB $yHigh \
+                           WBL [lindex [at $array WBL] 0] $yBit WBLB [lindex [at $array WBLB] 0] $yBit] {
         box [nm [expr {$x - $q}]] [nm [expr {$y - $q}]] [nm [expr {$x + $q}]] [nm [expr {$y + $q}]]
         label $name c metal2
     }
 
-    box [nm $left] 0 [nm $right] [nm $top]
-    property FIXED_BBOX "[nm $left] 0 [nm $right] [nm $top]"
-    return [list [format %.3f [expr {$right - $left}]] [format %.3f $top]]
+    box [nm $left] [nm $bottom] [nm $right] [nm $top]
+    property FIXED_BBOX "[nm $left] [nm $bottom] [nm $right] [nm $top]"
+    return [list [format %.3f [expr {$right - $left}]] [format %.3f [expr {$top - $bottom}]]]
 }

@@ -4,7 +4,7 @@ from __future__ import annotations
 
 import math
 from dataclasses import dataclass
-from typing import Callable, Mapping
+from typing import Callable, Mapping, Sequence
 
 import numpy as np
 
@@ -22,6 +22,7 @@ ROLES = {width[:2]: (model.split("_")[0], width, length) for _, model, _, _, _, 
 # Instances that carry current in a read (N3 and N4 off) and in a write (N5 off)
 READ_INSTANCES = ("N1", "P1", "N2", "P2", "N5")
 WRITE_INSTANCES = ("N1", "P1", "N2", "P2", "N3", "N4")
+HALF_SELECT_INSTANCES = WRITE_INSTANCES
 
 # Count the solver's steps, never its time
 BISECTIONS = 30
@@ -153,6 +154,21 @@ def read_current_a(cell: Cell, rbl: float | None = None) -> float:
     return float(cell.current("N2", vdd, node))
 
 
+# Half-select figures
+
+def half_select_lobes_mv(cell: Cell) -> tuple[float, float]:
+    """SNM (mV) of the state-1 and the state-0 lobe with WWL on, WBL and WBLB at VDD and RWL off."""
+    forced = np.linspace(0.0, cell.vdd, CURVE_POINTS)
+    qb = curve_qb(cell, forced, "write")
+    q = curve_q(cell, forced, cell.vdd)
+    _, state1, state0 = snm.read_snm_mv(forced, qb, forced, q)
+    return state1, state0
+
+
+def half_select_snm_mv(cell: Cell) -> float:
+    return min(half_select_lobes_mv(cell))
+
+
 # Write figure
 
 def holds_one(cell: Cell, wbl: float, qb_of_q: np.ndarray, q_grid: np.ndarray) -> bool:
@@ -189,6 +205,33 @@ def single_sigmas_v(tables: Tables, sizes: Mapping[str, float], instances) -> di
         device, width, length = ROLES[INSTANCES[instance]]
         sigmas[instance] = tables.sigma_vt(device, sizes[width], sizes[length]) / math.sqrt(2)
     return sigmas
+
+
+def lobe_sigmas(lobes: Callable[[Cell], Sequence[float]], make: Callable[[dict], Cell],
+                sigmas: Mapping[str, float]) -> list[float]:
+    """Sigma of each lobe apart, from that lobe's own central-difference slope against each threshold.
+
+    In a symmetric cell a shift grows one lobe and shrinks the other by as much, so the least lobe moves
+    down both ways and its central difference reads zero.
+    """
+    totals = None
+    for instance, sigma in sigmas.items():
+        step = DIFFERENCE_SIGMAS * sigma
+        up, down = lobes(make({instance: step})), lobes(make({instance: -step}))
+        if len(up) != len(down) or not up:
+            raise PredictError(f"lobes of {len(up)} and {len(down)} values for a shift of {instance}")
+        slopes = [((high - low) / (2 * DIFFERENCE_SIGMAS)) ** 2 for high, low in zip(up, down)]
+        totals = slopes if totals is None else [total + slope for total, slope in zip(totals, slopes)]
+    if totals is None:
+        raise PredictError("no instance to shift")
+    return [math.sqrt(total) for total in totals]
+
+
+def least_lobe_low(nominal: Sequence[float], sigmas: Sequence[float], count: float) -> float:
+    """The least of the lobes, each less count times its own sigma."""
+    if len(nominal) != len(sigmas) or not nominal:
+        raise PredictError(f"{len(nominal)} lobes against {len(sigmas)} sigmas")
+    return min(value - count * sigma for value, sigma in zip(nominal, sigmas))
 
 
 def sigma_of(figure: Callable[[Cell], float], make: Callable[[dict], Cell], sigmas: Mapping[str, float]) -> float:

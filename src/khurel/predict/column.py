@@ -11,7 +11,7 @@ from typing import Mapping, Sequence
 import numpy as np
 
 from .. import ngspice
-from ..cells import zs_array, zs_cell, zs_column, zs_sense
+from ..cells import zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
 from ..measure import read
 from ..tables import Tables
 from .cell import Condition
@@ -26,6 +26,10 @@ from .sense import netlist as sense_netlist
 RBL_WIRE_FF_PER_UM = 0.1945
 RBL_ABOVE_ARRAY_UM = 7.7
 WIRE_FF = {"HI": 2.13, "SA_OUT": 3.71, "SA_OUTB": 3.93, "SE": 2.86, "PRE_N": 1.20}
+
+# Write bitline wire from the same extraction: WBL carried 11.38 fF and WBLB 13.34 fF on the 16 rows
+WBL_WIRE_FF_PER_UM = 0.1563
+WBLB_WIRE_FF_PER_UM = 0.1832
 
 # Measure node capacitance at 1 GHz, where the bias inductor is open and every junction and gate is charged
 CAP_FREQUENCY_HZ = 1e9
@@ -66,22 +70,31 @@ def body(rows: int, sizes: Mapping[str, float]) -> list[str]:
     bits = range(rows - 1, -1, -1)
     array = ["RBL", "WBL", "WBLB"] + [f"RWL[{row}]" for row in bits] + [f"WWL[{row}]" for row in bits] + ["VDD", "VSS"]
     sense = [zs_column.SENSE_NETS[name] for name, _ in zs_sense.PORTS]
+    driver = [zs_column.WDRV_NETS[name] for name, _ in zs_wdrv.PORTS]
     return [f"xarray {' '.join(array)} zs_array", f"xsense {' '.join(sense)} zs_sense",
+            f"xwdrv {' '.join(driver)} zs_wdrv",
             *_devices(zs_column.DEVICES, sizes)]
 
 
 def wires(rows: int, pitch_um: float) -> dict[str, float]:
     """Wire capacitance (fF) of RBL and of the column's other drawn nets."""
-    return {"RBL": (rows * pitch_um + RBL_ABOVE_ARRAY_UM) * RBL_WIRE_FF_PER_UM, **WIRE_FF}
+    return {"RBL": (rows * pitch_um + RBL_ABOVE_ARRAY_UM) * RBL_WIRE_FF_PER_UM, **WIRE_FF,
+            "WBL": rows * pitch_um * WBL_WIRE_FF_PER_UM, "WBLB": rows * pitch_um * WBLB_WIRE_FF_PER_UM}
 
 
-def netlists(rows: int, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float]) -> str:
-    """zs_cell, zs_array, zs_sense and zs_column as plain subcircuits, as the schematic stage draws them, with
+def driver_netlist(driver_sizes: Mapping[str, float]) -> str:
+    ports = " ".join(name for name, _ in zs_wdrv.PORTS)
+    return "\n".join([f".subckt zs_wdrv {ports}", *_devices(zs_wdrv.DEVICES, driver_sizes), ".ends"]) + "\n"
+
+
+def netlists(rows: int, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
+             driver_sizes: Mapping[str, float]) -> str:
+    """zs_cell, zs_array, zs_sense, zs_wdrv and zs_column as plain subcircuits, as the schematic stage draws them, with
     the wire of RBL and HI as a capacitor on each (the drawn column carries no such element)."""
     column = [f".subckt zs_column {' '.join(zs_column.port_names(SimpleNamespace(rows=rows)))}", *body(rows, column_sizes),
               *(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()), ".ends"]
     return (cell_netlist(cell_sizes) + array_netlist(rows) + sense_netlist(sense_sizes)
-            + "\n".join(column) + "\n")
+            + driver_netlist(driver_sizes) + "\n".join(column) + "\n")
 
 
 def _head(cfg, condition: Condition) -> list[str]:
@@ -98,8 +111,8 @@ vvdd VDD 0 {vdd:g}
 vvss VSS 0 0
 vpre PRE_N 0 {vdd:g}
 vse SE 0 0
-vwbl WBL 0 {vdd:g}
-vwblb WBLB 0 {vdd:g}
+vd D 0 0
+vwe WE 0 0
 vrwl RWLS 0 0
 vwwl WWLS 0 0
 {rails}
@@ -122,7 +135,8 @@ echo "column_cap $&c_rbl_ff $&c_hi_ff"
 
 
 def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
-                    conditions: Sequence[Condition], folder: Path) -> list[tuple[float, float]]:
+                    conditions: Sequence[Condition], folder: Path,
+                    driver_sizes: Mapping[str, float]) -> list[tuple[float, float]]:
     """Capacitance (fF) of RBL and of HI at each condition, from ngspice on the schematic netlists.
 
     Each node is driven alone in its own run, so that the coupling through the latch's pass devices does not
@@ -135,7 +149,8 @@ def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping
     for index, condition in enumerate(conditions):
         for node, rbl_ac, hi_ac in (("rbl", 1, 0), ("hi", 0, 1)):
             text = CAP_DECK.format(head="\n".join(_head(cfg, condition)),
-                                   netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, {}).rstrip("\n"),
+                                   netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, {},
+                                                     driver_sizes).rstrip("\n"),
                                    wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()),
                                    vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, column_sizes)),
                                    henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=rbl_ac, hi_ac=hi_ac)
@@ -181,7 +196,7 @@ def read_deck(cfg, cell_sizes, sense_sizes, column: Mapping[str, Mapping[str, fl
         raise ColumnError("the read bench lost its supply parameter")
     rest = rest.replace(".param vdd=1.8\n", f".param vdd={condition.vdd:g}\n", 1)
     head = [title, *_head(cfg, condition),
-            netlists(cfg.rows, cell_sizes, sense_sizes, column["sizes"], wire_ff).rstrip("\n")]
+            netlists(cfg.rows, cell_sizes, sense_sizes, column["sizes"], wire_ff, column["driver"]).rstrip("\n")]
     return "\n".join(head) + "\n" + rest
 
 

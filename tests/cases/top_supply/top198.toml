@@ -35,6 +35,7 @@ precharge_residual_mv = 2
 
 # Size the wordline pulse for a read energy ratio this far under its limit
 energy_ratio_margin = 0.02
+write_pulse_ratio = 2
 
 [grid]
 nmos_w_um = [0.42, 0.84]

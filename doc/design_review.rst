@@ -6,9 +6,9 @@ it, with the fix that the plan or the design now carries and the test or run tha
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
 and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
 H3, H4, H5, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
-as a new user would, and W1 to W4 from the review of the fourth plan change, which added the write path and
-split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"). No
-limit of the specification was eased to close a finding.
+as a new user would, W1 to W4 from the review of the fourth plan change, which added the write path and
+split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"), and
+W5 on the extracted column with its write driver. No limit of the specification was eased to close a finding.
 
 Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
 the test or run column names what must still pass afterwards. A row that is not built yet names the step of
@@ -340,10 +340,13 @@ finding, no test".
    * - H5
      - The sizer widens the precharge until RBL and HI are back within 2 mV of the supply after every read at
        ss, 1.62 V, 125 C only. At ss, 1.62 V, -40 C the precharge PMOS is weaker, and the extracted columns
-       leave 4.38 mV (col16) and 5.04 mV (col32) short (build of 25dcd9b). Every read there was right, but a
-       larger shortfall at a lower temperature edge would move the latch's inputs apart before SE.
+       leave 4.38 mV (col16) and 5.04 mV (col32) short (build of 25dcd9b), and 5.28 and 5.97 mV with the
+       write driver (build of 703a98c), where col32 also leaves 2.13 mV at 125 C, because the loop runs on
+       the schematic. Every read there was right, but a larger shortfall would move the latch's inputs apart
+       before SE.
      - medium
-     - The restore loop of the column sizer holds the 2 mV at both temperature edges of ss, 1.62 V.
+     - The restore loop of the column sizer holds the 2 mV at both temperature edges of ss, 1.62 V, with a
+       margin for the extraction.
      - read bench at ss_cold, restore_mv within 2 mV
      - not built yet: the restore loop runs at 125 C only
    * - V1
@@ -398,8 +401,23 @@ finding, no test".
      - high
      - The SNM of each lobe and its sigma are computed apart, and the sizer holds the lesser lobe less
        3 sigma. The prediction is compared once with a Monte Carlo run of the half-selected cell.
-     - accuracy of the half-select sigma against the hsnm samples
-     - not built yet (step 6)
+     - accuracy of the half-select sigma against the hsnm samples (``khurel lobes``, runs/accuracy-NAME.md),
+       ``tests/test_predict_cell.py::test_least_lobe_difference_cancels_where_each_lobe_keeps_its_sigma``
+     - run: the sizer's lobe sigma at tt, 1.62 V, 125 C was 46 mV against 20 mV from the difference of the
+       lesser lobe, and the check lengthened the write access from 0.15 to 0.18 um (doc/write-driver.md)
+   * - W5
+     - The read bench raised the write wordline 0.1 ns after D and WE. D reaches the pull-down under WBL
+       through the driver's own minimum inverter, and on the extracted col16 column at ss, 1.62 V, 125 C WBL
+       was still at the supply when WWL rose and was down only 0.1 ns later, after WWL had fallen. The far
+       row kept its old value and the next read 0 was read as a 1. The sizer's write bench had set D
+       0.2 ns ahead and so hid it.
+     - high
+     - The sizer measures the bitline's fall from WE with D moving at the same time, at ss and fs, 1.62 V,
+       both temperature edges, and records the write setup t_wset_ns (twice that fall). The benches raise
+       WWL t_wset_ns after D and WE.
+     - read bench at the seven corners and the twenty crossings of col16,
+       ``tests/test_write_sizing.py::test_schedule_writes_a_zero_then_a_one``
+     - run
    * - W3
      - The pattern test had no line in the CI budget. A March run on col16 with its half-select pass is about
        200 cycles in one transient, eleven times a compute run. Seven runs a configuration on two cores take

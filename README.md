@@ -30,11 +30,14 @@ run of commit 7f05de7 the tables, the sizing and the layouts of both configurati
 cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
 
-`make size` sizes the bitcell from those tables, then the sense latch on its own trip bench in ngspice, then
-the read column (precharge, HI's capacitor, t_se and the wordline pulse) on the column's read bench in
+`make size` sizes the bitcell from those tables, then the write driver on a write bench in ngspice, then the
+sense latch on its own trip bench in ngspice, then the read column (precharge, HI's capacitor, t_se and the wordline pulse) on the column's read bench in
 ngspice, and writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make
-accuracy` compares the sized cell's predictions with ngspice on its schematic at every corner of the
-specification. doc/cell-sizing.md, doc/sense-latch.md and doc/read-column.md describe them.
+accuracy` compares the sized cell's predictions, the half-select SNM and the write flip among them, with
+ngspice on the schematic at every corner of the specification. After `signoff run`, `python3 -m khurel lobes
+configs/NAME.toml` compares the sizer's sigma of each half-select lobe with the samples of the
+half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense-latch.md and
+doc/read-column.md describe them.
 
 ## Tools
 
@@ -55,7 +58,8 @@ item is on signoff/pending, which `make check` prints.
 | `zs_cell` | 7T bitcell with its own p-tap and n-tap rows | RBL RWL WBL WBLB WWL Q QB VDD VSS |
 | `zs_array` | the configuration's rows of zs_cell, every second row mirrored so that neighbours share a tap row, with metal2 VDD and VSS straps joining every rail | RBL WBL WBLB RWL[rows-1:0] WWL[rows-1:0] VDD VSS |
 | `zs_sense` | the DZS latch: an isolated latch and three NMOS that pull OUT low on equal inputs, their foot gated by EQ | INP INN SE EQ OUT OUTB VDD VSS |
-| `zs_column` | the read path: zs_array, the RBL and HI precharge pair, an NMOS capacitor on HI, zs_sense with INP = HI, INN = RBL and EQ = SE, and the output inverter with its dummy load | VDD VSS PRE_N RWL[rows-1:0] WWL[rows-1:0] WBL WBLB SE DOUT |
+| `zs_wdrv` | the write driver: two NAND2 gates that pull WBL low for D = 0 or WBLB low for D = 1 while WE is high, and hold both at VDD while WE is low | D WE WBL WBLB VDD VSS |
+| `zs_column` | zs_array, zs_wdrv on its write bitlines, and the read path: the RBL and HI precharge pair, an NMOS capacitor on HI, zs_sense with INP = HI, INN = RBL and EQ = SE, and the output inverter with its dummy load | VDD VSS PRE_N RWL[rows-1:0] WWL[rows-1:0] D WE SE DOUT |
 
 Each cell has a module under src/khurel/cells/ (ports, schematic, benches) and a Magic Tcl proc under
 src/khurel/layout/. doc/cell-taps.md explains how the rows share their taps. doc/design_review.rst holds the
@@ -65,15 +69,19 @@ findings of the design review with the test or run that covers each.
 
 | figure | col16 | col32 | limit | run |
 |---|---|---|---|---|
-| zs_cell sizes (W/L in um) | pull-down 0.42/0.15, pull-up 0.42/0.15, write access 0.42/0.15, read access 0.42/0.18 | the same | | `make size` in the build of commit 7f05de7 (doc/cell-sizing.md) |
-| read SNM, least of 7 corners, extracted zs_cell | 249.6 mV at sf_cold | 249.6 mV at sf_cold | at least 120 mV | `signoff run` of both configurations on the build of commit 7f05de7 |
-| read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 195.8 mV at 125 C | 195.8 mV at 125 C | at least 120 mV | the same run |
-| read SNM, least of the 20 crossings of the box | 236.4 mV at sf, 1.98 V, 125 C | not run | at least 120 mV | runs/crossings-col16.md, commit 7f05de7 |
-| largest prediction error against ngspice (read SNM, read current, write trip) | +4.7%, +12.9%, -1.7% | +1.5%, +12.1%, -0.9% | 25% | runs/accuracy-col16.md and the accuracy stage of the same build |
+| zs_cell sizes (W/L in um) | pull-down 0.42/0.15, pull-up 0.42/0.15, write access 0.42/0.18, read access 0.42/0.18 | the same | | `make size` in the build of commit 703a98c (doc/cell-sizing.md) |
+| read SNM, least of 7 corners, extracted zs_cell | 249.6 mV at sf_cold | 249.6 mV at sf_cold | at least 120 mV | `signoff run` of both configurations on the build of commit 703a98c |
+| read SNM, least of 80 mismatch samples (tt, 1.62 V, -40 and 125 C) | 245.1 mV at 125 C | 245.1 mV at 125 C | at least 120 mV | the same run |
+| read SNM, least of the 20 crossings of the box | 236.4 mV at sf, 1.98 V, 125 C | not run | at least 120 mV | runs/crossings-col16.md, commit 703a98c |
+| half_select_snm, least of 7 corners, extracted zs_cell | 249.6 mV at sf_cold | 249.6 mV at sf_cold | at least 120 mV | `signoff run` of both configurations on the build of commit 703a98c (doc/write-driver.md) |
+| half_select_snm_mismatch, least of 80 samples | 192.3 mV at 125 C | 192.3 mV at 125 C | at least 120 mV | the same run |
+| half-select SNM, least of the 20 crossings | 236.4 mV at sf, 1.98 V, 125 C | not run | at least 120 mV | runs/crossings-col16.md, commit 703a98c |
+| half-select lobe sigma at tt, 1.62 V, 125 C, predicted against 40 samples | 42.4 mV against 42.1 and 46.5 mV | the same | 25% | `khurel lobes` after the same run (runs/accuracy-col16.md) |
+| largest prediction error against ngspice (read SNM, read current, write trip, half-select SNM, write flip) | +4.7%, +12.9%, -2.7%, +4.7%, -24.7% | +1.5%, +12.1%, -1.9%, +1.5%, -19.8% | 25% | runs/accuracy-col16.md and runs/accuracy-col32.md, the accuracy stage of the build of commit 703a98c |
 | zs_array DRC, LVS and extraction | pass (16 rows) | pass (32 rows) | clean | `signoff run` of both configurations on the build of commit 7f05de7 |
-| zs_cell area, bounding box of the lone cell (stretch) | 16.03 um2 | 16.03 um2 | at most 10 um2 | the same run |
-| zs_cell box between the centre lines of its tap rows | 3.115 x 4.550 um = 14.17 um2 | the same | | `make layout` of both configurations on commit 75df3bf |
-| zs_array | 4.415 x 72.800 um = 321.41 um2, 20.09 um2 a row | 4.415 x 145.600 um = 642.82 um2, 20.09 um2 a row | | the same run |
+| zs_cell area, bounding box of the lone cell (stretch) | 16.18 um2 | 16.18 um2 | at most 10 um2 | `signoff run` of both configurations on the build of commit 703a98c |
+| zs_cell box between the centre lines of its tap rows | 3.145 x 4.550 um = 14.31 um2 | the same | | `make layout` of both configurations on commit 703a98c |
+| zs_array | 4.445 x 72.800 um = 323.60 um2, 20.22 um2 a row | 4.445 x 145.600 um = 647.19 um2, 20.22 um2 a row | | the same run |
 | zs_sense sizes (W/L in um) | pass 0.84/0.15, PMOS pair 0.42/0.15, NMOS pair 1.5/0.5, tail 1.5/0.15, pull-down 0.42/0.15, foot 0.42/1.0 | the same but the foot 0.42/0.5 | | `make size` (doc/sense-latch.md) |
 | read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense | 142.7 mV at -40 C | 156.7 mV at -40 C, missed | at most 150 mV | `signoff run` of both configurations (doc/sense-latch.md) |
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV | the same run |
@@ -81,22 +89,26 @@ findings of the design review with the test or run that covers each.
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
 | zs_column sizes (W/L in um) | precharge 1.5/0.15, HI capacitor 5/0.5, inverter 0.42/0.15 and 0.84/0.15 | precharge 2/0.15, HI capacitor 5/1, the same inverter | | `make size` in the build of commit 25dcd9b (doc/read-column.md) |
 | read times t_pre, t_se, t_rwl | 1.5 ns, 282 ps, 1282 ps (held to the precharge) | 1.5 ns, 324 ps, 949 ps | | the same build |
-| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.525 ns at ss_hot | 0.532 ns at ss_hot | at most 3 ns | `signoff sim signoff/NAME.toml read` on the build of commit 25dcd9b |
-| read0_energy_ratio, extracted zs_column, worst tt point | 0.722 at 1.98 V, 125 C, missed | 0.588 at 1.62 V, 125 C | at most 0.6 | the same runs (doc/energy-budget.md) |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.536 ns at ss_hot | 0.541 ns at ss_hot | at most 3 ns | `signoff run` of both configurations on the build of commit 703a98c |
+| read0_energy_ratio, extracted zs_column, worst tt point | 0.720 at 1.98 V, 125 C, missed | 0.589 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
 | read access and energy ratio, worst of the 20 crossings | 0.534 ns at fs, 1.62 V, 125 C; 0.736 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 25dcd9b |
-| zs_column DRC, LVS and extraction with "rc" | pass (5.870 x 92.785 um) | pass (6.075 x 166.085 um) | clean | `signoff run` in the CI run of commit 25dcd9b (runs/ci-time.md) |
+| zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
+| write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
+| zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
+| zs_column DRC, LVS and extraction with "rc" | pass (5.900 x 100.405 um) | pass (6.105 x 174.365 um) | clean | the same run |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
-rows, and the cell's box runs between the centre lines of its tap rows (14.17 um2). A row of the array is
+rows, and the cell's box runs between the centre lines of its tap rows (14.31 um2). A row of the array is
 1.300 um wider than the cell, because the metal2 VDD and VSS straps run in a column of their own beside the
-cells. The straps cost 5.92 um2 a row, 42 percent over the cell's box, and bring a row to 20.09 um2. Moving
+cells. The straps cost 5.92 um2 a row, 41 percent over the cell's box, and bring a row to 20.22 um2. Moving
 them is the work of the cell area study (`Khurel: architecture`, section 9, step 12). `Taps of zs_cell`
 (section Area) has the figures in detail. The planted fault cell_pulldown_at_access_width is not caught,
 because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). The fault
 sa_no_equal_pulldown is caught by read0_equal_inputs. col32's extracted latch misses read1_swing_needed,
 because the sizer predicts on the schematic and the layout's wiring adds about 15 mV of bias
 (doc/sense-latch.md). The read column meets read_access in both configurations and read0_energy_ratio in
-col32. col16 misses read0_energy_ratio (0.722 against 0.6) after three recorded attempts, because a read 0
-pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). Everything else
+col32. col16 misses read0_energy_ratio (0.720 against 0.6) after three recorded attempts, because a read 0
+pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The half-select
+rows, the project's own, are met in both configurations (doc/write-driver.md). Everything else
 of the specification is not built yet and stands on signoff/pending with its reason.

@@ -16,6 +16,8 @@ plus tt at the nominal point, 21 conditions in col16 and 11 in col32.
 |---|---|---|---|
 | read SNM | every condition of the box | at least 150 mV | the read_snm limit of 120 mV plus `sizing.snm_margin_mv` |
 | read SNM less 3 sigma of mismatch | tt, lowest supply, both temperature edges | at least 150 mV | the same, with `sizing.mismatch_sigmas` |
+| half-select SNM | every condition of the box | at least 150 mV | as the read SNM |
+| lesser half-select lobe less 3 of its own sigma | tt, lowest supply, both temperature edges | at least 150 mV | as the read SNM less 3 sigma |
 | write trip less 3 sigma of mismatch | fs, lowest supply, both temperature edges | at least 0.2 V | `sizing.write_trip_min_v` |
 | read current | ss, lowest supply, both temperature edges | at least 1.01 uA in col16 | `sizing.rbl_cap_ff` taken down by the read1_swing_needed limit (150 mV) in the read_access limit (3 ns) less `sizing.sense_ns` |
 
@@ -33,6 +35,10 @@ The two transfer curves are solved from the tables' drain currents, one point ev
 bisection with a fixed count of steps. Q against QB comes from N1 and P1. QB against Q comes from N2 and P2
 with N5 on and RBL at the supply, the read disturb that the snm bench applies. The read SNM is the largest
 square of the butterfly, found by the same code that measures the snm bench (khurel.measure.snm).
+
+The half-select SNM takes both curves with WWL on and WBL and WBLB at the supply, N3 on Q's side and N4 on
+QB's, and RWL off. Its two lobes and their sigmas are kept apart (doc/write-driver.md, section Half-select
+margin).
 
 The read current is the current of the N5 and N2 stack with Q and RBL at the supply. The write trip is the
 highest WBL level at which a cell holding 1 loses its state with Q high, with WWL and WBLB at the supply and
@@ -66,28 +72,31 @@ sets, among them the last two cases.
 
 ## The sized cell
 
-The build of commit 7f05de7 sized col16 and col32 alike, because the two configurations differ only in rows,
+The build of commit 703a98c sized col16 and col32 alike, because the two configurations differ only in rows,
 supply box and bitline load, and none of these decides the cell.
 
 | device | role | W (um) | L (um) |
 |---|---|---|---|
 | N1, N2 | pull-down | 0.42 | 0.15 |
 | P1, P2 | pull-up | 0.42 | 0.15 |
-| N3, N4 | write access | 0.42 | 0.15 |
+| N3, N4 | write access | 0.42 | 0.18 |
 | N5 | read access | 0.42 | 0.18 |
 
-The cell box between the tap-row centres is 3.115 by 4.550 um (14.17 um2). The one smaller set, with N5 at
-0.15 um, missed the read SNM less 3 sigma by 3.9 mV (146.1 mV at tt, 1.62 V, 125 C). The sizing record lists
-each smaller set that missed with the figure it missed.
+The cell box between the tap-row centres is 3.145 by 4.550 um (14.31 um2). Of the smaller sets, the one with
+N5 at 0.15 um missed the read SNM less 3 sigma by 3.9 mV (146.1 mV at tt, 1.62 V, 125 C). The cell of commit
+7f05de7, with N3 and N4 at 0.15 um, missed the lesser half-select lobe less its own 3 sigma by the same
+3.9 mV and was the sized cell until that check came in (doc/write-driver.md). The sizing record lists each
+smaller set that missed with the figure it missed.
 
-Predicted figures of the sized cell in col16, from build/col16/sizing.json of the CI run of commit 6f024b6
-(runs/ci-time.md):
+Predicted figures of the sized cell in col16, from build/col16/sizing.json of the build of commit 703a98c:
 
 | figure | value | where |
 |---|---|---|
 | read SNM, least of the box | 234.8 mV | sf, 1.98 V, 125 C |
 | read SNM less 3 sigma | 189.1 mV (316.4 mV, sigma 42.4 mV) | tt, 1.62 V, 125 C |
-| write trip less 3 sigma | 0.280 V | fs, 1.62 V, 125 C |
+| half-select SNM, least of the box | 234.8 mV | sf, 1.98 V, 125 C |
+| lesser half-select lobe less 3 sigma | 189.1 mV (316.4 mV, lobe sigma 42.4 mV) | tt, 1.62 V, 125 C |
+| write trip less 3 sigma | 0.277 V | fs, 1.62 V, 125 C |
 | read current, least | 50.8 uA | ss, 1.62 V, 125 C |
 | t_se for 150 mV on 13.5 fF | 39.9 ps | ss, 1.62 V, 125 C |
 | read current sigma (N5 and N2) | 5.8 percent of 66.1 uA | tt, 1.62 V, 125 C |
@@ -98,8 +107,10 @@ read stack lowers it at the price of cell area (`Khurel: architecture`, section 
 ## Against ngspice
 
 `make accuracy` (and `make check`, for both configurations) runs each corner of the specification's limits
-file in ngspice on the schematic netlist of zs_cell and compares the three figures with their predictions.
-runs/accuracy-col16.md holds the report. The read SNM and the write trip agree within 5 percent. The read
+file in ngspice on the schematic netlist of zs_cell and compares the read SNM, read current, write trip and
+half-select SNM with their predictions, and the write driver's flip (doc/write-driver.md).
+runs/accuracy-col16.md holds the report. The read SNM, the half-select SNM and the write trip agree within
+5 percent. The read
 current is predicted 6 to 13 percent high at every corner. The tables' devices carry no source and drain
 diffusion, while the schematic's devices carry the kit symbol's default geometry (nrd and nrs of 0.29 um over
 W), whose series resistance lowers the stack's current. The same stack drawn without that geometry draws

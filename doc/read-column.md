@@ -1,7 +1,8 @@
 # Read column
 
-zs_column is the column's read path: the array of zs_cell, the RBL and HI precharge pair, a MOS capacitor
-on HI, the DZS latch zs_sense and the output inverter. A cell holding 1 discharges RBL through its read stack
+zs_column holds the array of zs_cell, the write driver zs_wdrv (doc/write-driver.md) and the read path: the
+RBL and HI precharge pair, a MOS capacitor on HI, the DZS latch zs_sense and the output inverter. This page
+covers the read path. A cell holding 1 discharges RBL through its read stack
 while its RWL is high, and a cell holding 0 leaves RBL at the precharge level. HI is a second precharged node
 that no cell touches. The latch compares HI (INP) with RBL (INN) and resolves equal inputs as 0, so a read 0
 needs no bitline swing at all.
@@ -14,7 +15,8 @@ needs no bitline swing at all.
 | PRE_N | in | precharge of RBL and HI while low |
 | RWL[rows-1:0] | in | read wordlines |
 | WWL[rows-1:0] | in | write wordlines |
-| WBL, WBLB | inout | write bitlines (driven from outside until the write driver is drawn) |
+| D | in | write data |
+| WE | in | write enable: with WE low a write wordline only half-selects its row |
 | SE | in | sense enable, also the latch's EQ |
 | DOUT | out | read data, OUTB inverted |
 
@@ -87,8 +89,10 @@ inputs before SE.
 The bench `read` (designs/NAME/benches/read.spice) runs on the extracted column. You run it alone with
 `signoff sim signoff/NAME.toml read`, which prints every figure below at the rows' corners. Every control input
 comes from an inverter on a second supply VDRV, and VDRV's charge into PRE_N, SE and the read rows' RWL is
-metered apart from VDD. The cells are written through WBL and WBLB, and every row takes the background at
-the operating point with all write wordlines on. The far row (row 0) and the near row (the last row) are
+metered apart from VDD. The cells are written through D and WE, and every row takes the background at the
+operating point with all write wordlines on and WE high. The bench starts WBL and WBLB at the background's
+levels (.ic), because with every write wordline raised the operating point can otherwise settle with every
+cell holding the other value and the driver's hold device losing to all of them at once. The far row (row 0) and the near row (the last row) are
 each written opposite to the background. The other row is then read, and the row is read twice and written
 back. The second read of the row is measured, and it follows a read of the same kind. The first follows a
 read of the other value. The background is 1 for the reads of 0 and 0 for the reads of 1, so the other rows
@@ -134,3 +138,18 @@ ratio, and doc/energy-budget.md has the split and the attempts. The sizer holds 
 2 mV at ss, 1.62 V, 125 C, which both columns meet. At ss, 1.62 V, -40 C the PMOS is weaker, and the restore
 leaves 4.4 mV (col16) and 5.0 mV (col32). That is finding H5 of `Design review`, open in signoff/pending
 under khurel:review:H5, because the sizer does not hold it there.
+
+With the write driver in the column (`signoff run` of both configurations on the build of commit 703a98c)
+the figures moved little:
+
+| figure | col16 | col32 | limit |
+|---|---|---|---|
+| access, ss_hot | 0.536 ns | 0.541 ns | at most 3 ns |
+| access, ss_cold | 0.516 ns | 0.508 ns | at most 3 ns |
+| energy ratio, worst tt point | 0.720 at 1.98 V, 125 C | 0.589 at 1.62 V, 125 C | at most 0.6 |
+| swing at SE on a read 1, ss_hot | 273.0 mV | 208.7 mV | |
+| HI - RBL at SE on a read 0, ss_hot | -2.9 mV | 0.5 mV | |
+| restore_mv, ss_hot and ss_cold | 2.00 and 5.28 mV | 2.13 and 5.97 mV | |
+
+Every read was right. The restore at ss_cold grew by about 1 mV and col32's at ss_hot passed 2 mV, which
+finding H5 now covers.

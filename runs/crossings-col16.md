@@ -67,6 +67,46 @@ to the project's configuration.
 The previous run of this file, on the starting sizes of commit bd4d5be (pull-down 0.84 um, N5 0.42/0.15
 um), found its least figure of 302.4 mV at sf, 1.62 V and 125 C. Those sizes are no longer drawn.
 
+### Run of 2026-12-24: write access 0.42/0.18 um
+
+The half-select check lengthened the write access N3 and N4 from 0.15 to 0.18 um (doc/write-driver.md). The
+twenty crossings and the seven corners were run again, with the same commands, on the build of that cell
+(commit 703a98c, after `make NAME=col16 build`). Every figure of both tables
+above came out the same to 0.1 mV, because N3 and N4 are off in a read.
+
+## hsnm bench
+
+The hsnm bench is the snm bench with WWL on, WBL and WBLB at VDD and RWL off, and prints the half-selected
+cell's least lobe as `read_snm_mv`. The project's rows half_select_snm and half_select_snm_mismatch
+(signoff/col16.toml) hold it to at least 120 mV. It is run at the same twenty crossings with the commands of
+the snm bench, `hsnm` in place of `snm`. zs_cell contains no PDK resistor or capacitor, so the crossing of
+passives against transistors is not run.
+
+### Run of 2026-12-24: write access 0.42/0.18 um
+
+Run on the same build as the snm run above. Every run exited with status 0 and printed a figure. Beside
+each figure stands the sizer's prediction for the same process, supply and temperature (build/col16/sizing.json
+of the same build).
+
+Half-select SNM at the crossings, extracted and predicted (mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 329.4 (327.1) | 317.6 (316.4) | 347.9 (345.7) | 318.4 (316.6) |
+| ss (ss_hot) | 337.3 (334.4) | 331.2 (328.5) | 369.8 (366.5) | 337.4 (335.6) |
+| ff (ff_hot) | 311.3 (308.3) | 287.5 (285.5) | 315.3 (314.0) | 279.7 (278.6) |
+| sf (sf_cold) | 249.6 (246.5) | 240.5 (239.3) | 268.0 (265.1) | **236.4** (234.8) |
+| fs (fs_hot) | 395.2 (392.3) | 374.1 (372.8) | 415.5 (414.3) | 382.4 (380.6) |
+
+The named corners gave 333.2 (tt), 331.2 (ss_hot), 337.3 (ss_cold), 279.7 (ff_hot), 315.3 (ff_cold), 249.6
+(sf_cold) and 374.2 mV (fs_hot).
+
+Both lobes came out equal in every run, and each equals the read SNM at the same point. The half-selected
+cell is symmetric, and its state-1 lobe is set by N4 lifting QB from WBLB at VDD exactly as N5 lifts it from
+RBL in a read, now that N3, N4 and N5 are all 0.42/0.18 um. The least figure is 236.4 mV at sf, 1.98 V and
+125 C, 116.4 mV over the limit and 13.2 mV under the least named corner. No crossing falls under 120 mV, so no
+row is added to the project's configuration.
+
 ## trip bench
 
 The trip bench prints `swing_needed_mv`, the least input difference at which the extracted zs_sense

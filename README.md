@@ -91,7 +91,7 @@ findings of the design review with the test or run that covers each.
 | read times t_pre, t_se, t_rwl | 1.5 ns, 282 ps, 1282 ps (held to the precharge) | 1.5 ns, 324 ps, 949 ps | | the same build |
 | read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.536 ns at ss_hot | 0.541 ns at ss_hot | at most 3 ns | `signoff run` of both configurations on the build of commit 703a98c |
 | read0_energy_ratio, extracted zs_column, worst tt point | 0.720 at 1.98 V, 125 C, missed | 0.589 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
-| read access and energy ratio, worst of the 20 crossings | 0.534 ns at fs, 1.62 V, 125 C; 0.736 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 25dcd9b |
+| read access and energy ratio, worst of the 20 crossings | 0.707 ns at sf, 1.62 V, -40 C (a checked read); 0.733 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 703a98c |
 | zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
 | write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |

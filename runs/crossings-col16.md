@@ -230,6 +230,51 @@ signoff/pending (doc/energy-budget.md), so no row is added to the project's conf
 leaves RBL 4.4 mV short at ss and sf, 1.62 V, -40 C, over the 2 mV that the sizer holds at ss, 1.62 V,
 125 C only. The reads there are right, and the shortfall stands on signoff/pending. No crossing read wrong.
 
+### Run of 2026-12-24: the column with its write driver
+
+The column gained its write driver (doc/write-driver.md), and the bench now writes through D and WE. The
+crossings were run again with the same commands on the build of commit 703a98c, after `make NAME=col16
+build` (the sizing record of designs/col16/sizing.json). ngspice ran on one thread a run. Every run exited
+with status 0, and every read of every run was right, the eight checked reads included.
+
+Access at the crossings (ns, limit at most 3 ns at ss_hot and ss_cold):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.474 | 0.505 | 0.399 | 0.435 |
+| ss (ss_hot) | 0.516 | 0.536 | 0.529 | 0.453 |
+| ff (ff_hot) | 0.445 | 0.478 | 0.386 | 0.420 |
+| sf (sf_cold) | **0.707** | 0.474 | 0.526 | 0.526 |
+| fs (fs_hot) | 0.506 | 0.556 | 0.412 | 0.461 |
+
+Energy ratio at the crossings (limit at most 0.6 at tt):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.633 | 0.692 | 0.663 | 0.720 |
+| ss (ss_hot) | 0.618 | 0.675 | 0.653 | 0.710 |
+| ff (ff_hot) | 0.646 | 0.706 | 0.668 | 0.722 |
+| sf (sf_cold) | 0.631 | 0.679 | 0.659 | 0.709 |
+| fs (fs_hot) | 0.635 | 0.708 | 0.666 | **0.733** |
+
+What the precharge leaves RBL or HI short of the supply after a read (restore_mv, mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 1.30 | 0.70 | 0.23 | 0.37 |
+| ss (ss_hot) | **5.28** | 2.00 | 0.35 | 0.47 |
+| ff (ff_hot) | 0.33 | 0.35 | 0.19 | 0.32 |
+| sf (sf_cold) | 5.26 | 1.28 | 0.29 | 0.32 |
+| fs (fs_hot) | 0.44 | 0.46 | 0.25 | 0.41 |
+
+The slowest access, 0.707 ns at sf, 1.62 V, -40 C, is a checked read: the four measured reads of that run
+took at most 0.447 ns. The same holds at ss, 1.98 V, -40 C (0.529 ns against 0.412 ns measured). Both lie far
+inside 3 ns, but they grew from 0.454 and 0.411 ns in the run above, in step with the precharge shortfall at
+-40 C, which grew from 4.4 to 5.3 mV. That shortfall is finding H5 of the design review and stands on
+signoff/pending. The ratio misses 0.6 at every crossing as before, worst 0.733 at fs, 1.98 V, 125 C, which is
+the miss of read0_energy_ratio on signoff/pending. No crossing read wrong, so no row is added to the
+project's configuration.
+
 The run of commit 35a6f6e, with 1 ns of precharge and no checked reads, is not repeated here. Its bench
 read each row only after a read of the same kind, and a read 0 right after a read 1 was later found to be
 read as 1 at ss_hot (design review H4).

@@ -6,6 +6,31 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Write driver zs_wdrv and the half-select margin'
+
+Commit 72ed5ef, in a clean clone with a copy of shared/ beside it. Exit 0, both configurations SIGNOFF OPEN
+with lock PASS, and every open item is on signoff/pending. Other simulations ran on cores 2 to 7 of the same
+machine during this run. Stage times come from the time stamps that .ci/run and `make check` printed, and the
+whole from the clock before and after the run. Peak memory was not measured in this run.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 10 s | 3 min |
+| pytest (830 tests) | 1 min 40 s | 5 min |
+| device tables (71 runs), the sizing of col16 and col32 (cell, write driver, latch search, read column), schematics, benches and layouts | 13 min 45 s | 8 min |
+| accuracy of both configurations (now with the half-select SNM and the write flip at every corner) | 36 s | part of the 8 min above |
+| signoff run col16 (now with zs_wdrv, the hsnm bench: 7 corners and 80 mismatch runs, and the read bench through the write driver) | 8 min 59 s | 20 min |
+| signoff run col32 (the same) | 13 min 25 s | 13 min |
+| half-select sigma of both configurations (`khurel lobes`) | 3 s | |
+| whole .ci/run | 38 min 38 s | 49 min |
+
+The whole run is 4 min 38 s shorter than that of the read column, although the hsnm bench and the write
+driver's sizing were added. Most of the difference is in the build stage (13 min 45 s against 17 min 37 s).
+The earlier run's build log was not kept, so which sizing step got shorter was not looked into. The build
+stage still passes its 8 min budget, and col32's sign-off its 13 min, because of the column's read-bench runs
+of 32 rows. The whole run leaves 10 min 22 s of
+the 49 min budget for the pattern test.
+
 ## Run of 2026-12-24: issue 'Read column'
 
 Commit 6822e4f, in a clean clone without shared/ beside it, so lock is N/A. Exit 0, both configurations

@@ -30,6 +30,7 @@ RANGES = {
     "temperature.temp_max_c": (-40, 125, 0.1),
     "rows": (8, 256, 1),
     "compute_rows": (2, 8, 1),
+    "march_end_rows": (1, 128, 1),
     "sizing.snm_margin_mv": (0, 500, 0.1),
     "sizing.mismatch_sigmas": (1, 6, 0.01),
     "sizing.write_trip_min_v": (0.05, 0.9, 0.001),
@@ -149,7 +150,7 @@ def listing(folder):
 
 def test_col16_reads_back():
     cfg = load(CONFIGS / "col16.toml")
-    assert (cfg.name, cfg.kit, cfg.rows, cfg.compute_rows) == ("col16", "sky130", 16, 8)
+    assert (cfg.name, cfg.kit, cfg.rows, cfg.compute_rows, cfg.march_end_rows) == ("col16", "sky130", 16, 8, 8)
     assert cfg.supply == {"vdd_nom_v": 1.8, "vdd_min_v": 1.62, "vdd_max_v": 1.98}
     assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
     assert cfg.sizing == {"snm_margin_mv": 30, "mismatch_sigmas": 3, "write_trip_min_v": 0.2, "rbl_cap_ff": 13.5,
@@ -166,7 +167,7 @@ def test_col16_reads_back():
 
 def test_col32_reads_back():
     cfg = load(str(CONFIGS / "col32.toml"))
-    assert (cfg.name, cfg.rows, cfg.compute_rows) == ("col32", 32, 8)
+    assert (cfg.name, cfg.rows, cfg.compute_rows, cfg.march_end_rows) == ("col32", 32, 8, 4)
     assert cfg.supply["vdd_nom_v"] == cfg.supply["vdd_min_v"] == cfg.supply["vdd_max_v"] == 1.62
     assert cfg.temperature["temp_max_c"] == 125 and cfg.sizing["rbl_cap_ff"] == 27
 

@@ -16,6 +16,7 @@ KEYS: dict[str, Any] = {
     "kit": ("str", None),
     "rows": ("int", "rows"),
     "compute_rows": ("int", "compute_rows"),
+    "march_end_rows": ("int", "march_end_rows"),
     "supply": {
         "vdd_nom_v": ("number", "vdd_v"),
         "vdd_min_v": ("number", "vdd_v"),
@@ -90,6 +91,9 @@ KITS: dict[str, dict[str, Any]] = {
             # Raise at least two rows, because one raised row is a plain read, and at most eight, one for each
             # comparator (Khurel: architecture, section 2.1).
             "compute_rows": (2, 8),
+            # Test at least one row at each end of the column in the pattern test, and at most 128, every row of
+            # the longest column
+            "march_end_rows": (1, 128),
             # Refuse a negative SNM margin, which would size the cell below the 120 mV limit. The upper bound of
             # 500 mV is a limit of this tool.
             "margin_mv": (0.0, 500.0),
@@ -159,6 +163,7 @@ class Config:
     kit: str
     rows: int
     compute_rows: int
+    march_end_rows: int
     supply: Mapping[str, float]
     temperature: Mapping[str, float]
     sizing: Mapping[str, float]

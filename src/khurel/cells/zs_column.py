@@ -1,6 +1,6 @@
 """zs_column, the column: its array, write driver and read path."""
 
-from .. import stamp, xschem
+from .. import march, stamp, xschem
 from . import record as sizing_record
 from . import zs_array, zs_sense, zs_wdrv
 
@@ -86,14 +86,8 @@ def layout(cfg):
 
 
 
-# Read bench: every control input through an inverter on VDRV, the cells written through D and WE, and a
-# read 0 and a read 1 of the farthest and the nearest row, each after a settled read of the same kind, which
-# itself follows a read of the other value
-READ_DECK = """\
-* read: access time and read energy of zs_column
-* {stamp}
-.param vdd=1.8
-.param bg=1
+# Supplies, the pin driver, DOUT's load and the column, which the read and pattern benches share
+COLUMN_BENCH = """\
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 vvdrv vdrv 0 {{vdd}}
@@ -106,9 +100,23 @@ xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15
 * load DOUT as a minimum inverter of the macro would
 xload dout dout_load vdrv vss read_driver wp=0.84 wn=0.42
 xcol {column_nets} zs_column
+"""
+
+# Read bench: every control input through an inverter on VDRV, the cells written through D and WE, and a
+# read 0 and a read 1 of the farthest and the nearest row, each after a settled read of the same kind, which
+# itself follows a read of the other value
+READ_DECK = """\
+* read: access time and read energy of zs_column
+* {stamp}
+.param vdd=1.8
+.param bg=1
+""" + COLUMN_BENCH + """\
 * start the write bitlines at the background, because with every write wordline raised the operating point
 * otherwise can settle with every cell against the driver
 .ic v(xcol.wbl)={{vdd*bg}} v(xcol.wblb)={{vdd*(1-bg)}}
+* solve with KLU, which on the extracted column gives every figure to the printed digit in under a third of
+* the default solver's time
+.option klu
 .control
 set wr_singlescale
 set wr_vecnames
@@ -162,54 +170,74 @@ class Signal:
         return "pwl(" + " ".join(points) + ")"
 
 
+class Timeline:
+    """Write and read cycles laid one after another on the control signals."""
+
+    def __init__(self, signals, timing, now):
+        self.signals = signals
+        self.timing = timing
+        self.now = now
+
+    def write(self, line, value, enable=True):
+        """Write value through the row's WWL (named line); without enable, pulse the line with WE held low."""
+        timing = self.timing
+        rise = self.now + timing["t_wset_ns"]
+        fall = rise + timing["t_write_ns"]
+        self.signals["d"].at(self.now, value)
+        if enable:
+            self.signals["we"].at(self.now, "1")
+        self.signals[line].at(rise, "1")
+        self.signals[line].at(fall, "0")
+        if enable:
+            self.signals["we"].at(fall + WRITE_HOLD_NS, "0")
+        self.now = fall + WRITE_HOLD_NS + timing["t_wrec_ns"]
+
+    def read(self, line):
+        """Read through the row's RWL (named line); return the start, RWL rise, SE rise, end and the next start."""
+        timing = self.timing
+        start = self.now
+        rise = start + timing["t_gap_ns"]
+        sense = rise + timing["t_se_ns"]
+        end = rise + max(timing["t_se_ns"] + timing["t_sense_ns"], timing["t_rwl_ns"])
+        self.signals["pre_n"].at(start, "1")
+        self.signals[line].at(rise, "1")
+        self.signals["se"].at(sense, "1")
+        self.signals[line].at(rise + timing["t_rwl_ns"], "0")
+        self.signals["pre_n"].at(end, "0")
+        self.signals["se"].at(end, "0")
+        self.now = end + timing["t_pre_ns"]
+        return start, rise, sense, end, self.now
+
+
+def background(signals, timing, lines):
+    """Drop the WWL lines, raised from the start to write D into every row, and then WE; return when the first
+    cycle may begin."""
+    edge = timing["t_edge_ns"]
+    for name in lines:
+        signals[name].at(BACKGROUND_NS, "0")
+    signals["we"].at(BACKGROUND_NS + edge, "0")
+    return BACKGROUND_NS + 2 * edge + timing["t_wrec_ns"]
+
+
 def read_schedule(rows, timing):
     """Control levels and the read cycles of the read bench, each as (row, whether the row holds the background,
     whether the read is measured, and its times)."""
     far, near = 0, rows - 1
-    edge = timing["t_edge_ns"]
     signals = {name: Signal(start) for name, start in
                (("pre_n", "0"), ("se", "0"), ("rwl_far", "0"), ("rwl_near", "0"), ("wwl_far", "1"),
                 ("wwl_near", "1"), ("wwl_rest", "1"), ("d", "bg"), ("we", "1"))}
-    for name in ("wwl_far", "wwl_near", "wwl_rest"):
-        signals[name].at(BACKGROUND_NS, "0")
-    signals["we"].at(BACKGROUND_NS + edge, "0")
-    now = BACKGROUND_NS + 2 * edge + timing["t_wrec_ns"]
+    timeline = Timeline(signals, timing, background(signals, timing, ("wwl_far", "wwl_near", "wwl_rest")))
     cycles = []
-
-    def write(row, value):
-        nonlocal now
-        signals["d"].at(now, value)
-        signals["we"].at(now, "1")
-        line = signals[f"wwl_{row}"]
-        line.at(now + timing["t_wset_ns"], "1")
-        line.at(now + timing["t_wset_ns"] + timing["t_write_ns"], "0")
-        signals["we"].at(now + timing["t_wset_ns"] + timing["t_write_ns"] + WRITE_HOLD_NS, "0")
-        now += timing["t_wset_ns"] + timing["t_write_ns"] + WRITE_HOLD_NS + timing["t_wrec_ns"]
-
-    def read(row, measured, background):
-        nonlocal now
-        start = now
-        rise = start + timing["t_gap_ns"]
-        sense = rise + timing["t_se_ns"]
-        end = rise + max(timing["t_se_ns"] + timing["t_sense_ns"], timing["t_rwl_ns"])
-        signals["pre_n"].at(start, "1")
-        signals[f"rwl_{row}"].at(rise, "1")
-        signals["se"].at(sense, "1")
-        signals[f"rwl_{row}"].at(rise + timing["t_rwl_ns"], "0")
-        signals["pre_n"].at(end, "0")
-        signals["se"].at(end, "0")
-        now = end + timing["t_pre_ns"]
-        cycles.append((row, background, measured, start, rise, sense, end, now))
 
     # Write the row the other way from the background, read the other row and then the row twice, so that the
     # first read of the row follows a read of the other value, and write the row back
     for row, other in (("far", "near"), ("near", "far")):
-        write(row, "nbg")
-        read(other, False, True)
-        read(row, False, False)
-        read(row, True, False)
-        write(row, "bg")
-    return signals, cycles, now, {"far": far, "near": near}
+        timeline.write(f"wwl_{row}", "nbg")
+        cycles.append((other, True, False, *timeline.read(f"rwl_{other}")))
+        cycles.append((row, False, False, *timeline.read(f"rwl_{row}")))
+        cycles.append((row, False, True, *timeline.read(f"rwl_{row}")))
+        timeline.write(f"wwl_{row}", "bg")
+    return signals, cycles, timeline.now, {"far": far, "near": near}
 
 
 def read_deck(cfg, source, column=None):
@@ -248,4 +276,107 @@ def read_deck(cfg, source, column=None):
                             cycles="\n".join(echoes))
 
 
-BENCHES = {"read": read_deck}
+# Pattern bench: March C- and a half-select pass on the tested rows, through D, WE and DOUT only, every control
+# input through an inverter on VDRV as in the read bench
+MARCH_DECK = """\
+* march: pattern test of zs_column through its own write and read paths
+* {stamp}
+.param vdd=1.8
+""" + COLUMN_BENCH + """\
+* start the write bitlines as D = 1 drives them, for the same reason as in the read bench
+.ic v(xcol.wbl)={{vdd}} v(xcol.wblb)=0
+* solve with KLU, as the read bench does
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step}n {stop}n
+let vdd_now = v(vdd)[0]
+echo "march_supply $&vdd_now"
+wrdata march.dat {vectors}
+echo "march_sequence {reads}"
+{read_lines}
+.endc
+.end
+"""
+
+# Vectors that khurel.measure.march expects, in its column order
+MARCH_VECTORS = ("v(dout)", "v(se)")
+
+# Write 1 into every row at the start, the opposite of March C-'s first element
+MARCH_BACKGROUND = "1"
+
+# Sample at most this step (ns). At 5 ps the extracted col16 column gave the same DOUT within 0.2 mV at every
+# sample (ss, 1.62 V, -40 C) and took four times as long.
+MARCH_STEP_NS = 0.05
+
+# Break the pwl sources' lines after this many points
+PWL_POINTS_A_LINE = 8
+
+
+def march_schedule(cfg, timing):
+    """Control levels of the pattern bench, the tested rows, the sequence and the read lines, each read as (step
+    index, Step, the time at which DOUT is sampled)."""
+    rows = march.tested_rows(cfg.rows, cfg.march_end_rows)
+    lines = [f"{line}_{row}" for row in rows for line in ("rwl", "wwl")]
+    if len(rows) < cfg.rows:
+        lines.append("wwl_rest")
+    signals = {name: Signal(start) for name, start in
+               [("pre_n", "0"), ("se", "0"), ("d", MARCH_BACKGROUND), ("we", "1")]
+               + [(name, "1" if name.startswith("wwl") else "0") for name in lines]}
+    timeline = Timeline(signals, timing, background(
+        signals, timing, [name for name in signals if name.startswith("wwl")]))
+
+    # Run the sequence, sampling DOUT as SE starts to fall
+    steps = march.sequence(rows)
+    reads = []
+    for index, step in enumerate(steps):
+        if step.operation == "read":
+            end = timeline.read(f"rwl_{step.row}")[3]
+            reads.append((index, step, end))
+        else:
+            timeline.write(f"wwl_{step.row}", str(step.bit), enable=step.operation == "write")
+    return signals, rows, steps, reads, timeline.now
+
+
+def wrapped_pwl(signal, edge):
+    """A pwl source's value, broken into continuation lines."""
+    points = signal.pwl(edge)[len("pwl("):-1].split(" ")
+    pairs = [" ".join(points[index:index + 2]) for index in range(0, len(points), 2)]
+    return "pwl(" + "\n+ ".join(" ".join(pairs[index:index + PWL_POINTS_A_LINE])
+                                for index in range(0, len(pairs), PWL_POINTS_A_LINE)) + ")"
+
+
+def march_deck(cfg, source, column=None):
+    """The pattern bench; column gives the timing, by default from the sizing record."""
+    timing = (column or record(cfg))["timing"]
+    signals, rows, steps, reads, stop = march_schedule(cfg, timing)
+    edge = timing["t_edge_ns"]
+    sources = [f"v{name}_in {name}_in 0 {wrapped_pwl(signal, edge)}" for name, signal in signals.items()]
+    if "wwl_rest" in signals:
+        sources.append("vrwl_rest_in rwl_rest_in 0 {vdd}")
+
+    # Drive each pin through its own inverter, the rows outside the tested set from shared inputs
+    drivers, nets = [], {}
+    for row in range(cfg.rows):
+        for line in ("rwl", "wwl"):
+            pin = f"{line}_{row}"
+            tested = row in rows
+            width = DRIVERS["control"] if line == "rwl" and tested else DRIVERS["wwl"]
+            drivers.append(f"x{pin} {pin if tested else line + '_rest'}_in {pin} vdrv vss read_driver wn={width[0]} "
+                           f"wp={width[1]}")
+            nets[f"{line.upper()}[{row}]"] = pin
+    for name in ("pre_n", "se", "d", "we"):
+        width = DRIVERS["control"]
+        drivers.append(f"x{name} {name}_in {name} vdrv vss read_driver wn={width[0]} wp={width[1]}")
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "DOUT": "dout"})
+    column_nets = " ".join(nets[port] for port in port_names(cfg))
+    read_lines = [f'echo "march_read march.dat {index} {step.phase} {step.row} {step.bit} {sample:.4f}"'
+                  for index, step, sample in reads]
+    return MARCH_DECK.format(stamp=stamp.line("benches", source), sources="\n".join(sources),
+                             drivers="\n".join(drivers), column_nets=column_nets, step=MARCH_STEP_NS,
+                             stop=f"{stop + edge:.4f}", vectors=" ".join(MARCH_VECTORS), reads=len(reads),
+                             read_lines="\n".join(read_lines))
+
+
+BENCHES = {"read": read_deck, "march": march_deck}

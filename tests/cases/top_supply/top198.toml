@@ -6,6 +6,7 @@ name = "top198"
 kit = "sky130"
 rows = 16
 compute_rows = 8
+march_end_rows = 8
 
 [supply]
 vdd_nom_v = 1.98

@@ -180,7 +180,9 @@ finding, no test".
        ordering of the corners (NMOS sf > tt > fs, PMOS fs > tt > sf).
      - device-table test of that ordering (tests/test_tables_kit.py), the sizer's write trip at fs
        (doc/cell-sizing.md), march bench at fs_hot
-     - ordering test and sizer run; march bench not built yet (step 6)
+     - run: the ordering test, the sizer, and the march bench on the extracted column with no wrong read,
+       at fs_hot in both configurations and at fs, 1.62 V, -40 C in col16 (doc/pattern-test.md,
+       runs/crossings-col16.md)
    * - T3
      - The seven corners do not bound the box. The starting cell's read SNM is 302 mV at sf 1.62 V 125 C,
        34 mV under the least corner (336 mV at sf_cold), so a cell with less margin could pass every corner
@@ -428,7 +430,9 @@ finding, no test".
        run then passes 60 min, the cycle times are cut to those of the sizing record, never the rows or the
        corners.
      - runs/ci-time.md with the march bench's share
-     - not built yet (step 6)
+     - run: one extracted col16 run of 208 cycles took 58 s on one core with the KLU solver and a 50 ps
+       step (doc/pattern-test.md), and the CI run of the pattern-test issue in runs/ci-time.md gives the
+       bench's share
    * - W4
      - Once the compute work was split, the ladder is drawn in step 7a, but its planted fault
        ladder_open_resistor was left in step 8. A planted fault must land with the part that it tests.

@@ -37,7 +37,8 @@ accuracy` compares the sized cell's predictions, the half-select SNM and the wri
 ngspice on the schematic at every corner of the specification. After `signoff run`, `python3 -m khurel lobes
 configs/NAME.toml` compares the sizer's sigma of each half-select lobe with the samples of the
 half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense-latch.md and
-doc/read-column.md describe them.
+doc/read-column.md describe them, and doc/pattern-test.md describes the march bench, which writes and reads
+the extracted column through its own ports.
 
 ## Tools
 
@@ -96,6 +97,8 @@ findings of the design review with the test or run that covers each.
 | write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_column DRC, LVS and extraction with "rc" | pass (5.900 x 100.405 um) | pass (6.105 x 174.365 um) | clean | the same run |
+| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of the pattern-test issue (runs/ci-time.md, doc/pattern-test.md) |
+| pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -110,5 +113,7 @@ because the sizer predicts on the schematic and the layout's wiring adds about 1
 (doc/sense-latch.md). The read column meets read_access in both configurations and read0_energy_ratio in
 col32. col16 misses read0_energy_ratio (0.720 against 0.6) after three recorded attempts, because a read 0
 pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The half-select
-rows, the project's own, are met in both configurations (doc/write-driver.md). Everything else
+rows, the project's own, are met in both configurations (doc/write-driver.md). The pattern test, March C- and
+a half-select pass through D, WE and DOUT, reads every bit right at every corner of both configurations
+(doc/pattern-test.md). Everything else
 of the specification is not built yet and stands on signoff/pending with its reason.

@@ -119,6 +119,11 @@ the tail turns on, both nodes fall together, and on a read 0 at low supply and c
 dip through half swing before it rises back. Such a read is slower, not wrong, and its access runs until
 the holding node is back above half swing (design review R13).
 
+The deck solves with ngspice's KLU solver (`.option klu`). A run of the extracted col16 column of the build
+of commit 703a98c at fs, 1.62 V, 125 C printed every figure to the same digit with KLU and with the default
+solver, and took 33.5 s instead of 1 min 58 s on one core. The sizer's read runs on the schematic take the
+same deck.
+
 ## Results
 
 The read rows were run with `signoff sim signoff/NAME.toml read` on the build of commit 25dcd9b. The same

@@ -278,3 +278,38 @@ project's configuration.
 The run of commit 35a6f6e, with 1 ns of precharge and no checked reads, is not repeated here. Its bench
 read each row only after a read of the same kind, and a read 0 right after a read 1 was later found to be
 read as 1 at ss_hot (design review H4).
+
+## march bench
+
+The march bench runs March C- and a half-select pass on every row of the extracted zs_column through D, WE
+and DOUT (doc/pattern-test.md) and prints `errors`, the reads whose DOUT differs from the expected bit. Its
+row pattern_test is judged at the seven named corners, so the bench is run here at the twenty crossings.
+The write is weakest at fs, 1.62 V (design review T2), and both of its temperature edges are among them:
+
+```sh
+for corner in tt ss_hot ff_hot sf_cold fs_hot; do
+    signoff sim signoff/col16.toml march --corner $corner --at vdd=1.62,1.98 --at temp=-40,125 --samples 0
+done
+```
+
+zs_column contains no resistor or capacitor device of the PDK, so the crossing of passives against
+transistors is not run, as for the read bench.
+
+### Run of 2026-12-24: the first pattern bench
+
+Run on the build of commit 703a98c (the sizing record of designs/col16/sizing.json) with the march deck
+that commit c2b31cc generates, before that commit was made: the deck of the commit is the same file. ngspice
+ran on one thread a run. Every run exited with status 0 and found all 96 reads of its sequence.
+
+Wrong reads at the crossings (errors of 96 reads):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0 | 0 | 0 | 0 |
+| ss (ss_hot) | 0 | 0 | 0 | 0 |
+| ff (ff_hot) | 0 | 0 | 0 | 0 |
+| sf (sf_cold) | 0 | 0 | 0 | 0 |
+| fs (fs_hot) | 0 | 0 | 0 | 0 |
+
+Every write, read and half-select pulse of the sequence held at every crossing, fs at 1.62 V and both
+temperature edges included, so no row is added to the project's configuration.

@@ -431,8 +431,8 @@ finding, no test".
        corners.
      - runs/ci-time.md with the march bench's share
      - run: one extracted col16 run of 208 cycles took 58 s on one core with the KLU solver and a 50 ps
-       step (doc/pattern-test.md), and the CI run of the pattern-test issue in runs/ci-time.md gives the
-       bench's share
+       step (doc/pattern-test.md); in the CI run of commit 8ec5f6c the 14 march runs took about 6 min 43 s
+       of 28 min 47 s on two cores (runs/ci-time.md)
    * - W4
      - Once the compute work was split, the ladder is drawn in step 7a, but its planted fault
        ladder_open_resistor was left in step 8. A planted fault must land with the part that it tests.

@@ -97,7 +97,7 @@ findings of the design review with the test or run that covers each.
 | write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_column DRC, LVS and extraction with "rc" | pass (5.900 x 100.405 um) | pass (6.105 x 174.365 um) | clean | the same run |
-| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of the pattern-test issue (runs/ci-time.md, doc/pattern-test.md) |
+| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of commit 8ec5f6c (runs/ci-time.md, doc/pattern-test.md) |
 | pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over

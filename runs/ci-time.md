@@ -6,6 +6,36 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-24: issue 'Pattern test: March C- with a half-select pass'
+
+Commit 8ec5f6c, in a clean clone with a copy of shared/ beside it. Exit 0, both configurations SIGNOFF OPEN
+with lock PASS, pattern_test met at the seven corners of both, and every open item on signoff/pending. Other
+simulations ran on cores 2 to 7 of the same machine during this run. Stage times come from the time stamps
+that .ci/run and `make check` printed, and the whole from the clock before and after the run. The march and
+read shares are the time from each run's deck to its log (run.sp to run.log) in build/signoff/NAME/spec of
+the clone, summed over the runs and halved for the two cores.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 2 s | 3 min |
+| pytest (879 tests) | 1 min 54 s | 5 min |
+| device tables (71 runs), the sizing of col16 and col32, schematics, benches and layouts | 11 min 43 s | 8 min |
+| accuracy of both configurations | 33 s | part of the 8 min above |
+| signoff run col16 | 6 min 46 s | 20 min |
+| of which the pattern test (7 march runs, 351 s on one core) | about 2 min 55 s | timed here (design review W3) |
+| of which the read bench (6 runs, 139 s on one core) | about 1 min 10 s | |
+| signoff run col32 | 7 min 47 s | 13 min |
+| of which the pattern test (7 march runs, 456 s on one core) | about 3 min 48 s | |
+| of which the read bench (4 runs, 290 s on one core) | about 2 min 25 s | |
+| half-select sigma of both configurations | 2 s | |
+| whole .ci/run | 28 min 47 s | 49 min |
+
+The pattern test takes about 6 min 43 s of the run, yet the whole run is 9 min 51 s shorter than that of the
+write driver, because the read bench now runs on ngspice's KLU solver (doc/read-column.md): an extracted
+col32 read run took about 6 min on one core before and 58 to 87 s here. The build stage is 2 min 2 s shorter
+for the same reason, since the sizer runs the read bench on the schematic. The cycle times stay those of the
+sizing record, and no row or corner was dropped. The build stage still passes its 8 min budget.
+
 ## Run of 2026-12-24: issue 'Write driver zs_wdrv and the half-select margin'
 
 Commit 72ed5ef, in a clean clone with a copy of shared/ beside it. Exit 0, both configurations SIGNOFF OPEN

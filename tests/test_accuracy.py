@@ -100,10 +100,11 @@ def test_error_of_a_zero_measurement():
     assert accuracy.error(-1e-9, 0.0) == math.inf
 
 
-def row(corner, current, snm_error=0.0, write_error=0.0, half_error=0.0, flip_error=0.0):
+def row(corner, current, snm_error=0.0, write_error=0.0, half_error=0.0, flip_error=0.0, step_error=0.0,
+        inl_error=0.0):
     return {"corner": corner, "error": {"read_snm_mv": snm_error, "read_current_ua": current,
                                         "write_trip_v": write_error, "half_select_snm_mv": half_error,
-                                        "flip_ns": flip_error}}
+                                        "flip_ns": flip_error, "least_step_mv": step_error, "inl_lsb": inl_error}}
 
 
 @pytest.mark.parametrize("current, missed", [(0.249, False), (-0.249, False), (0.251, True), (-0.251, True),
@@ -138,8 +139,23 @@ def test_misses_only_report_the_snm_and_write_trip():
     assert "read SNM: largest error +4000.0% at tt, outside the 25% band (reported only)." in text
 
 
+@pytest.mark.parametrize("step, missed", [(0.249, False), (-0.249, False), (0.251, True), (-0.251, True),
+                                          (math.nan, True)])
+def test_misses_of_the_least_step_without_its_pending_row(step, missed):
+    found = accuracy.misses([row("tt", 0.0), row("ff_cold", 0.0, step_error=step)], set())
+    print(found)
+    assert len(found) == int(missed)
+    if missed:
+        assert found[0].startswith("least compute step at ff_cold") and "khurel:accuracy:step" in found[0]
+    assert accuracy.misses([row("ff_cold", 0.0, step_error=step)], {"khurel:accuracy:step"}) == []
+
+
+def test_the_compute_inl_is_reported_only():
+    assert accuracy.misses([row("tt", 0.0, inl_error=-0.9)], set()) == []
+
+
 def test_misses_of_another_pending_row_still_fail():
-    found = accuracy.misses([row("tt", 0.3)], {"khurel:accuracy:step", "col16:spec:read_access"})
+    found = accuracy.misses([row("tt", 0.3)], {"khurel:accuracy:offset_sigma", "col16:spec:read_access"})
     assert len(found) == 1
 
 
@@ -231,7 +247,7 @@ def test_measured_takes_vector_names_in_any_case():
 
 def full_row(errors):
     predicted = {"read_snm_mv": 330.0, "read_current_ua": 100.0, "write_trip_v": 0.7, "half_select_snm_mv": 300.0,
-                 "flip_ns": 0.06}
+                 "flip_ns": 0.06, "least_step_mv": 40.0, "inl_lsb": 0.1}
     measured = {key: value / (1 + errors["error"][key]) if math.isfinite(errors["error"][key]) else 0.0
                 for key, value in predicted.items()}
     return {"corner": errors["corner"], "predicted": predicted, "measured": measured, "error": errors["error"]}
@@ -245,7 +261,7 @@ def test_report_holds_one_row_a_corner():
     table = [line for line in text.splitlines() if line.startswith("| ")]
     assert len(table) == 1 + len(rows)
     assert [line.split(" | ")[0] for line in table[1:]] == ["| tt", "| ss_hot", "| ff_cold"]
-    assert all(line.count("|") == 17 for line in table)
+    assert all(line.count("|") == 23 for line in table)
     assert "read current: largest error -30.0% at ss_hot, outside the 25% band" in text
     assert "ra_l_um 0.18" in text
 

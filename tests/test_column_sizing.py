@@ -374,8 +374,9 @@ def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
 
     cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {}}
     latch, bounds, driver = {"sizes": {}}, {"read0_energy_ratio": 0.6}, {"sizes": {}, "timing": {}}
-    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, driver)
+    load = {"sw_n_w_um": 10.0}
+    key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, {**driver, "mim": load})
     (tmp_path / "search.json").write_text(json.dumps({"key": key, "record": {"sizes": {"pre_w_um": 1.5}}}))
-    found = column_sizing.size(cfg, Folder, cell, latch, bounds, driver, tmp_path)
+    found = column_sizing.size(cfg, Folder, cell, latch, bounds, driver, tmp_path, load)
     print(f"read back: {found}")
     assert found == {"sizes": {"pre_w_um": 1.5}}

@@ -11,7 +11,7 @@ import pytest
 
 import khurel
 from khurel import config, designs, layout, schematic, xschem
-from khurel.cells import zs_array, zs_cell, zs_sense, zs_wdrv
+from khurel.cells import mim_load, zs_array, zs_cell, zs_sense, zs_wdrv
 
 ROOT = Path(__file__).resolve().parents[1]
 PLAN_PORTS = "RBL RWL WBL WBLB WWL Q QB VDD VSS".split()
@@ -48,7 +48,8 @@ SENSE = {"sizes": {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_
 
 # Sizes and read times of a column, in um and ns
 COLUMN = {"sizes": {"pre_w_um": 1.5, "pre_l_um": 0.15, "hi_w_um": 5.0, "hi_l_um": 0.5, "inv_n_w_um": 0.42,
-                    "inv_n_l_um": 0.15, "inv_p_w_um": 0.84, "inv_p_l_um": 0.15},
+                    "inv_n_l_um": 0.15, "inv_p_w_um": 0.84, "inv_p_l_um": 0.15, "dummy_n_w_um": 10.0,
+                    "dummy_n_l_um": 0.15, "dummy_p_w_um": 10.0, "dummy_p_l_um": 0.15},
           "timing": {"t_pre_ns": 1.0, "t_gap_ns": 0.1, "t_se_ns": 0.215, "t_rwl_ns": 1.215, "t_sense_ns": 1.0,
                      "t_wset_ns": 0.3, "t_write_ns": 0.2, "t_wrec_ns": 1.0, "t_edge_ns": 0.02}}
 
@@ -59,11 +60,17 @@ WDRV = {"sizes": {"pd_w_um": 3.0, "pd_l_um": 0.15, "pu_w_um": 0.84, "pu_l_um": 0
         "timing": {"t_wset_ns": 0.3, "t_wwl_ns": 0.2, "t_wrec_ns": 1.0}}
 
 
-def write_record(cfg, sizes, sense=SENSE, column=COLUMN, wdrv=WDRV):
+# Sizes and compute times of a MiM load, in um and ns
+MIM = {"sizes": {"sw_n_w_um": 10.0, "sw_n_l_um": 0.15, "sw_p_w_um": 10.0, "sw_p_l_um": 0.15, "pre_w_um": 5.0,
+                 "pre_l_um": 0.15, "mim_w_um": 4.0, "mim_l_um": 29.56},
+       "timing": {"t_c_ns": 0.3, "t_cpre_ns": 4.0}}
+
+
+def write_record(cfg, sizes, sense=SENSE, column=COLUMN, wdrv=WDRV, mim=MIM):
     """Write a sizing record for cfg under the working directory."""
     path = zs_cell.record_path(cfg)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"cell": sizes, "sense": sense, "column": column, "wdrv": wdrv}))
+    path.write_text(json.dumps({"cell": sizes, "sense": sense, "column": column, "wdrv": wdrv, "mim": mim}))
     return path
 
 
@@ -372,6 +379,30 @@ def test_zs_column_takes_d_and_we_and_keeps_the_write_bitlines_inside(col16, tmp
     print(f"zs_column ports: {ports}")
     assert "D" in ports and "WE" in ports and "WBL" not in ports and "WBLB" not in ports
     assert re.search(r"(?m)^xwdrv D WE WBL WBLB VDD VSS zs_wdrv$", text)
+
+
+def test_zs_column_takes_cmode_and_holds_its_mim_load(col16, tmp_path, monkeypatch):
+    text = netlists(col16, tmp_path, monkeypatch)["zs_column"]
+    ports = subckt_heads(text)[0][1]
+    assert "CMODE" in ports and "CMODE_N" not in ports and "MIM" not in ports
+    assert re.search(r"(?m)^xmim RBL MPRE_N CMODE CMODE_N VDD VSS mim_load$", text)
+
+
+def test_mim_load_netlist_is_one_subckt_with_its_switch_precharge_and_mim(col16, tmp_path, monkeypatch):
+    text = netlists(col16, tmp_path, monkeypatch)["mim_load"]
+    assert subckt_heads(text) == [("mim_load", "RBL PRE_N CMODE CMODE_N VDD VSS".split())]
+    devices = re.findall(r"(?m)^X(\S+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(\w+) L=(\S+) W=(\S+)", text)
+    expected = {name: ({drain, source}, gate, bulk, model) for name, model, drain, gate, source, bulk, _, _ in
+                mim_load.DEVICES}
+    assert {name: ({drain, source}, gate, bulk, model) for name, drain, gate, source, bulk, model, _, _ in
+            devices} == expected
+    for name, *_, length, width in devices:
+        width_key, length_key = next(device[6:] for device in mim_load.DEVICES if device[0] == name)
+        assert (float(width), float(length)) == (MIM["sizes"][width_key], MIM["sizes"][length_key])
+    capacitor = re.search(r"(?m)^XCM (\S+) (\S+) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", text)
+    print(f"mim_load capacitor: {capacitor and capacitor.groups()}")
+    assert capacitor and capacitor.groups()[:2] == ("MIM", "VSS")
+    assert (float(capacitor[3]), float(capacitor[4])) == (MIM["sizes"]["mim_w_um"], MIM["sizes"]["mim_l_um"])
 
 
 @pytest.mark.parametrize("d, we, wbl, wblb", [(0, 1, 0, 1), (1, 1, 1, 0), (0, 0, 1, 1), (1, 0, 1, 1)])

@@ -39,7 +39,7 @@ def target(**changes):
 def test_limits_come_from_the_specification():
     found = size.limits(ROOT / "signoff/col16.limits.toml")
     assert found == {"read_snm": 120.0, "read_access": 3.0, "read1_swing_needed": 150.0, "read0_equal_inputs": 0.0,
-                     "read0_energy_ratio": 0.6}
+                     "read0_energy_ratio": 0.6, "compute_step": 30.0, "compute_inl": 0.5}
 
 
 def test_missing_garbled_or_short_limits_fail(tmp_path):

@@ -15,6 +15,7 @@ from .cells import zs_cell
 from .measure import snm
 from .predict import cell as predict
 from .predict import column as predict_column
+from .predict import compute as predict_compute
 from .tables import Tables
 
 # Band that the plan accepts between a prediction and ngspice
@@ -27,10 +28,12 @@ FIGURES = {
     "write_trip_v": ("write trip", "V", None),
     "half_select_snm_mv": ("half-select SNM", "mV", None),
     "flip_ns": ("write flip", "ns", None),
+    "least_step_mv": ("least compute step", "mV", "khurel:accuracy:step"),
+    "inl_lsb": ("compute INL", "LSB", None),
 }
 
 # Digits of each figure in the report
-DIGITS = {"write_trip_v": 3, "flip_ns": 3}
+DIGITS = {"write_trip_v": 3, "flip_ns": 3, "inl_lsb": 3}
 
 # Step the forced node and WBL by 1/400 of the supply, as the snm bench does
 STEP = 0.0025
@@ -201,6 +204,31 @@ def flips_ns(cfg, tables: Tables, record: dict[str, Any], where: list[Corner], f
     return found
 
 
+def compute_steps(cfg, tables: Tables, record: dict[str, Any], where: list[Corner],
+                  folder: Path) -> list[tuple[dict[str, float], dict[str, float]]]:
+    """Predicted and simulated least compute step (mV) and INL (LSB) at each corner: the schematic column with
+    its MiM, against the tables' stack current on the MiM and the sizer's RBL load for the least step."""
+    conditions = [predict.Condition(c.process, c.vdd, c.temp) for c in where]
+    mim = record["mim"]
+    measured_levels = predict_column.compute_levels(cfg, record, conditions, folder)
+    found = []
+    for condition, levels in zip(conditions, measured_levels):
+        cell = predict.Cell.from_tables(tables, record["cell"], condition)
+        copies = mim["switch_copies"]
+        switch_sizes = {key: value / copies if key.endswith("_w_um") else value
+                        for key, value in mim["sizes"].items() if key.startswith("sw_")}
+        one = predict_compute.switch_model(tables, condition, switch_sizes)
+        mim_node = (predict_compute.mim_ff(tables, condition, mim["sizes"]["mim_w_um"], mim["sizes"]["mim_l_um"])
+                    + mim["mim_node_extra_ff"][condition.name])
+        expected, _ = predict_compute.switched_levels_v(
+            predict_compute.stack_curve(cell), mim_node, mim["rbl_ff"]["least_step"],
+            lambda top, rbl: copies * one(top, rbl), mim["timing"]["t_c_ns"], condition.vdd, cfg.compute_rows)
+        found.append(({"least_step_mv": predict_compute.least_step_mv(expected),
+                       "inl_lsb": predict_compute.inl_lsb(expected)},
+                      {"least_step_mv": predict_compute.least_step_mv(levels), "inl_lsb": predict_compute.inl_lsb(levels)}))
+    return found
+
+
 def error(prediction: float, measurement: float) -> float:
     """Relative error of a prediction; a zero measurement has an infinite error unless both are zero."""
     if measurement == 0:
@@ -227,7 +255,10 @@ def report(name: str, rows: list[dict[str, Any]], sizes: dict[str, float]) -> st
              "zs_cell (build/" + name + "/spice/zs_cell.spice) and predicted from the device tables. Sizes: "
              + ", ".join(f"{key} {value:g}" for key, value in sizes.items()) + ". The write flip runs two writes "
              "of the farthest row through zs_wdrv on every row's cell and the write bitlines' wire (the sizer's write "
-             "bench), and its prediction takes Q's capacitance from an ngspice AC run of the cell.", "",
+             "bench), and its prediction takes Q's capacitance from an ngspice AC run of the cell. The compute figures run "
+             "the schematic column with its MiM and the sizer's wire capacitors, its first compute rows raised for "
+             "t_c with 0 to all of them holding 1, and read RBL 0.5 ns after the wordlines fall. Their prediction "
+             "integrates the tables' stack current on the MiM and the sizer's RBL load for the least step.", "",
              "| corner | " + " | ".join(f"{label} predicted ({unit}) | measured | error"
                                       for label, unit, _ in FIGURES.values()) + " |",
              "|---" * (1 + 3 * len(FIGURES)) + "|"]
@@ -271,10 +302,11 @@ def build(cfg, build_dir: Path) -> list[str]:
     # Compare
     record = json.loads((build_dir / "sizing.json").read_text())
     flips = flips_ns(cfg, tables, record, where, build_dir / "accuracy" / "flip")
+    steps = compute_steps(cfg, tables, record, where, build_dir / "accuracy" / "compute")
     rows = []
-    for corner, (flip_predicted, flip_measured) in zip(where, flips):
-        measurement = dict(measured(corner, runs[corner.name]), flip_ns=flip_measured)
-        prediction = dict(predicted(tables, sizes, corner), flip_ns=flip_predicted)
+    for corner, (flip_predicted, flip_measured), (step_predicted, step_measured) in zip(where, flips, steps):
+        measurement = dict(measured(corner, runs[corner.name]), flip_ns=flip_measured, **step_measured)
+        prediction = dict(predicted(tables, sizes, corner), flip_ns=flip_predicted, **step_predicted)
         rows.append({"corner": corner.name, "predicted": prediction, "measured": measurement,
                      "error": {key: error(prediction[key], measurement[key]) for key in FIGURES}})
     path = build_dir / "accuracy.md"

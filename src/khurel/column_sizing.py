@@ -10,7 +10,7 @@ from pathlib import Path
 from typing import Any, Callable, Mapping, Sequence
 
 from . import ngspice
-from .cells import zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
+from .cells import mim_load, zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
 from .measure import read, trip
 from .predict import column as predict
 from .predict import sense
@@ -67,7 +67,7 @@ def conditions(cfg) -> dict[str, list[Condition]]:
     low, high = cfg.supply["vdd_min_v"], cfg.supply["vdd_max_v"]
     cold, hot = cfg.temperature["temp_min_c"], cfg.temperature["temp_max_c"]
     return {"nominal": [Condition("tt", cfg.supply["vdd_nom_v"], cfg.temperature["temp_nom_c"])],
-            "restore": [Condition("ss", low, hot)],
+            "restore": [Condition("ss", low, hot), Condition("ss", low, cold)],
             "sense": [Condition("ss", low, hot), Condition("ss", low, cold), Condition("sf", low, cold)],
             "energy": [Condition("tt", vdd, temp) for vdd in sorted({low, high}) for temp in sorted({cold, hot})]}
 
@@ -77,6 +77,12 @@ def rounded_ns(value: float) -> float:
 
 
 # Sizes
+
+def dummies(load: Mapping[str, float]) -> dict[str, float]:
+    """HI's copies of the MiM switch, the same sizes."""
+    return {"dummy_n_w_um": load["sw_n_w_um"], "dummy_n_l_um": load["sw_n_l_um"],
+            "dummy_p_w_um": load["sw_p_w_um"], "dummy_p_l_um": load["sw_p_l_um"]}
+
 
 def inverter(grid) -> dict[str, float]:
     """The least output inverter: the narrowest NMOS, the narrowest PMOS at least twice as wide."""
@@ -183,7 +189,7 @@ def search_key(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], b
     for path in (cfg.path, Path("signoff", f"{cfg.name}.limits.toml"), tables.folder / "index.json",
                  Path(__file__), Path(predict.__file__), Path(sense.__file__), Path(zs_cell.__file__),
                  Path(zs_array.__file__), Path(zs_sense.__file__), Path(zs_wdrv.__file__), Path(zs_column.__file__),
-                 Path(read.__file__),
+                 Path(mim_load.__file__), Path(read.__file__),
                  Path(trip.__file__), Path(ngspice.__file__)):
         digest.update(Path(path).read_bytes())
     digest.update(json.dumps([cell["cell"], cell["box_um"], cell["by_condition"], latch, dict(bounds), driver,
@@ -192,17 +198,18 @@ def search_key(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], b
 
 
 def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds: Mapping[str, float],
-         driver: Mapping[str, Any], folder: Path) -> dict[str, Any]:
-    """Size the precharge, HI's capacitor and the read times; return the column's sizing entry.
+         driver: Mapping[str, Any], folder: Path, load: Mapping[str, float]) -> dict[str, Any]:
+    """Size the precharge, HI's capacitor and the read times, with load standing in for mim_load; return the
+    column's sizing entry.
 
     A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
     planted fault that leaves the column's inputs alone does not repeat it.
     """
-    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds, driver), "column sizing",
-                 lambda: _size(cfg, tables, cell, latch, bounds, driver, folder))
+    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds, {**driver, "mim": load}),
+                 "column sizing", lambda: _size(cfg, tables, cell, latch, bounds, driver, folder, load))
 
 
-def _size(cfg, tables, cell, latch, bounds, driver, folder):
+def _size(cfg, tables, cell, latch, bounds, driver, folder, stand_in):
     plan_ = plan(cfg, bounds)
     where = conditions(cfg)
     grid = cfg.grid
@@ -210,11 +217,12 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder):
     cell_sizes, latch_sizes, driver_sizes, write = cell["cell"], latch["sizes"], driver["sizes"], driver["timing"]
     wire = predict.wires(cfg.rows, cell["box_um"][1])
     sizes = {"pre_w_um": grid["pmos_w_um"][0], "pre_l_um": grid["pmos_l_um"][0],
-             "hi_w_um": grid["nmos_w_um"][0], "hi_l_um": grid["nmos_l_um"][0], **inverter(grid)}
+             "hi_w_um": grid["nmos_w_um"][0], "hi_l_um": grid["nmos_l_um"][0], **inverter(grid),
+             **dummies(stand_in)}
 
     def loads(sizes_, points):
         found = predict.capacitances_ff(cfg, cell_sizes, latch_sizes, sizes_, wire, points, folder / "cap",
-                                        driver_sizes)
+                                        driver_sizes, stand_in)
         return {point.name: {"rbl_ff": rbl, "hi_ff": hi, "rbl_wire_ff": wire["RBL"], "hi_wire_ff": wire["HI"]}
                 for point, (rbl, hi) in zip(points, found)}
 
@@ -257,23 +265,26 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder):
                                 for name in needed))
 
     # Widen the precharge until the read bench leaves RBL and HI within the residual of the supply after every
-    # read, because OUTB and the latch's inner nodes refill through the pass device behind RBL, which the
-    # tables' restore leaves out. SE fires late here so that every read is right whatever t_se becomes.
+    # read, at ss and the lowest supply at both temperature edges, because OUTB and the latch's inner nodes
+    # refill through the pass device behind RBL, which the tables' restore leaves out. A column restored at
+    # 125 C only was left short at -40 C and read a 0 after a 1 wrong there. SE fires late here so that every
+    # read is right whatever t_se becomes.
     restores = []
     while True:
-        late = {"sizes": sizes, "driver": driver_sizes,
+        late = {"sizes": sizes, "driver": driver_sizes, "mim": stand_in,
                 "timing": timing(plan_, RESTORE_SE_FACTOR * first_t_se, held_ns(plan_, RESTORE_SE_FACTOR * first_t_se),
                                  write)}
-        found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire, [(late, restore_at)],
-                                      folder / f"restore{len(restores):02d}")[0]
-        short_mv = restore_mv(found)
+        found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire, [(late, point) for point in where["restore"]],
+                                      folder / f"restore{len(restores):02d}")
+        short_mv = max(restore_mv(reads) for reads in found)
         restores.append({"pre_w_um": sizes["pre_w_um"], "restore_mv": short_mv if math.isfinite(short_mv) else None})
         if short_mv <= plan_.residual_v * 1e3:
             break
         wider = [width for width in grid["pmos_w_um"] if width > sizes["pre_w_um"] + 1e-9]
         if not wider:
             raise SizingError(f"the widest precharge, {sizes['pre_w_um']:g} um, leaves RBL or HI {short_mv:.1f} mV "
-                              f"short at {restore_at.name} after {plan_.t_pre_ns:g} ns")
+                              f"short at {' or '.join(point.name for point in where['restore'])} after "
+                              f"{plan_.t_pre_ns:g} ns")
         sizes["pre_w_um"] = wider[0]
         settle_hi()
     load = loads(sizes, [nominal, restore_at] + where["sense"])
@@ -287,7 +298,7 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder):
     rounds = []
     for _ in range(SE_ROUNDS):
         found = predict.read_outcomes(cfg, cell_sizes, latch_sizes, wire,
-                                      [({"sizes": sizes, "driver": driver_sizes,
+                                      [({"sizes": sizes, "driver": driver_sizes, "mim": stand_in,
                                          "timing": timing(plan_, t_se, held_ns(plan_, t_se), write)}, point)
                                        for point in where["sense"]], folder / "sense")
         swings = {point.name: read1_swing_mv(reads) for point, reads in zip(where["sense"], found)}
@@ -310,7 +321,7 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder):
     def ratios(pulse):
         if pulse not in tried:
             found = predict.read_figures(cfg, cell_sizes, latch_sizes, wire,
-                                         [({"sizes": sizes, "driver": driver_sizes,
+                                         [({"sizes": sizes, "driver": driver_sizes, "mim": stand_in,
                                             "timing": timing(plan_, t_se, pulse, write)}, point)
                                           for point in where["energy"]], folder / "energy")
             tried[pulse] = {point.name: figures for point, figures in zip(where["energy"], found)}

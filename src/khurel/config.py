@@ -39,6 +39,10 @@ KEYS: dict[str, Any] = {
         "precharge_residual_mv": ("number", "residual_mv"),
         "energy_ratio_margin": ("number", "ratio_margin"),
         "write_pulse_ratio": ("number", "pulse_ratio"),
+        "compute_pulse_ns": ("number", "time_ns"),
+        "compute_precharge_ns": ("number", "time_ns"),
+        "step_margin_mv": ("number", "margin_mv"),
+        "inl_margin_lsb": ("number", "lsb_margin"),
     },
     "grid": {
         "nmos_w_um": ("list", "nmos_w_um"),
@@ -111,6 +115,8 @@ KITS: dict[str, dict[str, Any]] = {
             "residual_mv": (0.1, 50.0),
             # Keep the read energy ratio's margin below half of any ratio limit, a limit of this tool
             "ratio_margin": (0.0, 0.5),
+            # Keep the INL's margin under the specification's 0.5 LSB, a limit of this tool
+            "lsb_margin": (0.0, 0.4),
             # Hold the write wordline at least as long as the cell takes to flip, and at most five times, a limit of
             # this tool
             "pulse_ratio": (1.0, 5.0),

@@ -67,6 +67,7 @@ def build(cfg, build_dir: Path) -> list[str]:
     results = {}
     for index, variant in enumerate(chosen):
         sized = {"sizes": {**column["sizes"], **variant.column}, "driver": record["wdrv"]["sizes"],
+                 "mim": record["mim"]["sizes"],
                  "timing": {**column["timing"], **variant.timing}}
         found = predict.read_figures(cfg, cell, {**latch, **variant.latch}, wire, [(sized, point) for point in points],
                                      build_dir / "energy" / f"v{index:02d}", tolerate=True)

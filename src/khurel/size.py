@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Any, Callable, Iterable, Mapping
 
-from . import column_sizing, layout, sense_sizing, stamp, write_sizing
+from . import column_sizing, layout, mim_sizing, sense_sizing, stamp, write_sizing
 from . import spec as limits_file
 from .cells import zs_cell
 from .predict import cell as predict
@@ -21,7 +21,7 @@ KEYS = zs_cell.SIZE_KEYS
 
 # Rows of the specification that the sizer aims at
 LIMIT_ROWS = {"read_snm": "min", "read_access": "max", "read1_swing_needed": "max", "read0_equal_inputs": "min",
-              "read0_energy_ratio": "max"}
+              "read0_energy_ratio": "max", "compute_step": "min", "compute_inl": "max"}
 
 # Keep this many of the smaller cells that failed, for the record
 REJECTED_KEPT = 12
@@ -372,8 +372,17 @@ def build(cfg, build_dir: Path) -> list[str]:
     try:
         result["wdrv"] = _rounded(write_sizing.size(cfg, tables, result, build_dir / "wdrv"))
         result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
-        result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
-                                                       result["wdrv"], build_dir / "column"))
+        # Size the read column with the MiM switch in place, and size it again with more switch copies while
+        # the MiM's sizing asks for them
+        copies = 1
+        for _ in range(mim_sizing.SWITCH_COPIES[-1]):
+            result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
+                                                           result["wdrv"], build_dir / "column",
+                                                           mim_sizing.read_stand_in(cfg.grid, copies)))
+            result["mim"] = _rounded(mim_sizing.size(cfg, tables, result, bounds, copies, build_dir / "mim"))
+            if result["mim"]["switch_copies"] == copies:
+                break
+            copies = result["mim"]["switch_copies"]
     except (TableError, predict.PredictError, sense.SenseError, predict_column.ColumnError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -395,7 +404,20 @@ def build(cfg, build_dir: Path) -> list[str]:
             f"{len(latch['steps'])} steps, decision energy {latch['decision_energy_fj']:.1f} fJ (gate capacitance)",
             *write_lines(result["wdrv"]),
             *column_lines(result["column"]),
+            *mim_lines(result["mim"]),
             f"written {path}"]
+
+
+def mim_lines(load: dict[str, Any]) -> list[str]:
+    sizes, predicted = load["sizes"], load["predicted"]
+    return [f"mim_load {' '.join(f'{k}={v:g}' for k, v in sizes.items())}",
+            f"least compute step {predicted['least_step_mv']['value']:.1f} mV at {predicted['least_step_mv']['where']}, "
+            f"{predicted['least_step_mismatch_mv']['value']:.1f} mV less 3 sigma at "
+            f"{predicted['least_step_mismatch_mv']['where']}",
+            f"INL {predicted['inl_lsb']['value']:.3f} LSB at {predicted['inl_lsb']['where']}, "
+            f"{predicted['inl_mismatch_lsb']['value']:.3f} LSB with 3 sigma at {predicted['inl_mismatch_lsb']['where']}, "
+            f"RBL's lowest level {predicted['above_flip_v']['value'] * 1e3:.0f} mV over the flip level at "
+            f"{predicted['above_flip_v']['where']}, {load['switch_copies']} switch copies"]
 
 
 def write_lines(wdrv: dict[str, Any]) -> list[str]:

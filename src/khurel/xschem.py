@@ -18,6 +18,9 @@ GEOMETRY = ('ad="\'int((nf+1)/2) * W/nf * 0.29\'" pd="\'2*int((nf+1)/2) * (W/nf 
 # Terminal offsets of the kit's MOS symbols: drain, gate, source, bulk
 MOS_TERMINALS = ((20, -30), (-20, 0), (20, 30), (20, 0))
 
+# Plate offsets of the kit's MiM symbol: top (c0) and bottom (c1)
+MIM_TERMINALS = (-30, 30)
+
 
 def um(value):
     return f"{value:.3f}"
@@ -45,6 +48,15 @@ def mos(name, model, x, y, width, length, nets, first_label):
              f"mult=1 {GEOMETRY} model={model} spiceprefix=X}}"]
     for index, ((dx, dy), net) in enumerate(zip(MOS_TERMINALS, nets)):
         lines.append(label(x + dx, y + dy, net, f"l{first_label + index}", right=dx > 0))
+    return lines
+
+
+def mim(name, x, y, width, length, nets, first_label):
+    """A kit cap_mim_m3_1 at (x, y) with a net label on each plate (top c0, bottom c1)."""
+    lines = [f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} model=cap_mim_m3_1 W={um(width)} "
+             f"L={um(length)} MF=1 spiceprefix=X}}"]
+    for index, (dy, net) in enumerate(zip(MIM_TERMINALS, nets)):
+        lines.append(label(x, y + dy, net, f"l{first_label + index}"))
     return lines
 
 

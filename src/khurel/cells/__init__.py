@@ -1,6 +1,6 @@
 """Cells of the column."""
 
-from . import zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
+from . import mim_load, zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
 
 # Keep build order: a cell comes after the cells it places
-CELLS = (zs_cell, zs_array, zs_sense, zs_wdrv, zs_column)
+CELLS = (zs_cell, zs_array, zs_sense, zs_wdrv, mim_load, zs_column)

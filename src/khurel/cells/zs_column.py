@@ -2,11 +2,16 @@
 
 from .. import march, stamp, xschem
 from . import record as sizing_record
-from . import zs_array, zs_sense, zs_wdrv
+from . import mim_load, zs_array, zs_sense, zs_wdrv
 
 NAME = "zs_column"
 
 # Devices: name, kit model, drain, gate, source, bulk, width key, length key
+# MPG and MNG invert PRE_N, and MPX, MPY, MNX and MNY make MPRE_N = NAND(PRE, CMODE), which gates the MiM's
+# precharge in mim_load. In a read CMODE is low and MPRE_N stays high, so the long wire down to the MiM switch
+# block never switches and PRE_N drives one small inverter instead.
+# MDN and MDP are off copies of mim_load's switch, so that HI carries the junctions that the switch hangs on
+# RBL; their far side sits at VDD, where HI rests, so that they leak nothing off HI.
 # MPR and MPH precharge RBL and HI alike. MCH gives HI the capacitance that the cells and wire give RBL, so
 # the latch's kickback is common to both inputs. MPD and MND load OUT as the output inverter loads OUTB.
 DEVICES = [
@@ -17,11 +22,21 @@ DEVICES = [
     ("MNO", "nfet_01v8", "DOUT", "SA_OUTB", "VSS", "VSS", "inv_n_w_um", "inv_n_l_um"),
     ("MPD", "pfet_01v8", "VDD", "SA_OUT", "VDD", "VDD", "inv_p_w_um", "inv_p_l_um"),
     ("MND", "nfet_01v8", "VSS", "SA_OUT", "VSS", "VSS", "inv_n_w_um", "inv_n_l_um"),
+    ("MPM", "pfet_01v8", "CMODE_N", "CMODE", "VDD", "VDD", "inv_p_w_um", "inv_p_l_um"),
+    ("MNM", "nfet_01v8", "CMODE_N", "CMODE", "VSS", "VSS", "inv_n_w_um", "inv_n_l_um"),
+    ("MPG", "pfet_01v8", "PRE", "PRE_N", "VDD", "VDD", "inv_p_w_um", "inv_p_l_um"),
+    ("MNG", "nfet_01v8", "PRE", "PRE_N", "VSS", "VSS", "inv_n_w_um", "inv_n_l_um"),
+    ("MPX", "pfet_01v8", "MPRE_N", "PRE", "VDD", "VDD", "inv_p_w_um", "inv_p_l_um"),
+    ("MPY", "pfet_01v8", "MPRE_N", "CMODE", "VDD", "VDD", "inv_p_w_um", "inv_p_l_um"),
+    ("MNX", "nfet_01v8", "MPRE_N", "PRE", "XG", "VSS", "inv_n_w_um", "inv_n_l_um"),
+    ("MNY", "nfet_01v8", "XG", "CMODE", "VSS", "VSS", "inv_n_w_um", "inv_n_l_um"),
+    ("MDN", "nfet_01v8", "HI", "VSS", "VDD", "VSS", "dummy_n_w_um", "dummy_n_l_um"),
+    ("MDP", "pfet_01v8", "HI", "VDD", "VDD", "VDD", "dummy_p_w_um", "dummy_p_l_um"),
 ]
 
 # Sizes that the sizing record gives, in um
 SIZE_KEYS = ("pre_w_um", "pre_l_um", "hi_w_um", "hi_l_um", "inv_n_w_um", "inv_n_l_um", "inv_p_w_um",
-             "inv_p_l_um")
+             "inv_p_l_um", "dummy_n_w_um", "dummy_n_l_um", "dummy_p_w_um", "dummy_p_l_um")
 
 # Read cycle times that the sizing record gives, in ns
 TIMING_KEYS = ("t_pre_ns", "t_gap_ns", "t_se_ns", "t_rwl_ns", "t_sense_ns", "t_wset_ns", "t_write_ns", "t_wrec_ns",
@@ -34,6 +49,10 @@ SENSE_NETS = {"INP": "HI", "INN": "RBL", "SE": "SE", "EQ": "SE", "OUT": "SA_OUT"
 # Write driver connections: WBL and WBLB are the column's own nets
 WDRV_NETS = {"D": "D", "WE": "WE", "WBL": "WBL", "WBLB": "WBLB", "VDD": "VDD", "VSS": "VSS"}
 
+# MiM load connections: the switch on RBL, CMODE_N from the column's own inverter (MPM and MNM), and the
+# precharge gated by MPRE_N
+MIM_NETS = {"RBL": "RBL", "PRE_N": "MPRE_N", "CMODE": "CMODE", "CMODE_N": "CMODE_N", "VDD": "VDD", "VSS": "VSS"}
+
 # Inner nets that benches probe, labelled in the layout too
 PROBED = ("RBL", "HI", "SA_OUT", "SA_OUTB", "WBL", "WBLB")
 
@@ -41,14 +60,14 @@ PROBED = ("RBL", "HI", "SA_OUT", "SA_OUTB", "WBL", "WBLB")
 def ports(cfg):
     top = cfg.rows - 1
     return [("VDD", "inout"), ("VSS", "inout"), ("PRE_N", "in"), (f"RWL[{top}:0]", "in"),
-            (f"WWL[{top}:0]", "in"), ("D", "in"), ("WE", "in"), ("SE", "in"), ("DOUT", "out")]
+            (f"WWL[{top}:0]", "in"), ("D", "in"), ("WE", "in"), ("SE", "in"), ("CMODE", "in"), ("DOUT", "out")]
 
 
 def port_names(cfg):
     """Ports one bit each, as a netlist's .subckt line gives them."""
     rows = range(cfg.rows - 1, -1, -1)
     return (["VDD", "VSS", "PRE_N"] + [f"RWL[{row}]" for row in rows] + [f"WWL[{row}]" for row in rows]
-            + ["D", "WE", "SE", "DOUT"])
+            + ["D", "WE", "SE", "CMODE", "DOUT"])
 
 
 def record(cfg):
@@ -75,6 +94,8 @@ def schematic(cfg, source, size=None):
     label += len(SENSE_NETS)
     body += xschem.instance("zs_wdrv.sym", "xwdrv", 200, -400, zs_wdrv.PORTS, WDRV_NETS, label)
     label += len(WDRV_NETS)
+    body += xschem.instance("mim_load.sym", "xmim", 600, -400, mim_load.PORTS, MIM_NETS, label)
+    label += len(MIM_NETS)
     for index, (name, model, drain, gate, src, bulk, width, length) in enumerate(DEVICES):
         body += xschem.mos(name, model, 900 + 160 * (index % 4), 300 * (index // 4), size[width], size[length],
                            (drain, gate, src, bulk), label + 4 * index)
@@ -141,6 +162,9 @@ READ_VECTORS = ("v(pre_n)", "v(se)", "v(rwl_far)", "v(rwl_near)", "v(xcol.sa_out
 
 # Driver widths (n, p) in um: the wordlines, precharge, SE, D and WE from one size
 DRIVERS = {"control": (1.0, 2.0), "wwl": (0.42, 0.84)}
+
+# Hold CMODE low through its driver, so that the MiM stays off RBL in a read
+HOLD_CMODE_LOW = "vcmode_in cmode_in 0 {vdd}"
 
 # Hold every wordline high for the operating point, which writes the background into every row, then drop
 # it this long after the start (ns)
@@ -246,7 +270,7 @@ def read_deck(cfg, source, column=None):
     signals, cycles, stop, rows = read_schedule(cfg.rows, timing)
     edge = timing["t_edge_ns"]
     sources = [f"v{name}_in {name}_in 0 {signal.pwl(edge)}" for name, signal in signals.items()]
-    sources.append("vrwl_rest_in rwl_rest_in 0 {vdd}")
+    sources += ["vrwl_rest_in rwl_rest_in 0 {vdd}", HOLD_CMODE_LOW]
 
     # Drive each pin through its own inverter, metering the pins that a read cycle toggles
     drivers, nets = [], {}
@@ -259,13 +283,14 @@ def read_deck(cfg, source, column=None):
             if kind == "rest":
                 drivers.append(f"x{pin} {line}_rest_in {pin} vdrv vss read_driver wn={DRIVERS['wwl'][0]} "
                                f"wp={DRIVERS['wwl'][1]}")
-    for name in ("pre_n", "se", "rwl_far", "rwl_near", "wwl_far", "wwl_near", "d", "we"):
+    for name in ("pre_n", "se", "rwl_far", "rwl_near", "wwl_far", "wwl_near", "d", "we", "cmode"):
         width = DRIVERS["wwl"] if name.startswith("wwl") else DRIVERS["control"]
         out = f"{name}_drv" if name in metered else name
         drivers.append(f"x{name} {name}_in {out} vdrv vss read_driver wn={width[0]} wp={width[1]}")
         if name in metered:
             drivers.append(f"vi_{name} {name}_drv {name} 0")
-    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "DOUT": "dout"})
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "CMODE": "cmode",
+                 "DOUT": "dout"})
     column_nets = " ".join(nets[port] for port in port_names(cfg))
     echoes = [f'echo "{"read_cycle" if measured else "read_check"} {"read_bg1.dat" if bit == 0 else "read_bg0.dat"} '
               f'{row} {bit if not background else 1 - bit} ' + " ".join(f"{time:.4f}" for time in times) + '"'
@@ -355,6 +380,7 @@ def march_deck(cfg, source, column=None):
     sources = [f"v{name}_in {name}_in 0 {wrapped_pwl(signal, edge)}" for name, signal in signals.items()]
     if "wwl_rest" in signals:
         sources.append("vrwl_rest_in rwl_rest_in 0 {vdd}")
+    sources.append(HOLD_CMODE_LOW)
 
     # Drive each pin through its own inverter, the rows outside the tested set from shared inputs
     drivers, nets = [], {}
@@ -366,10 +392,11 @@ def march_deck(cfg, source, column=None):
             drivers.append(f"x{pin} {pin if tested else line + '_rest'}_in {pin} vdrv vss read_driver wn={width[0]} "
                            f"wp={width[1]}")
             nets[f"{line.upper()}[{row}]"] = pin
-    for name in ("pre_n", "se", "d", "we"):
+    for name in ("pre_n", "se", "d", "we", "cmode"):
         width = DRIVERS["control"]
         drivers.append(f"x{name} {name}_in {name} vdrv vss read_driver wn={width[0]} wp={width[1]}")
-    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "DOUT": "dout"})
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "CMODE": "cmode",
+                 "DOUT": "dout"})
     column_nets = " ".join(nets[port] for port in port_names(cfg))
     read_lines = [f'echo "march_read march.dat {index} {step.phase} {step.row} {step.bit} {sample:.4f}"'
                   for index, step, sample in reads]

@@ -6,26 +6,28 @@ import math
 import os
 from pathlib import Path
 from types import SimpleNamespace
-from typing import Mapping, Sequence
+from typing import Any, Mapping, Sequence
 
 import numpy as np
 
 from .. import ngspice
-from ..cells import zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
+from ..cells import mim_load, zs_array, zs_cell, zs_column, zs_sense, zs_wdrv
 from ..measure import read
 from ..tables import Tables
 from .cell import Condition
 from .sense import DEVICE_LINE, DIFFUSION_UM, OPTIONS
 from .sense import netlist as sense_netlist
 
-# Wire capacitance from Magic's extraction of the col16 zs_column with the layout of zs_column.tcl. RBL has
-# 15.66 fF on its 16 rows of 4.55 um and its 7.7 um above the array, where it runs beside WBL and WBLB. The
-# substrate term of the tech file alone (0.078 fF/um) leaves out the coupling to the write bitlines and gave HI
-# 9 fF less than RBL. The latch's output nets and the control inputs carry wire that both reads charge alike,
-# so it is in the read energy of a 0 and of a 1.
+# Wire capacitance from Magic's extraction of zs_column with the layout of zs_column.tcl. RBL runs 4.55 um a row
+# over the array at 0.1945 fF/um, and past the array down to the MiM switch under the write driver, with the MiM's
+# bottom plate above it. The extracted RBL of the column with its MiM block (23.0 fF in col16, 36.1 fF in col32)
+# puts that run at 45.4 and 40.0 um of the same wire, and the mean is taken. HI carries 8.6 and 8.5 fF there,
+# most of it on its riser to the off copies of the switch. The substrate term of the tech file alone
+# (0.078 fF/um) leaves out the coupling to the write bitlines. The latch's output nets and the control inputs
+# carry wire that both reads charge alike, so it is in the read energy of a 0 and of a 1.
 RBL_WIRE_FF_PER_UM = 0.1945
-RBL_ABOVE_ARRAY_UM = 7.7
-WIRE_FF = {"HI": 2.13, "SA_OUT": 3.71, "SA_OUTB": 3.93, "SE": 2.86, "PRE_N": 1.20}
+RBL_ABOVE_ARRAY_UM = 42.7
+WIRE_FF = {"HI": 8.5, "SA_OUT": 3.71, "SA_OUTB": 3.93, "SE": 2.86, "PRE_N": 1.20}
 
 # Write bitline wire from the same extraction: WBL carried 11.38 fF and WBLB 13.34 fF on the 16 rows
 WBL_WIRE_FF_PER_UM = 0.1563
@@ -71,8 +73,9 @@ def body(rows: int, sizes: Mapping[str, float]) -> list[str]:
     array = ["RBL", "WBL", "WBLB"] + [f"RWL[{row}]" for row in bits] + [f"WWL[{row}]" for row in bits] + ["VDD", "VSS"]
     sense = [zs_column.SENSE_NETS[name] for name, _ in zs_sense.PORTS]
     driver = [zs_column.WDRV_NETS[name] for name, _ in zs_wdrv.PORTS]
+    load = [zs_column.MIM_NETS[name] for name, _ in mim_load.PORTS]
     return [f"xarray {' '.join(array)} zs_array", f"xsense {' '.join(sense)} zs_sense",
-            f"xwdrv {' '.join(driver)} zs_wdrv",
+            f"xwdrv {' '.join(driver)} zs_wdrv", f"xmim {' '.join(load)} mim_load",
             *_devices(zs_column.DEVICES, sizes)]
 
 
@@ -87,14 +90,22 @@ def driver_netlist(driver_sizes: Mapping[str, float]) -> str:
     return "\n".join([f".subckt zs_wdrv {ports}", *_devices(zs_wdrv.DEVICES, driver_sizes), ".ends"]) + "\n"
 
 
+def mim_netlist(mim_sizes: Mapping[str, float]) -> str:
+    ports = " ".join(name for name, _ in mim_load.PORTS)
+    name, top, bottom, width, length = mim_load.CAPACITOR
+    return "\n".join([f".subckt mim_load {ports}", *_devices(mim_load.DEVICES, mim_sizes),
+                      f"x{name} {top} {bottom} sky130_fd_pr__cap_mim_m3_1 w={mim_sizes[width]:g} "
+                      f"l={mim_sizes[length]:g}", ".ends"]) + "\n"
+
+
 def netlists(rows: int, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
-             driver_sizes: Mapping[str, float]) -> str:
-    """zs_cell, zs_array, zs_sense, zs_wdrv and zs_column as plain subcircuits, as the schematic stage draws them, with
-    the wire of RBL and HI as a capacitor on each (the drawn column carries no such element)."""
+             driver_sizes: Mapping[str, float], mim_sizes: Mapping[str, float]) -> str:
+    """zs_cell, zs_array, zs_sense, zs_wdrv, mim_load and zs_column as plain subcircuits, as the schematic stage
+    draws them, with the wire of RBL and HI as a capacitor on each (the drawn column carries no such element)."""
     column = [f".subckt zs_column {' '.join(zs_column.port_names(SimpleNamespace(rows=rows)))}", *body(rows, column_sizes),
               *(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()), ".ends"]
     return (cell_netlist(cell_sizes) + array_netlist(rows) + sense_netlist(sense_sizes)
-            + driver_netlist(driver_sizes) + "\n".join(column) + "\n")
+            + driver_netlist(driver_sizes) + mim_netlist(mim_sizes) + "\n".join(column) + "\n")
 
 
 def _head(cfg, condition: Condition) -> list[str]:
@@ -113,12 +124,13 @@ vpre PRE_N 0 {vdd:g}
 vse SE 0 0
 vd D 0 0
 vwe WE 0 0
+vcmode CMODE 0 {cmode:g}
 vrwl RWLS 0 0
 vwwl WWLS 0 0
 {rails}
 {body}
 {wire}
-vbias_rbl rbl_bias 0 {vdd:g}
+vbias_rbl rbl_bias 0 {rbl_bias:g}
 lbias_rbl rbl_bias RBL {henry:g}
 vbias_hi hi_bias 0 {vdd:g}
 lbias_hi hi_bias HI {henry:g}
@@ -136,7 +148,7 @@ echo "column_cap $&c_rbl_ff $&c_hi_ff"
 
 def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
                     conditions: Sequence[Condition], folder: Path,
-                    driver_sizes: Mapping[str, float]) -> list[tuple[float, float]]:
+                    driver_sizes: Mapping[str, float], mim_sizes: Mapping[str, float]) -> list[tuple[float, float]]:
     """Capacitance (fF) of RBL and of HI at each condition, from ngspice on the schematic netlists.
 
     Each node is driven alone in its own run, so that the coupling through the latch's pass devices does not
@@ -150,10 +162,11 @@ def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping
         for node, rbl_ac, hi_ac in (("rbl", 1, 0), ("hi", 0, 1)):
             text = CAP_DECK.format(head="\n".join(_head(cfg, condition)),
                                    netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, {},
-                                                     driver_sizes).rstrip("\n"),
+                                                     driver_sizes, mim_sizes).rstrip("\n"),
                                    wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()),
                                    vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, column_sizes)),
-                                   henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=rbl_ac, hi_ac=hi_ac)
+                                   henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=rbl_ac, hi_ac=hi_ac,
+                                   cmode=0, rbl_bias=condition.vdd)
             jobs.append(ngspice.Job(Path(folder) / f"cap{index:02d}_{node}", text))
 
     def reduce(job, log):
@@ -167,6 +180,38 @@ def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping
 
     found = ngspice.run_all(jobs, reduce=reduce, vectors=False)
     return [(found[2 * index][0], found[2 * index + 1][1]) for index in range(len(conditions))]
+
+
+def compute_capacitance_ff(cfg, record: Mapping[str, Any], mim_sizes: Mapping[str, float],
+                           conditions: Sequence[Condition], below_v: float, folder: Path) -> list[float]:
+    """Capacitance (fF) on RBL in compute mode at each condition, the switch closed and the MiM behind it, with
+    RBL biased below_v under the supply, from ngspice on the schematic netlists. The switch's channel and the
+    junctions on the MiM's side count here, which the read-mode capacitance leaves out."""
+    rows = cfg.rows
+    wire = wires(rows, record["box_um"][1])
+    rails = [f"vrwl{row} RWL[{row}] RWLS 0" for row in range(rows)] + [f"vwwl{row} WWL[{row}] WWLS 0"
+                                                                        for row in range(rows)]
+    sizes = (record["cell"], record["sense"]["sizes"], record["column"]["sizes"])
+    jobs = []
+    for index, condition in enumerate(conditions):
+        text = CAP_DECK.format(head="\n".join(passive_head(cfg, condition)),
+                               netlists=netlists(rows, *sizes, {}, record["wdrv"]["sizes"], mim_sizes).rstrip("\n"),
+                               wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire.items()),
+                               vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, sizes[2])),
+                               henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=1, hi_ac=0, cmode=condition.vdd,
+                               rbl_bias=condition.vdd - below_v)
+        jobs.append(ngspice.Job(Path(folder) / f"ccap{index:02d}", text))
+
+    def reduce(job, log):
+        found = [line.split() for line in log.splitlines() if line.startswith("column_cap ")]
+        if len(found) != 1 or len(found[0]) != 3:
+            raise ColumnError(f"{job.folder}: the capacitance run printed no column_cap line")
+        value = float(found[0][1])
+        if not 0 < value < math.inf:
+            raise ColumnError(f"{job.folder}: capacitance {value} is not a positive finite number")
+        return value
+
+    return ngspice.run_all(jobs, reduce=reduce, vectors=False)
 
 
 def mos_cap_f(tables: Tables, w: float, l: float, vdd: float) -> float:
@@ -196,7 +241,8 @@ def read_deck(cfg, cell_sizes, sense_sizes, column: Mapping[str, Mapping[str, fl
         raise ColumnError("the read bench lost its supply parameter")
     rest = rest.replace(".param vdd=1.8\n", f".param vdd={condition.vdd:g}\n", 1)
     head = [title, *_head(cfg, condition),
-            netlists(cfg.rows, cell_sizes, sense_sizes, column["sizes"], wire_ff, column["driver"]).rstrip("\n")]
+            netlists(cfg.rows, cell_sizes, sense_sizes, column["sizes"], wire_ff, column["driver"],
+                     column["mim"]).rstrip("\n")]
     return "\n".join(head) + "\n" + rest
 
 
@@ -238,3 +284,129 @@ def read_outcomes(cfg, cell_sizes, sense_sizes, wire_ff: Mapping[str, float],
             raise ColumnError(str(error)) from None
 
     return ngspice.run_all(jobs, reduce=reduce, vectors=False)
+
+
+# Compute on the schematic: the MiM on RBL, the first compute_rows rows raised for t_c with count of them
+# holding 1, and RBL read once the MiM and RBL have shared their charge
+COMPUTE_DECK = """\
+* compute: {count} of {raised} raised cells holding 1, {condition}
+{head}
+{netlists}
+vvdd VDD 0 {vdd:g}
+vvss VSS 0 0
+vpre PRE_N 0 pwl(0 0 {release:.4f}n 0 {released:.4f}n {vdd:g})
+vcmode CMODE 0 {vdd:g}
+vse SE 0 0
+vd D 0 0
+vwe WE 0 0
+vwwl WWLS 0 0
+vrwl_on RWLON 0 pwl(0 0 {rise:.4f}n 0 {risen:.4f}n {vdd:g} {fall:.4f}n {vdd:g} {fallen:.4f}n 0)
+vrwl_off RWLOFF 0 0
+{rails}
+xcol {ports} zs_column
+.ic {initial}
+.option klu
+.control
+tran {step}n {stop:.4f}n
+meas tran rbl_v find v(xcol.rbl) at={sample:.4f}n
+meas tran mim_v find v(xcol.xmim.mim) at={sample:.4f}n
+{checks}
+echo "compute_level {count} $&rbl_v $&mim_v"
+.endc
+.end
+"""
+
+# Compute deck times (ns): the precharge released, the wordlines' rise and edge, and RBL read this long after
+# they fall
+COMPUTE_RELEASE_NS = 0.4
+COMPUTE_RISE_NS = 0.5
+COMPUTE_EDGE_NS = 0.02
+COMPUTE_SETTLE_NS = 0.5
+COMPUTE_STEP_NS = 0.002
+
+
+def passive_head(cfg, condition: Condition) -> list[str]:
+    """The model cards of one condition with the resistor and capacitor corner that goes with its process (high
+    at ss, low at ff), as the specification's corners pair them."""
+    level = {"ss": "high", "ff": "low"}.get(condition.process)
+    lines = _head(cfg, condition)
+    if level is None:
+        return lines
+    swaps = {"parameters_res_nom.spice": f"parameters_res_{level}.spice",
+             "parameters_cap_nom.spice": f"parameters_cap_{level}.spice",
+             "res_typical__cap_typical.spice": f"res_{level}__cap_{level}.spice",
+             "res_typical__cap_typical__lin.spice": f"res_{level}__cap_{level}__lin.spice"}
+    found = []
+    for line in lines:
+        name = line.rsplit("/", 1)[-1]
+        if name in swaps:
+            line = line[:-len(name)] + swaps.pop(name)
+        found.append(line)
+    if swaps:
+        raise ColumnError(f"the model cards at {condition.name} hold no {', '.join(swaps)}")
+    return found
+
+
+def compute_deck(cfg, cell_sizes, sense_sizes, column_sizes, driver_sizes, mim_sizes, wire_ff: Mapping[str, float],
+                 condition: Condition, pulse_ns: float, count: int) -> str:
+    """One compute on the schematic netlists at one condition, the MiM and RBL starting at the supply."""
+    rows, raised, vdd = cfg.rows, cfg.compute_rows, condition.vdd
+    ports = {"VDD": "VDD", "VSS": "VSS", "PRE_N": "PRE_N", "D": "D", "WE": "WE", "SE": "SE", "CMODE": "CMODE",
+             "DOUT": "DOUT"}
+    for row in range(rows):
+        ports[f"RWL[{row}]"] = "RWLON" if row < raised else "RWLOFF"
+        ports[f"WWL[{row}]"] = "WWLS"
+    initial = [f"v(xcol.rbl)={vdd:g}", f"v(xcol.xmim.mim)={vdd:g}"]
+    checks = []
+    for row in range(rows):
+        one = row < count
+        initial += [f"v(xcol.xarray.q[{row}])={vdd if one else 0:g}", f"v(xcol.xarray.qb[{row}])={0 if one else vdd:g}"]
+        if row < raised:
+            checks.append(f"meas tran q{row}_v find v(xcol.xarray.q[{row}]) at={{sample:.4f}}n")
+            checks.append(f'echo "compute_cell {row} {int(one)} $&q{row}_v"')
+    rise = COMPUTE_RISE_NS
+    fall = rise + pulse_ns
+    sample = fall + COMPUTE_EDGE_NS + COMPUTE_SETTLE_NS
+    return COMPUTE_DECK.format(
+        count=count, raised=raised, condition=condition.name, head="\n".join(passive_head(cfg, condition)),
+        netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, wire_ff, driver_sizes, mim_sizes).rstrip("\n"),
+        vdd=vdd, release=COMPUTE_RELEASE_NS, released=COMPUTE_RELEASE_NS + COMPUTE_EDGE_NS, rise=rise,
+        risen=rise + COMPUTE_EDGE_NS, fall=fall, fallen=fall + COMPUTE_EDGE_NS, rails="",
+        ports=" ".join(ports[name] for name in zs_column.port_names(SimpleNamespace(rows=rows))),
+        initial=" ".join(initial), step=COMPUTE_STEP_NS, stop=sample + 0.05, sample=sample,
+        checks="\n".join(check.format(sample=sample) for check in checks))
+
+
+def compute_levels(cfg, record: Mapping[str, Any], conditions: Sequence[Condition], folder: Path) -> list[list[float]]:
+    """RBL (V) after the compute pulse at every count from 0 to compute_rows, at each condition, from ngspice on
+    the schematic netlists; a raised cell that flips fails the run."""
+    wire = wires(cfg.rows, record["box_um"][1])
+    sizes = (record["cell"], record["sense"]["sizes"], record["column"]["sizes"], record["wdrv"]["sizes"],
+             record["mim"]["sizes"])
+    pulse_ns = record["mim"]["timing"]["t_c_ns"]
+    jobs, supply = [], {}
+    for index, condition in enumerate(conditions):
+        for count in range(cfg.compute_rows + 1):
+            job = ngspice.Job(Path(folder) / f"c{index:02d}_k{count}",
+                              compute_deck(cfg, *sizes, wire, condition, pulse_ns, count))
+            jobs.append(job)
+            supply[job.folder] = condition.vdd
+
+    def reduce(job, log):
+        levels = [line.split() for line in log.splitlines() if line.startswith("compute_level ")]
+        cells = [line.split() for line in log.splitlines() if line.startswith("compute_cell ")]
+        if len(levels) != 1 or len(levels[0]) != 4 or len(cells) != cfg.compute_rows:
+            raise ColumnError(f"{job.folder}: the compute run printed no compute_level line or too few cells")
+        try:
+            rbl = float(levels[0][2])
+            states = [(int(row), int(bit), float(q)) for _, row, bit, q in cells]
+        except ValueError:
+            raise ColumnError(f"{job.folder}: a compute line holds no number") from None
+        flipped = [row for row, bit, q in states if (q > supply[job.folder] / 2) != bool(bit)]
+        if flipped:
+            raise ColumnError(f"{job.folder}: raised cells {flipped} flipped")
+        return rbl
+
+    found = ngspice.run_all(jobs, reduce=reduce, vectors=False)
+    per = cfg.compute_rows + 1
+    return [found[index * per:(index + 1) * per] for index in range(len(conditions))]

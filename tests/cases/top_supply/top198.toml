@@ -37,6 +37,10 @@ precharge_residual_mv = 2
 # Size the wordline pulse for a read energy ratio this far under its limit
 energy_ratio_margin = 0.02
 write_pulse_ratio = 2
+compute_pulse_ns = 0.3
+compute_precharge_ns = 4.0
+step_margin_mv = 10
+inl_margin_lsb = 0.1
 
 [grid]
 nmos_w_um = [0.42, 0.84]
@@ -48,6 +52,6 @@ bias_step_v = 0.05
 mismatch_w_um = [0.42, 0.84, 2.0, 5.0]
 mismatch_l_um = [0.15, 0.25, 0.5, 1.0]
 mismatch_pairs = 200
-mim_side_um = [5.0, 10.0, 20.0]
+mim_side_um = [2.0, 5.0, 10.0, 20.0, 50.0, 100.0]
 res_w_um = [0.35, 0.69, 1.41]
 res_l_um = [5.0, 20.0]

@@ -60,7 +60,9 @@ finding, no test".
        precharge PMOS gated by PRE_N and CMODE. The compute bench starts with the MiM at 0 V and runs a
        count-8 cycle before each measured count.
      - compute bench with ``.ic`` MiM = 0 V and the count-8 history cycle
-     - not built yet (step 7)
+     - built: the transmission gate and the MiM's own precharge pair in mim_load, sized to restore the MiM
+       from the count-8 level at ss, 1.62 V, 125 C (doc/mim-load.md); not built yet: the compute bench from
+       ``.ic`` MiM = 0 V with its count-8 history cycle (step 7, next issue)
    * - R3
      - OUT rests high and falls only on a read 0, while OUTB falls on a read 1. Access measured on DOUT = OUT
        finds no edge on any correct read 1, which voids the run, and only a wrong read gives an edge.
@@ -350,7 +352,9 @@ finding, no test".
      - The restore loop of the column sizer holds the 2 mV at both temperature edges of ss, 1.62 V, with a
        margin for the extraction.
      - read bench at ss_cold, restore_mv within 2 mV
-     - not built yet: the restore loop runs at 125 C only
+     - built: the restore loop runs at ss, 1.62 V, -40 and 125 C (doc/read-column.md); not met on the
+       extracted col32 column with its MiM block, which is left 3.25 mV short at ss_cold while every read
+       there is right (signoff/pending)
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.
@@ -393,7 +397,10 @@ finding, no test".
        precharge, read latch and, once drawn, the comparators). Adding the comparators then shrinks the MiM
        and leaves the step as it was. The replica groups carry the same loads.
      - compute bench after step 8 with every compute row still met, sizer test with a comparator load
-     - not built yet (steps 7 and 8)
+     - built in the sizer: C_MiM is sized on the read column's measured RBL load and the compute-mode load
+       of the switch, and ``tests/test_mim_sizing.py::test_a_load_added_to_rbl_shrinks_the_mim_by_that_load``
+       shows 10 fF more on RBL taking 9.9 fF off the MiM at the same least step (doc/mim-load.md); not built
+       yet: the comparators in that sum and the compute bench after them (step 8)
    * - W2
      - With the write port on, the landed cell is symmetric, so a threshold shift grows one lobe of the
        half-selected cell's butterfly and shrinks the other. A central difference of the lesser lobe then

@@ -31,14 +31,16 @@ cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
 
 `make size` sizes the bitcell from those tables, then the write driver on a write bench in ngspice, then the
-sense latch on its own trip bench in ngspice, then the read column (precharge, HI's capacitor, t_se and the wordline pulse) on the column's read bench in
-ngspice, and writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make
+sense latch on its own trip bench in ngspice, then the read column (precharge, HI's capacitor, t_se and the
+wordline pulse) on the column's read bench in ngspice, then the MiM load (its switch, length and precharge)
+from the tables, and writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make
 accuracy` compares the sized cell's predictions, the half-select SNM and the write flip among them, with
 ngspice on the schematic at every corner of the specification. After `signoff run`, `python3 -m khurel lobes
 configs/NAME.toml` compares the sizer's sigma of each half-select lobe with the samples of the
-half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense-latch.md and
-doc/read-column.md describe them, and doc/pattern-test.md describes the march bench, which writes and reads
-the extracted column through its own ports.
+half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense-latch.md,
+doc/read-column.md and doc/mim-load.md describe them, and doc/pattern-test.md describes the march bench,
+which writes and reads the extracted column through its own ports. The accuracy stage also runs a compute on
+the schematic column at every corner and compares the least step and the INL with the MiM's prediction.
 
 ## Tools
 
@@ -60,7 +62,8 @@ item is on signoff/pending, which `make check` prints.
 | `zs_array` | the configuration's rows of zs_cell, every second row mirrored so that neighbours share a tap row, with metal2 VDD and VSS straps joining every rail | RBL WBL WBLB RWL[rows-1:0] WWL[rows-1:0] VDD VSS |
 | `zs_sense` | the DZS latch: an isolated latch and three NMOS that pull OUT low on equal inputs, their foot gated by EQ | INP INN SE EQ OUT OUTB VDD VSS |
 | `zs_wdrv` | the write driver: two NAND2 gates that pull WBL low for D = 0 or WBLB low for D = 1 while WE is high, and hold both at VDD while WE is low | D WE WBL WBLB VDD VSS |
-| `zs_column` | zs_array, zs_wdrv on its write bitlines, and the read path: the RBL and HI precharge pair, an NMOS capacitor on HI, zs_sense with INP = HI, INN = RBL and EQ = SE, and the output inverter with its dummy load | VDD VSS PRE_N RWL[rows-1:0] WWL[rows-1:0] D WE SE DOUT |
+| `mim_load` | compute mode's load: a cap_mim_m3_1 capacitor, the transmission gate that ties it to RBL while CMODE is high, and the MiM's own precharge pair gated by PRE_N and CMODE_N | RBL PRE_N CMODE CMODE_N VDD VSS |
+| `zs_column` | zs_array, zs_wdrv on its write bitlines, mim_load on RBL with the inverter that makes CMODE_N, and the read path: the RBL and HI precharge pair, an NMOS capacitor and off copies of the MiM switch on HI, zs_sense with INP = HI, INN = RBL and EQ = SE, and the output inverter with its dummy load | VDD VSS PRE_N RWL[rows-1:0] WWL[rows-1:0] D WE SE CMODE DOUT |
 
 Each cell has a module under src/khurel/cells/ (ports, schematic, benches) and a Magic Tcl proc under
 src/khurel/layout/. doc/cell-taps.md explains how the rows share their taps. doc/design_review.rst holds the

@@ -1,7 +1,7 @@
 # Read column
 
-zs_column holds the array of zs_cell, the write driver zs_wdrv (doc/write-driver.md) and the read path: the
-RBL and HI precharge pair, a MOS capacitor on HI, the DZS latch zs_sense and the output inverter. This page
+zs_column holds the array of zs_cell, the write driver zs_wdrv (doc/write-driver.md), the compute load
+mim_load on RBL (doc/mim-load.md) and the read path: the RBL and HI precharge pair, a MOS capacitor on HI, the DZS latch zs_sense and the output inverter. This page
 covers the read path. A cell holding 1 discharges RBL through its read stack
 while its RWL is high, and a cell holding 0 leaves RBL at the precharge level. HI is a second precharged node
 that no cell touches. The latch compares HI (INP) with RBL (INN) and resolves equal inputs as 0, so a read 0
@@ -18,6 +18,7 @@ needs no bitline swing at all.
 | D | in | write data |
 | WE | in | write enable: with WE low a write wordline only half-selects its row |
 | SE | in | sense enable, also the latch's EQ |
+| CMODE | in | compute mode: ties the MiM to RBL while high, held low in a read |
 | DOUT | out | read data, OUTB inverted |
 
 ## Devices
@@ -29,6 +30,8 @@ needs no bitline swing at all.
 | MCH | NMOS capacitor | gate HI, source, drain and body VSS | hi_w_um / hi_l_um |
 | MPO, MNO | inverter | SA_OUTB to DOUT | inv_p and inv_n |
 | MPD, MND | dummy gate load | on SA_OUT | as MPO and MNO |
+| MPM, MNM | inverter | CMODE to CMODE_N for mim_load | as MPO and MNO |
+| MDN, MDP | off copies of the MiM switch | drain HI, gate VSS or VDD, source VDD | dummy_n and dummy_p, the switch's sizes |
 
 The latch's connections are INP = HI, INN = RBL, EQ = SE, OUT = SA_OUT and OUTB = SA_OUTB. You find the
 sizes of each configuration in designs/NAME/sizing.json under `column`.
@@ -67,12 +70,15 @@ inputs before SE.
 
 - The precharge width starts at the narrowest of the grid that restores RBL from 0 V to within 2 mV of the
   supply in t_pre at ss, 1.62 V, 125 C, by integrating the PMOS current of the device tables. It is then
-  widened until the read bench at that point leaves RBL and HI within 2 mV of the supply after every read.
+  widened until the read bench at ss, 1.62 V, at -40 and at 125 C leaves RBL and HI within 2 mV of the supply
+  after every read (design review H5).
   The tables leave out OUTB and the latch's inner nodes, which refill through the pass device behind RBL,
   and a precharge that leaves RBL short makes the next read 0 look like a read 1 (design review H4).
 - C_RBL and C_HI come from an AC run of the column between reads. Each netlist carries the wire capacitance
-  of every drawn net from the col16 extraction (RBL at 0.1945 fF/um, and HI, SA_OUT, SA_OUTB, SE and PRE_N
-  as fixed values), because the extracted wire adds 0.08 to 0.10 to the energy ratio (design review E2).
+  of every drawn net from the extraction (RBL at 0.1945 fF/um over the array and 42.7 um of the same wire
+  below it, down to the MiM switch, and HI, SA_OUT, SA_OUTB, SE and PRE_N as fixed values), because the
+  extracted wire adds 0.08 to 0.10 to the energy ratio (design review E2). The netlists carry mim_load with
+  the sized switch, which is open in a read, and its junctions load RBL. MDN and MDP give HI the same load.
 - HI's capacitor is the least of the grid that makes HI no lighter than RBL at tt and at ss, 1.62 V, 125 C.
   A lighter HI takes a larger kick than RBL from the PRE_N and SE edges, and that kick reads as a read 1.
 - The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is

@@ -83,6 +83,9 @@ check: $(STAMP)
 	@date -u +'---- %H:%M:%S half-select sigma col16 and col32'
 	$(KHUREL) lobes configs/col16.toml
 	$(KHUREL) lobes configs/col32.toml
+	@date -u +'---- %H:%M:%S compute step on the extracted columns'
+	$(KHUREL) steps configs/col16.toml
+	$(KHUREL) steps configs/col32.toml
 	@date -u +'---- %H:%M:%S done'
 	@echo "---- signoff/pending: what is unmet or not built yet ----"
 	@cat signoff/pending

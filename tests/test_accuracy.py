@@ -340,3 +340,75 @@ def test_sample_lobes_without_a_log_fails(tmp_path):
     (tmp_path / "tt_temp_125_vdd_1.62_sample_7" / "post.log").unlink()
     with pytest.raises(AccuracyError, match="cannot read"):
         accuracy.sample_lobes(tmp_path)
+
+
+# Compute step on the extracted column
+
+def steps_run(root, extracted, accuracy_rows=None):
+    """Lay out a project root with the limits file, the accuracy stage's rows and each corner's post.log;
+    extracted maps a corner to its post.log text."""
+    (root / "signoff").mkdir(parents=True, exist_ok=True)
+    (root / "signoff" / "col16.limits.toml").write_text(LIMITS)
+    build = root / "build" / "col16"
+    build.mkdir(parents=True, exist_ok=True)
+    rows = accuracy_rows if accuracy_rows is not None else [
+        {"corner": "tt", "predicted": {"least_step_mv": 70.0, "inl_lsb": 0.10},
+         "measured": {"least_step_mv": 64.0, "inl_lsb": 0.12}},
+        {"corner": "ss_hot", "predicted": {"least_step_mv": 40.0, "inl_lsb": 0.04},
+         "measured": {"least_step_mv": 36.0, "inl_lsb": 0.03}}]
+    (build / "accuracy.json").write_text(json.dumps({"rows": rows}))
+    for corner, text in extracted.items():
+        folder = root / "build" / "signoff" / "col16" / "spec" / "compute" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "post.log").write_text(text)
+    return build
+
+
+def test_steps_puts_the_extracted_step_beside_the_prediction(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    build = steps_run(tmp_path, {"tt": "step_min_mv = 56.0000\ninl_lsb = 0.1500\n",
+                                 "ss_hot": "compute levels (V): 1.6 1.5\nstep_min_mv = 32.0000\ninl_lsb = 0.0400\n"})
+    cfg = config.load(ROOT / "configs" / "col16.toml")
+    lines = accuracy.steps(cfg, build)
+    print("\n".join(lines))
+    table = (build / "compute-accuracy.md").read_text()
+    print(table)
+    # 40 mV predicted against 32 mV extracted is +25.0%, and against 36 mV on the schematic +11.1%
+    assert "| ss_hot | 40.0 | 36.0 | +11.1% | 32.0 | +25.0% | 0.040 | 0.030 | 0.040 |" in table
+    assert "| tt | 70.0 | 64.0 | +9.4% | 56.0 | +25.0% | 0.100 | 0.120 | 0.150 |" in table
+    assert lines[-1] == f"written {build / 'compute-accuracy.md'}"
+
+
+def test_steps_reports_a_void_corner_as_void(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    build = steps_run(tmp_path, {"tt": "step_min_mv = 56.0\ninl_lsb = 0.15\n",
+                                 "ss_hot": "khurel.measure.compute: 2 raised cells flipped; the run is void\n"})
+    cfg = config.load(ROOT / "configs" / "col16.toml")
+    lines = accuracy.steps(cfg, build)
+    assert "ss_hot: step predicted 40.0 mV, the extracted run is void" in lines
+    assert "| ss_hot | 40.0 | 36.0 | +11.1% | void |" in (build / "compute-accuracy.md").read_text()
+
+
+@pytest.mark.parametrize("extracted, match", [
+    ({"tt": "step_min_mv = 56.0\ninl_lsb = 0.15\n"}, "cannot read"),
+    ({"tt": "step_min_mv = 56.0\n", "ss_hot": "step_min_mv = 32.0\ninl_lsb = 0.04\n"}, "needs one finite"),
+    ({"tt": "step_min_mv = wide\ninl_lsb = 0.15\n", "ss_hot": "step_min_mv = 32.0\ninl_lsb = 0.04\n"},
+     "step_min_mv is 'wide'"),
+])
+def test_steps_with_a_missing_or_garbled_corner_fails(tmp_path, monkeypatch, extracted, match):
+    monkeypatch.chdir(tmp_path)
+    build = steps_run(tmp_path, extracted)
+    cfg = config.load(ROOT / "configs" / "col16.toml")
+    with pytest.raises(AccuracyError, match=match):
+        accuracy.steps(cfg, build)
+
+
+def test_steps_without_the_accuracy_rows_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    build = steps_run(tmp_path, {}, accuracy_rows=[{"corner": "tt", "predicted": {}, "measured": {}}])
+    cfg = config.load(ROOT / "configs" / "col16.toml")
+    with pytest.raises(AccuracyError, match="no row for corner ss_hot"):
+        accuracy.steps(cfg, build)
+    (build / "accuracy.json").unlink()
+    with pytest.raises(AccuracyError, match="run the accuracy stage first"):
+        accuracy.steps(cfg, build)

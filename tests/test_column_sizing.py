@@ -376,7 +376,10 @@ def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
     latch, bounds, driver = {"sizes": {}}, {"read0_energy_ratio": 0.6}, {"sizes": {}, "timing": {}}
     load = {"sw_n_w_um": 10.0}
     key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, {**driver, "mim": load})
-    (tmp_path / "search.json").write_text(json.dumps({"key": key, "record": {"sizes": {"pre_w_um": 1.5}}}))
+    # Each stand-in switch keeps its own saved sizing, so that sizing the column again for more switch copies
+    # leaves the first one in place
+    (tmp_path / "search-sw10um.json").write_text(json.dumps({"key": key, "record": {"sizes": {"pre_w_um": 1.5}}}))
+    (tmp_path / "search-sw20um.json").write_text(json.dumps({"key": "another", "record": {"sizes": {"pre_w_um": 3}}}))
     found = column_sizing.size(cfg, Folder, cell, latch, bounds, driver, tmp_path, load)
     print(f"read back: {found}")
     assert found == {"sizes": {"pre_w_um": 1.5}}

@@ -31,7 +31,7 @@ def col16():
 
 def deck(cfg, count, process="tt"):
     return column.compute_deck(cfg, CELL, SENSE, COLUMN, DRIVER, MIM, {"RBL": 15.0}, Condition(process, 1.8, 27.0),
-                               0.3, count)
+                               0.3, count, 0.5)
 
 
 def test_deck_raises_the_compute_rows_and_writes_count_of_them_to_one(col16):

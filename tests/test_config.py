@@ -40,10 +40,12 @@ RANGES = {
     "sizing.sense_margin_mv": (0, 500, 0.1),
     "sizing.precharge_ns": (0.01, 10, 0.001),
     "sizing.precharge_residual_mv": (0.1, 50, 0.01),
+    "sizing.hi_extra_ff": (0, 50, 0.1),
     "sizing.energy_ratio_margin": (0, 0.5, 0.001),
     "sizing.write_pulse_ratio": (1, 5, 0.001),
     "sizing.compute_pulse_ns": (0.01, 10, 0.001),
     "sizing.compute_precharge_ns": (0.01, 10, 0.001),
+    "sizing.compute_sample_ns": (0.01, 10, 0.001),
     "sizing.step_margin_mv": (0, 500, 0.1),
     "sizing.inl_margin_lsb": (0, 0.4, 0.001),
     "grid.bias_step_v": (0.01, 0.1, 0.001),
@@ -159,9 +161,9 @@ def test_col16_reads_back():
     assert cfg.temperature == {"temp_min_c": -40, "temp_nom_c": 27, "temp_max_c": 125}
     assert cfg.sizing == {"snm_margin_mv": 30, "mismatch_sigmas": 3, "write_trip_min_v": 0.2, "rbl_cap_ff": 13.5,
                           "sense_ns": 1.0, "sense_sigma_mv": 20.0, "sense_margin_mv": 10.0, "precharge_ns": 1.5,
-                          "precharge_residual_mv": 2.0, "energy_ratio_margin": 0.04,
-                          "write_pulse_ratio": 2.0, "compute_pulse_ns": 0.3, "compute_precharge_ns": 4.0, "step_margin_mv": 10.0,
-                          "inl_margin_lsb": 0.1}
+                          "precharge_residual_mv": 2.0, "hi_extra_ff": 12.0, "energy_ratio_margin": 0.04,
+                          "write_pulse_ratio": 2.0, "compute_pulse_ns": 0.3, "compute_precharge_ns": 2.5,
+                          "compute_sample_ns": 1.5, "step_margin_mv": 10.0, "inl_margin_lsb": 0.1}
     assert all(type(value) is float for value in cfg.sizing.values())
     assert cfg.grid["nmos_l_um"] == (0.15, 0.18, 0.25, 0.35, 0.5, 1.0)
     assert cfg.grid["mim_side_um"] == (2.0, 5.0, 10.0, 20.0, 50.0, 100.0) and cfg.grid["vsb_v"][0] == 0

@@ -31,7 +31,7 @@ def column_config():
         name="col16", rows=16, compute_rows=8,
         supply={"vdd_min_v": 1.8, "vdd_nom_v": 1.8, "vdd_max_v": 1.8},
         temperature={"temp_min_c": 27.0, "temp_nom_c": 27.0, "temp_max_c": 27.0},
-        sizing={"compute_pulse_ns": 0.3, "compute_precharge_ns": 40.0, "step_margin_mv": 10.0, "inl_margin_lsb": 0.1,
+        sizing={"compute_pulse_ns": 0.3, "compute_precharge_ns": 40.0, "compute_sample_ns": 0.5, "step_margin_mv": 10.0, "inl_margin_lsb": 0.1,
                 "mismatch_sigmas": 3.0, "precharge_residual_mv": 50.0},
         grid={"nmos_w_um": (0.42, 0.84), "nmos_l_um": (0.15, 0.18), "pmos_w_um": (0.42, 0.84),
               "pmos_l_um": (0.15, 0.18), "mim_side_um": (2.0, 5.0, 10.0, 20.0, 50.0, 100.0)})
@@ -97,7 +97,7 @@ def test_the_record_holds_every_size_key_and_the_pulse(sized):
     record = sized[30.0]
     assert record["switch_copies"] == 1 and record["sizes"]["sw_n_w_um"] == 0.84
     assert sorted(record["sizes"]) == sorted(mim_load.SIZE_KEYS)
-    assert record["timing"] == {"t_c_ns": 0.3, "t_cpre_ns": 40.0}
+    assert record["timing"] == {"t_c_ns": 0.3, "t_cpre_ns": 40.0, "t_csample_ns": 0.5}
     assert record["predicted"]["inl_lsb"]["met"] and record["predicted"]["above_flip_v"]["met"]
 
 
@@ -143,11 +143,15 @@ def col16():
     return config.load(ROOT / "configs" / "col16.toml")
 
 
+TIMING = {"t_c_ns": 0.3, "t_cpre_ns": 4.0, "t_csample_ns": 1.5}
+
+
 def test_record_reads_back(col16, tmp_path, monkeypatch):
     sizes = {key: 4.0 for key in mim_load.SIZE_KEYS}
-    write_record(tmp_path, {"sizes": sizes})
+    write_record(tmp_path, {"sizes": sizes, "timing": TIMING})
     monkeypatch.chdir(tmp_path)
     assert mim_load.sizes(col16) == sizes
+    assert mim_load.record(col16)["timing"] == TIMING
 
 
 @pytest.mark.parametrize("mim, message", [
@@ -155,6 +159,8 @@ def test_record_reads_back(col16, tmp_path, monkeypatch):
     ({"sizes": {"mim_w_um": 4.0}}, "must hold"),
     ({"sizes": {**{key: 4.0 for key in mim_load.SIZE_KEYS}, "mim_l_um": "long"}}, "mim_l_um"),
     ({"sizes": {**{key: 4.0 for key in mim_load.SIZE_KEYS}, "pre_w_um": -1.0}}, "pre_w_um"),
+    ({"sizes": {key: 4.0 for key in mim_load.SIZE_KEYS}}, "mim timing must hold"),
+    ({"sizes": {key: 4.0 for key in mim_load.SIZE_KEYS}, "timing": {**TIMING, "t_csample_ns": 0}}, "t_csample_ns"),
 ])
 def test_a_missing_or_garbled_record_fails(col16, tmp_path, monkeypatch, mim, message):
     write_record(tmp_path, mim)

@@ -199,6 +199,52 @@ def test_lowest_rbl_behind_a_resistor_against_its_closed_form():
     assert lowest == pytest.approx(exact, abs=1e-3)
 
 
+def test_rbl_at_the_sample_behind_a_resistor_against_its_closed_form():
+    """After the pulse the difference across R decays with time constant R Cm Cr / (Cm + Cr), and RBL lies
+    Cm / (Cm + Cr) of it under the shared level: one time constant after the pulse, e^-1 of the gap is left."""
+    vdd, current, mim_ff, rbl_ff, pulse, ohm = 1.8, 100e-6, 300.0, 40.0, 0.3, 5000.0
+    curve = linear_curve(vdd, current, 0.0)
+    shared, lowest = compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(ohm), pulse, vdd)
+    total = (mim_ff + rbl_ff) * 1e-15
+    tau_ns = ohm * mim_ff * rbl_ff * 1e-30 / total * 1e9
+    at_end = shared - lowest
+    for periods in (1.0, 3.0):
+        sampled, _ = compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(ohm), pulse, vdd, sample_ns=periods * tau_ns)
+        print(f"{periods:g} time constants: shared - RBL {np.round((shared - sampled) * 1e3, 3)} mV, at the end "
+              f"{np.round(at_end * 1e3, 3)} mV")
+        # The sample ends on the integration's step, up to one step (about 1 percent of a time constant) late
+        assert shared - sampled == pytest.approx(at_end * np.exp(-periods), rel=0.02, abs=1e-6)
+    settled, _ = compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(ohm), pulse, vdd, sample_ns=40 * tau_ns)
+    assert settled == pytest.approx(shared, abs=1e-5)
+    with pytest.raises(compute.PredictError, match="must not be negative"):
+        compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(ohm), pulse, vdd, sample_ns=-0.1)
+
+
+def test_raised_cells_holding_0_lift_the_levels_by_their_current():
+    """With a flat current I0 out of each raised 0-cell, count k lies (8 - k) I0 t / C above the levels without
+    them, and the all-ones count does not move."""
+    vdd, current, zero, mim_ff, rbl_ff, pulse = 1.8, 100e-6, 10e-6, 300.0, 40.0, 0.3
+    curve = linear_curve(vdd, current, 0.0)
+    plain, _ = compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(20.0), pulse, vdd)
+    lifted, _ = compute.switched_levels_v(curve, mim_ff, rbl_ff, resistor(20.0), pulse, vdd,
+                                          zeros=linear_curve(vdd, zero, 0.0))
+    cells = np.arange(9)
+    expected = (8 - cells) * zero * pulse * 1e-9 / ((mim_ff + rbl_ff) * 1e-15)
+    print(f"lift {np.round((lifted - plain) * 1e3, 3)} mV, expected {np.round(expected * 1e3, 3)} mV")
+    assert lifted - plain == pytest.approx(expected, abs=2e-5)
+
+
+def test_a_raised_cell_holding_0_drives_rbl_only_below_its_qb(tables):
+    cell = Cell.from_tables(tables, CELL, TT)
+    levels, currents = compute.zero_curve(cell)
+    at = {level: float(np.interp(level, levels, currents)) for level in (1.8, 1.2, 0.8)}
+    stack = {level: float(np.interp(level, *compute.stack_curve(cell))) for level in at}
+    print(f"0-cell current into RBL (uA): {({k: round(v * 1e6, 2) for k, v in at.items()})}, stack "
+          f"{({k: round(v * 1e6, 2) for k, v in stack.items()})}")
+    assert abs(at[1.8]) < 1e-7
+    assert 0 < at[1.2] < at[0.8] < stack[0.8]
+
+
 def test_a_strong_switch_gives_the_ideal_levels():
     vdd = 1.8
     curve = linear_curve(vdd, 100e-6, 40e-6)

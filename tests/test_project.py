@@ -63,7 +63,7 @@ WDRV = {"sizes": {"pd_w_um": 3.0, "pd_l_um": 0.15, "pu_w_um": 0.84, "pu_l_um": 0
 # Sizes and compute times of a MiM load, in um and ns
 MIM = {"sizes": {"sw_n_w_um": 10.0, "sw_n_l_um": 0.15, "sw_p_w_um": 10.0, "sw_p_l_um": 0.15, "pre_w_um": 5.0,
                  "pre_l_um": 0.15, "mim_w_um": 4.0, "mim_l_um": 29.56},
-       "timing": {"t_c_ns": 0.3, "t_cpre_ns": 4.0}}
+       "timing": {"t_c_ns": 0.3, "t_cpre_ns": 4.0, "t_csample_ns": 0.5}}
 
 
 def write_record(cfg, sizes, sense=SENSE, column=COLUMN, wdrv=WDRV, mim=MIM):

@@ -20,6 +20,7 @@ STAGES = {
     "designs": lambda cfg, build_dir: designs.copy(cfg.name),
     "accuracy": accuracy.build,
     "lobes": accuracy.lobes,
+    "steps": accuracy.steps,
     "energy": energy.build,
 }
 

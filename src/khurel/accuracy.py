@@ -222,7 +222,8 @@ def compute_steps(cfg, tables: Tables, record: dict[str, Any], where: list[Corne
                     + mim["mim_node_extra_ff"][condition.name])
         expected, _ = predict_compute.switched_levels_v(
             predict_compute.stack_curve(cell), mim_node, mim["rbl_ff"]["least_step"],
-            lambda top, rbl: copies * one(top, rbl), mim["timing"]["t_c_ns"], condition.vdd, cfg.compute_rows)
+            lambda top, rbl: copies * one(top, rbl), mim["timing"]["t_c_ns"], condition.vdd, cfg.compute_rows,
+            predict_compute.zero_curve(cell), mim["timing"]["t_csample_ns"])
         found.append(({"least_step_mv": predict_compute.least_step_mv(expected),
                        "inl_lsb": predict_compute.inl_lsb(expected)},
                       {"least_step_mv": predict_compute.least_step_mv(levels), "inl_lsb": predict_compute.inl_lsb(levels)}))
@@ -257,7 +258,8 @@ def report(name: str, rows: list[dict[str, Any]], sizes: dict[str, float]) -> st
              "of the farthest row through zs_wdrv on every row's cell and the write bitlines' wire (the sizer's write "
              "bench), and its prediction takes Q's capacitance from an ngspice AC run of the cell. The compute figures run "
              "the schematic column with its MiM and the sizer's wire capacitors, its first compute rows raised for "
-             "t_c with 0 to all of them holding 1, and read RBL 0.5 ns after the wordlines fall. Their prediction "
+             "t_c with 0 to all of them holding 1, and read RBL the sizing record's t_csample_ns after the wordlines fall. "
+             "Their prediction "
              "integrates the tables' stack current on the MiM and the sizer's RBL load for the least step.", "",
              "| corner | " + " | ".join(f"{label} predicted ({unit}) | measured | error"
                                       for label, unit, _ in FIGURES.values()) + " |",
@@ -311,6 +313,8 @@ def build(cfg, build_dir: Path) -> list[str]:
                      "error": {key: error(prediction[key], measurement[key]) for key in FIGURES}})
     path = build_dir / "accuracy.md"
     path.write_text(report(cfg.name, rows, sizes))
+    (build_dir / "accuracy.json").write_text(json.dumps({"generated": stamp.line("accuracy", f"configs/{cfg.name}.toml"),
+                                                         "rows": rows}, indent=1) + "\n")
 
     # Fail on an error outside the band that no pending row holds
     pending_path = Path("signoff", "pending")
@@ -345,19 +349,8 @@ def sample_lobes(folder: Path, count: int = LOBE_SAMPLES) -> np.ndarray:
     found = []
     for run in runs:
         path = run / "post.log"
-        try:
-            text = path.read_text()
-        except OSError as problem:
-            raise AccuracyError(f"{path}: cannot read ({problem.strerror})") from None
-        values = {}
-        for line in text.splitlines():
-            name, equals, value = line.partition(" = ")
-            if name in LOBE_NAMES and equals:
-                try:
-                    values[name] = float(value)
-                except ValueError:
-                    raise AccuracyError(f"{path}: {name} is {value!r}, not a number") from None
-        if sorted(values) != sorted(LOBE_NAMES) or not all(np.isfinite(list(values.values()))):
+        values = corner_figures(path, LOBE_NAMES)
+        if values is None:
             raise AccuracyError(f"{path}: needs one finite {' and one '.join(LOBE_NAMES)}")
         found.append([values[name] for name in LOBE_NAMES])
     return np.array(found)
@@ -395,3 +388,75 @@ def lobes(cfg, build_dir: Path) -> list[str]:
     path = build_dir / "half-select-sigma.md"
     path.write_text("\n".join(rows))
     return lines + [f"written {path}"]
+
+
+# Least compute step and INL on the extracted column against the prediction and the schematic
+
+# Figures of the compute bench that the comparison reads, with the accuracy stage's names
+STEP_FIGURES = {"step_min_mv": "least_step_mv", "inl_lsb": "inl_lsb"}
+
+
+def corner_figures(path: Path, names) -> dict[str, float] | None:
+    """The named figures that a post step printed, or None when the run printed none of them (a void run); a
+    run that printed some but not all, or a figure that is not a finite number, fails."""
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise AccuracyError(f"{path}: cannot read ({problem.strerror})") from None
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if name in names and equals:
+            try:
+                values[name] = float(value)
+            except ValueError:
+                raise AccuracyError(f"{path}: {name} is {value!r}, not a number") from None
+    if not values:
+        return None
+    if sorted(values) != sorted(names) or not all(np.isfinite(list(values.values()))):
+        raise AccuracyError(f"{path}: needs one finite {' and one '.join(names)}")
+    return values
+
+
+def steps(cfg, build_dir: Path) -> list[str]:
+    """Put the least compute step and INL of the compute bench on the extracted column at every corner beside the
+    prediction and the schematic's (the accuracy stage's build_dir/accuracy.json), in
+    build_dir/compute-accuracy.md."""
+    folder = Path("build", "signoff", cfg.name, "spec", "compute")
+    path = build_dir / "accuracy.json"
+    try:
+        rows = {row["corner"]: row for row in json.loads(path.read_text())["rows"]}
+    except (OSError, ValueError, KeyError, TypeError) as problem:
+        raise AccuracyError(f"{path}: no accuracy rows ({problem!r}); run the accuracy stage first") from None
+    where = corners(Path("signoff", f"{cfg.name}.limits.toml"))
+    table = [f"<!-- {stamp.line('steps', f'configs/{cfg.name}.toml')} -->",
+             f"# Compute step on the extracted column: {cfg.name}", "",
+             f"The least step and INL of the compute bench on the extracted zs_column at each corner ({folder}), "
+             "beside the sizer's prediction and the schematic column of the accuracy stage (one compute from the "
+             "supply, without the history cycle). Errors are the prediction's against each.", "",
+             "| corner | step predicted (mV) | schematic | error | extracted | error | INL predicted (LSB) | "
+             "schematic | extracted |", "|---|---|---|---|---|---|---|---|---|"]
+    missing = [corner.name for corner in where if corner.name not in rows]
+    if missing:
+        raise AccuracyError(f"{path}: no row for corner {', '.join(missing)}")
+    lines = []
+    for corner in where:
+        row = rows[corner.name]
+        extracted = corner_figures(folder / corner.name / "post.log", tuple(STEP_FIGURES))
+        predicted, schematic = row["predicted"], row["measured"]
+        step = predicted["least_step_mv"]
+        cells = [corner.name, f"{step:.1f}", f"{schematic['least_step_mv']:.1f}",
+                 f"{error(step, schematic['least_step_mv']):+.1%}"]
+        if extracted is None:
+            cells += ["void", "", f"{predicted['inl_lsb']:.3f}", f"{schematic['inl_lsb']:.3f}", "void"]
+            lines.append(f"{corner.name}: step predicted {step:.1f} mV, the extracted run is void")
+        else:
+            measured = extracted["step_min_mv"]
+            cells += [f"{measured:.1f}", f"{error(step, measured):+.1%}", f"{predicted['inl_lsb']:.3f}",
+                      f"{schematic['inl_lsb']:.3f}", f"{extracted['inl_lsb']:.3f}"]
+            lines.append(f"{corner.name}: step predicted {step:.1f} mV, extracted {measured:.1f} mV "
+                         f"({error(step, measured):+.1%})")
+        table.append("| " + " | ".join(cells) + " |")
+    out = build_dir / "compute-accuracy.md"
+    out.write_text("\n".join(table) + "\n")
+    return lines + [f"written {out}"]

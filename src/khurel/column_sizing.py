@@ -205,7 +205,10 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
     A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
     planted fault that leaves the column's inputs alone does not repeat it.
     """
-    return reuse(Path(folder) / "search.json", search_key(cfg, tables, cell, latch, bounds, {**driver, "mim": load}),
+    # Keep one saved sizing for each switch that stands in, because `khurel size` sizes the column again when the
+    # MiM's sizing asks for more switch copies
+    saved = Path(folder) / f"search-sw{load['sw_n_w_um']:g}um.json"
+    return reuse(saved, search_key(cfg, tables, cell, latch, bounds, {**driver, "mim": load}),
                  "column sizing", lambda: _size(cfg, tables, cell, latch, bounds, driver, folder, load))
 
 
@@ -232,7 +235,7 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder, stand_in):
             load = loads(sizes, [nominal, restore_at])
             hi_cap_f = predict.mos_cap_f(tables, sizes["hi_w_um"], sizes["hi_l_um"], nominal.vdd)
             target_f = max((load[point.name]["rbl_ff"] - load[point.name]["hi_ff"]) * 1e-15 + hi_cap_f
-                           for point in (nominal, restore_at))
+                           for point in (nominal, restore_at)) + cfg.sizing["hi_extra_ff"] * 1e-15
             sizes["hi_w_um"], sizes["hi_l_um"] = least_capacitor(
                 grid["nmos_w_um"], grid["nmos_l_um"], lambda w, l: predict.mos_cap_f(tables, w, l, nominal.vdd),
                 target_f)

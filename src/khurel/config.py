@@ -37,10 +37,12 @@ KEYS: dict[str, Any] = {
         "sense_margin_mv": ("number", "margin_mv"),
         "precharge_ns": ("number", "time_ns"),
         "precharge_residual_mv": ("number", "residual_mv"),
+        "hi_extra_ff": ("number", "extra_ff"),
         "energy_ratio_margin": ("number", "ratio_margin"),
         "write_pulse_ratio": ("number", "pulse_ratio"),
         "compute_pulse_ns": ("number", "time_ns"),
         "compute_precharge_ns": ("number", "time_ns"),
+        "compute_sample_ns": ("number", "time_ns"),
         "step_margin_mv": ("number", "margin_mv"),
         "inl_margin_lsb": ("number", "lsb_margin"),
     },
@@ -111,6 +113,8 @@ KITS: dict[str, dict[str, Any]] = {
             "time_ns": (0.01, 10.0),
             # Keep the latch's offset sigma target inside its 150 mV window, a limit of this tool
             "sense_sigma_mv": (1.0, 50.0),
+            # Make HI at most 50 fF heavier than RBL, a limit of this tool, and never lighter
+            "extra_ff": (0.0, 50.0),
             # Restore RBL to within at least 0.1 mV and at most 50 mV of the supply, limits of this tool
             "residual_mv": (0.1, 50.0),
             # Keep the read energy ratio's margin below half of any ratio limit, a limit of this tool

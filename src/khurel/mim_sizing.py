@@ -2,16 +2,19 @@
 
 from __future__ import annotations
 
+import hashlib
+import json
 from pathlib import Path
 from typing import Any, Callable, Mapping, Sequence
 
 import numpy as np
 
-from .cells import mim_load
+from . import ngspice
+from .cells import mim_load, zs_column
 from .predict import column as predict_column
 from .predict import compute as predict
 from .predict.cell import Cell, Condition, PredictError, box
-from .sizing import SizingError
+from .sizing import SizingError, reuse
 
 # Draw the MiM this wide, so that it fits over the array between the column's edges (um)
 MIM_W_UM = 4.0
@@ -93,10 +96,32 @@ def size(cfg, tables, result: Mapping[str, Any], bounds: Mapping[str, float], fe
     """Size mim_load for the sized cell and read column, with at least fewest_copies of the switch, and return its
     record. loads gives the MiM node's extra load for a number of switch copies; by default it is measured in
     folder."""
-    try:
-        return _size(cfg, tables, result, bounds, fewest_copies, folder, loads)
-    except (PredictError, predict_column.ColumnError) as error:
-        raise SizingError(f"sizing {cfg.name}: MiM load: {error}") from None
+    def run():
+        try:
+            return _size(cfg, tables, result, bounds, fewest_copies, folder, loads)
+        except (PredictError, predict_column.ColumnError) as error:
+            raise SizingError(f"sizing {cfg.name}: MiM load: {error}") from None
+
+    # A sizing whose inputs are unchanged is read back, as the read column's is; loads given by a caller are not
+    # part of the key, so such a sizing is always run
+    if loads is not None or folder is None:
+        return run()
+    return reuse(Path(folder) / f"search-from{fewest_copies}.json",
+                 search_key(cfg, tables, result, bounds, fewest_copies), "MiM sizing", run)
+
+
+def search_key(cfg, tables, result: Mapping[str, Any], bounds: Mapping[str, float], fewest_copies: int) -> str:
+    """A digest of everything the MiM's sizing reads: configuration, specification, tables, the record so far and
+    the sources that predict and simulate it."""
+    digest = hashlib.sha256()
+    for path in (cfg.path, Path("signoff", f"{cfg.name}.limits.toml"), tables.folder / "index.json",
+                 Path(__file__), Path(predict.__file__), Path(predict_column.__file__), Path(mim_load.__file__),
+                 Path(zs_column.__file__), Path(ngspice.__file__)):
+        digest.update(Path(path).read_bytes())
+    digest.update(json.dumps([result["cell"], result["box_um"], result["read_current_mismatch"], result["sense"],
+                              result["wdrv"], result["column"], dict(bounds), fewest_copies, str(cfg.pdk_dir)],
+                             sort_keys=True, default=str).encode())
+    return digest.hexdigest()
 
 
 def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
@@ -114,6 +139,7 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
     conditions = box(cfg)
     cells = {condition: Cell.from_tables(tables, cell_sizes, condition) for condition in conditions}
     curves = {condition: predict.stack_curve(cell) for condition, cell in cells.items()}
+    zeros = {condition: predict.zero_curve(cell) for condition, cell in cells.items()}
     flips = {condition: predict.flip_level_v(cell) for condition, cell in cells.items()}
     one_switch = switch_sizes(grid)
     switches = {condition: predict.switch_model(tables, condition, one_switch) for condition in conditions}
@@ -137,7 +163,7 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
             extra[copies] = loads(copies)
         mim_node_ff = predict.mim_ff(tables, condition, MIM_W_UM, length) + extra[copies][condition.name]
         return predict.switched_levels_v(curves[condition], mim_node_ff, load_ff, switch, pulse_ns, condition.vdd,
-                                         cfg.compute_rows)
+                                         cfg.compute_rows, zeros[condition], sizing["compute_sample_ns"])
 
     def least_step(length, copies, among=None):
         return min((predict.least_step_mv(levels(condition, length, rbl_high_ff, copies)[0]), condition.name)
@@ -170,8 +196,17 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
     low = min(grid["mim_side_um"])
     high = min(cfg.rows * pitch_um - 2 * MIM_END_UM, max(grid["mim_side_um"]))
     tried = []
-    for copies in [count for count in SWITCH_COPIES if count >= fewest_copies]:
-        length = longest(copies)
+    counts = [count for count in SWITCH_COPIES if count >= fewest_copies]
+    for copies in counts:
+        # A weak switch can leave RBL so far from the MiM at the sample that no MiM gives the least step: then
+        # try the next count of copies
+        try:
+            length = longest(copies)
+        except SizingError as error:
+            tried.append({"switch_copies": copies, "mim_l_um": None, "refused": str(error)})
+            if copies == counts[-1]:
+                raise SizingError(f"sizing {cfg.name}: with {copies} switch copies, {error}") from None
+            continue
         by_condition = {}
         for condition in conditions:
             shared, lowest = levels(condition, length, rbl_low_ff, copies)
@@ -224,7 +259,8 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
     return {
         "sizes": {key: sizes[key] for key in mim_load.SIZE_KEYS},
         "switch_copies": copies,
-        "timing": {"t_c_ns": pulse_ns, "t_cpre_ns": sizing["compute_precharge_ns"]},
+        "timing": {"t_c_ns": pulse_ns, "t_cpre_ns": sizing["compute_precharge_ns"],
+                   "t_csample_ns": sizing["compute_sample_ns"]},
         "targets": {"least_step_mv": step_target_mv, "inl_lsb": inl_target_lsb, "step_limit_mv": bounds["compute_step"],
                     "inl_limit_lsb": bounds["compute_inl"]},
         "rbl_ff": {"least_step": rbl_high_ff, "drop": rbl_low_ff},

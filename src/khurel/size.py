@@ -372,17 +372,23 @@ def build(cfg, build_dir: Path) -> list[str]:
     try:
         result["wdrv"] = _rounded(write_sizing.size(cfg, tables, result, build_dir / "wdrv"))
         result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
-        # Size the read column with the MiM switch in place, and size it again with more switch copies while
-        # the MiM's sizing asks for them
-        copies = 1
-        for _ in range(mim_sizing.SWITCH_COPIES[-1]):
+        # Size the read column with the MiM switch in place, and size it again with the switch copies that the
+        # MiM's sizing asks for until the two agree. The first stand-in is the largest switch, the count that
+        # both configurations take, so that the column is sized once when the MiM keeps it; the MiM's sizing
+        # still starts from one copy.
+        copies = mim_sizing.SWITCH_COPIES[-1]
+        fewest = mim_sizing.SWITCH_COPIES[0]
+        for _ in range(len(mim_sizing.SWITCH_COPIES) + 1):
             result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
                                                            result["wdrv"], build_dir / "column",
                                                            mim_sizing.read_stand_in(cfg.grid, copies)))
-            result["mim"] = _rounded(mim_sizing.size(cfg, tables, result, bounds, copies, build_dir / "mim"))
+            result["mim"] = _rounded(mim_sizing.size(cfg, tables, result, bounds, fewest, build_dir / "mim"))
             if result["mim"]["switch_copies"] == copies:
                 break
-            copies = result["mim"]["switch_copies"]
+            copies = fewest = result["mim"]["switch_copies"]
+        else:
+            raise SizingError(f"sizing {cfg.name}: the read column and the MiM load do not agree on the switch "
+                              f"copies ({copies} and {result['mim']['switch_copies']})")
     except (TableError, predict.PredictError, sense.SenseError, predict_column.ColumnError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)

@@ -24,6 +24,10 @@ CAPACITOR = ("CM", "MIM", "VSS", "mim_w_um", "mim_l_um")
 # Sizes that the sizing record gives, in um
 SIZE_KEYS = ("sw_n_w_um", "sw_n_l_um", "sw_p_w_um", "sw_p_l_um", "pre_w_um", "pre_l_um", "mim_w_um", "mim_l_um")
 
+# Compute times that the sizing record gives, in ns: the pulse t_c, the MiM's precharge and the sample after the
+# pulse, where the comparators fire
+TIMING_KEYS = ("t_c_ns", "t_cpre_ns", "t_csample_ns")
+
 BENCHES = {}
 
 
@@ -35,6 +39,7 @@ def record(cfg):
     """The MiM load's entry of the sizing record that `khurel size` wrote."""
     load = sizing_record.entry(cfg, "mim")
     load["sizes"] = sizing_record.numbers(cfg, load.get("sizes"), SIZE_KEYS, "mim sizes")
+    load["timing"] = sizing_record.numbers(cfg, load.get("timing"), TIMING_KEYS, "mim timing")
     return load
 
 

@@ -1,6 +1,6 @@
 """zs_column, the column: its array, write driver and read path."""
 
-from .. import march, stamp, xschem
+from .. import compute_sequence, march, stamp, xschem
 from . import record as sizing_record
 from . import mim_load, zs_array, zs_sense, zs_wdrv
 
@@ -406,4 +406,134 @@ def march_deck(cfg, source, column=None):
                              read_lines="\n".join(read_lines))
 
 
-BENCHES = {"read": read_deck, "march": march_deck}
+# Compute bench: the MiM from 0 V, and counts 0 to compute_rows on the measured rows, each after a history
+# cycle that raises the history rows, all holding 1. Every control input comes through an inverter on VDRV, and
+# every time from the sizing record.
+COMPUTE_DECK = """\
+* compute: bitline levels of zs_column in compute mode, from power-up and after a count-{raised} history cycle
+* {stamp}
+.param vdd=1.8
+""" + COLUMN_BENCH + """\
+* power up with the MiM's top plate at 0 V (design review R2), and every cell in the state that the sequence
+* starts from: the measured rows at 0, the others at 1. Eight rows written at once through the write driver do not
+* all flip, so the bench does not write them.
+.ic v(xcol.xmim.mim)=0
+{initial}
+* solve with KLU, as the read bench does
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step}n {stop}n
+let vdd_now = v(vdd)[0]
+echo "compute_supply $&vdd_now"
+wrdata compute.dat {vectors}
+echo "compute_sequence {counts}"
+echo "compute_rows {rows}"
+{lines}
+.endc
+.end
+"""
+
+# Vectors that khurel.measure.compute expects first, in its column order; the Q of each raised row follows
+COMPUTE_VECTORS = ("v(xcol.rbl)", "v(pre_n)")
+
+# Sample at most this step (ns). On the extracted col16 column at sf_cold, 0.5 ns gave the least step within
+# 1.1 mV and the INL within 0.011 LSB of a run at 0.01 ns (62.20 mV and 0.177 LSB) in a fifth of its time, and
+# 0.2 ns within 0.8 mV and 0.009 LSB (compute_sample_ns 1.5, sources of the compute-bench issue).
+COMPUTE_STEP_NS = 0.5
+
+
+def compute_cycle(timeline, line, compute):
+    """A compute through the rows of the named RWL input: the precharge released, the wordlines raised for t_c, RBL
+    sampled t_csample after they fall, the precharge held off t_sense longer, where the comparators decide, and
+    then the MiM precharged for t_cpre. Return the sample time and the time at which the raised cells are
+    checked, the end of the precharge."""
+    timing, signals = timeline.timing, timeline.signals
+    start = timeline.now
+    rise = start + timing["t_gap_ns"]
+    fall = rise + compute["t_c_ns"]
+    sample = fall + timing["t_edge_ns"] + compute["t_csample_ns"]
+    end = sample + timing["t_sense_ns"]
+    signals["pre_n"].at(start, "1")
+    signals[line].at(rise, "1")
+    signals[line].at(fall, "0")
+    signals["pre_n"].at(end, "0")
+    timeline.now = end + compute["t_cpre_ns"]
+    return sample, timeline.now
+
+
+def compute_schedule(cfg, timing, compute):
+    """Control levels of the compute bench, the measured, history and other rows, and its cycles, each as (Step,
+    the sample time or None, the check time, {raised row: bit})."""
+    measured, history, rest = compute_sequence.row_sets(cfg.rows, cfg.compute_rows)
+    signals = {name: Signal(start) for name, start in
+               [("pre_n", "0"), ("d", "1"), ("we", "0"), ("rwl_meas", "0"), ("rwl_hist", "0"), ("wwl_rest", "0")]
+               + [(f"wwl_{row}", "0") for row in measured]}
+
+    # Start with every cell as .ic sets it (the measured rows at 0, the others at 1), and the first cycle after a
+    # whole MiM precharge from power-up
+    timeline = Timeline(signals, timing, compute["t_cpre_ns"])
+    cycles = []
+    for step in compute_sequence.sequence(measured):
+        if step.operation == compute_sequence.WRITE:
+            timeline.write(f"wwl_{step.row}", "1")
+            continue
+        line = "rwl_hist" if step.operation == compute_sequence.HISTORY else "rwl_meas"
+        sample, check = compute_cycle(timeline, line, compute)
+        cycles.append((step, sample if step.operation == compute_sequence.MEASURE else None, check,
+                       compute_sequence.raised_bits(step, measured, history)))
+    return signals, (measured, history, rest), cycles, timeline.now
+
+
+def compute_deck(cfg, source, column=None, compute=None):
+    """The compute bench; column and compute give the read column's and the MiM load's timing, by default from the
+    sizing record."""
+    timing = (column or record(cfg))["timing"]
+    compute = compute or mim_load.record(cfg)["timing"]
+    signals, (measured, history, rest), cycles, stop = compute_schedule(cfg, timing, compute)
+    edge = timing["t_edge_ns"]
+    sources = [f"v{name}_in {name}_in 0 {wrapped_pwl(signal, edge)}" for name, signal in signals.items()]
+    sources += ["vse_in se_in 0 {vdd}", "vcmode_in cmode_in 0 0"]
+    if rest:
+        sources.append("vrwl_rest_in rwl_rest_in 0 {vdd}")
+
+    # Drive each pin through its own inverter, the wordlines of a set from the set's input
+    drivers, nets = [], {}
+    for row in range(cfg.rows):
+        kind = "meas" if row in measured else "hist" if row in history else "rest"
+        for line in ("rwl", "wwl"):
+            pin = f"{line}_{row}"
+            source_net = f"wwl_{row}" if line == "wwl" and kind == "meas" else \
+                f"wwl_rest" if line == "wwl" else f"rwl_{kind}"
+            width = DRIVERS["control"] if line == "rwl" else DRIVERS["wwl"]
+            drivers.append(f"x{pin} {source_net}_in {pin} vdrv vss read_driver wn={width[0]} wp={width[1]}")
+            nets[f"{line.upper()}[{row}]"] = pin
+    for name in ("pre_n", "se", "d", "we", "cmode"):
+        width = DRIVERS["control"]
+        drivers.append(f"x{name} {name}_in {name} vdrv vss read_driver wn={width[0]} wp={width[1]}")
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "CMODE": "cmode",
+                 "DOUT": "dout"})
+    column_nets = " ".join(nets[port] for port in port_names(cfg))
+
+    # Name the raised rows' Q columns, then every sample and check
+    raised = sorted(measured + history)
+    lines = []
+    for index, (step, sample, check, bits) in enumerate(cycles):
+        if sample is not None:
+            lines.append(f'echo "compute_level compute.dat {step.count} {sample:.4f}"')
+        lines += [f'echo "compute_state compute.dat {index} {row} {bit} {check:.4f}"' for row, bit in bits.items()]
+    level = {True: "{vdd}", False: "0"}
+    initial = [f".ic v(xcol.xarray.q[{row}])={level[row not in measured]} v(xcol.xarray.qb[{row}])="
+               f"{level[row in measured]}" for row in range(cfg.rows)]
+
+    # Quote the Q vectors, because ngspice reads a bare bracket in a vector's name as an index
+    vectors = list(COMPUTE_VECTORS) + [f'"v(xcol.xarray.q[{row}])"' for row in raised]
+    return COMPUTE_DECK.format(stamp=stamp.line("benches", source), raised=cfg.compute_rows,
+                               sources="\n".join(sources), drivers="\n".join(drivers), column_nets=column_nets,
+                               step=COMPUTE_STEP_NS, stop=f"{stop + edge:.4f}", vectors=" ".join(vectors),
+                               counts=cfg.compute_rows + 1, rows=" ".join(str(row) for row in raised),
+                               lines="\n".join(lines), initial="\n".join(initial))
+
+
+BENCHES = {"read": read_deck, "march": march_deck, "compute": compute_deck}

@@ -316,12 +316,11 @@ echo "compute_level {count} $&rbl_v $&mim_v"
 .end
 """
 
-# Compute deck times (ns): the precharge released, the wordlines' rise and edge, and RBL read this long after
-# they fall
+# Compute deck times (ns): the precharge released, the wordlines' rise and edge. RBL is read t_csample_ns of the
+# sizing record after they fall.
 COMPUTE_RELEASE_NS = 0.4
 COMPUTE_RISE_NS = 0.5
 COMPUTE_EDGE_NS = 0.02
-COMPUTE_SETTLE_NS = 0.5
 COMPUTE_STEP_NS = 0.002
 
 
@@ -348,8 +347,9 @@ def passive_head(cfg, condition: Condition) -> list[str]:
 
 
 def compute_deck(cfg, cell_sizes, sense_sizes, column_sizes, driver_sizes, mim_sizes, wire_ff: Mapping[str, float],
-                 condition: Condition, pulse_ns: float, count: int) -> str:
-    """One compute on the schematic netlists at one condition, the MiM and RBL starting at the supply."""
+                 condition: Condition, pulse_ns: float, count: int, sample_ns: float) -> str:
+    """One compute on the schematic netlists at one condition, the MiM and RBL starting at the supply; RBL is read
+    sample_ns after the wordlines fall."""
     rows, raised, vdd = cfg.rows, cfg.compute_rows, condition.vdd
     ports = {"VDD": "VDD", "VSS": "VSS", "PRE_N": "PRE_N", "D": "D", "WE": "WE", "SE": "SE", "CMODE": "CMODE",
              "DOUT": "DOUT"}
@@ -366,7 +366,7 @@ def compute_deck(cfg, cell_sizes, sense_sizes, column_sizes, driver_sizes, mim_s
             checks.append(f'echo "compute_cell {row} {int(one)} $&q{row}_v"')
     rise = COMPUTE_RISE_NS
     fall = rise + pulse_ns
-    sample = fall + COMPUTE_EDGE_NS + COMPUTE_SETTLE_NS
+    sample = fall + COMPUTE_EDGE_NS + sample_ns
     return COMPUTE_DECK.format(
         count=count, raised=raised, condition=condition.name, head="\n".join(passive_head(cfg, condition)),
         netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, wire_ff, driver_sizes, mim_sizes).rstrip("\n"),
@@ -383,12 +383,12 @@ def compute_levels(cfg, record: Mapping[str, Any], conditions: Sequence[Conditio
     wire = wires(cfg.rows, record["box_um"][1])
     sizes = (record["cell"], record["sense"]["sizes"], record["column"]["sizes"], record["wdrv"]["sizes"],
              record["mim"]["sizes"])
-    pulse_ns = record["mim"]["timing"]["t_c_ns"]
+    pulse_ns, sample_ns = record["mim"]["timing"]["t_c_ns"], record["mim"]["timing"]["t_csample_ns"]
     jobs, supply = [], {}
     for index, condition in enumerate(conditions):
         for count in range(cfg.compute_rows + 1):
             job = ngspice.Job(Path(folder) / f"c{index:02d}_k{count}",
-                              compute_deck(cfg, *sizes, wire, condition, pulse_ns, count))
+                              compute_deck(cfg, *sizes, wire, condition, pulse_ns, count, sample_ns))
             jobs.append(job)
             supply[job.folder] = condition.vdd
 

@@ -18,6 +18,9 @@ CURRENT_POINTS = 81
 PULSE_STEPS = 200
 SWITCHED_STEPS = 200
 
+# After the pulse, step by this fraction of the switch's shortest time constant at the time
+SETTLE_FRACTION = 0.5
+
 # Settle the raised 0-cell's two nodes in this many rounds
 HOLD_ROUNDS = 60
 
@@ -52,6 +55,21 @@ def stack_curve(cell: Cell) -> tuple[np.ndarray, np.ndarray]:
 
     node = np.minimum(solve(balance, vdd, np.shape(levels)), levels)
     return levels, cell.current("N2", vdd, node)
+
+
+def zero_curve(cell: Cell) -> tuple[np.ndarray, np.ndarray]:
+    """RBL levels (V) and the current (A) that one raised cell holding 0 drives into RBL at each: N5 passes it
+    from QB, which P2 holds near the supply, once RBL falls below QB. Q and QB settle at each level as the flip
+    level finds them; where the cell flips, QB lies below RBL and the current is negative."""
+    vdd = cell.vdd
+    levels = np.linspace(0.0, vdd, CURRENT_POINTS)
+    q = np.zeros(np.shape(levels))
+    for _ in range(HOLD_ROUNDS):
+        qb = qb_with_rbl(cell, q, levels)
+        q = curve_q(cell, qb)
+    high, low = np.maximum(qb, levels), np.minimum(qb, levels)
+    current = cell.current("N5", vdd - low, high - low, low)
+    return levels, np.where(qb >= levels, current, -current)
 
 
 def levels_v(curve: tuple[np.ndarray, np.ndarray], total_ff: float, pulse_ns: float, vdd: float,
@@ -194,9 +212,13 @@ def switch_model(tables: Tables, condition: Condition, sizes, copies: int = 1):
 
 
 def switched_levels_v(curve: tuple[np.ndarray, np.ndarray], mim_ff: float, rbl_ff: float, switch, pulse_ns: float,
-                      vdd: float, count: int = 8) -> tuple[np.ndarray, np.ndarray]:
-    """Levels after the pulse, once the MiM and RBL have shared their charge, and RBL's lowest level during the
-    pulse, for 0 to count raised cells, with RBL and the MiM as two nodes joined by the switch."""
+                      vdd: float, count: int = 8, zeros: tuple[np.ndarray, np.ndarray] | None = None,
+                      sample_ns: float | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Levels after the pulse and RBL's lowest level during the pulse, for 0 to count raised cells holding 1,
+    with RBL and the MiM as two nodes joined by the switch. The level is RBL sample_ns after the pulse, while the
+    switch still carries charge from the MiM, or without sample_ns the level at which the two nodes end once
+    they have shared their charge. With zeros (zero_curve), the other raised cells hold 0 and drive that current
+    into RBL; without it they draw nothing."""
     if not mim_ff > 0 or not rbl_ff > 0 or not pulse_ns > 0:
         raise PredictError(f"MiM {mim_ff:g} fF, RBL {rbl_ff:g} fF and pulse {pulse_ns:g} ns must be above 0")
     levels, currents = curve
@@ -212,21 +234,45 @@ def switched_levels_v(curve: tuple[np.ndarray, np.ndarray], mim_ff: float, rbl_f
     steps = max(SWITCHED_STEPS, math.ceil(2 * pulse_ns * 1e-9 / shortest_s))
     step_s = pulse_ns * 1e-9 / steps
     cells = np.arange(count + 1, dtype=float)
+    zero_levels, zero_currents = zeros if zeros is not None else (levels, np.zeros_like(currents))
 
-    def slope(state):
+    def slope(state, raised):
         mim, rbl = state
         through = switch(mim, rbl)
-        return np.array([-through / c_mim, (through - cells * np.interp(rbl, levels, currents)) / c_rbl])
+        if not raised:
+            return np.array([-through / c_mim, through / c_rbl])
+        into = (count - cells) * np.interp(rbl, zero_levels, zero_currents) - cells * np.interp(rbl, levels, currents)
+        return np.array([-through / c_mim, (through + into) / c_rbl])
 
-    # Integrate both nodes by fourth-order Runge-Kutta, RBL's lowest level kept
+    def rk4(state, step, raised):
+        # One fourth-order Runge-Kutta step on both nodes
+        first = slope(state, raised)
+        second = slope(state + step * first / 2, raised)
+        third = slope(state + step * second / 2, raised)
+        fourth = slope(state + step * third, raised)
+        return np.maximum(state + step * (first + 2 * second + 2 * third + fourth) / 6, 0.0)
+
+    def advance(state, raised, count_steps, lowest):
+        # Equal steps, RBL's lowest level kept
+        for _ in range(count_steps):
+            state = rk4(state, step_s, raised)
+            lowest = np.minimum(lowest, state[1])
+        return state, lowest
+
     state = np.full((2, count + 1), float(vdd))
-    lowest = state[1].copy()
-    for _ in range(steps):
-        first = slope(state)
-        second = slope(state + step_s * first / 2)
-        third = slope(state + step_s * second / 2)
-        fourth = slope(state + step_s * third)
-        state = np.maximum(state + step_s * (first + 2 * second + 2 * third + fourth) / 6, 0.0)
-        lowest = np.minimum(lowest, state[1])
-    shared = (c_mim * state[0] + c_rbl * state[1]) / (c_mim + c_rbl)
-    return shared, lowest
+    state, lowest = advance(state, True, steps, state[1].copy())
+    if sample_ns is None:
+        return (c_mim * state[0] + c_rbl * state[1]) / (c_mim + c_rbl), lowest
+    if not sample_ns >= 0:
+        raise PredictError(f"sample time {sample_ns:g} ns must not be negative")
+    # After the pulse the two nodes only share charge, and the switch's conductance falls as they meet, so take
+    # each step as half of the shortest time constant that the switch's chord conductance gives at the time
+    series = c_mim * c_rbl / (c_mim + c_rbl)
+    left = sample_ns * 1e-9
+    while left > 0:
+        gap = state[0] - state[1]
+        chord = np.abs(switch(state[0], state[1])) / np.maximum(np.abs(gap), 1e-6)
+        step = min(left, max(SETTLE_FRACTION * series / max(float(np.max(chord)), 1e-12), step_s))
+        state = rk4(state, step, False)
+        left -= step
+    return state[1], lowest

@@ -33,12 +33,14 @@ sense_margin_mv = 10
 # against the 13 mV by which the latch's bias clears 3 sigma.
 precharge_ns = 1.0
 precharge_residual_mv = 2
+hi_extra_ff = 12
 
 # Size the wordline pulse for a read energy ratio this far under its limit
 energy_ratio_margin = 0.02
 write_pulse_ratio = 2
 compute_pulse_ns = 0.3
 compute_precharge_ns = 4.0
+compute_sample_ns = 0.5
 step_margin_mv = 10
 inl_margin_lsb = 0.1
 

@@ -41,6 +41,10 @@ half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense
 doc/read-column.md and doc/mim-load.md describe them, and doc/pattern-test.md describes the march bench,
 which writes and reads the extracted column through its own ports. The accuracy stage also runs a compute on
 the schematic column at every corner and compares the least step and the INL with the MiM's prediction.
+doc/compute-bench.md describes the compute bench, which measures the least step and the INL on the extracted
+column from power-up and after a count-8 history cycle. After `signoff run`, `python3 -m khurel steps
+configs/NAME.toml` puts the bench's least step and INL at each corner beside the prediction and the
+schematic's (build/NAME/compute-accuracy.md).
 
 ## Tools
 

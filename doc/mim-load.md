@@ -35,8 +35,11 @@ predictions beside the sizes.
 - The switch is built from copies of the grid's widest devices at the least length (5.0/0.15 um each). It
   carries the current of up to eight cells between RBL and the MiM, so while the pulse lasts RBL runs below
   the MiM by that current times the switch's resistance, and the cells see the lower level. The sizer takes
-  the fewest copies (one to four) for which the INL and the flip level below are held, and sizes the read
-  column again with that switch in place, because the switch's junctions load RBL in a read. zs_column
+  the fewest copies (one to four) for which the least step, the INL and the flip level below are held, and
+  sizes the read column again with that switch in place, because the switch's junctions load RBL in a read.
+  The read column is sized first with four copies standing in, so that it is sized once when the MiM keeps
+  four, as both configurations do since the compute-bench issue; a count of copies for which no MiM gives the
+  least step is recorded as refused and the next count is tried. zs_column
   gives HI off copies of the switch (MDN and MDP), so that HI keeps the capacitance of RBL.
 - The MiM is 4.0 um wide, so that it fits over the array. Its length is the longest on the 5 nm grid whose
   least step over every condition of the box stays at least 30 mV plus step_margin_mv (10 mV), and whose
@@ -49,9 +52,15 @@ predictions beside the sizes.
   sum and shrinks the MiM, never the step (design review W1).
 - The levels V(0) to V(8) come from integrating two nodes over the pulse, RBL and the MiM joined by the
   switch (its NMOS and PMOS currents from the device tables), with k raised cells each drawing the tables'
-  stack current at RBL's level. After the pulse the MiM and RBL share their charge. The prediction therefore
-  carries the INL that comes from the stacks leaving saturation as RBL falls below the MiM. The INL must
-  stay at most 0.5 LSB less inl_margin_lsb (0.1) at every condition.
+  stack current at RBL's level, and the other raised cells, which hold 0, each driving into RBL the current
+  that N5 passes from their QB once RBL falls below it. After the pulse the integration goes on with the
+  wordlines off for t_csample (compute_sample_ns, 1.5 ns), while the MiM still gives RBL its charge through
+  the switch, and the level is RBL at that time, where the comparators fire. The prediction therefore
+  carries the INL that comes from the stacks leaving saturation as RBL falls below the MiM, and that of a
+  switch whose devices both conduct weakly where the two nodes meet near mid-supply at 1.62 V. The INL must
+  stay at most 0.5 LSB less inl_margin_lsb (0.1) at every condition. The compute-bench issue added the
+  sample and the raised 0-cells, after the extracted column's levels at sf_cold, sampled 0.5 ns after the
+  pulse, were still rising (doc/compute-bench.md).
 - A raised cell holding 0 sees RBL below its QB. The sizer predicts, at each condition, the RBL level below
   which such a cell flips when RBL is held there (the cell's two curves with N5 on to RBL), and holds RBL's
   lowest level during the pulse above it. This static bound is conservative, because the pulse is short.
@@ -59,10 +68,11 @@ predictions beside the sizes.
   cell's sizing records. The INL's sigma is that sigma times the square root of k (8 - k) / 8 at its worst
   count (k = 4), and the sizer holds the INL plus 3 sigma to 0.5 LSB.
 - The MiM precharge pair takes the least width of the grid that restores the MiM from its count-8 level to
-  within precharge_residual_mv (2 mV) of VDD within compute_precharge_ns (4 ns) at ss, 1.62 V, 125 C, cap
+  within precharge_residual_mv (2 mV) of VDD within compute_precharge_ns (2.5 ns) at ss, 1.62 V, 125 C, cap
   high. The read precharge's own path through the switch is left out.
 
-t_c (compute_pulse_ns, 0.3 ns) and the compute precharge time go into the record's timing for the benches.
+t_c (compute_pulse_ns, 0.3 ns), the compute precharge time and the sample time t_csample
+(compute_sample_ns, 1.5 ns) go into the record's timing for the benches.
 
 ## Layout
 

@@ -79,8 +79,15 @@ inputs before SE.
   below it, down to the MiM switch, and HI, SA_OUT, SA_OUTB, SE and PRE_N as fixed values), because the
   extracted wire adds 0.08 to 0.10 to the energy ratio (design review E2). The netlists carry mim_load with
   the sized switch, which is open in a read, and its junctions load RBL. MDN and MDP give HI the same load.
-- HI's capacitor is the least of the grid that makes HI no lighter than RBL at tt and at ss, 1.62 V, 125 C.
-  A lighter HI takes a larger kick than RBL from the PRE_N and SE edges, and that kick reads as a read 1.
+- HI's capacitor is the least of the grid that makes HI no lighter than RBL at tt and at ss, 1.62 V, 125 C,
+  with hi_extra_ff of [sizing] more (12 fF in col16, 1 fF in col32). A lighter HI takes a larger kick than
+  RBL from the PRE_N and SE edges, and that kick reads as a read 1. With HI matched on the schematic, the
+  extracted col16 column with its MiM block gave HI - RBL at SE on a read 0 of +3.6 to +4.4 mV, and its far
+  read 0 at ss_cold did not resolve within t_sense (CI run of the MiM-load issue, runs/ci-time.md). With
+  12 fF more, HI - RBL lay between -6.2 and -9.9 mV at the six read points and every read resolved (signoff
+  sim of the read bench on the sources of the compute-bench issue). In col32 the grid's largest capacitor,
+  5/1.0 um, leaves less than 2 fF over RBL, and HI - RBL stayed at +2.8 to +3.4 mV there, where every read
+  still resolved.
 - The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is
   its bias on the trip bench there, plus 3 sigma of its offset times 1.22 and sense_margin_mv. t_se starts
   at C_RBL x swing / I_cell. It is then lengthened until the latch node itself carries the swing on every

@@ -6,6 +6,29 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-25: issue 'MiM load', failed
+
+Commit 6c477c9, in a clean clone with a copy of shared/ beside it. Exit 2 after 45 min 5 s: `signoff run col16`
+ended SIGNOFF FAIL, because read_access, met before, gave no value at ss_cold. The far read 0 did not resolve
+within t_sense (SA_OUT 0.58 V and SA_OUTB 0.78 V at the end of the sense window), and HI - RBL at SE on a read
+0 was +3.6 to +4.4 mV at the other read points, where it had been -3.0 to -7.0 mV before the MiM block was
+drawn. col32's sign-off did not run. The fix (HI given more capacitance than RBL, `hi_extra_ff` in the
+configurations) lands with the compute bench, and the next run below covers both issues.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 2 s | 3 min |
+| pytest (964 tests) | 3 min 27 s | 5 min |
+| device tables, the sizing of col16 and col32 (now with the MiM's switch copies and the read column sized again for them), schematics, benches and layouts | 23 min 53 s | 8 min |
+| accuracy of both configurations (now with the compute deck on the schematic at every corner) | 1 min 43 s | part of the 8 min above |
+| signoff run col16, to its failure | 16 min 0 s | 20 min |
+| of which the faults check (the sizing run again in the fault's copy) | 7 min 27 s | |
+
+The build stage is twice its earlier time and three times its budget. The fault's copy sized the read column
+twice and the MiM load again, because the column's saved sizing held only the last of the two switch stand-ins
+that the sizing tries; the column now keeps one saved sizing for each stand-in, and the MiM's sizing is saved
+and read back in the same way.
+
 ## Run of 2026-12-24: issue 'Pattern test: March C- with a half-select pass'
 
 Commit 8ec5f6c, in a clean clone with a copy of shared/ beside it. Exit 0, both configurations SIGNOFF OPEN

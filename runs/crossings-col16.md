@@ -292,8 +292,10 @@ for corner in tt ss_hot ff_hot sf_cold fs_hot; do
 done
 ```
 
-zs_column contains no resistor or capacitor device of the PDK, so the crossing of passives against
-transistors is not run, as for the read bench.
+zs_column contained no resistor or capacitor device of the PDK when this bench was first run, so the crossing
+of passives against transistors was not run, as for the read bench. Since the MiM-load issue its one PDK
+passive is the MiM, which a read and a write leave off RBL behind the open switch, so the crossing is still
+not run for this bench; the compute bench below runs it.
 
 ### Run of 2026-12-24: the first pattern bench
 
@@ -313,3 +315,72 @@ Wrong reads at the crossings (errors of 96 reads):
 
 Every write, read and half-select pulse of the sequence held at every crossing, fs at 1.62 V and both
 temperature edges included, so no row is added to the project's configuration.
+
+## compute bench
+
+The compute bench raises eight rows of the extracted zs_column together, counts 0 to 8, each after a count-8
+history cycle, from a MiM that starts at 0 V (doc/compute-bench.md). It prints `step_min_mv` and `inl_lsb`,
+which the rows compute_step (at least 30 mV) and compute_inl (at most 0.5 LSB) judge at the seven named
+corners. It is run here at the twenty crossings, each process from its own named corner:
+
+```sh
+for corner in tt ss_hot ff_hot sf_cold fs_hot; do
+    signoff sim signoff/col16.toml compute --corner $corner --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 \
+        --out build/signoff/cross-$corner
+done
+```
+
+The MiM is a capacitor of the PDK, so the crossing of passives against transistors is run too, from
+runs/crossings/col16-passives.toml, the project's configuration with four more corners: ss at 1.62 V, 125 C
+and fs at 1.62 V, 125 C with res and cap low, ff at 1.98 V, -40 C with res and cap high, and sf at 1.62 V,
+-40 C with res and cap low (the greatest drop at the lowest supply, where the switch conducts least):
+
+```sh
+signoff sim runs/crossings/col16-passives.toml compute --corner ss_caplow,ff_caphigh,sf_caplow,fs_caplow \
+    --samples 0 --out build/signoff/cross-passives
+```
+
+### Run of 2026-12-25: the first compute bench
+
+Run on the sources of the compute-bench issue before they were committed: four switch copies, the MiM
+4.0 x 26.59 um, HI's capacitor 5/1.0 um, compute_sample_ns 1.5 and a bench step of 0.2 ns, the sizes that
+designs/col16/sizing.json of that issue's commit holds. ngspice ran on one thread a run. Every run found
+its nine levels, and no raised cell flipped. The committed bench steps at 0.5 ns, which at sf_cold gave the
+least step 0.28 mV and the INL 0.0015 LSB away from the 0.2 ns run (src/khurel/cells/zs_column.py).
+
+Least step at the crossings (mV), the least of all marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 57.53 | 46.69 | 91.37 | 72.21 |
+| ss (ss_hot) | 42.26 | **33.75** | 72.80 | 54.96 |
+| ff (ff_hot) | 72.18 | 61.73 | 112.17 | 90.07 |
+| sf (sf_cold) | 61.42 | 54.39 | 100.38 | 79.78 |
+| fs (fs_hot) | 48.25 | 38.90 | 82.98 | 63.75 |
+
+INL at the crossings (LSB), the greatest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.062 | 0.043 | 0.115 | 0.073 |
+| ss (ss_hot) | 0.043 | 0.026 | 0.059 | 0.040 |
+| ff (ff_hot) | 0.137 | 0.077 | **0.228** | 0.150 |
+| sf (sf_cold) | 0.186 | 0.067 | 0.188 | 0.117 |
+| fs (fs_hot) | 0.041 | 0.024 | 0.070 | 0.047 |
+
+Passives against transistors:
+
+| corner | least step (mV) | INL (LSB) | drop (mV) |
+|---|---|---|---|
+| ss, 1.62 V, 125 C, res and cap low | 39.82 | 0.025 | 322.9 |
+| fs, 1.62 V, 125 C, res and cap low | 42.27 | 0.025 | 342.7 |
+| ff, 1.98 V, -40 C, res and cap high | 97.60 | 0.157 | 842.6 |
+| sf, 1.62 V, -40 C, res and cap low | 67.46 | 0.086 | 611.2 |
+
+The least step, 33.75 mV, lies at ss, 1.62 V, 125 C, the named corner ss_hot, and the greatest INL, 0.228
+LSB, at ff, 1.98 V, -40 C, the named corner ff_cold. No crossing misses either row, so no row is added to the
+project's configuration. The step runs from 33.75 to 112.17 mV over the box, a spread of 3.3 times (design
+review C1). Against the process, the cap corner raised the least step at ss, fs and sf and lowered it at ff,
+and each INL there lay below that of the same process at its named corner. Why sf's INL fell with cap low,
+although its drop grew, was not looked into.
+

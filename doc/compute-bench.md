@@ -1,0 +1,60 @@
+# Compute bench
+
+The compute bench measures the specification's four compute rows (compute_step, compute_step_mismatch,
+compute_inl and compute_inl_mismatch) on the extracted zs_column. In compute mode CMODE ties the MiM to RBL,
+eight read wordlines rise together for t_c, and RBL falls one step for each raised cell that holds 1
+(doc/mim-load.md). The bench is written by `khurel benches` into build/NAME/benches/compute.spice from the
+sequence in src/khurel/compute_sequence.py, and `khurel.measure.compute` reads each run.
+
+## Rows and sequence
+
+Sixteen rows of the column take part. The measured set is eight rows spread over the column (rows 0, 2, ...,
+14 of col16 and rows 0, 4, ..., 28 of col32), and the history set is the row after each of them (rows 1, 3,
+..., 15 and 2, 6, ..., 30). In col32 the other sixteen rows hold 1 with their wordlines off, the leakage
+worst case for a falling RBL.
+
+| step | what the bench does |
+|---|---|
+| power-up | the MiM's top plate starts at 0 V (`.ic`, design review R2), CMODE is high from the start, and PRE_N is low for a whole MiM precharge (t_cpre) before the first cycle |
+| history | the eight history rows, all holding 1, rise for t_c, so that RBL and the MiM fall to the count-8 level before the precharge that the measured compute follows |
+| measured count k | the eight measured rows rise for t_c, k of them holding 1; RBL is sampled t_csample after the wordlines fall, where the comparators will fire |
+| write | after each measured count but the last, the next measured row is written to 1 through D and WE |
+
+A run therefore holds nine history computes, nine measured computes (counts 0 to 8) and eight writes, and is
+one mismatch sample. Every control input comes from an inverter on VDRV as in the read bench, each wordline
+from its own inverter, and every time comes from the sizing record: t_c, t_cpre and t_csample from the MiM
+load's record, t_gap, t_sense and the write times from the read column's. In a compute cycle PRE_N rises, the
+wordlines rise t_gap later and fall t_c after that, RBL is sampled t_csample after their fall, and PRE_N falls
+t_sense after the sample, the time that the read latch takes to decide, which the comparators are given too.
+The read latch's SE stays low.
+
+The cells start in the state that the sequence needs (measured rows 0, the others 1) through `.ic` on Q and
+QB. An earlier version wrote them at the start, with every write wordline raised and D at 1, but eight cells
+written at once through the one write driver did not flip, and the measure found every history cell at 0.
+
+## Measure
+
+`khurel.measure.compute` reads the run log's `compute_` lines and the waveform compute.dat:
+
+- `compute_level FILE COUNT T_SAMPLE`: RBL at the sample of each measured count, where PRE_N must be high (a
+  sample in the precharge means the log's times do not match the waveform, and the run is void);
+- `compute_state FILE CYCLE ROW BIT T_CHECK`: Q of every raised cell at the end of each compute's precharge
+  against the bit that the sequence wrote. A raised cell that flipped voids the run, which then fails its
+  rows (architecture, section 2.2).
+
+It prints `step_min_mv`, the least of the eight steps V(k-1) - V(k), and `inl_lsb`, the largest distance of a
+level from the line through V(0) and V(8) in units of (V(0) - V(8)) / 8, as section 3 of the architecture
+defines them, and beside them `drop_mv` and `level0_v`. Levels that rise from count 0 to count 8 are a
+swapped sense and void the run, and so do fewer levels than the sequence holds. tests/test_measure_compute.py
+holds the hand-made cases.
+
+## Sample time
+
+RBL and the MiM part during the pulse, because the switch carries the cells' current, and they share their
+charge again after it. At 1.62 V both devices of the transmission gate conduct weakly where the two nodes
+meet near mid-supply, so the sharing is slow at the cold corners. On the extracted col16 column at sf_cold
+with t_csample 0.5 ns, the count-8 level still rose by 49 mV after the sample, and the INL read 0.48 LSB
+against 0.30 LSB once settled (signoff sim of the compute bench, sources of this issue before the change).
+compute_sample_ns is therefore 1.5 ns, and the sizer's level prediction now follows RBL through the switch
+for t_csample after the pulse instead of taking the shared level (src/khurel/predict/compute.py), and counts
+the current that each raised cell holding 0 drives into RBL once RBL falls below its QB.

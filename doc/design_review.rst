@@ -63,9 +63,9 @@ finding, no test".
      - run: the transmission gate and the MiM's own precharge pair in mim_load (doc/mim-load.md), and the
        compute bench on the extracted column from ``.ic`` MiM = 0 V, with a count-8 history cycle before each
        of the counts 0 to 8 (doc/compute-bench.md). Its rows are met at every corner and in the 80 samples of
-       both configurations (README, results). Count 0 after the count-8 history lies 18 to 32 mV above the
-       supply at the seven corners of col16, not short of it; what lifts it at the end of the precharge was
-       not looked into
+       both configurations (README, results, CI run of commit 291188a). Count 0 after the count-8 history lies
+       above the supply at every corner, not short of it; what lifts it at the end of the precharge was not
+       looked into
    * - R3
      - OUT rests high and falls only on a read 0, while OUTB falls on a read 1. Access measured on DOUT = OUT
        finds no edge on any correct read 1, which voids the run, and only a wrong read gives an edge.
@@ -235,10 +235,10 @@ finding, no test".
      - The reference tracks. TOP is the precharge level, and BOT the level of a replica bitline with eight
        conducting cells, the same load and the same pulse.
      - compute bench at every corner with the drawn reference
-     - measured, not built yet: on the extracted column the least step runs from 33.8 mV (ss_hot) to 112.2 mV
-       (ff_cold) in col16, 3.3 times, and from 33.0 to 72.4 mV in col32, all at 1.62 V (compute bench,
-       README, results; runs/crossings-col16.md has the twenty crossings); the tracking reference comes with
-       the comparators
+     - measured, not built yet: on the extracted column the least step runs from 32.6 mV (ss_hot) to 110.2 mV
+       (ff_cold) in col16, 3.4 times, and from 31.3 to 70.3 mV in col32, all at 1.62 V, 2.2 times (compute
+       bench in the CI run of commit 291188a; runs/crossings-col16.md has the twenty crossings); the tracking
+       reference comes with the comparators
    * - C2
      - The tracking ladder was first measured with BOT through an ideal unity buffer, but a res_high_po
        ladder hung on the replica discharges it during the compare window. A drawn OTA on BOT had an offset

@@ -95,17 +95,28 @@ findings of the design review with the test or run that covers each.
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV | the same run |
 | offset sigma predicted against 300 samples of the schematic | -0.5 to +17.4 percent | | 25% | runs/accuracy-offset.md |
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
-| zs_column sizes (W/L in um) | precharge 1.5/0.15, HI capacitor 5/0.5, inverter 0.42/0.15 and 0.84/0.15 | precharge 2/0.15, HI capacitor 5/1, the same inverter | | `make size` in the build of commit 25dcd9b (doc/read-column.md) |
-| read times t_pre, t_se, t_rwl | 1.5 ns, 282 ps, 1282 ps (held to the precharge) | 1.5 ns, 324 ps, 949 ps | | the same build |
-| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.536 ns at ss_hot | 0.541 ns at ss_hot | at most 3 ns | `signoff run` of both configurations on the build of commit 703a98c |
-| read0_energy_ratio, extracted zs_column, worst tt point | 0.720 at 1.98 V, 125 C, missed | 0.589 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
+| zs_column sizes (W/L in um) | precharge 3/0.15, HI capacitor 5/1.0, inverter 0.42/0.15 and 0.84/0.15, HI's dummy switch 20/0.15 | precharge 5/0.15, the rest the same | | `make size` in the CI run of commit 291188a (doc/read-column.md) |
+| read times t_pre, t_se, t_rwl | 1.5 ns, 412 ps, 1225 ps | 1.5 ns, 414 ps, 1352 ps | | the same build |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.675 ns at ss_hot | 0.649 ns at ss_hot | at most 3 ns | `signoff run` of both configurations in the CI run of commit 291188a |
+| read0_energy_ratio, extracted zs_column, worst tt point | 0.614 at 1.62 V, 125 C, missed | 0.564 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
 | read access and energy ratio, worst of the 20 crossings | 0.707 ns at sf, 1.62 V, -40 C (a checked read); 0.733 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 703a98c |
 | zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
 | write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
-| zs_column DRC, LVS and extraction with "rc" | pass (5.900 x 100.405 um) | pass (6.105 x 174.365 um) | clean | the same run |
+| zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 131.235 um) | pass (6.105 x 206.695 um) | clean | the same run |
 | pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of commit 8ec5f6c (runs/ci-time.md, doc/pattern-test.md) |
 | pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
+| mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.59 | the same, MiM 4.0 x 24.53 | | `make size` in the CI run of commit 291188a (doc/mim-load.md) |
+| compute times t_c, t_cpre, t_csample | 0.3, 2.5, 1.5 ns | the same | | the same build |
+| least compute step predicted, ss, 1.62 V, 125 C, MiM cap high | 40.0 mV | 40.0 mV | 30 mV and the 10 mV margin | the same build |
+| INL predicted, worst condition, and with 3 sigma of mismatch | 0.434 LSB at sf, 1.62 V, -40 C (over the sizer's 0.4 target), 0.371 LSB | 0.478 LSB at the same point (over the target), 0.339 LSB | at most 0.5 LSB | the same build |
+| mim_load DRC, LVS and extraction | pass (4.645 x 40.210 um) | pass (4.645 x 38.150 um) | clean | `signoff run` of both configurations in the CI run of commit 291188a |
+| compute_step, extracted zs_column, 7 corners | 32.61 mV at ss_hot | 31.28 mV at ss_hot | at least 30 mV | the same run (doc/compute-bench.md) |
+| compute_step_mismatch, least of 80 samples | 36.56 mV at 125 C | 35.62 mV at 125 C | at least 30 mV | the same run |
+| compute_inl, 7 corners | 0.215 LSB at ff_cold | 0.108 LSB at sf_cold | at most 0.5 LSB | the same run |
+| compute_inl_mismatch, greatest of 80 samples | 0.254 LSB at -40 C | 0.238 LSB at 125 C | at most 0.5 LSB | the same run |
+| compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.61 mV at ss, 1.62 V, 125 C; greatest INL 0.215 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit a5b049c |
+| least compute step predicted against the schematic and the extracted column | +15.3 to +26.0% and +21.9 to +39.0%, but -37.5% and -21.5% at sf_cold | +12.7 to +16.9% and +26.2 to +32.6%, but -44.8% and -30.7% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage and `khurel steps` in the same CI run (runs/accuracy-col16.md, runs/accuracy-col32.md) |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -118,9 +129,13 @@ because the sized cell already has its pull-downs at N5's width (doc/cell-sizing
 sa_no_equal_pulldown is caught by read0_equal_inputs. col32's extracted latch misses read1_swing_needed,
 because the sizer predicts on the schematic and the layout's wiring adds about 15 mV of bias
 (doc/sense-latch.md). The read column meets read_access in both configurations and read0_energy_ratio in
-col32. col16 misses read0_energy_ratio (0.720 against 0.6) after three recorded attempts, because a read 0
+col32. col16 misses read0_energy_ratio (0.614 against 0.6) after three recorded attempts, because a read 0
 pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The half-select
 rows, the project's own, are met in both configurations (doc/write-driver.md). The pattern test, March C- and
 a half-select pass through D, WE and DOUT, reads every bit right at every corner of both configurations
-(doc/pattern-test.md). Everything else
-of the specification is not built yet and stands on signoff/pending with its reason.
+(doc/pattern-test.md). The four compute rows are met in both configurations on the extracted column,
+counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's least
+step at ss_hot, 31.28 mV, leaves 1.28 mV over the limit. The sizer's prediction of the least step lies 12.7 to
+39.0 percent over the schematic's and the extracted column's, and under both at sf_cold (pending item
+khurel:accuracy:step). Everything else of the specification is not built yet and stands on signoff/pending
+with its reason.

@@ -58,3 +58,26 @@ against 0.30 LSB once settled (signoff sim of the compute bench, sources of this
 compute_sample_ns is therefore 1.5 ns, and the sizer's level prediction now follows RBL through the switch
 for t_csample after the pulse instead of taking the shared level (src/khurel/predict/compute.py), and counts
 the current that each raised cell holding 0 drives into RBL once RBL falls below its QB.
+
+## Results
+
+`signoff run` of both configurations in the CI run of commit 291188a (runs/ci-time.md), extracted zs_column:
+
+| row | col16 | col32 | limit |
+|---|---|---|---|
+| compute_step, least of 7 corners | 32.61 mV at ss_hot | 31.28 mV at ss_hot | at least 30 mV |
+| compute_step_mismatch, least of 80 samples at tt, 1.62 V | 36.56 mV at 125 C | 35.62 mV at 125 C | at least 30 mV |
+| compute_inl, greatest of 7 corners | 0.215 LSB at ff_cold | 0.108 LSB at sf_cold | at most 0.5 LSB |
+| compute_inl_mismatch, greatest of 80 samples | 0.254 LSB at -40 C | 0.238 LSB at 125 C | at most 0.5 LSB |
+
+No raised cell flipped in any run, and count 0, measured after a count-8 history cycle, lay above the supply
+at every corner (1.637 to 1.649 V at 1.62 V). The least step runs from 32.61 to 110.21 mV over the corners of
+col16 and from 31.28 to 70.31 mV over those of col32; runs/crossings-col16.md has the twenty crossings, where
+the least step and the greatest INL lie at ss_hot's and ff_cold's points.
+
+The sizer predicts a least step of 40.0 mV at ss, 1.62 V, 125 C; the extracted column gives 32.6 and 31.3 mV
+there, 22.7 and 27.9 percent less. Across the corners the prediction lies 21.9 to 39.0 percent over the
+extracted column's least step, and 21.5 (col16) and 30.7 percent (col32) under it at sf_cold, where the
+predicted settling through the switch is slower than ngspice's (runs/accuracy-col16.md, runs/accuracy-col32.md,
+pending item khurel:accuracy:step). col32's least step at ss_hot therefore keeps only 1.28 mV of the 10 mV
+margin that the sizer holds on its prediction.

@@ -169,5 +169,20 @@ the figures moved little:
 | HI - RBL at SE on a read 0, ss_hot | -2.9 mV | 0.5 mV | |
 | restore_mv, ss_hot and ss_cold | 2.00 and 5.28 mV | 2.13 and 5.97 mV | |
 
+With the MiM block, four switch copies, HI's dummy switch and HI's capacitor over RBL (`signoff run` of both
+configurations in the CI run of commit 291188a):
+
+| figure | col16 | col32 | limit |
+|---|---|---|---|
+| access, ss_hot | 0.675 ns | 0.649 ns | at most 3 ns |
+| access, ss_cold | 0.645 ns | 0.611 ns | at most 3 ns |
+| energy ratio, worst tt point | 0.614 at 1.62 V, 125 C | 0.564 at 1.62 V, 125 C | at most 0.6 |
+| swing at SE on a read 1, ss_hot | 228.9 mV | 177.9 mV | |
+| HI - RBL at SE on a read 0, ss_hot | -7.1 mV | 3.4 mV | |
+| restore_mv, ss_hot and ss_cold | 0.95 and 2.38 mV | 0.67 and 1.32 mV | |
+
+The restore loop now runs at both temperature edges (design review H5); the extracted col16 column is still
+left 2.38 mV short at ss_cold, 0.38 mV over the sizer's 2 mV, and every read there is right.
+
 Every read was right. The restore at ss_cold grew by about 1 mV and col32's at ss_hot passed 2 mV, which
 finding H5 now covers.

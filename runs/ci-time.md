@@ -6,6 +6,40 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
+
+Commit 291188a (the code of a5b049c and its docs), in a clean clone with a copy of shared/ beside it. Exit 0,
+both configurations SIGNOFF OPEN with lock PASS, the four compute rows met in both, and every open item on
+signoff/pending. Other simulations ran on cores 2 to 7 of the same machine during this run. Stage times come
+from the time stamps that .ci/run and `make check` printed, the whole and the peak memory from GNU time. The
+bench shares are the time from each run's deck to its log (run.sp to run.log) in build/signoff/NAME/spec of
+the clone, summed over the runs and halved for the two cores.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | 2 s | 3 min |
+| pytest (1018 tests) | 3 min 15 s | 5 min |
+| device tables (71 runs), the sizing of col16 and col32, schematics, benches and layouts | 18 min 12 s | 8 min |
+| accuracy of both configurations | 2 min 6 s | part of the 8 min above |
+| signoff run col16 | 13 min 35 s | 20 min |
+| of which the compute bench (87 runs, 571 s on one core) | about 4 min 46 s | |
+| of which the pattern test (7 march runs, 493 s on one core) | about 4 min 7 s | |
+| of which the faults check, now reading the saved sizings back | 1 min 18 s | |
+| signoff run col32 | 21 min 10 s | 13 min |
+| of which the compute bench (87 runs, 1325 s on one core) | about 11 min 3 s | |
+| of which the pattern test (7 march runs, 639 s on one core) | about 5 min 20 s | |
+| `khurel lobes` and `khurel steps` of both configurations | 4 s | |
+| whole .ci/run | 58 min 24 s | 49 min |
+
+Peak memory was 1.1 GB. The whole run is within the specification's 60 minutes but over the plan's 49, and the
+build stage and col32's sign-off are over their own budgets. The compute bench takes about 15 min 48 s of the
+run. Its cycle is the sizing record's: the MiM's precharge time was cut from 4.0 to 2.5 ns, with the precharge
+pair sized again for it (3/0.15 to 5/0.15 um), and the bench steps at 0.5 ns (src/khurel/cells/zs_column.py
+gives the check against a 0.01 ns run). The build stage is 5 min 41 s shorter than in the failed run below;
+the read column is now sized once with four switch copies standing in, where it was sized twice, and the
+stage's parts were not timed apart. The faults check of col16 is 6 min 9 s shorter, because the column and MiM
+sizings are read back in the fault's copy (its build log says so).
+
 ## Run of 2026-12-25: issue 'MiM load', failed
 
 Commit 6c477c9, in a clean clone with a copy of shared/ beside it. Exit 2 after 45 min 5 s: `signoff run col16`

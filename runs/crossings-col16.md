@@ -342,45 +342,45 @@ signoff sim runs/crossings/col16-passives.toml compute --corner ss_caplow,ff_cap
 
 ### Run of 2026-12-25: the first compute bench
 
-Run on the sources of the compute-bench issue before they were committed: four switch copies, the MiM
-4.0 x 26.59 um, HI's capacitor 5/1.0 um, compute_sample_ns 1.5 and a bench step of 0.2 ns, the sizes that
-designs/col16/sizing.json of that issue's commit holds. ngspice ran on one thread a run. Every run found
-its nine levels, and no raised cell flipped. The committed bench steps at 0.5 ns, which at sf_cold gave the
-least step 0.28 mV and the INL 0.0015 LSB away from the 0.2 ns run (src/khurel/cells/zs_column.py).
+Run on the build of commit a5b049c (four switch copies, the MiM 4.0 x 26.59 um with its 5/0.15 um precharge
+pair, HI's capacitor 5/1.0 um, compute_sample_ns 1.5, compute_precharge_ns 2.5), whose compute deck is the
+committed designs/col16/benches/compute.spice, after `make NAME=col16 build` and before the commit was made.
+ngspice ran on one thread a run. Every run found its nine levels, and no raised cell flipped.
 
 Least step at the crossings (mV), the least of all marked:
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 57.53 | 46.69 | 91.37 | 72.21 |
-| ss (ss_hot) | 42.26 | **33.75** | 72.80 | 54.96 |
-| ff (ff_hot) | 72.18 | 61.73 | 112.17 | 90.07 |
-| sf (sf_cold) | 61.42 | 54.39 | 100.38 | 79.78 |
-| fs (fs_hot) | 48.25 | 38.90 | 82.98 | 63.75 |
+| tt (tt) | 55.84 | 45.69 | 89.90 | 70.47 |
+| ss (ss_hot) | 41.23 | **32.61** | 69.84 | 53.56 |
+| ff (ff_hot) | 70.91 | 60.01 | 110.21 | 88.03 |
+| sf (sf_cold) | 59.08 | 52.89 | 98.45 | 77.95 |
+| fs (fs_hot) | 46.75 | 37.66 | 81.29 | 61.75 |
 
 INL at the crossings (LSB), the greatest marked:
 
 | process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
 |---|---|---|---|---|
-| tt (tt) | 0.062 | 0.043 | 0.115 | 0.073 |
-| ss (ss_hot) | 0.043 | 0.026 | 0.059 | 0.040 |
-| ff (ff_hot) | 0.137 | 0.077 | **0.228** | 0.150 |
-| sf (sf_cold) | 0.186 | 0.067 | 0.188 | 0.117 |
-| fs (fs_hot) | 0.041 | 0.024 | 0.070 | 0.047 |
+| tt (tt) | 0.062 | 0.030 | 0.106 | 0.066 |
+| ss (ss_hot) | 0.035 | 0.021 | 0.070 | 0.032 |
+| ff (ff_hot) | 0.120 | 0.068 | **0.215** | 0.136 |
+| sf (sf_cold) | 0.179 | 0.057 | 0.170 | 0.106 |
+| fs (fs_hot) | 0.042 | 0.020 | 0.066 | 0.046 |
 
 Passives against transistors:
 
 | corner | least step (mV) | INL (LSB) | drop (mV) |
 |---|---|---|---|
-| ss, 1.62 V, 125 C, res and cap low | 39.82 | 0.025 | 322.9 |
-| fs, 1.62 V, 125 C, res and cap low | 42.27 | 0.025 | 342.7 |
-| ff, 1.98 V, -40 C, res and cap high | 97.60 | 0.157 | 842.6 |
-| sf, 1.62 V, -40 C, res and cap low | 67.46 | 0.086 | 611.2 |
+| ss, 1.62 V, 125 C, res and cap low | 38.25 | 0.019 | 308.4 |
+| fs, 1.62 V, 125 C, res and cap low | 40.84 | 0.019 | 329.3 |
+| ff, 1.98 V, -40 C, res and cap high | 96.30 | 0.148 | 828.0 |
+| sf, 1.62 V, -40 C, res and cap low | 66.14 | 0.149 | 581.2 |
 
-The least step, 33.75 mV, lies at ss, 1.62 V, 125 C, the named corner ss_hot, and the greatest INL, 0.228
+The least step, 32.61 mV, lies at ss, 1.62 V, 125 C, the named corner ss_hot, and the greatest INL, 0.215
 LSB, at ff, 1.98 V, -40 C, the named corner ff_cold. No crossing misses either row, so no row is added to the
-project's configuration. The step runs from 33.75 to 112.17 mV over the box, a spread of 3.3 times (design
+project's configuration. The step runs from 32.61 to 110.21 mV over the box, a spread of 3.4 times (design
 review C1). Against the process, the cap corner raised the least step at ss, fs and sf and lowered it at ff,
 and each INL there lay below that of the same process at its named corner. Why sf's INL fell with cap low,
-although its drop grew, was not looked into.
-
+although its drop grew, was not looked into. An earlier run of the same crossings, with the MiM's precharge
+pair at 3/0.15 um (compute_precharge_ns 4.0) and a bench step of 0.2 ns, gave a least step of 33.75 mV at the
+same crossing and a greatest INL of 0.228 LSB at the same crossing.

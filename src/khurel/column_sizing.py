@@ -202,8 +202,9 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
     """Size the precharge, HI's capacitor and the read times, with load standing in for mim_load; return the
     column's sizing entry.
 
-    A sizing whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
-    planted fault that leaves the column's inputs alone does not repeat it.
+    A sizing whose inputs are unchanged is read back from folder/search-swWum.json (W the stand-in switch's NMOS
+    width) instead of run again, so that a planted fault that leaves the column's inputs alone does not repeat
+    it.
     """
     # Keep one saved sizing for each switch that stands in, because `khurel size` sizes the column again when the
     # MiM's sizing asks for more switch copies

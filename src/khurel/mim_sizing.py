@@ -179,7 +179,7 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
 
     def longest(copies):
         # Search on the conditions that have bound so far, then check every condition and search again with
-        # any that misses, because each prediction of the switched column takes a quarter of a second
+        # any that misses, because each prediction of the switched column is slow
         named = {condition.name: condition for condition in conditions}
         among = [named[least_step((low + high) / 2, copies)[1]]]
         while True:
@@ -190,8 +190,8 @@ def _size(cfg, tables, result, bounds, fewest_copies, folder, loads):
                 return length
             among.append(named[least[1]])
 
-    # Take, for the fewest switch copies that hold the INL and keep RBL over the flip level, the longest MiM on
-    # the array's length that still gives the least step
+    # Take, for the fewest switch copies that give the least step, hold the INL and keep RBL over the flip level,
+    # the longest MiM on the array's length that still gives the least step
     pitch_um = result["box_um"][1]
     low = min(grid["mim_side_um"])
     high = min(cfg.rows * pitch_um - 2 * MIM_END_UM, max(grid["mim_side_um"]))

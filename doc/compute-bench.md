@@ -4,7 +4,9 @@ The compute bench measures the specification's four compute rows (compute_step, 
 compute_inl and compute_inl_mismatch) on the extracted zs_column. In compute mode CMODE ties the MiM to RBL,
 eight read wordlines rise together for t_c, and RBL falls one step for each raised cell that holds 1
 (doc/mim-load.md). The bench is written by `khurel benches` into build/NAME/benches/compute.spice from the
-sequence in src/khurel/compute_sequence.py, and `khurel.measure.compute` reads each run.
+sequence in src/khurel/compute_sequence.py, and `khurel.measure.compute` reads each run. You run it on its own
+with `signoff sim signoff/NAME.toml compute`. In the CI run of commit 291188a its 87 runs took 571 s (col16)
+and 1325 s (col32) of one core, summed over the runs.
 
 ## Rows and sequence
 
@@ -42,6 +44,7 @@ written at once through the one write driver did not flip, and the measure found
   against the bit that the sequence wrote. A raised cell that flipped voids the run, which then fails its
   rows (architecture, section 2.2).
 
+You can run it by hand on a run folder with `env PYTHONPATH=src python3 -m khurel.measure.compute FOLDER`.
 It prints `step_min_mv`, the least of the eight steps V(k-1) - V(k), and `inl_lsb`, the largest distance of a
 level from the line through V(0) and V(8) in units of (V(0) - V(8)) / 8, as section 3 of the architecture
 defines them, and beside them `drop_mv` and `level0_v`. Levels that rise from count 0 to count 8 are a

@@ -72,7 +72,8 @@ predictions beside the sizes.
   high. The read precharge's own path through the switch is left out.
 
 t_c (compute_pulse_ns, 0.3 ns), the compute precharge time and the sample time t_csample
-(compute_sample_ns, 1.5 ns) go into the record's timing for the benches.
+(compute_sample_ns, 1.5 ns) go into the record's timing for the benches. You find the chosen sizes and the predictions under `mim` in
+designs/NAME/sizing.json, and the signed-off figures in the README's results table.
 
 ## Layout
 
@@ -91,6 +92,6 @@ fingers on the 5 nm grid (5.045 um, for example) is refused, because the jog bet
 the diffusion overhang rule (poly.7).
 
 MDN and MDP are drawn by the same rule in a band over the latch, with HI where the switch has RBL and the
-same wiring, so the extracted junction on HI equals the switch's on RBL. HI's metal2 riser to the band is
-about 24 um long against about 18 um of RBL's to the switch block (col16), so the two wires are close but not
-equal.
+same wiring, so the extracted junction on HI equals the switch's on RBL. In the layout of the MiM-load
+issue (two switch copies, col16) HI's metal2 riser to the band was about 24 um long against about 18 um of
+RBL's to the switch block, so the two wires are close but not equal; the four-copy layout was not measured.

@@ -5,7 +5,7 @@ Each finding below is a concrete case that breaks the plan (`Khurel: architectur
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
 and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
-H3, H4, H5, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
+H3, H4, H5, H6, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
 as a new user would, W1 to W4 from the review of the fourth plan change, which added the write path and
 split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"), and
 W5 on the extracted column with its write driver. No limit of the specification was eased to close a finding.
@@ -361,6 +361,13 @@ finding, no test".
      - built: the restore loop runs at ss, 1.62 V, -40 and 125 C (doc/read-column.md); not met on the
        extracted col32 column with its MiM block, which is left 3.25 mV short at ss_cold while every read
        there is right (signoff/pending)
+   * - H6
+     - Sized on 13.5 fF and an ideal SE, the long foot left the read-0 bias to kick; read 0 failed in
+       mismatch at ss_cold.
+     - high
+     - Trip bench on the column's loads; the path sets half the bias.
+     - read_mismatch
+     - run
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

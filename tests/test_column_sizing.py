@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from khurel import column_sizing, config, ngspice
+from khurel import column_sizing, config, mim_sizing, ngspice
 from khurel.cells import zs_column
 from khurel.column_sizing import Plan
 from khurel.predict import column as predict
@@ -353,7 +353,7 @@ def test_search_key_follows_its_inputs(monkeypatch):
         folder = FIXTURE
 
     cell = {"cell": {"pd_w_um": 0.42}, "box_um": [3.115, 4.55], "by_condition": {"ss": {"read_current_ua": 50.8}}}
-    latch = {"sizes": {"np_w_um": 1.5}, "bench": {"c_in_ff": 13.5}}
+    latch = {"sizes": {"np_w_um": 1.5}, "bench": {"c_hi_ff": 74.622}}
     bounds = {"read_access": 3.0, "read0_energy_ratio": 0.6}
     driver = {"sizes": {"pd_w_um": 3.0}, "timing": {"t_wwl_ns": 0.17}}
     key = column_sizing.search_key(cfg, Folder, cell, latch, bounds, driver)
@@ -383,3 +383,24 @@ def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
     found = column_sizing.size(cfg, Folder, cell, latch, bounds, driver, tmp_path, load)
     print(f"read back: {found}")
     assert found == {"sizes": {"pre_w_um": 1.5}}
+
+
+# ---- the column's side of the latch's trip bench ----
+
+def test_trip_side_leaves_out_the_latch_and_the_precharge_pair(tmp_path, monkeypatch):
+    # The committed col16 sizing at tt, 1.62 V, 27 C: the load on HI and RBL without the latch and its precharge
+    # pair lies under the load with them, by the latch's pass devices and the precharge drains, and over the wire
+    monkeypatch.chdir(ROOT)
+    cfg = config.load(ROOT / "configs/col16.toml")
+    record = json.loads((ROOT / "designs/col16/sizing.json").read_text())
+    stand_in = mim_sizing.read_stand_in(cfg.grid, record["mim"]["switch_copies"])
+    sizes = record["column"]["sizes"]
+    point = Condition("tt", 1.62, 27.0)
+    loads = {latch: column_sizing.loads_ff(cfg, record, record["sense"]["sizes"] if latch else None, record["wdrv"],
+                                           stand_in, sizes, [point], tmp_path / str(latch), latch)[point.name]
+             for latch in (True, False)}
+    print(f"with the latch and the pair: {loads[True]}; without: {loads[False]}")
+    for node in ("rbl", "hi"):
+        dropped = loads[True][f"{node}_ff"] - loads[False][f"{node}_ff"]
+        assert 1.0 < dropped < 20.0
+        assert loads[False][f"{node}_ff"] > loads[False][f"{node}_wire_ff"]

@@ -17,11 +17,14 @@ from khurel.tables import Tables
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURE = ROOT / "tests" / "cases" / "tables"
 
-# A latch inside the window at tt, 1.62 V (sizes in um), and the bench of a 16-row column
+# A latch inside the window at tt, 1.62 V (sizes in um), and the bench of the 16-row column: its loads on HI and
+# RBL beyond the latch (fF), the cell current (uA), the precharge pair, drivers and output inverter (um)
 SIZES = {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_um": 0.15, "np_w_um": 1.5, "np_l_um": 0.5,
          "tail_w_um": 1.5, "tail_l_um": 0.15, "dzs_w_um": 0.42, "dzs_l_um": 0.15, "foot_w_um": 0.42,
          "foot_l_um": 1.0}
-BENCH = {"c_in_ff": 13.5, "i_cell_ua": 80.0}
+BENCH = {"c_hi_ff": 74.622, "c_rbl_ff": 52.083, "i_cell_ua": 87.212, "pre_w_um": 3.0, "pre_l_um": 0.15,
+         "drv_n_w_um": 1.0, "drv_p_w_um": 2.0, "inv_n_w_um": 0.42, "inv_n_l_um": 0.15, "inv_p_w_um": 0.84,
+         "inv_p_l_um": 0.15, "se_wire_ff": 2.86, "out_wire_ff": 3.71, "outb_wire_ff": 3.93}
 
 # Mismatch samples of the Monte Carlo check
 SAMPLES = 40

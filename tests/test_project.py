@@ -43,7 +43,9 @@ def col16():
 SENSE = {"sizes": {"pass_w_um": 0.84, "pass_l_um": 0.15, "pp_w_um": 0.42, "pp_l_um": 0.15, "np_w_um": 2.0,
                    "np_l_um": 0.5, "tail_w_um": 2.0, "tail_l_um": 0.15, "dzs_w_um": 0.42, "dzs_l_um": 0.18,
                    "foot_w_um": 0.42, "foot_l_um": 0.5},
-         "bench": {"c_in_ff": 13.5, "i_cell_ua": 80.0}}
+         "bench": {"c_hi_ff": 74.622, "c_rbl_ff": 52.083, "i_cell_ua": 87.212, "pre_w_um": 3.0, "pre_l_um": 0.15,
+                   "drv_n_w_um": 1.0, "drv_p_w_um": 2.0, "inv_n_w_um": 0.42, "inv_n_l_um": 0.15, "inv_p_w_um": 0.84,
+                   "inv_p_l_um": 0.15, "se_wire_ff": 2.86, "out_wire_ff": 3.71, "outb_wire_ff": 3.93}}
 
 
 # Sizes and read times of a column, in um and ns
@@ -233,11 +235,21 @@ def test_trip_deck_searches_on_the_record_bench(col16, tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     write_record(col16, SIZED)
     deck = zs_sense.trip_deck(col16, "configs/col16.toml")
-    assert re.search(r"(?m)^\.param c_in=13\.500f i_cell=80\.000u swing=0$", deck)
+    assert re.search(r"(?m)^\.param c_hi=74\.622f c_rbl=52\.083f i_cell=87\.212u swing=0$", deck)
+    assert re.search(r"(?m)^xpre_hi inp pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0\.15$", deck)
+    assert re.search(r"(?m)^xse_drv se_in se vdrv vss trip_driver$", deck)
+    assert re.search(r"(?m)^xinv_n dout outb vss vss sky130_fd_pr__nfet_01v8 w=0\.42 l=0\.15$", deck)
     assert re.search(r"(?m)^xsense inp inn se se out outb vdd vss zs_sense$", deck)
     assert "trip_search 10 -0.15 0.3" in deck and ".lib" not in deck and "setseed" not in deck
-    # SE fires at the end of the ramp, which ends when the swing is reached at the cell's current
-    assert "{1.0n + t_ramp}" in deck and "{max(abs(swing), 0.001) * c_in / i_cell}" in deck
+    # A step still undecided 3 ns after SE is run again and read 8 ns after it, inputs and outputs alike
+    late = deck[deck.index("if abs(vout - voutb) < 0.1 * wide"):deck.index('echo "trip_step')]
+    times = re.findall(r"at=([\d.]+)n", late)
+    decide = re.search(r"meas tran vout find v\(out\) at=([\d.]+)n", deck)[1]
+    assert len(times) == 2 and float(times[0]) == pytest.approx(float(decide) + 5.0, abs=1e-4)
+    assert "reset" in late and "meas tran vinp find v(inp) when v(se)=0.01 rise=1" in late
+    # SE fires at the end of the ramp, which ends when the swing is reached at the cell's current on the input
+    # that it lowers: HI for a negative swing, RBL for a positive one
+    assert "{1.0n + t_ramp}" in deck and "{max(abs(swing), 0.001) * (swing < 0 ? c_hi : c_rbl) / i_cell}" in deck
 
 
 def test_xschem_imports_no_cell():

@@ -129,6 +129,65 @@ def test_search_widens_the_pass_devices_when_every_foot_leaves_the_bias_high():
     assert history[0]["grew"] == "pass" and result.passed
 
 
+def off_of(value_of):
+    """path_off of a made-up latch: the bias with EQ held low, the same at both conditions but 5 mV apart."""
+    return lambda sizes: {"cold": value_of(sizes), "hot": value_of(sizes) - 5.0}
+
+
+def test_search_leaves_a_foot_whose_path_sets_under_half_the_bias():
+    # The long foot centres the bias, but the path off leaves 40 mV of it; only feet of 0.35 um and shorter
+    # double that, and of those 0.35 um lies nearest the centre
+    biases, spreads, _ = made_up(lambda s: 40.0 + 16.0 / s["foot_l_um"], lambda s: 10.0)
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, path_off=off_of(lambda s: 40.0))
+    print(f"foot {sizes['foot_l_um']}, biases {history[-1]['bias_mv']}, path off {history[-1]['path_off_mv']}")
+    assert result.passed and sizes["foot_l_um"] == 0.35
+    # Without the rule the same latch takes the foot of 0.5 um, whose path sets 24 of its 72 mV at the cold side
+    sizes, _, _ = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    assert sizes["foot_l_um"] == 0.5
+
+
+def test_tuning_runs_the_feet_from_the_longest_and_stops_past_the_centre():
+    # 1.0 and 0.5 um leave the bias under the centre, 0.35 um puts it over at both conditions with the path's
+    # share met, so 0.25 um is run beside it and 0.18 and 0.15 um are not
+    biases, spreads, calls = made_up(lambda s: 40.0 + 16.0 / s["foot_l_um"], lambda s: 10.0)
+    sizes, result, _ = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1,
+                                           path_off=off_of(lambda s: 40.0))
+    print(f"foot {sizes['foot_l_um']} after {calls['bias']} latches run")
+    assert result.passed and sizes["foot_l_um"] == 0.35 and calls["bias"] == 4
+
+
+@pytest.mark.parametrize("off_mv, share_held", [(37.5, True), (37.6, False)])
+def test_path_share_edge(off_mv, share_held):
+    # A bias of 80 mV at the cold side and 75 at the hot: the path must set at least half at both
+    biases, spreads, _ = made_up(lambda s: 80.0, lambda s: 10.0)
+    off = lambda sizes: {"cold": 30.0, "hot": off_mv}
+    if share_held:
+        sizes, result, _ = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1, path_off=off)
+        assert result.passed
+    else:
+        with pytest.raises(SizingError, match="no step centred the bias"):
+            sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1, path_off=off)
+
+
+def test_path_share_holds_the_worst_condition_in_either_order():
+    biases, spreads, _ = made_up(lambda s: 80.0, lambda s: 10.0)
+    for off in ({"cold": 41.0, "hot": 10.0}, {"cold": 10.0, "hot": 38.0}):
+        with pytest.raises(SizingError, match="no step centred the bias"):
+            sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1, path_off=lambda sizes: off)
+
+
+def test_search_widens_the_pull_down_when_no_foot_gives_the_path_its_share():
+    # The path's strength follows MND's width over the foot's length; the path off leaves 30 mV whatever the
+    # sizes, so the path must set 30 mV more (MND at 1.0 um on the shortest foot), and 45 mV to bring the bias
+    # within 15 mV of the centre at both conditions (MND at 1.5 um)
+    biases, spreads, _ = made_up(lambda s: 30.0 + 5.0 * s["dzs_w_um"] / s["foot_l_um"], lambda s: 10.0)
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads,
+                                                 path_off=off_of(lambda s: 30.0))
+    print([step.get("grew") for step in history], sizes["dzs_w_um"], sizes["foot_l_um"])
+    assert result.passed and history[0]["grew"] == "dzs_width"
+    assert (sizes["dzs_w_um"], sizes["foot_l_um"]) == (1.5, 0.15)
+
+
 def test_search_that_never_meets_the_window_fails_naming_its_best_margin():
     biases, spreads, _ = made_up(lambda s: 75.0, lambda s: 30.0)
     with pytest.raises(SizingError, match=r"after 3 steps; its best margin -30.0 mV"):
@@ -142,7 +201,7 @@ def test_search_key_follows_its_inputs(tmp_path, monkeypatch):
     class Folder:
         folder = ROOT / "tests/cases/tables"
 
-    bench = {"c_in_ff": 13.5, "i_cell_ua": 80.0}
+    bench = {"c_hi_ff": 74.622, "c_rbl_ff": 52.083, "i_cell_ua": 80.0}
     key = sense_sizing.search_key(cfg, Folder, bench, WINDOW)
     assert key == sense_sizing.search_key(cfg, Folder, dict(bench), WINDOW)
     assert key != sense_sizing.search_key(cfg, Folder, dict(bench, i_cell_ua=80.001), WINDOW)

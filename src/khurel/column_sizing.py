@@ -213,6 +213,69 @@ def size(cfg, tables, cell: Mapping[str, Any], latch: Mapping[str, Any], bounds:
                  "column sizing", lambda: _size(cfg, tables, cell, latch, bounds, driver, folder, load))
 
 
+def start_sizes(grid, stand_in: Mapping[str, float]) -> dict[str, float]:
+    """The column's sizes before its search: the least precharge, HI's capacitor and output inverter, and HI's
+    copies of the switch."""
+    return {"pre_w_um": grid["pmos_w_um"][0], "pre_l_um": grid["pmos_l_um"][0],
+            "hi_w_um": grid["nmos_w_um"][0], "hi_l_um": grid["nmos_l_um"][0], **inverter(grid), **dummies(stand_in)}
+
+
+def loads_ff(cfg, cell, latch_sizes, driver, stand_in, sizes, points, folder: Path, latch: bool = True):
+    """RBL's and HI's capacitance (fF) at each point by name, with their wire; without latch, the load that the
+    column puts on the latch's inputs beyond the latch and its precharge pair."""
+    wire = predict.wires(cfg.rows, cell["box_um"][1])
+    found = predict.capacitances_ff(cfg, cell["cell"], latch_sizes, sizes, wire, points, folder, driver["sizes"],
+                                    stand_in, latch)
+    return {point.name: {"rbl_ff": rbl, "hi_ff": hi, "rbl_wire_ff": wire["RBL"], "hi_wire_ff": wire["HI"]}
+            for point, (rbl, hi) in zip(points, found)}
+
+
+def settle_hi(cfg, tables, sizes: dict[str, float], loads: Callable, points) -> dict[str, Any]:
+    """Set HI's capacitor in sizes to the least that carries RBL's load and hi_extra_ff more at every point, and
+    return the loads that it gives."""
+    nominal = points[0]
+    for _ in range(3):
+        before = dict(sizes)
+        load = loads(sizes, points)
+        hi_cap_f = predict.mos_cap_f(tables, sizes["hi_w_um"], sizes["hi_l_um"], nominal.vdd)
+        target_f = max((load[point.name]["rbl_ff"] - load[point.name]["hi_ff"]) * 1e-15 + hi_cap_f
+                       for point in points) + cfg.sizing["hi_extra_ff"] * 1e-15
+        sizes["hi_w_um"], sizes["hi_l_um"] = least_capacitor(
+            cfg.grid["nmos_w_um"], cfg.grid["nmos_l_um"], lambda w, l: predict.mos_cap_f(tables, w, l, nominal.vdd),
+            target_f)
+        if sizes == before:
+            return load
+    return loads(sizes, points)
+
+
+def first_sizes(cfg, tables, cell, latch_sizes, driver, stand_in, plan_: Plan, folder: Path):
+    """The precharge from the tables and HI's capacitor settled on its loads, before any read bench runs; return
+    the sizes and their loads."""
+    where = conditions(cfg)
+    nominal, restore_at = where["nominal"][0], where["restore"][0]
+    sizes = start_sizes(cfg.grid, stand_in)
+
+    def loads(sizes_, points):
+        return loads_ff(cfg, cell, latch_sizes, driver, stand_in, sizes_, points, folder / "cap")
+
+    load = loads(sizes, [nominal, restore_at])
+    sizes["pre_w_um"] = least_precharge(
+        cfg.grid["pmos_w_um"], lambda w: predict.restore_ns(tables, w, sizes["pre_l_um"], restore_at,
+                                                            load[restore_at.name]["rbl_ff"], plan_.residual_v),
+        plan_.t_pre_ns)
+    return sizes, settle_hi(cfg, tables, sizes, loads, [nominal, restore_at])
+
+
+def trip_side(cfg, cell, driver, stand_in, sizes, folder: Path) -> dict[str, float]:
+    """The column's part of the latch's trip bench: its load on HI and RBL beyond the latch and the precharge pair
+    at tt, the lowest supply and the nominal temperature, the precharge pair and the output inverter."""
+    point = Condition("tt", cfg.supply["vdd_min_v"], cfg.temperature["temp_nom_c"])
+    load = loads_ff(cfg, cell, None, driver, stand_in, sizes, [point], folder, latch=False)[point.name]
+    return {"c_hi_ff": round(load["hi_ff"], 3), "c_rbl_ff": round(load["rbl_ff"], 3),
+            **{key: sizes[key] for key in ("pre_w_um", "pre_l_um", "inv_n_w_um", "inv_n_l_um", "inv_p_w_um",
+                                           "inv_p_l_um")}}
+
+
 def _size(cfg, tables, cell, latch, bounds, driver, folder, stand_in):
     plan_ = plan(cfg, bounds)
     where = conditions(cfg)
@@ -220,37 +283,12 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder, stand_in):
     nominal, restore_at = where["nominal"][0], where["restore"][0]
     cell_sizes, latch_sizes, driver_sizes, write = cell["cell"], latch["sizes"], driver["sizes"], driver["timing"]
     wire = predict.wires(cfg.rows, cell["box_um"][1])
-    sizes = {"pre_w_um": grid["pmos_w_um"][0], "pre_l_um": grid["pmos_l_um"][0],
-             "hi_w_um": grid["nmos_w_um"][0], "hi_l_um": grid["nmos_l_um"][0], **inverter(grid),
-             **dummies(stand_in)}
 
     def loads(sizes_, points):
-        found = predict.capacitances_ff(cfg, cell_sizes, latch_sizes, sizes_, wire, points, folder / "cap",
-                                        driver_sizes, stand_in)
-        return {point.name: {"rbl_ff": rbl, "hi_ff": hi, "rbl_wire_ff": wire["RBL"], "hi_wire_ff": wire["HI"]}
-                for point, (rbl, hi) in zip(points, found)}
-
-    def settle_hi():
-        for _ in range(3):
-            before = dict(sizes)
-            load = loads(sizes, [nominal, restore_at])
-            hi_cap_f = predict.mos_cap_f(tables, sizes["hi_w_um"], sizes["hi_l_um"], nominal.vdd)
-            target_f = max((load[point.name]["rbl_ff"] - load[point.name]["hi_ff"]) * 1e-15 + hi_cap_f
-                           for point in (nominal, restore_at)) + cfg.sizing["hi_extra_ff"] * 1e-15
-            sizes["hi_w_um"], sizes["hi_l_um"] = least_capacitor(
-                grid["nmos_w_um"], grid["nmos_l_um"], lambda w, l: predict.mos_cap_f(tables, w, l, nominal.vdd),
-                target_f)
-            if sizes == before:
-                return load
-        return loads(sizes, [nominal, restore_at])
+        return loads_ff(cfg, cell, latch_sizes, driver, stand_in, sizes_, points, folder / "cap")
 
     # Start the precharge from the tables, then settle HI's capacitor on the loads that it gives
-    load = loads(sizes, [nominal, restore_at])
-    sizes["pre_w_um"] = least_precharge(
-        grid["pmos_w_um"], lambda w: predict.restore_ns(tables, w, sizes["pre_l_um"], restore_at,
-                                                        load[restore_at.name]["rbl_ff"], plan_.residual_v),
-        plan_.t_pre_ns)
-    load = settle_hi()
+    sizes, load = first_sizes(cfg, tables, cell, latch_sizes, driver, stand_in, plan_, folder)
     restore = predict.restore_ns(tables, sizes["pre_w_um"], sizes["pre_l_um"], restore_at,
                                  load[restore_at.name]["rbl_ff"], plan_.residual_v)
 
@@ -290,7 +328,7 @@ def _size(cfg, tables, cell, latch, bounds, driver, folder, stand_in):
                               f"short at {' or '.join(point.name for point in where['restore'])} after "
                               f"{plan_.t_pre_ns:g} ns")
         sizes["pre_w_um"] = wider[0]
-        settle_hi()
+        settle_hi(cfg, tables, sizes, loads, [nominal, restore_at])
     load = loads(sizes, [nominal, restore_at] + where["sense"])
     predicted = {name: t_se_ns(load[name]["rbl_ff"], needed[name], currents[name]["read_current_ua"])
                  for name in needed}

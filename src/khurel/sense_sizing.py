@@ -15,9 +15,10 @@ from scipy.stats import chi2
 
 from . import ngspice
 from . import spec as limits_file
-from .cells import zs_sense
+from .cells import zs_column, zs_sense
 from .measure import trip
 from .predict import cell as predict
+from .predict import column
 from .predict import sense
 from .sizing import Result, SizingError, reuse
 from .tables import Tables
@@ -31,6 +32,16 @@ LADDER_RATIO = 1.3
 
 # Tune the bias with a coarser search (3.5 mV), which only has to rank the foot lengths
 TUNING_HALVINGS = 7
+
+# Share of the bias that the equal-input path must set at each trip condition: the swing needed with EQ tied to
+# SE, less that with EQ held at VSS, over the former. The rest comes from the kick of SE and the unequal loads of
+# the latch's nodes, which the layout's wiring and the slow corners erode: on the extracted col16 column at
+# ss, 1.62 V, -40 C a latch whose path set almost none of its bias needed 12 mV, where its trip bench at tt
+# gave about 40 mV.
+PATH_SHARE = 0.5
+
+# Foot lengths run at once while the bias is tuned, from the longest
+TUNED_AT_ONCE = 2
 
 # Groups that grow to cut the offset, with the devices in each
 MATCHED = {"np": ("MN1", "MN2"), "pp": ("MP1", "MP2"), "dzs": ("MND", "MNM", "MNF"), "pass": ("MPI", "MPIB")}
@@ -161,24 +172,51 @@ def least_sense(grid, tables: Tables, window: Window) -> dict[str, float]:
 
 
 def search(start: dict[str, float], grid, window: Window, biases: Callable, spreads: Callable,
-           steps: int | None = None) -> tuple[dict[str, float], Result, list[dict[str, Any]]]:
+           steps: int | None = None, path_off: Callable | None = None) -> tuple[dict[str, float], Result,
+                                                                                 list[dict[str, Any]]]:
     """Grow the latch from start until its trip window is met.
 
-    biases(sets) gives each set's nominal swing needed (mV) by condition, and spreads(sizes) each condition's
-    sense.Spread. Each step first tunes the foot's length to centre the bias. When no length can, the pass
-    devices widen (a shorter lag of the outputs behind the inputs) or the pull-down widens (a stronger
-    pull-down), whichever centres the bias better. Otherwise the group whose threshold spread adds most to
-    sigma grows along its ladder. Returns the sizes, their window check and the steps taken.
+    biases(sets) gives each set's nominal swing needed (mV) by condition, spreads(sizes) each condition's
+    sense.Spread, and path_off(sizes) the nominal swing needed with EQ held at VSS, the equal-input path off.
+    Each step first tunes the foot's length to centre the bias, among the lengths at which the equal-input path
+    sets at least PATH_SHARE of the bias at every condition. When no length can, the pass devices widen (a
+    shorter lag of the outputs behind the inputs) or the pull-down widens (a stronger pull-down), whichever
+    centres the bias better. Otherwise the group whose threshold spread adds most to sigma grows along its
+    ladder. Returns the sizes, their window check and the steps taken.
     """
-    def distance(by_condition):
-        return max(abs(bias - window.centre_mv) for bias in by_condition.values())
+    def shortfall(by_condition, off):
+        """How far (mV) the bias with the path off lies over the part of the bias that the path may leave."""
+        if off is None:
+            return 0.0
+        return max(off[name] - (1 - PATH_SHARE) * bias for name, bias in by_condition.items())
+
+    def distance(by_condition, off=None):
+        """How far the bias lies from the centre (mV); a bias that the path sets less than its share of lies
+        beyond every bias that it does, by its shortfall."""
+        centred = max(abs(bias - window.centre_mv) for bias in by_condition.values())
+        short = shortfall(by_condition, off)
+        return centred if short <= 0 else window.high_mv - window.low_mv + short
 
     def tuned(sizes):
-        """The foot length that centres the bias best, with its biases and distance from the centre (mV)."""
+        """The foot length that centres the bias best, with its biases and distance from the centre (mV).
+
+        A shorter foot strengthens the equal-input path and raises the bias at every condition, so the lengths
+        are run from the longest, TUNED_AT_ONCE at a time, and the run stops at a length that meets the path's
+        share with the bias at or over the centre everywhere: every shorter length lies further from it.
+        """
+        off = path_off(sizes) if path_off else None
         options = [dict(sizes, foot_w_um=sizes["dzs_w_um"], foot_l_um=length) for length in grid["nmos_l_um"]]
-        found = biases(options)
-        pick = min(range(len(options)), key=lambda index: (distance(found[index]), index))
-        return options[pick], found[pick], distance(found[pick])
+        order = sorted(range(len(options)), key=lambda index: -options[index]["foot_l_um"])
+        found: dict[int, dict[str, float]] = {}
+        for first in range(0, len(order), TUNED_AT_ONCE):
+            chunk = order[first:first + TUNED_AT_ONCE]
+            found.update(zip(chunk, biases([options[index] for index in chunk])))
+            if any(shortfall(found[index], off) <= 0 and min(found[index].values()) >= window.centre_mv
+                   for index in chunk):
+                break
+        gaps = {index: distance(bias, off) for index, bias in found.items()}
+        pick = min(gaps, key=lambda index: (gaps[index], index))
+        return options[pick], found[pick], gaps[pick], off
 
     sizes = dict(start)
     history: list[dict[str, Any]] = []
@@ -186,11 +224,14 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
     for _ in range(steps or MAX_SENSE_STEPS):
         # Keep the foot while it still centres the bias, else tune its length
         bias = biases([sizes])[0] if history else None
-        if bias is not None and distance(bias) <= window.band_mv:
-            offset = distance(bias)
+        off = path_off(sizes) if path_off and bias is not None else None
+        if bias is not None and distance(bias, off) <= window.band_mv:
+            offset = distance(bias, off)
         else:
-            sizes, bias, offset = tuned(sizes)
+            sizes, bias, offset, off = tuned(sizes)
         step: dict[str, Any] = {"sizes": dict(sizes), "bias_mv": bias}
+        if off is not None:
+            step["path_off_mv"] = off
         history.append(step)
 
         # Widen the pass devices or the pull-down when no foot centres the bias
@@ -251,23 +292,48 @@ def search_key(cfg, tables: Tables, bench: Mapping[str, float], window: Window) 
     return digest.hexdigest()
 
 
-def size(cfg, tables: Tables, cell_sizes: dict[str, float], window: Window, folder: Path) -> dict[str, Any]:
+def conditions(cfg) -> list[predict.Condition]:
+    """The trip rows' conditions: tt at the lowest supply and both temperature edges."""
+    return [predict.Condition("tt", cfg.supply["vdd_min_v"], temp)
+            for temp in sorted({cfg.temperature["temp_min_c"], cfg.temperature["temp_max_c"]})]
+
+
+def bench(cfg, tables: Tables, cell_sizes: Mapping[str, float], side: Mapping[str, float]) -> dict[str, float]:
+    """The trip bench's numbers: the column's side of it, the sized cell's greatest read current at the trip rows'
+    conditions, the column's control drivers, and the wire that the column adds to SE and the latch nodes."""
+    currents = [predict.read_current_a(predict.Cell.from_tables(tables, cell_sizes, c)) for c in conditions(cfg)]
+    n_w, p_w = zs_column.DRIVERS["control"]
+    return {**side, "i_cell_ua": round(max(currents) * 1e6, 3), "drv_n_w_um": n_w, "drv_p_w_um": p_w,
+            "se_wire_ff": column.WIRE_FF["SE"], "out_wire_ff": column.WIRE_FF["SA_OUT"],
+            "outb_wire_ff": column.WIRE_FF["SA_OUTB"]}
+
+
+def size(cfg, tables: Tables, bench_: Mapping[str, float], window: Window, folder: Path) -> dict[str, Any]:
     """Size zs_sense on its trip bench at the trip rows' conditions and return its record entry.
 
     A search whose inputs are unchanged is read back from folder/search.json instead of run again, so that a
     planted fault that leaves the latch's inputs alone does not repeat it.
     """
-    low = cfg.supply["vdd_min_v"]
-    where = [predict.Condition("tt", low, temp)
-             for temp in sorted({cfg.temperature["temp_min_c"], cfg.temperature["temp_max_c"]})]
+    return reuse(Path(folder) / "search.json", search_key(cfg, tables, bench_, window), "latch search",
+                 lambda: _search(cfg, tables, window, dict(bench_), conditions(cfg), cfg.supply["vdd_min_v"], folder))
 
-    # Lower the bench's RBL at the sized cell's greatest read current of those conditions
-    currents = {c.name: predict.read_current_a(predict.Cell.from_tables(tables, cell_sizes, c)) for c in where}
-    bench = {"c_in_ff": cfg.sizing["rbl_cap_ff"], "i_cell_ua": round(max(currents.values()) * 1e6, 3)}
 
-    # Reuse a search of the same inputs
-    return reuse(Path(folder) / "search.json", search_key(cfg, tables, bench, window), "latch search",
-                 lambda: _search(cfg, tables, window, bench, where, low, folder))
+def recheck(cfg, latch: Mapping[str, Any], bench_: Mapping[str, float], window: Window,
+            folder: Path) -> dict[str, Any] | None:
+    """The latch's entry on another trip bench, the column's own once it is sized: the nominal bias is run again
+    there and held with the searched sigma against the window. None when the window is missed there."""
+    if dict(bench_) == dict(latch["bench"]):
+        return dict(latch)
+    where = conditions(cfg)
+    found = sense.swings_mv(cfg, [(latch["sizes"], bench_, condition, {}) for condition in where], Path(folder))
+    spreads = {condition.name: sense.Spread(bias, latch["by_condition"][condition.name]["sigma_mv"])
+               for condition, bias in zip(where, found)}
+    result = window_check(spreads, window)
+    if not result.passed:
+        return None
+    return dict(latch, bench=dict(bench_), by_condition=result.detail["by_condition"],
+                worst={"margin_mv": result.value, "where": result.where},
+                searched={"bench": latch["bench"], "by_condition": latch["by_condition"], "worst": latch["worst"]})
 
 
 def _search(cfg, tables: Tables, window: Window, bench, where, low, folder: Path) -> dict[str, Any]:
@@ -282,7 +348,13 @@ def _search(cfg, tables: Tables, window: Window, bench, where, low, folder: Path
     def spreads(sizes):
         return sense.spread(cfg, tables, sizes, bench, where, folder / f"spread{next(runs):02d}")
 
-    sizes, result, history = search(least_sense(cfg.grid, tables, window), cfg.grid, window, biases, spreads)
+    def path_off(sizes):
+        found = sense.swings_mv(cfg, [(sizes, bench, condition, {}) for condition in where],
+                                folder / f"off{next(runs):02d}", TUNING_HALVINGS, eq="vss")
+        return {condition.name: bias for condition, bias in zip(where, found)}
+
+    sizes, result, history = search(least_sense(cfg.grid, tables, window), cfg.grid, window, biases, spreads,
+                                    path_off=path_off)
     return {
         "sizes": sizes,
         "bench": bench,

@@ -29,6 +29,9 @@ REJECTED_KEPT = 12
 # Stop a search that finds no pass among this many of the smallest sets
 MAX_SETS = 400
 
+# Search the latch at most this many times on the column's loads
+LATCH_PASSES = 3
+
 
 @dataclass(frozen=True)
 class Targets:
@@ -371,24 +374,33 @@ def build(cfg, build_dir: Path) -> list[str]:
     result = size_cell(cfg, tables)
     try:
         result["wdrv"] = _rounded(write_sizing.size(cfg, tables, result, build_dir / "wdrv"))
-        result["sense"] = _rounded(sense_sizing.size(cfg, tables, result["cell"], window, build_dir / "sense"))
-        # Size the read column with the MiM switch in place, and size it again with the switch copies that the
-        # MiM's sizing asks for until the two agree. The first stand-in is the largest switch, the count that
-        # both configurations take, so that the column is sized once when the MiM keeps it; the MiM's sizing
-        # still starts from one copy.
-        copies = mim_sizing.SWITCH_COPIES[-1]
-        fewest = mim_sizing.SWITCH_COPIES[0]
-        for _ in range(len(mim_sizing.SWITCH_COPIES) + 1):
-            result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds,
-                                                           result["wdrv"], build_dir / "column",
-                                                           mim_sizing.read_stand_in(cfg.grid, copies)))
-            result["mim"] = _rounded(mim_sizing.size(cfg, tables, result, bounds, fewest, build_dir / "mim"))
-            if result["mim"]["switch_copies"] == copies:
+        # Size the latch on the column's loads. The first search runs on the column's first sizes with the least
+        # latch standing in, and the latch is checked again on the column that it was sized into; a latch that
+        # misses its window there is searched again on those loads.
+        plan_ = column_sizing.plan(cfg, bounds)
+        stand_in = mim_sizing.read_stand_in(cfg.grid, mim_sizing.SWITCH_COPIES[-1])
+        first, _ = column_sizing.first_sizes(cfg, tables, result, sense_sizing.least_sense(cfg.grid, tables, window),
+                                             result["wdrv"], stand_in, plan_, build_dir / "column" / "first")
+        side = column_sizing.trip_side(cfg, result, result["wdrv"], stand_in, first, build_dir / "column" / "side")
+        for attempt in range(LATCH_PASSES):
+            # Keep each pass's saved searches in folders of its own
+            suffix = str(attempt) if attempt else ""
+            bench = _rounded(sense_sizing.bench(cfg, tables, result["cell"], side))
+            result["sense"] = _rounded(sense_sizing.size(cfg, tables, bench, window, build_dir / f"sense{suffix}"))
+            size_column(cfg, tables, result, bounds, build_dir / f"column{suffix}", build_dir / f"mim{suffix}")
+
+            # Check the latch again on the column's own loads
+            stand_in = mim_sizing.read_stand_in(cfg.grid, result["mim"]["switch_copies"])
+            side = column_sizing.trip_side(cfg, result, result["wdrv"], stand_in, result["column"]["sizes"],
+                                           build_dir / f"column{suffix}" / "side")
+            own = _rounded(sense_sizing.bench(cfg, tables, result["cell"], side))
+            checked = sense_sizing.recheck(cfg, result["sense"], own, window, build_dir / f"sense{suffix}" / "recheck")
+            if checked is not None:
+                result["sense"] = _rounded(checked)
                 break
-            copies = fewest = result["mim"]["switch_copies"]
         else:
-            raise SizingError(f"sizing {cfg.name}: the read column and the MiM load do not agree on the switch "
-                              f"copies ({copies} and {result['mim']['switch_copies']})")
+            raise SizingError(f"sizing {cfg.name}: the latch misses its trip window on the column's own loads after "
+                              f"{LATCH_PASSES} searches")
     except (TableError, predict.PredictError, sense.SenseError, predict_column.ColumnError) as error:
         raise SizingError(f"sizing {cfg.name}: {error}") from None
     build_dir.mkdir(parents=True, exist_ok=True)
@@ -412,6 +424,28 @@ def build(cfg, build_dir: Path) -> list[str]:
             *column_lines(result["column"]),
             *mim_lines(result["mim"]),
             f"written {path}"]
+
+
+def size_column(cfg, tables: Tables, result: dict[str, Any], bounds: Mapping[str, float], folder: Path,
+                mim_folder: Path) -> None:
+    """Size the read column and the MiM load into result.
+
+    The column is sized with the MiM switch in place, and sized again with the switch copies that the MiM's
+    sizing asks for until the two agree. The first stand-in is the largest switch, the count that both
+    configurations take, so that the column is sized once when the MiM keeps it; the MiM's sizing still starts
+    from one copy.
+    """
+    copies = mim_sizing.SWITCH_COPIES[-1]
+    fewest = mim_sizing.SWITCH_COPIES[0]
+    for _ in range(len(mim_sizing.SWITCH_COPIES) + 1):
+        result["column"] = _rounded(column_sizing.size(cfg, tables, result, result["sense"], bounds, result["wdrv"],
+                                                       folder, mim_sizing.read_stand_in(cfg.grid, copies)))
+        result["mim"] = _rounded(mim_sizing.size(cfg, tables, result, bounds, fewest, mim_folder))
+        if result["mim"]["switch_copies"] == copies:
+            return
+        copies = fewest = result["mim"]["switch_copies"]
+    raise SizingError(f"sizing {cfg.name}: the read column and the MiM load do not agree on the switch copies "
+                      f"({copies} and {result['mim']['switch_copies']})")
 
 
 def mim_lines(load: dict[str, Any]) -> list[str]:

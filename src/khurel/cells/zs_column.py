@@ -536,4 +536,100 @@ def compute_deck(cfg, source, column=None, compute=None):
                                lines="\n".join(lines), initial="\n".join(initial))
 
 
-BENCHES = {"read": read_deck, "march": march_deck, "compute": compute_deck}
+# Misread bench: the read of a 0 next to rows of 1, as most reads are. Row 0 holds 0 and every other row 1, set
+# by .ic, and row 0, row 1 and row 0 again are read with the sizing record's times, every control input through
+# an inverter on VDRV as in the read bench. With se_ideal=1 (signoff sim ... --at se_ideal=1) SE comes from an
+# ideal source with the record's edge instead of its inverter, whose output is then cut off by 1e12 ohm.
+MISREAD_DECK = """\
+* misread: reads of zs_column judged where SE falls, a 0 among rows of 1
+* {stamp}
+.param vdd=1.8
+.param se_ideal=0
+""" + COLUMN_BENCH + """\
+rse_drv se_drv se {{se_ideal ? 1e12 : 1}}
+rse_edge se_edge se {{se_ideal ? 1 : 1e12}}
+{initial}
+* solve with KLU, as the read bench does
+.option klu
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step}n {stop}n
+let vdd_now = v(vdd)[0]
+echo "misread_supply $&vdd_now"
+wrdata misread.dat {vectors}
+{lines}
+.endc
+.end
+"""
+
+# Vectors that khurel.measure.misread expects, in its column order
+MISREAD_VECTORS = ("v(se)", "v(xcol.sa_out)", "v(xcol.sa_outb)", "v(dout)")
+
+# Rows read, in order, and the row that holds 0
+MISREAD_ROWS = (0, 1, 0)
+MISREAD_ZERO_ROW = 0
+
+# Start the first read this long after the operating point, and run this long past the last SE fall (ns)
+MISREAD_START_NS = 0.1
+MISREAD_TAIL_NS = 0.3
+
+
+def misread_schedule(cfg, timing):
+    """Control levels of the misread bench and its reads, each as (row, bit, start, SE rise, end, next start)."""
+    rows = sorted(set(MISREAD_ROWS))
+    signals = {name: Signal(start) for name, start in
+               [("pre_n", "0"), ("se", "0"), ("d", "1"), ("we", "0")] + [(f"rwl_{row}", "0") for row in rows]}
+
+    # Start from the operating point, which holds RBL and HI at VDD, and stop once SE has fallen after the last read
+    timeline = Timeline(signals, timing, MISREAD_START_NS)
+    reads = []
+    for row in MISREAD_ROWS:
+        start, _, sense, end, after = timeline.read(f"rwl_{row}")
+        reads.append((row, int(row != MISREAD_ZERO_ROW), start, sense, end, after))
+    row, bit, start, sense, end, _ = reads[-1]
+    reads[-1] = (row, bit, start, sense, end, end + MISREAD_TAIL_NS)
+    return signals, reads, end + MISREAD_TAIL_NS
+
+
+def misread_deck(cfg, source, column=None):
+    """The misread bench; column gives the timing, by default from the sizing record."""
+    timing = (column or record(cfg))["timing"]
+    signals, reads, stop = misread_schedule(cfg, timing)
+    edge = timing["t_edge_ns"]
+    sources = [f"v{name}_in {name}_in 0 {wrapped_pwl(signal, edge)}" for name, signal in signals.items()]
+    ideal = Signal(signals["se"].levels[0][1])
+    ideal.levels = [(time, {"0": "1", "1": "0"}[level]) for time, level in signals["se"].levels]
+    sources += [f"vse_edge se_edge 0 {wrapped_pwl(ideal, edge)}", "vrwl_rest_in rwl_rest_in 0 {vdd}",
+                "vwwl_rest_in wwl_rest_in 0 {vdd}", HOLD_CMODE_LOW]
+
+    # Drive each pin through its own inverter, the rows not read and every write wordline from shared inputs
+    drivers, nets = [], {}
+    read_rows = set(MISREAD_ROWS)
+    for row in range(cfg.rows):
+        for line in ("rwl", "wwl"):
+            pin = f"{line}_{row}"
+            own = line == "rwl" and row in read_rows
+            width = DRIVERS["control"] if own else DRIVERS["wwl"]
+            drivers.append(f"x{pin} {pin if own else line + '_rest'}_in {pin} vdrv vss read_driver wn={width[0]} "
+                           f"wp={width[1]}")
+            nets[f"{line.upper()}[{row}]"] = pin
+    for name in ("pre_n", "se", "d", "we", "cmode"):
+        width = DRIVERS["control"]
+        out = "se_drv" if name == "se" else name
+        drivers.append(f"x{name} {name}_in {out} vdrv vss read_driver wn={width[0]} wp={width[1]}")
+    nets.update({"VDD": "vdd", "VSS": "vss", "PRE_N": "pre_n", "D": "d", "WE": "we", "SE": "se", "CMODE": "cmode",
+                 "DOUT": "dout"})
+    column_nets = " ".join(nets[port] for port in port_names(cfg))
+    level = {True: "{vdd}", False: "0"}
+    initial = [f".ic v(xcol.xarray.q[{row}])={level[row != MISREAD_ZERO_ROW]} v(xcol.xarray.qb[{row}])="
+               f"{level[row == MISREAD_ZERO_ROW]}" for row in range(cfg.rows)]
+    lines = [f'echo "misread_read misread.dat {row} {bit} ' + " ".join(f"{time:.4f}" for time in times) + '"'
+             for row, bit, *times in reads]
+    return MISREAD_DECK.format(stamp=stamp.line("benches", source), sources="\n".join(sources),
+                               drivers="\n".join(drivers), column_nets=column_nets, step=READ_STEP_NS,
+                               stop=f"{stop + edge:.4f}", vectors=" ".join(MISREAD_VECTORS),
+                               initial="\n".join(initial), lines="\n".join(lines))
+
+
+BENCHES = {"read": read_deck, "march": march_deck, "compute": compute_deck, "misread": misread_deck}

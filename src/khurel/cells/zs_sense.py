@@ -1,6 +1,7 @@
 """zs_sense, the DZS sense latch."""
 
 from .. import stamp, xschem
+from ..measure import trip
 from . import record as sizing_record
 
 NAME = "zs_sense"
@@ -28,9 +29,11 @@ DEVICES = [
 SIZE_KEYS = ("pass_w_um", "pass_l_um", "pp_w_um", "pp_l_um", "np_w_um", "np_l_um", "tail_w_um", "tail_l_um",
              "dzs_w_um", "dzs_l_um", "foot_w_um", "foot_l_um")
 
-# Trip bench conditions that the sizing record gives
-BENCH_KEYS = ("c_in_ff", "i_cell_ua")
-
+# Trip bench conditions that the sizing record gives: the column's loads on HI and RBL beyond the latch and its
+# precharge pair, the cell's read current, the precharge pair, the control drivers, the output inverter with its
+# dummy, and the wire of SE and the latch nodes
+BENCH_KEYS = ("c_hi_ff", "c_rbl_ff", "i_cell_ua", "pre_w_um", "pre_l_um", "drv_n_w_um", "drv_p_w_um", "inv_n_w_um",
+              "inv_n_l_um", "inv_p_w_um", "inv_p_l_um", "se_wire_ff", "out_wire_ff", "outb_wire_ff")
 
 def ports(cfg):
     return PORTS
@@ -61,28 +64,46 @@ def layout(cfg):
     return sizes(cfg)
 
 
-# Trip bench: both inputs precharged on their column loads and released, then one lowered at the cell's read
-# current until SE fires; a counted bisection of the swing within one mismatch sample
+# Trip bench: the latch as the column drives and loads it. HI and RBL carry the column's capacitance, are
+# precharged by the column's pair and released, and one is lowered at the cell's read current until SE fires;
+# PRE_N and SE come through the column's control inverters. A counted bisection of the swing runs within one
+# mismatch sample.
 TRIP_DECK = """\
-* trip: input swing that zs_sense needs to resolve OUT = 1
+* trip: input swing that zs_sense needs to resolve OUT = 1, on the column's loads
 * {stamp}
 .param vdd=1.8
-.param c_in={c_in_ff:.3f}f i_cell={i_cell_ua:.3f}u swing=0
-.param t_ramp={{max(abs(swing), {floor_v}) * c_in / i_cell}}
+.param c_hi={c_hi_ff:.3f}f c_rbl={c_rbl_ff:.3f}f i_cell={i_cell_ua:.3f}u swing=0
+.param t_ramp={{max(abs(swing), {floor_v}) * (swing < 0 ? c_hi : c_rbl) / i_cell}}
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
+vvdrv vdrv 0 {{vdd}}
+.subckt trip_driver in out vdrv vss wp={drv_p_w_um:g} wn={drv_n_w_um:g}
+xp out in vdrv vdrv sky130_fd_pr__pfet_01v8 w={{wp}} l=0.15
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={{wn}} l=0.15
+.ends
 * precharge HI and RBL, then release them
-vpre pre_n 0 pulse(0 {{vdd}} {t_release}n {t_edge}n {t_edge}n 100n 200n)
-xpre_hi inp pre_n vdd vdd sky130_fd_pr__pfet_01v8 w={pre_w} l={pre_l}
-xpre_rbl inn pre_n vdd vdd sky130_fd_pr__pfet_01v8 w={pre_w} l={pre_l}
-chi inp vss {{c_in}}
-crbl inn vss {{c_in}}
+vpre_in pre_in 0 pulse({{vdd}} 0 {t_release}n {t_edge}n {t_edge}n 100n 200n)
+xpre_drv pre_in pre_n vdrv vss trip_driver
+xpre_hi inp pre_n vdd vdd sky130_fd_pr__pfet_01v8 w={pre_w_um:g} l={pre_l_um:g}
+xpre_rbl inn pre_n vdd vdd sky130_fd_pr__pfet_01v8 w={pre_w_um:g} l={pre_l_um:g}
+chi inp vss {{c_hi}}
+crbl inn vss {{c_rbl}}
 * lower INN for a positive swing, INP for a negative one
 iinn inn vss pulse(0 {{swing > 0 ? i_cell : 0}} {t_start}n 1p 1p {{t_ramp}} 100n)
 iinp inp vss pulse(0 {{swing < 0 ? i_cell : 0}} {t_start}n 1p 1p {{t_ramp}} 100n)
 * fire SE, with EQ tied to it as in the column, at the end of the ramp
-vse se 0 pulse(0 {{vdd}} {{{t_start}n + t_ramp}} {t_edge}n {t_edge}n 100n 200n)
-xsense inp inn se se out outb vdd vss zs_sense
+vse_in se_in 0 pulse({{vdd}} 0 {{{t_start}n + t_ramp}} {t_edge}n {t_edge}n 100n 200n)
+xse_drv se_in se vdrv vss trip_driver
+cse_wire se vss {se_wire_ff:.3f}f
+xsense inp inn se {eq} out outb vdd vss zs_sense
+* load OUTB with the output inverter and OUT with its dummy, on the column's wire, and DOUT with an inverter
+cout_wire out vss {out_wire_ff:.3f}f
+coutb_wire outb vss {outb_wire_ff:.3f}f
+xinv_p dout outb vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w_um:g} l={inv_p_l_um:g}
+xinv_n dout outb vss vss sky130_fd_pr__nfet_01v8 w={inv_n_w_um:g} l={inv_n_l_um:g}
+xdummy_p vdd out vdd vdd sky130_fd_pr__pfet_01v8 w={inv_p_w_um:g} l={inv_p_l_um:g}
+xdummy_n vss out vss vss sky130_fd_pr__nfet_01v8 w={inv_n_w_um:g} l={inv_n_l_um:g}
+xload dout dout_load vdrv vss trip_driver wp=0.84 wn=0.42
 .control
 let iterations = {iterations}
 let low = {low_v}
@@ -102,6 +123,19 @@ while k <= iterations
   meas tran vinn find v(inn) when v(se)={se_start_v} rise=1
   meas tran vout find v(out) at={decide}n
   meas tran voutb find v(outb) at={decide}n
+  * run a step that is still undecided again, and read it later
+  let wide = vout
+  if voutb > vout
+    let wide = voutb
+  end
+  if abs(vout - voutb) < {undecided} * wide
+    reset
+    tran {step}n {late_stop}n
+    meas tran vinp find v(inp) when v(se)={se_start_v} rise=1
+    meas tran vinn find v(inn) when v(se)={se_start_v} rise=1
+    meas tran vout find v(out) at={late}n
+    meas tran voutb find v(outb) at={late}n
+  end
   echo "trip_step $&k $&try $&vinp $&vinn $&vout $&voutb"
   if vout > voutb
     let high = try
@@ -121,12 +155,14 @@ SEARCH = {"iterations": 10, "low_v": -0.15, "high_v": 0.3}
 # Release the precharge 0.5 ns before the ramp, with 20 ps edges, and run ten steps past the decision
 TIMING = {"t_release": 0.5, "t_start": 1.0, "t_edge": 0.02, "step": 0.005}
 
-# Give the bench's precharge devices the size of a column precharge PMOS
-PRECHARGE = {"pre_w": 1.0, "pre_l": 0.15}
-
 # Read the outputs 3 ns after the latest SE, because a step within a fraction of a mV of the trip leaves the
-# latch near its metastable point for over 2 ns at tt, 1.62 V, -40 C. The read bench holds its speed.
+# latch near its metastable point for over 2 ns at tt, 1.62 V, -40 C. The read bench holds its speed. A step
+# whose outputs still lie less than the measure's resolved fraction of the higher one apart then is run again and
+# read LATE_NS after the latest SE: the extracted col32 latch of one mismatch sample at tt, 1.62 V, -40 C stood at 0.708 and 0.709 V
+# 3 ns after SE at a step 0.44 mV from its trip. The measure takes the later outputs and fails a step that is
+# undecided even there.
 DECIDE_NS = 3.0
+LATE_NS = 8.0
 
 # Read the inputs as SE leaves ground
 SE_START_V = 0.01
@@ -135,16 +171,24 @@ SE_START_V = 0.01
 FLOOR_V = 0.001
 
 
-def trip_deck(cfg, source, bench=None, iterations=None):
-    """The trip bench; bench gives c_in_ff and i_cell_ua, by default from the sizing record."""
+# EQ's net on the trip bench: SE, as in the column, or VSS, which holds the equal-input path off
+EQ_NETS = ("se", "vss")
+
+
+def trip_deck(cfg, source, bench=None, iterations=None, eq="se"):
+    """The trip bench; bench gives its loads, current and devices, by default from the sizing record, and eq
+    the net that EQ is tied to."""
+    if eq not in EQ_NETS:
+        raise ValueError(f"trip bench: EQ on '{eq}', which is none of {', '.join(EQ_NETS)}")
     bench = bench or record(cfg)["bench"]
     search = dict(SEARCH, iterations=iterations or SEARCH["iterations"])
-    ramp_max_ns = SEARCH["high_v"] * bench["c_in_ff"] * 1e-15 / (bench["i_cell_ua"] * 1e-6) * 1e9
+    ramp_max_ns = max(SEARCH["high_v"] * bench["c_rbl_ff"], -SEARCH["low_v"] * bench["c_hi_ff"]) / bench["i_cell_ua"]
     decide = TIMING["t_start"] + ramp_max_ns + DECIDE_NS
-    return TRIP_DECK.format(stamp=stamp.line("benches", source), c_in_ff=bench["c_in_ff"],
-                            i_cell_ua=bench["i_cell_ua"], floor_v=FLOOR_V, se_start_v=SE_START_V,
-                            decide=f"{decide:.4f}", stop=f"{decide + TIMING['step'] * 10:.4f}", **search, **TIMING,
-                            **PRECHARGE)
+    late = TIMING["t_start"] + ramp_max_ns + LATE_NS
+    return TRIP_DECK.format(stamp=stamp.line("benches", source), floor_v=FLOOR_V, se_start_v=SE_START_V,
+                            decide=f"{decide:.4f}", stop=f"{decide + TIMING['step'] * 10:.4f}", late=f"{late:.4f}",
+                            late_stop=f"{late + TIMING['step'] * 10:.4f}", undecided=trip.RESOLVED_FRACTION, eq=eq, **search,
+                            **TIMING, **bench)
 
 
 BENCHES = {"trip": trip_deck}

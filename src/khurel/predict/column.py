@@ -67,16 +67,21 @@ def array_netlist(rows: int) -> str:
     return "\n".join(lines + [".ends"]) + "\n"
 
 
-def body(rows: int, sizes: Mapping[str, float]) -> list[str]:
-    """The column's own elements: the array, the latch and the seven devices."""
+# Devices of the column that the trip bench draws itself beside the latch: the RBL and HI precharge pair
+TRIP_DRAWN = ("MPR", "MPH")
+
+
+def body(rows: int, sizes: Mapping[str, float], latch: bool = True) -> list[str]:
+    """The column's own elements: the array, the latch and the seven devices; without latch, what the column
+    hangs on the latch's inputs beyond the latch and the precharge pair, as the trip bench takes it."""
     bits = range(rows - 1, -1, -1)
     array = ["RBL", "WBL", "WBLB"] + [f"RWL[{row}]" for row in bits] + [f"WWL[{row}]" for row in bits] + ["VDD", "VSS"]
     sense = [zs_column.SENSE_NETS[name] for name, _ in zs_sense.PORTS]
     driver = [zs_column.WDRV_NETS[name] for name, _ in zs_wdrv.PORTS]
     load = [zs_column.MIM_NETS[name] for name, _ in mim_load.PORTS]
-    return [f"xarray {' '.join(array)} zs_array", f"xsense {' '.join(sense)} zs_sense",
-            f"xwdrv {' '.join(driver)} zs_wdrv", f"xmim {' '.join(load)} mim_load",
-            *_devices(zs_column.DEVICES, sizes)]
+    devices = [device for device in zs_column.DEVICES if latch or device[0] not in TRIP_DRAWN]
+    return [f"xarray {' '.join(array)} zs_array", *([f"xsense {' '.join(sense)} zs_sense"] if latch else []),
+            f"xwdrv {' '.join(driver)} zs_wdrv", f"xmim {' '.join(load)} mim_load", *_devices(devices, sizes)]
 
 
 def wires(rows: int, pitch_um: float) -> dict[str, float]:
@@ -104,7 +109,7 @@ def netlists(rows: int, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[
     draws them, with the wire of RBL and HI as a capacitor on each (the drawn column carries no such element)."""
     column = [f".subckt zs_column {' '.join(zs_column.port_names(SimpleNamespace(rows=rows)))}", *body(rows, column_sizes),
               *(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()), ".ends"]
-    return (cell_netlist(cell_sizes) + array_netlist(rows) + sense_netlist(sense_sizes)
+    return (cell_netlist(cell_sizes) + array_netlist(rows) + (sense_netlist(sense_sizes) if sense_sizes else "")
             + driver_netlist(driver_sizes) + mim_netlist(mim_sizes) + "\n".join(column) + "\n")
 
 
@@ -138,18 +143,30 @@ irbl 0 RBL dc 0 ac {rbl_ac:g}
 ihi 0 HI dc 0 ac {hi_ac:g}
 .control
 ac lin 1 {frequency:g} {frequency:g}
-let c_rbl_ff = 1e15 / (2 * pi * {frequency:g} * mag(v(rbl)))
-let c_hi_ff = 1e15 / (2 * pi * {frequency:g} * mag(v(hi)))
-echo "column_cap $&c_rbl_ff $&c_hi_ff"
+let c_ff = 1e15 / (2 * pi * {frequency:g} * mag(v({node})))
+echo "column_cap $&c_ff"
 .endc
 .end
 """
 
 
+def _capacitance_ff(job, log) -> float:
+    """The capacitance (fF) that one run of the capacitance deck printed."""
+    found = [line.split() for line in log.splitlines() if line.startswith("column_cap ")]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise ColumnError(f"{job.folder}: the capacitance run printed no column_cap line")
+    value = float(found[0][1])
+    if not 0 < value < math.inf:
+        raise ColumnError(f"{job.folder}: capacitance {value} is not a positive finite number")
+    return value
+
+
 def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping[str, float],
                     conditions: Sequence[Condition], folder: Path,
-                    driver_sizes: Mapping[str, float], mim_sizes: Mapping[str, float]) -> list[tuple[float, float]]:
-    """Capacitance (fF) of RBL and of HI at each condition, from ngspice on the schematic netlists.
+                    driver_sizes: Mapping[str, float], mim_sizes: Mapping[str, float],
+                    latch: bool = True) -> list[tuple[float, float]]:
+    """Capacitance (fF) of RBL and of HI at each condition, from ngspice on the schematic netlists; without latch,
+    the load that the column puts on the latch's inputs beyond the latch and its precharge pair.
 
     Each node is driven alone in its own run, so that the coupling through the latch's pass devices does not
     count twice.
@@ -157,6 +174,8 @@ def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping
     rows = cfg.rows
     rails = [f"vrwl{row} RWL[{row}] RWLS 0" for row in range(rows)] + [f"vwwl{row} WWL[{row}] WWLS 0"
                                                                         for row in range(rows)]
+    # Hold the latch nodes at VDD, where they rest between reads, when the latch is left out
+    held = [f"vhold_{net} {net} VDD 0" for net in ("SA_OUT", "SA_OUTB")]
     jobs = []
     for index, condition in enumerate(conditions):
         for node, rbl_ac, hi_ac in (("rbl", 1, 0), ("hi", 0, 1)):
@@ -164,22 +183,14 @@ def capacitances_ff(cfg, cell_sizes, sense_sizes, column_sizes, wire_ff: Mapping
                                    netlists=netlists(rows, cell_sizes, sense_sizes, column_sizes, {},
                                                      driver_sizes, mim_sizes).rstrip("\n"),
                                    wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire_ff.items()),
-                                   vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, column_sizes)),
+                                   vdd=condition.vdd, rails="\n".join(rails),
+                                   body="\n".join(body(rows, column_sizes, latch) + ([] if latch else held)),
                                    henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=rbl_ac, hi_ac=hi_ac,
-                                   cmode=0, rbl_bias=condition.vdd)
+                                   node=node, cmode=0, rbl_bias=condition.vdd)
             jobs.append(ngspice.Job(Path(folder) / f"cap{index:02d}_{node}", text))
 
-    def reduce(job, log):
-        found = [line.split() for line in log.splitlines() if line.startswith("column_cap ")]
-        if len(found) != 1 or len(found[0]) != 3:
-            raise ColumnError(f"{job.folder}: the capacitance run printed no column_cap line")
-        values = [float(word) for word in found[0][1:]]
-        if not all(0 < value < math.inf for value in values):
-            raise ColumnError(f"{job.folder}: capacitance {values} is not a positive finite number")
-        return values
-
-    found = ngspice.run_all(jobs, reduce=reduce, vectors=False)
-    return [(found[2 * index][0], found[2 * index + 1][1]) for index in range(len(conditions))]
+    found = ngspice.run_all(jobs, reduce=_capacitance_ff, vectors=False)
+    return [(found[2 * index], found[2 * index + 1]) for index in range(len(conditions))]
 
 
 def compute_capacitance_ff(cfg, record: Mapping[str, Any], mim_sizes: Mapping[str, float],
@@ -198,20 +209,11 @@ def compute_capacitance_ff(cfg, record: Mapping[str, Any], mim_sizes: Mapping[st
                                netlists=netlists(rows, *sizes, {}, record["wdrv"]["sizes"], mim_sizes).rstrip("\n"),
                                wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire.items()),
                                vdd=condition.vdd, rails="\n".join(rails), body="\n".join(body(rows, sizes[2])),
-                               henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=1, hi_ac=0, cmode=condition.vdd,
-                               rbl_bias=condition.vdd - below_v)
+                               henry=BIAS_HENRY, frequency=CAP_FREQUENCY_HZ, rbl_ac=1, hi_ac=0, node="rbl",
+                               cmode=condition.vdd, rbl_bias=condition.vdd - below_v)
         jobs.append(ngspice.Job(Path(folder) / f"ccap{index:02d}", text))
 
-    def reduce(job, log):
-        found = [line.split() for line in log.splitlines() if line.startswith("column_cap ")]
-        if len(found) != 1 or len(found[0]) != 3:
-            raise ColumnError(f"{job.folder}: the capacitance run printed no column_cap line")
-        value = float(found[0][1])
-        if not 0 < value < math.inf:
-            raise ColumnError(f"{job.folder}: capacitance {value} is not a positive finite number")
-        return value
-
-    return ngspice.run_all(jobs, reduce=reduce, vectors=False)
+    return ngspice.run_all(jobs, reduce=_capacitance_ff, vectors=False)
 
 
 def mos_cap_f(tables: Tables, w: float, l: float, vdd: float) -> float:

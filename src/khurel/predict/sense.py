@@ -72,9 +72,10 @@ def netlist(sizes: Mapping[str, float], shifts: Mapping[str, float] | None = Non
 
 
 def deck(cfg, sizes: Mapping[str, float], bench: Mapping[str, float], condition: Condition,
-         shifts: Mapping[str, float] | None = None, iterations: int | None = None) -> str:
-    """The trip bench at one condition on the latch's own netlist, with the kit's models inline."""
-    text = zs_sense.trip_deck(cfg, f"configs/{cfg.name}.toml", bench, iterations)
+         shifts: Mapping[str, float] | None = None, iterations: int | None = None, eq: str = "se") -> str:
+    """The trip bench at one condition on the latch's own netlist, with the kit's models inline; eq names EQ's
+    net."""
+    text = zs_sense.trip_deck(cfg, f"configs/{cfg.name}.toml", bench, iterations, eq)
     title, rest = text.split("\n", 1)
     if ".param vdd=1.8\n" not in rest:
         raise SenseError("the trip bench lost its supply parameter")
@@ -85,9 +86,10 @@ def deck(cfg, sizes: Mapping[str, float], bench: Mapping[str, float], condition:
 
 
 def swings_mv(cfg, cases: Sequence[tuple[Mapping[str, float], Mapping[str, float], Condition, Mapping[str, float]]],
-              folder: Path, iterations: int | None = None) -> list[float]:
-    """Run the trip bench of each case (sizes, bench, condition, shifts) and return each swing needed (mV)."""
-    jobs = [ngspice.Job(Path(folder) / f"trip{index:03d}", deck(cfg, *case, iterations=iterations))
+              folder: Path, iterations: int | None = None, eq: str = "se") -> list[float]:
+    """Run the trip bench of each case (sizes, bench, condition, shifts), with EQ on the net eq, and return each
+    swing needed (mV)."""
+    jobs = [ngspice.Job(Path(folder) / f"trip{index:03d}", deck(cfg, *case, iterations=iterations, eq=eq))
             for index, case in enumerate(cases)]
 
     # Read a swing past the search's bounds as infinite, and a latch that hangs undecided as one that never

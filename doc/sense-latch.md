@@ -31,11 +31,19 @@ before SE. X is tied to OUT through MND until the foot turns on (`Design review 
 ## Trip bench
 
 The trip bench (build/NAME/benches/trip.spice) gives `trip.swing_needed_mv`, the least INP - INN at which
-the latch resolves OUT = 1 in one mismatch sample. Both inputs carry the column's RBL load (`sizing.rbl_cap_ff`),
-are precharged by a PMOS and released. One input is then lowered at the sized cell's read current (the
-greatest of tt, lowest supply, both temperature edges), INN for a positive swing and INP for a negative one,
-and SE (with EQ) fires at the end of that ramp. The kickback of SE and PRE_N and the lag of OUTB behind INN
-are therefore inside the figure (H1, L2).
+the latch resolves OUT = 1 in one mismatch sample. It drives and loads the latch as zs_column does. INP and
+INN carry the column's load on HI and RBL beyond the latch and its precharge pair (`c_hi_ff`, `c_rbl_ff` in
+the record's bench), are precharged by the column's own pair (`pre_w_um`, `pre_l_um`) and released. PRE_N and
+SE come through inverters like the read bench's control drivers (1.0/0.15 um NMOS, 2.0/0.15 um PMOS) fed by
+20 ps edges, and SE, OUT and OUTB carry the wire capacitance of Magic's extraction of zs_column. OUTB
+drives the column's output inverter, which drives a minimum inverter, and OUT its dummy. One input is then
+lowered at the sized cell's read current (the greatest of tt, lowest supply, both temperature edges), INN for a
+positive swing and INP for a negative one, and SE (with EQ) fires at the end of that ramp. The kickback of SE
+and PRE_N and the lag of OUTB behind INN are therefore inside the figure (H1, L2).
+
+The column's load is taken at tt, the lowest supply and the nominal temperature, from the column's own
+capacitance deck with the latch and the precharge pair left out and SA_OUT and SA_OUTB held at VDD
+(src/khurel/column_sizing.py, `trip_side`).
 
 Within one sample the bench bisects the swing from -150 to +300 mV ten times (0.44 mV) with `alterparam` and
 `reset`, and runs the least passing swing again. Each run prints a `trip_step` line, and
@@ -46,11 +54,17 @@ mean plus 3 sigma of 40 samples to at most 150 mV, and read0_equal_inputs the me
 
 ## Sizing
 
-`make size` sizes the latch after the bitcell, on the trip bench itself, in ngspice with the kit's models at
-tt, the lowest supply and both temperature edges (the conditions of the two trip rows). The bias is the
-nominal swing needed. The offset sigma is Pelgrom's: each device's threshold is shifted by its own sigma
-either way, that sigma being the tables' pair sigma at its own width and length over the square root of 2,
-and the slopes of the swing needed add in quadrature. The cross-coupled pairs and the pass devices are thus
+`make size` sizes the latch after the bitcell and the write driver, on the trip bench itself, in ngspice with
+the kit's models at tt, the lowest supply and both temperature edges (the conditions of the two trip rows). The
+bias is the nominal swing needed. The bench's column side comes from the column's first sizes, its precharge
+from the tables and HI's capacitor settled on its loads, with the least latch standing in. Once the read column
+and the MiM load are sized around the latch, the latch's nominal bias is run again on the sized column's own
+loads and held with the searched sigma against the window; a latch that misses it there is searched again on
+those loads, at most three times.
+
+The offset sigma is Pelgrom's: each device's threshold is shifted by its own sigma either way, that sigma
+being the tables' pair sigma at its own width and length over the square root of 2, and the slopes of the
+swing needed add in quadrature. The cross-coupled pairs and the pass devices are thus
 referred to the input through the latch itself. MNM is left out, because a device held off moves nothing.
 
 The latch meets its window when, at both temperatures, sigma is at most `sizing.sense_sigma_mv` (20 mV) and
@@ -61,9 +75,15 @@ spread inside the window is not lost to an unlucky set of samples (R8).
 The search starts from the grid's least devices, with the NMOS pair at the least size of its ladder whose own
 pair sigma is at most 20 mV. Each step does this:
 
-1. The foot's length is tuned over the grid's lengths to bring the bias nearest the middle of the window.
+1. The foot's length is tuned over the grid's lengths to bring the bias nearest the middle of the window,
+   among the lengths at which the equal-input path sets at least half the bias at both conditions. The
+   path's part is the bias less the bias with EQ held at VSS. The rest of the bias comes from the kick of SE
+   and the unequal loads of the latch's nodes, which the layout's wiring and the slow corners erode. A
+   shorter foot raises the bias, so the lengths are run from the longest, two at a time, until one meets the
+   path's share with the bias at or over the middle at both conditions.
 2. When no length brings it within 15 mV of the middle, the pass devices widen (the outputs lag the inputs
-   less) or MND and the foot widen (a stronger pull-down), whichever centres the bias better.
+   less, which lowers the part that the path does not set) or MND and the foot widen (a stronger pull-down),
+   whichever centres the bias better.
 3. Otherwise the offset sigma is computed. When the window is not met, the group whose devices add most to
    sigma grows: the NMOS pair, MND with MNM, or the pass devices along the ladder of grid sizes at about the
    least device's W/L, and the PMOS pair in width alone.
@@ -80,36 +100,44 @@ does not repeat it.
 
 ## Results
 
-Sizes and predictions from `make size` in the build of commit 2185547 (designs/NAME/sizing.json), in um:
+Sizes and predictions from `make size` (designs/NAME/sizing.json under `sense`), in um:
 
 | group | col16 | col32 |
 |---|---|---|
-| pass (MPI, MPIB) | 0.84/0.15 | 0.84/0.15 |
+| pass (MPI, MPIB) | 1.5/0.15 | 1.0/0.15 |
 | PMOS pair | 0.42/0.15 | 0.42/0.15 |
-| NMOS pair | 1.5/0.5 | 1.5/0.5 |
-| tail | 1.5/0.15 | 1.5/0.15 |
+| NMOS pair | 0.84/0.35 | 1.0/0.35 |
+| tail | 0.84/0.15 | 1.0/0.15 |
 | MND, MNM | 0.42/0.15 | 0.42/0.15 |
-| foot | 0.42/1.0 | 0.42/0.5 |
-| bench: load, read current | 13.5 fF, 87.2 uA | 27 fF, 87.2 uA |
-| predicted bias at -40 / 125 C | 82.1 / 77.6 mV | 70.8 / 70.4 mV |
-| predicted sigma at -40 / 125 C | 14.8 / 16.8 mV | 17.5 / 17.2 mV |
-| decision energy, gate capacitance only | 34.6 fJ | 31.1 fJ |
+| foot | 0.42/0.5 | 0.42/0.5 |
+| bench: HI and RBL load beyond the latch, read current | 74.6 fF, 52.1 fF, 87.2 uA | 74.6 fF, 70.8 fF, 87.2 uA |
+| predicted bias at -40 / 125 C, on the sized column | 76.8 / 83.7 mV | 68.9 / 73.7 mV |
+| of which with EQ at VSS, on the search's bench | 23.0 / 27.6 mV | 30.3 / 33.2 mV |
+| predicted sigma at -40 / 125 C | 17.2 / 16.7 mV | 16.6 / 15.7 mV |
+| decision energy, gate capacitance only | 24.6 fJ | 23.2 fJ |
 
-The two trip rows on the extracted latch, from `signoff run` of both configurations on the same build (40
-samples at tt, 1.62 V, -40 and 125 C):
+The two trip rows on the extracted latch, from `signoff run` of both configurations in the CI run of the
+read-mismatch issue (runs/ci-time.md), 40 samples at tt, 1.62 V, -40 and 125 C:
 
 | row | col16 | col32 | limit |
 |---|---|---|---|
-| read1_swing_needed, mean + 3 sigma | 142.7 mV at -40 C | 156.7 mV at -40 C, missed | at most 150 mV |
-| read0_equal_inputs, mean - 3 sigma | 13.3 mV at -40 C | 15.7 mV at -40 C | at least 0 mV |
+| read1_swing_needed, mean + 3 sigma | 139.6 mV at 125 C (mean 81.5, sigma 19.4) | 131.4 mV at 125 C (mean 83.1, sigma 16.1) | at most 150 mV |
+| read0_equal_inputs, mean - 3 sigma | 17.3 mV at -40 C (mean 75.6, sigma 19.4) | 29.4 mV at -40 C (mean 79.7, sigma 16.8) | at least 0 mV |
 
-col32 misses read1_swing_needed on the extracted latch. Its nominal swing needed at tt, 1.62 V, -40 C is
-85.7 mV extracted against 70.8 mV on the schematic, because the wiring capacitance of OUT and OUTB adds to the
-lag behind the inputs, and its first 40 samples read a sigma of 23.5 mV where 300 samples of the schematic
-give 17.6 mV. The sizer predicts on the schematic and knows no wiring, which is the next thing to mend.
+The extracted mean lies within 1.2 mV of the sizer's bias on the schematic in col16 (75.6 against 76.8 mV at
+-40 C), now that the bench carries the column's loads, drivers and the wire of SE, OUT and OUTB, and 10.8 mV
+over it in col32 (79.7 against 68.9 mV). The sigma of the 40 samples lies over the prediction in col16 (19.4
+against 17.2 mV), within the 1.22 that 40 samples allow, and within 2 percent of it in col32.
+
+A step of the bisection within a fraction of a mV of the trip can leave the latch undecided 3 ns after SE: in
+one col32 sample at tt, 1.62 V, -40 C the outputs stood at 0.708 and 0.709 V there. Such a step is run again
+and read 8 ns after SE, where that sample had decided.
+
+On the column itself, the misread bench reads every bit right in 40 samples of the extracted col16 column at
+ss_cold (the read_mismatch row), and in the runs outside CI listed in runs/crossings-col16.md.
 
 The fault sa_no_equal_pulldown (tests/faults/sa_no_equal_pulldown.patch) removes MND, MNM and MNF from the
-schematic template and the layout proc alike. signoff catches it by read0_equal_inputs: -39.2 mV at tt,
+schematic template and the layout proc alike. signoff catches it by read0_equal_inputs: -44.4 mV at tt,
 1.62 V, -40 C.
 
 The accuracy of the predicted sigma against 300 samples is in runs/accuracy-offset.md, and the trip bench at

@@ -103,13 +103,13 @@ findings of the design review with the test or run that covers each.
 | read0_energy_ratio, extracted zs_column, worst tt point | 0.601 at 1.62 V, 125 C, missed | 0.562 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
 | read access and energy ratio, worst of the 20 crossings | 0.707 ns at sf, 1.62 V, -40 C (a checked read); 0.733 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 703a98c |
 | zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
-| write times t_wset, t_wwl, t_wrec | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build |
+| write times t_wset, t_wwl, t_wrec; t_wwl is the least WWL pulse at half swing at the column's pin, which the wordline driver must deliver | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build (doc/write-driver.md) |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 130.575 um) | pass (6.105 x 203.855 um) | clean | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md) |
 | pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md, doc/pattern-test.md) |
 | pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
 | mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.405 | the same, MiM 4.0 x 24.62 | | `make size` in the CI run of the read-mismatch issue (runs/ci-time.md, doc/mim-load.md) |
-| compute times t_c, t_cpre, t_csample | 0.3, 2.5, 1.5 ns | the same | | the same build |
+| compute times t_c, t_cpre, t_csample; t_c is the least RWL pulse at half swing at the column's pins, which the wordline drivers must deliver | 0.3, 2.5, 1.5 ns | the same | | the same build (doc/mim-load.md) |
 | least compute step predicted, ss, 1.62 V, 125 C, MiM cap high | 40.0 mV | 40.0 mV | 30 mV and the 10 mV margin | the same build |
 | INL predicted, worst condition, and with 3 sigma of mismatch | 0.449 LSB at sf, 1.62 V, -40 C (over the sizer's 0.4 target), 0.369 LSB | 0.483 LSB at the same point (over the target), 0.342 LSB | at most 0.5 LSB | the same build |
 | mim_load DRC, LVS and extraction | pass (4.645 x 40.025 um) | pass (4.645 x 38.240 um) | clean | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md) |

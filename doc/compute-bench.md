@@ -17,8 +17,8 @@ worst case for a falling RBL.
 
 | step | what the bench does |
 |---|---|
-| power-up | the MiM's top plate starts at 0 V (`.ic`, design review R2), CMODE is high from the start, and PRE_N is low for a whole MiM precharge (t_cpre) before the first cycle |
-| history | the eight history rows, all holding 1, rise for t_c, so that RBL and the MiM fall to the count-8 level before the precharge that the measured compute follows |
+| power-up | the MiM's top plate starts at 0 V (`.ic`, design review R2), CMODE is high from the start, and PRE_N is low for a whole MiM precharge (t_cpre) before the first cycle; the first compute after power-up is not valid, because the MiM starts discharged, so one compute cycle must be spent before the first count |
+| history | the eight history rows, all holding 1, rise for t_c, so that RBL and the MiM fall to the count-8 level before the precharge that the measured compute follows; the first history cycle is the compute cycle spent after power-up |
 | measured count k | the eight measured rows rise for t_c, k of them holding 1; RBL is sampled t_csample after the wordlines fall, where the comparators will fire |
 | write | after each measured count but the last, the next measured row is written to 1 through D and WE |
 

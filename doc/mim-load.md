@@ -68,12 +68,18 @@ predictions beside the sizes.
   cell's sizing records. The INL's sigma is that sigma times the square root of k (8 - k) / 8 at its worst
   count (k = 4), and the sizer holds the INL plus 3 sigma to 0.5 LSB.
 - The MiM precharge pair takes the least width of the grid that restores the MiM from its count-8 level to
-  within precharge_residual_mv (2 mV) of VDD within compute_precharge_ns (2.5 ns) at ss, 1.62 V, 125 C, cap
-  high. The read precharge's own path through the switch is left out.
+  within precharge_residual_mv (2 mV) of VDD within compute_precharge_ns (t_cpre, 2.5 ns) at ss, 1.62 V,
+  125 C, cap high. The read precharge's own path through the switch is left out. The pair is not sized to
+  charge the MiM from 0 V: after power-up the MiM starts discharged, and the first compute after power-up is
+  not valid. One compute cycle must be spent before the first count, as the compute bench does with its
+  history cycle (doc/compute-bench.md).
 
 t_c (compute_pulse_ns, 0.3 ns), the compute precharge time and the sample time t_csample
-(compute_sample_ns, 1.5 ns) go into the record's timing for the benches. You find the chosen sizes and the predictions under `mim` in
-designs/NAME/sizing.json, and the signed-off figures in the README's results table.
+(compute_sample_ns, 1.5 ns) go into the record's timing for the benches. t_c is the least pulse width at half
+swing at the column's RWL pins, which the wordline drivers must deliver: the compute bench times it at the
+inputs of its own wordline inverters, and an inverter can narrow the pulse that it passes on. You find the
+chosen sizes and the predictions under `mim` in designs/NAME/sizing.json, and the signed-off figures in the
+README's results table.
 
 ## Layout
 

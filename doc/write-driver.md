@@ -54,6 +54,9 @@ wordline's edge, so it reads 20 to 30 percent short.
 
 The benches take the three times from the record. The read bench raises D and WE together, raises WWL
 t_wset_ns later for t_wwl_ns, drops WE 0.1 ns after WWL and leaves t_wrec_ns before the next cycle.
+t_wwl_ns is the least pulse width at half swing at the column's WWL pins, which the wordline drivers must
+deliver. The benches time it at the inputs of their own wordline inverters, which load no other column; a
+driver that also carries a row of other columns can narrow and slow the pulse at the pin.
 
 Most of the setup is D's path through the driver's own inverter, which is drawn at the least size and drives
 the gates of a pull-down and a hold device. An extracted col16 column whose write wordline rose 0.1 ns after D

@@ -86,10 +86,11 @@ check: $(STAMP)
 
 # One configuration's build, accuracy or sign-off, so that `make check` runs them side by side with the tests:
 # each leaves cores idle in its single-threaded steps (the sizer's own arithmetic, layout, extraction, the
-# planted faults' builds) and in the last runs of a batch. Each prints its start and end.
+# planted faults' builds) and in the last runs of a batch. Each prints its start and end. A build's own stages
+# run one after another (-j1), because each reads what the one before it wrote.
 build-col16 build-col32: build-%: $(STAMP)
 	@date -u +'---- %H:%M:%S build $*'
-	$(MAKE) NAME=$* build
+	$(MAKE) -j1 NAME=$* build
 	@date -u +'---- %H:%M:%S build $* done'
 
 accuracy-col16 accuracy-col32: accuracy-%: $(STAMP)

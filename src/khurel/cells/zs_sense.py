@@ -155,12 +155,12 @@ SEARCH = {"iterations": 10, "low_v": -0.15, "high_v": 0.3}
 # Release the precharge 0.5 ns before the ramp, with 20 ps edges, and run ten steps past the decision
 TIMING = {"t_release": 0.5, "t_start": 1.0, "t_edge": 0.02, "step": 0.005}
 
-# Read the outputs 3 ns after the latest SE, because a step within a fraction of a mV of the trip leaves the
-# latch near its metastable point for over 2 ns at tt, 1.62 V, -40 C. The read bench holds its speed. A step
-# whose outputs still lie less than the measure's resolved fraction of the higher one apart then is run again and
-# read LATE_NS after the latest SE: the extracted col32 latch of one mismatch sample at tt, 1.62 V, -40 C stood at 0.708 and 0.709 V
-# 3 ns after SE at a step 0.44 mV from its trip. The measure takes the later outputs and fails a step that is
-# undecided even there.
+# Read the outputs DECIDE_NS after the latest SE. A step whose outputs still lie less than the measure's
+# resolved fraction of the higher one apart then is run again and read LATE_NS after the latest SE, because a
+# step within a fraction of a mV of the trip leaves the latch near its metastable point for long: the extracted
+# col32 latch of one mismatch sample at tt, 1.62 V, -40 C stood at 0.708 and 0.709 V 3 ns after SE at a step
+# 0.44 mV from its trip, and had decided 8 ns after it. The measure takes the later outputs and fails a step
+# that is undecided even there. The read bench holds the column's speed.
 DECIDE_NS = 3.0
 LATE_NS = 8.0
 
@@ -185,9 +185,10 @@ def trip_deck(cfg, source, bench=None, iterations=None, eq="se"):
     ramp_max_ns = max(SEARCH["high_v"] * bench["c_rbl_ff"], -SEARCH["low_v"] * bench["c_hi_ff"]) / bench["i_cell_ua"]
     decide = TIMING["t_start"] + ramp_max_ns + DECIDE_NS
     late = TIMING["t_start"] + ramp_max_ns + LATE_NS
+    tail = TIMING["step"] * 10
     return TRIP_DECK.format(stamp=stamp.line("benches", source), floor_v=FLOOR_V, se_start_v=SE_START_V,
-                            decide=f"{decide:.4f}", stop=f"{decide + TIMING['step'] * 10:.4f}", late=f"{late:.4f}",
-                            late_stop=f"{late + TIMING['step'] * 10:.4f}", undecided=trip.RESOLVED_FRACTION, eq=eq, **search,
+                            decide=f"{decide:.4f}", stop=f"{decide + tail:.4f}", late=f"{late:.4f}",
+                            late_stop=f"{late + tail:.4f}", undecided=trip.RESOLVED_FRACTION, eq=eq, **search,
                             **TIMING, **bench)
 
 

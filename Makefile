@@ -7,7 +7,7 @@ export PYTHONPATH := src
 KHUREL := $(PYTHON) -m khurel
 STAMP := build/setup.stamp
 
-.PHONY: all col16 col32 setup config tables size schematic benches layout build designs accuracy energy signoff test check clean build-col16 build-col32 accuracy-col16 accuracy-col32 signoff-col16 signoff-col32
+.PHONY: all col16 col32 setup config tables size schematic benches layout build designs accuracy energy signoff test check clean
 
 # Main job
 all: $(NAME)
@@ -68,12 +68,18 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
 check: $(STAMP)
-	@date -u +'---- %H:%M:%S device tables, shared by col16 and col32'
-	$(MAKE) NAME=col16 tables
-	@date -u +'---- %H:%M:%S pytest and the builds of col16 and col32, side by side'
-	$(MAKE) -j3 -O test build-col16 build-col32
-	@date -u +'---- %H:%M:%S accuracy and signoff run of col16 and col32, side by side'
-	$(MAKE) -j4 -O accuracy-col16 accuracy-col32 signoff-col16 signoff-col32
+	@date -u +'---- %H:%M:%S pytest'
+	$(MAKE) test
+	@date -u +'---- %H:%M:%S build col16 and col32'
+	$(MAKE) NAME=col16 build
+	$(MAKE) NAME=col32 build
+	@date -u +'---- %H:%M:%S accuracy col16 and col32'
+	$(KHUREL) accuracy configs/col16.toml
+	$(KHUREL) accuracy configs/col32.toml
+	@date -u +'---- %H:%M:%S signoff run col16'
+	signoff run signoff/col16.toml
+	@date -u +'---- %H:%M:%S signoff run col32'
+	signoff run signoff/col32.toml
 	@date -u +'---- %H:%M:%S half-select sigma col16 and col32'
 	$(KHUREL) lobes configs/col16.toml
 	$(KHUREL) lobes configs/col32.toml
@@ -83,25 +89,6 @@ check: $(STAMP)
 	@date -u +'---- %H:%M:%S done'
 	@echo "---- signoff/pending: what is unmet or not built yet ----"
 	@cat signoff/pending
-
-# One configuration's build, accuracy or sign-off, so that `make check` runs them side by side with the tests:
-# each leaves cores idle in its single-threaded steps (the sizer's own arithmetic, layout, extraction, the
-# planted faults' builds) and in the last runs of a batch. Each prints its start and end. A build's own stages
-# run one after another (-j1), because each reads what the one before it wrote.
-build-col16 build-col32: build-%: $(STAMP)
-	@date -u +'---- %H:%M:%S build $*'
-	$(MAKE) -j1 NAME=$* build
-	@date -u +'---- %H:%M:%S build $* done'
-
-accuracy-col16 accuracy-col32: accuracy-%: $(STAMP)
-	@date -u +'---- %H:%M:%S accuracy $*'
-	$(KHUREL) accuracy configs/$*.toml
-	@date -u +'---- %H:%M:%S accuracy $* done'
-
-signoff-col16 signoff-col32: signoff-%: $(STAMP)
-	@date -u +'---- %H:%M:%S signoff run $*'
-	signoff run signoff/$*.toml
-	@date -u +'---- %H:%M:%S signoff run $* done'
 
 clean:
 	rm -rf build spec

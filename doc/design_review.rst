@@ -359,8 +359,8 @@ finding, no test".
        margin for the extraction.
      - read bench at ss_cold, restore_mv within 2 mV
      - built: the restore loop runs at ss, 1.62 V, -40 and 125 C (doc/read-column.md); not met on the
-       extracted col32 column with its MiM block, which is left 3.25 mV short at ss_cold while every read
-       there is right (signoff/pending)
+       extracted col32 column, which is left 2.01 mV short at ss_cold while every read there is right, and
+       col16 is left 0.34 mV (runs/signoff-read-mismatch.md, signoff/pending)
    * - H6
      - Sized on 13.5 fF and an ideal SE, the long foot left the read-0 bias to kick; read 0 failed in
        mismatch at ss_cold.

@@ -31,21 +31,21 @@ cores (runs/ci-time.md). doc/device-tables.md describes
 them and how you read them.
 
 `make size` sizes the bitcell from those tables, then the write driver on a write bench in ngspice, then the
-sense latch on its trip bench in ngspice, which carries the column's loads and drivers, then the read column (precharge, HI's capacitor, t_se and the
-wordline pulse) on the column's read bench in ngspice, then the MiM load (its switch, length and precharge)
-from the tables, and writes build/NAME/sizing.json, which the schematic, bench and layout stages read. `make
-accuracy` compares the sized cell's predictions, the half-select SNM and the write flip among them, with
-ngspice on the schematic at every corner of the specification. After `signoff run`, `python3 -m khurel lobes
-configs/NAME.toml` compares the sizer's sigma of each half-select lobe with the samples of the
-half_select_snm_mismatch row. doc/cell-sizing.md, doc/write-driver.md, doc/sense-latch.md,
-doc/read-column.md and doc/mim-load.md describe them. doc/read-column.md also describes the misread bench,
-which reads a 0 among rows of 1 on the extracted col16 column in 40 mismatch samples, and
-doc/pattern-test.md the march bench, which writes and reads the extracted column through its own ports. The accuracy stage also runs a compute on
-the schematic column at every corner and compares the least step and the INL with the MiM's prediction.
-doc/compute-bench.md describes the compute bench, which measures the least step and the INL on the extracted
-column from power-up and after a count-8 history cycle. After `signoff run`, `python3 -m khurel steps
-configs/NAME.toml` puts the bench's least step and INL at each corner beside the prediction and the
-schematic's (build/NAME/compute-accuracy.md).
+sense latch on its trip bench in ngspice, which carries the column's loads and drivers, then the read column
+(precharge, HI's capacitor, t_se and the wordline pulse) on the column's read bench in ngspice, then the MiM
+load (its switch, length and precharge) from the tables, and writes build/NAME/sizing.json, which the
+schematic, bench and layout stages read. `make accuracy` compares the sized cell's predictions, the
+half-select SNM and the write flip among them, with ngspice on the schematic at every corner of the
+specification. After `signoff run`, `python3 -m khurel lobes configs/NAME.toml` compares the sizer's sigma of
+each half-select lobe with the samples of the half_select_snm_mismatch row. doc/cell-sizing.md,
+doc/write-driver.md, doc/sense-latch.md, doc/read-column.md and doc/mim-load.md describe them.
+doc/read-column.md also describes the misread bench, which reads a 0 among rows of 1 on the extracted col16
+column in 40 mismatch samples, and doc/pattern-test.md the march bench, which writes and reads the extracted
+column through its own ports. The accuracy stage also runs a compute on the schematic column at every corner
+and compares the least step and the INL with the MiM's prediction. doc/compute-bench.md describes the compute
+bench, which measures the least step and the INL on the extracted column from power-up and after a count-8
+history cycle. After `signoff run`, `python3 -m khurel steps configs/NAME.toml` puts the bench's least step
+and INL at each corner beside the prediction and the schematic's (build/NAME/compute-accuracy.md).
 
 ## Tools
 
@@ -91,34 +91,36 @@ findings of the design review with the test or run that covers each.
 | zs_cell area, bounding box of the lone cell (stretch) | 16.18 um2 | 16.18 um2 | at most 10 um2 | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_cell box between the centre lines of its tap rows | 3.145 x 4.550 um = 14.31 um2 | the same | | `make layout` of both configurations on commit 703a98c |
 | zs_array | 4.445 x 72.800 um = 323.60 um2, 20.22 um2 a row | 4.445 x 145.600 um = 647.19 um2, 20.22 um2 a row | | the same run |
-| zs_sense sizes (W/L in um) | pass 1.5/0.15, PMOS pair 0.42/0.15, NMOS pair 0.84/0.35, tail 0.84/0.15, pull-down 0.42/0.15, foot 0.42/0.5 | the same but the pass devices 1.0/0.15, the NMOS pair 1.0/0.35 and the tail 1.0/0.15 | | `make size` in the CI run of the read-mismatch issue (runs/ci-time.md, doc/sense-latch.md) |
-| read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense on the column's loads | 139.6 mV at 125 C | 131.4 mV at 125 C | at most 150 mV | `signoff run` of both configurations in the same CI run (doc/sense-latch.md) |
+| zs_sense sizes (W/L in um) | pass 1.5/0.15, PMOS pair 0.42/0.15, NMOS pair 0.84/0.35, tail 0.84/0.15, pull-down 0.42/0.15, foot 0.42/0.5 | the same but the pass devices 1.0/0.15, the NMOS pair 1.0/0.35 and the tail 1.0/0.15 | | `make size` on commit 30c0952 (doc/sense-latch.md) |
+| read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense on the column's loads | 139.6 mV at 125 C | 131.4 mV at 125 C | at most 150 mV | the sign-off runs of runs/signoff-read-mismatch.md (doc/sense-latch.md) |
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 17.3 mV at -40 C | 29.4 mV at -40 C | at least 0 mV | the same run |
 | read_mismatch, wrong reads of the extracted zs_column in 40 samples at ss_cold | 0 | not a row of col32 | 0 | the same run (doc/read-column.md) |
-| offset sigma predicted against 300 samples of the schematic | -0.5 to +17.4 percent | | 25% | runs/accuracy-offset.md |
+| trip bench, nominal swing needed at the 20 crossings | 67.8 to 141.4 mV | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
+| offset sigma predicted against 300 samples of the schematic | -0.4 and +1.4 percent | +0.1 and +3.3 percent | 25% | runs/accuracy-offset.md, the build of commit 30c0952 |
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
-| zs_column sizes (W/L in um) | precharge 3/0.15, HI capacitor 5/1.0, inverter 0.42/0.15 and 0.84/0.15, HI's dummy switch 20/0.15 | the same | | `make size` in the CI run of the read-mismatch issue (runs/ci-time.md, doc/read-column.md) |
+| zs_column sizes (W/L in um) | precharge 3/0.15, HI capacitor 5/1.0, inverter 0.42/0.15 and 0.84/0.15, HI's dummy switch 20/0.15 | the same | | `make size` on commit 30c0952 (doc/read-column.md) |
 | read times t_pre, t_se, t_rwl | 1.5 ns, 296 ps, 859 ps | 1.5 ns, 350 ps, 1038 ps | | the same build |
-| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.516 ns at ss_hot | 0.567 ns at ss_hot | at most 3 ns | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md) |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.516 ns at ss_hot | 0.567 ns at ss_hot | at most 3 ns | the sign-off runs of runs/signoff-read-mismatch.md |
 | read0_energy_ratio, extracted zs_column, worst tt point | 0.601 at 1.62 V, 125 C, missed | 0.562 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
-| read access and energy ratio, worst of the 20 crossings | 0.707 ns at sf, 1.62 V, -40 C (a checked read); 0.733 at fs, 1.98 V, 125 C | not run | | runs/crossings-col16.md, commit 703a98c |
+| read access and energy ratio, worst of the 20 crossings | 0.516 ns at ss, 1.62 V, 125 C; 0.651 at fs, 1.62 V, 125 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
+| misread bench, wrong reads at the 20 crossings | 0 | not run | | the same |
 | zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
 | write times t_wset, t_wwl, t_wrec; t_wwl is the least WWL pulse at half swing at the column's pin, which the wordline driver must deliver | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build (doc/write-driver.md) |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
-| zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 130.575 um) | pass (6.105 x 203.855 um) | clean | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md) |
-| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md, doc/pattern-test.md) |
+| zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 130.575 um) | pass (6.105 x 203.855 um) | clean | the sign-off runs of runs/signoff-read-mismatch.md |
+| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | the sign-off runs of runs/signoff-read-mismatch.md (doc/pattern-test.md) |
 | pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
-| mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.405 | the same, MiM 4.0 x 24.62 | | `make size` in the CI run of the read-mismatch issue (runs/ci-time.md, doc/mim-load.md) |
+| mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.405 | the same, MiM 4.0 x 24.62 | | `make size` on commit 30c0952 (doc/mim-load.md) |
 | compute times t_c, t_cpre, t_csample; t_c is the least RWL pulse at half swing at the column's pins, which the wordline drivers must deliver | 0.3, 2.5, 1.5 ns | the same | | the same build (doc/mim-load.md) |
 | least compute step predicted, ss, 1.62 V, 125 C, MiM cap high | 40.0 mV | 40.0 mV | 30 mV and the 10 mV margin | the same build |
 | INL predicted, worst condition, and with 3 sigma of mismatch | 0.449 LSB at sf, 1.62 V, -40 C (over the sizer's 0.4 target), 0.369 LSB | 0.483 LSB at the same point (over the target), 0.342 LSB | at most 0.5 LSB | the same build |
-| mim_load DRC, LVS and extraction | pass (4.645 x 40.025 um) | pass (4.645 x 38.240 um) | clean | `signoff run` of both configurations in the CI run of the read-mismatch issue (runs/ci-time.md) |
+| mim_load DRC, LVS and extraction | pass (4.645 x 40.025 um) | pass (4.645 x 38.240 um) | clean | the sign-off runs of runs/signoff-read-mismatch.md |
 | compute_step, extracted zs_column, 7 corners | 32.78 mV at ss_hot | 31.88 mV at ss_hot | at least 30 mV | the same run (doc/compute-bench.md) |
 | compute_step_mismatch, least of 80 samples | 36.97 mV at 125 C | 37.34 mV at 125 C | at least 30 mV | the same run |
 | compute_inl, 7 corners | 0.205 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB | the same run |
 | compute_inl_mismatch, greatest of 80 samples | 0.322 LSB at -40 C | 0.287 LSB at 125 C | at most 0.5 LSB | the same run |
-| compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.61 mV at ss, 1.62 V, 125 C; greatest INL 0.215 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit a5b049c |
-| least compute step predicted against the schematic and the extracted column | +15.3 to +26.0% and +21.9 to +39.0%, but -37.5% and -21.5% at sf_cold | +12.7 to +16.9% and +26.2 to +32.6%, but -44.8% and -30.7% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage and `khurel steps` in the same CI run (runs/accuracy-col16.md, runs/accuracy-col32.md) |
+| compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.205 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
+| least compute step predicted against the schematic | +14.9 to +23.6%, but -39.7% at sf_cold | +12.0 to +16.7%, but -45.1% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 36452cb (runs/ci-time.md); `khurel steps`, which sets it beside the extracted column, did not run there |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
 the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -139,7 +141,7 @@ rows, the project's own, are met in both configurations (doc/write-driver.md). T
 a half-select pass through D, WE and DOUT, reads every bit right at every corner of both configurations
 (doc/pattern-test.md). The four compute rows are met in both configurations on the extracted column,
 counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's least
-step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least step lies 12.7 to
-39.0 percent over the schematic's and the extracted column's, and under both at sf_cold (pending item
-khurel:accuracy:step). Everything else of the specification is not built yet and stands on signoff/pending
+step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least step lies 12.0 to
+23.6 percent over the schematic's, and under it at sf_cold (pending item khurel:accuracy:step). No CI run of
+this code reached its end within the specification's 60 min (pending item khurel:ci:time, runs/ci-time.md). Everything else of the specification is not built yet and stands on signoff/pending
 with its reason.

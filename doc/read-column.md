@@ -202,8 +202,8 @@ Every read was right. The restore at ss_cold grew by about 1 mV and col32's at s
 finding H5 now covers.
 
 With the latch sized on the column's loads (pass devices 1.5/0.15 um in col16 and 1.0/0.15 um in col32,
-doc/sense-latch.md), `signoff run` of both configurations in the CI run of the read-mismatch issue
-(runs/ci-time.md):
+doc/sense-latch.md), the sign-off runs of
+runs/signoff-read-mismatch.md:
 
 | figure | col16 | col32 | limit |
 |---|---|---|---|

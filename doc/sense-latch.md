@@ -116,8 +116,8 @@ Sizes and predictions from `make size` (designs/NAME/sizing.json under `sense`),
 | predicted sigma at -40 / 125 C | 17.2 / 16.7 mV | 16.6 / 15.7 mV |
 | decision energy, gate capacitance only | 24.6 fJ | 23.2 fJ |
 
-The two trip rows on the extracted latch, from `signoff run` of both configurations in the CI run of the
-read-mismatch issue (runs/ci-time.md), 40 samples at tt, 1.62 V, -40 and 125 C:
+The two trip rows on the extracted latch, from the sign-off runs of
+runs/signoff-read-mismatch.md, 40 samples at tt, 1.62 V, -40 and 125 C:
 
 | row | col16 | col32 | limit |
 |---|---|---|---|

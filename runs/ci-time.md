@@ -6,6 +6,44 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Runs of 2026-12-25: issue 'Read 0 fails in mismatch'
+
+Each run is a clean clone with a copy of shared/ beside it, as above. The issue's code (commit 30c0952) adds
+the misread bench's 40 runs to col16's sign-off, a trip bench with the column's loads and drivers (about
+twice the cost of a run), and a latch search that also runs each latch with EQ held at VSS.
+
+**Commit 30c0952, failed.** `make check` ran pytest beside the two builds with `make -j3`, and the sub-make of
+each build took the -j as well, so its stages ran side by side and the benches stage stopped on a missing
+sizing record: exit 2 after 24 min 37 s. Commit ca5a27f runs each build's stages with -j1.
+
+**Commit 36452cb (the code of ca5a27f), cores 0 and 1, stopped in the sign-off stage after 83 min 53 s.**
+Stage times from the time stamps that `make check` printed:
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install | 3 s | 3 min |
+| device tables (71 runs) | 4 min 26 s | part of 8 min |
+| pytest (1093 tests), beside the two builds | 18 min 59 s | 5 min |
+| sizing, schematics, benches and layouts of col16, beside pytest and col32 | 41 min 32 s | part of 8 min |
+| the same of col32 | 45 min 54 s | |
+| accuracy of col16 and of col32, beside the two sign-offs | 8 min 0 s and 12 min 57 s | |
+| signoff run col16, beside col32's and the accuracy, to its stop | 33 min 30 s: trip (80 runs), read (6), snm (87) and 31 of the 87 compute runs done | 20 min |
+| signoff run col32, to its stop | the same 33 min 30 s: trip (80), snm (87), read (4 of 6) and 10 of the 87 compute runs done | 13 min |
+| whole .ci/run, to its stop | 83 min 53 s, and no end | 49 min |
+
+The side-by-side stages did not finish sooner: with pytest and two sizings, six or more ngspice runs shared the
+two cores, and a read run of the column sizing took 70 to 100 s (build/NAME/column of the run), where the same
+runs took 19 to 28 s in a sizing alone on two cores outside CI. The run was stopped at 17:34:20, when it could not end
+within the session. Commit 7b23de8 runs the stages one after another again.
+
+**Commit 7b23de8, cores 2 and 3, stopped.** It ran while the run above was on cores 0 and 1, and was stopped
+after 28 min 7 s, when it could not end within the session: pytest took 7 min 6 s, and col16's latch
+search 3 min 26 s and its column sizing about 11 min. It gives no whole time.
+
+The whole .ci/run is over the specification's 60 min, and the issue's condition that CI stays within it is not
+met. The largest stages are the two sizings and col32's sign-off; none was timed alone on an idle machine in
+this session. This stands on signoff/pending as khurel:ci:time.
+
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 
 Commit 291188a (the code of a5b049c and its docs), in a clean clone with a copy of shared/ beside it. Exit 0,

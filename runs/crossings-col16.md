@@ -154,6 +154,35 @@ supply. A read swing of 150 mV lies far past that point, but the read bench must
 resolves a read in time at these points, as `Design review of the plan`, L2 asks. The read bench below
 shows it.
 
+### Run of 2026-12-25: the latch sized on the column's loads
+
+The trip bench now carries the column's loads and drivers (doc/sense-latch.md) and runs a step that is still
+undecided 3 ns after SE again, read 8 ns after SE. The crossings and the seven corners were run on the build
+that commit 30c0952 holds in designs/col16/, after `make NAME=col16 build` (the latch sized on the column's
+loads: pass devices 1.5/0.15 um, NMOS pair 0.84/0.35 um, foot 0.42/0.5 um), with the commands above and `--out
+build/signoff/cross-trip-CORNER`. ngspice ran on one thread a run, and every run gave its figure.
+
+Swing needed at the crossings, extracted (mV), the greatest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 83.95 | 89.56 | 124.77 | 124.35 |
+| ss (ss_hot) | 70.80 | 75.36 | 108.79 | 107.12 |
+| ff (ff_hot) | 97.75 | 102.08 | 141.17 | 137.88 |
+| sf (sf_cold) | 100.66 | 107.53 | 140.60 | **141.40** |
+| fs (fs_hot) | 67.83 | 72.77 | 109.00 | 106.98 |
+
+The named corners gave 104.27 (tt), 75.36 (ss_hot), 70.80 (ss_cold), 137.88 (ff_hot), 141.17 (ff_cold),
+100.66 (sf_cold) and 72.77 mV (fs_hot).
+
+The nominal swing needed runs from 67.8 mV (fs, 1.62 V, -40 C) to 141.4 mV (sf, 1.98 V, 125 C), inside the 0
+to 150 mV window at every crossing, so no crossing reads equal inputs as 1. The two trip rows judge 40 samples
+at 1.62 V only. At 1.98 V the bias stands 32 to 43 mV higher than at 1.62 V, and with the 19 mV sigma of the
+1.62 V samples its mean plus 3 sigma would reach 198 mV at sf, 1.98 V, 125 C, past the 150 mV of the row. The
+read bench below shows what that leaves: at 1.98 V a read 1 carries at least 302 mV at SE on the latch node
+(ss, 125 C), and every read at every crossing is right. No row is added to the project's configuration.
+Every crossing gave a figure, where the first sized latch gave none at ss and sf, 1.62 V, -40 C.
+
 ## read bench
 
 The read bench reads a 0 and a 1 from the far and the near row of the extracted zs_column
@@ -279,6 +308,97 @@ The run of commit 35a6f6e, with 1 ns of precharge and no checked reads, is not r
 read each row only after a read of the same kind, and a read 0 right after a read 1 was later found to be
 read as 1 at ss_hot (design review H4).
 
+### Run of 2026-12-25: the latch sized on the column's loads
+
+The crossings and the rows' own points were run again with the commands above and `--out
+build/signoff/cross-read-CORNER`, on the build that commit 30c0952 holds in designs/col16/, after `make
+NAME=col16 build` (the latch sized on the column's loads: pass devices 1.5/0.15 um, NMOS pair 0.84/0.35 um,
+foot 0.42/0.5 um). The column's read times are t_se 296 ps and t_rwl 859 ps. ngspice ran on one thread a run.
+Every read of every run was right, the checked reads included.
+
+Access at the crossings (ns, limit at most 3 ns at ss_hot and ss_cold), the slowest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.440 | 0.477 | 0.395 | 0.428 |
+| ss (ss_hot) | 0.468 | **0.516** | 0.411 | 0.453 |
+| ff (ff_hot) | 0.418 | 0.449 | 0.383 | 0.410 |
+| sf (sf_cold) | 0.432 | 0.459 | 0.390 | 0.418 |
+| fs (fs_hot) | 0.454 | 0.503 | 0.402 | 0.442 |
+
+Energy ratio at the crossings (limit at most 0.6 at tt), the worst marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.534 | 0.601 | 0.495 | 0.558 |
+| ss (ss_hot) | 0.580 | 0.648 | 0.519 | 0.596 |
+| ff (ff_hot) | 0.502 | 0.566 | 0.482 | 0.538 |
+| sf (sf_cold) | 0.503 | 0.562 | 0.485 | 0.533 |
+| fs (fs_hot) | 0.579 | **0.651** | 0.513 | 0.595 |
+
+What the precharge leaves RBL or HI short of the supply after a read (restore_mv, mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.18 | 0.27 | 0.13 | 0.20 |
+| ss (ss_hot) | 0.34 | 0.39 | 0.16 | 0.23 |
+| ff (ff_hot) | 0.13 | 0.20 | 0.11 | 0.17 |
+| sf (sf_cold) | **0.45** | 0.30 | 0.12 | 0.18 |
+| fs (fs_hot) | 0.17 | 0.25 | 0.13 | 0.21 |
+
+Swing at the latch node at SE on a read 1 (mV), the least marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 297.8 | 234.0 | 511.6 | 383.0 |
+| ss (ss_hot) | 229.6 | **176.4** | 417.2 | 302.0 |
+| ff (ff_hot) | 374.8 | 300.4 | 613.5 | 474.9 |
+| sf (sf_cold) | 341.9 | 282.9 | 571.7 | 444.6 |
+| fs (fs_hot) | 244.5 | 187.2 | 444.2 | 324.3 |
+
+HI - RBL at SE on a read 0 lay between -5.44 mV (ss, 1.62 V, -40 C) and -10.68 mV (ff, 1.98 V, -40 C), so RBL
+stood above HI at every crossing. The slowest access is the row's own point, ss, 1.62 V, 125 C (0.516 ns).
+The ratio, which binds at tt only, misses 0.6 at ss and fs, 1.62 V, 125 C (0.648 and 0.651) and at the tt
+point of the same supply and temperature (0.601). That miss is the one of read0_energy_ratio on
+signoff/pending, so no row is added. The precharge leaves at most 0.45 mV (sf, 1.62 V, -40 C), inside the
+2 mV at every crossing. No crossing read wrong.
+
+## misread bench
+
+The misread bench reads row 0 (a 0), row 1 (a 1) and row 0 again on the extracted zs_column, every other row
+holding 1 (doc/read-column.md). Its row read_mismatch judges 40 samples at ss_cold, so the nominal column is
+run here at the twenty crossings and the seven corners:
+
+```sh
+for corner in tt ss_hot ff_hot sf_cold fs_hot; do
+    signoff sim signoff/col16.toml misread --corner $corner --at vdd=1.62,1.98 --at temp=-40,125 --samples 0 \
+        --out build/signoff/cross-misread-$corner
+done
+signoff sim signoff/col16.toml misread --samples 0 --out build/signoff/cross-misread-named
+```
+
+### Run of 2026-12-25: the first misread bench
+
+Run on the build that commit 30c0952 holds in designs/col16/, after `make NAME=col16 build` (the latch sized
+on the column's loads: pass devices 1.5/0.15 um, NMOS pair 0.84/0.35 um, foot 0.42/0.5 um). ngspice ran on one
+thread a run. No read was wrong at any crossing or corner. The least distance of DOUT inside its band
+(worst_dout_margin_mv, mV, a tenth of VDD is 162 and 198 mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 154.3 | 154.8 | 189.0 | 189.5 |
+| ss (ss_hot) | 154.6 | 155.2 | 189.0 | 189.5 |
+| ff (ff_hot) | **154.3** | 154.8 | 189.1 | 189.8 |
+| sf (sf_cold) | 154.5 | 154.6 | 189.0 | 189.3 |
+| fs (fs_hot) | 154.4 | 155.3 | 189.0 | 189.8 |
+
+The same bench in 40 mismatch samples, run with `signoff sim signoff/col16.toml misread --samples 40` on the
+same build but with its first read 1.5 ns after the operating point (the committed deck starts it 0.1 ns
+after), read every bit right at ss_cold, at sf_cold and at tt, 1.62 V, -40 C, each with SE from its inverter
+and with `--at se_ideal=1`, SE from an ideal source with 20 ps edges. Its least DOUT margin was 153.8 mV. On
+the build of commit 73e960f, with this bench copied in, the same 40 samples at ss_cold had wrong reads in 5
+samples with SE from its inverter and in 4 with the ideal SE.
+
 ## march bench
 
 The march bench runs March C- and a half-select pass on every row of the extracted zs_column through D, WE
@@ -384,3 +504,36 @@ and each INL there lay below that of the same process at its named corner. Why s
 although its drop grew, was not looked into. An earlier run of the same crossings, with the MiM's precharge
 pair at 3/0.15 um (compute_precharge_ns 4.0) and a bench step of 0.2 ns, gave a least step of 33.75 mV at the
 same crossing and a greatest INL of 0.228 LSB at the same crossing.
+
+### Run of 2026-12-25: the latch sized on the column's loads
+
+Run with the same commands and `--out build/signoff/cross-compute-CORNER` on the build that commit 30c0952
+holds in designs/col16/, after `make NAME=col16 build` (the MiM 4.0 x 26.405 um, its precharge pair 5/0.15
+um, four switch copies). ngspice ran on one thread a run. Every run found its nine levels, and no raised cell
+flipped.
+
+Least step at the crossings (mV), the least marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 56.07 | 45.86 | 90.28 | 70.82 |
+| ss (ss_hot) | 41.41 | **32.77** | 70.19 | 53.75 |
+| ff (ff_hot) | 71.24 | 60.31 | 111.68 | 89.01 |
+| sf (sf_cold) | 59.45 | 53.16 | 99.04 | 78.42 |
+| fs (fs_hot) | 46.98 | 37.82 | 81.67 | 62.02 |
+
+INL at the crossings (LSB), the greatest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.061 | 0.030 | 0.104 | 0.065 |
+| ss (ss_hot) | 0.037 | 0.019 | 0.067 | 0.032 |
+| ff (ff_hot) | 0.118 | 0.067 | **0.205** | 0.130 |
+| sf (sf_cold) | 0.176 | 0.055 | 0.167 | 0.104 |
+| fs (fs_hot) | 0.042 | 0.020 | 0.064 | 0.045 |
+
+The crossings of passives against transistors gave least steps of 38.43 mV (ss, 1.62 V, 125 C, res and cap
+low), 97.05 (ff, 1.98 V, -40 C, high), 66.65 (sf, 1.62 V, -40 C, low) and 41.00 mV (fs, 1.62 V, 125 C, low),
+and INLs of 0.017, 0.145, 0.133 and 0.019 LSB. The least step of all is the row's own point, ss_hot, 32.775 mV,
+and the greatest INL 0.205 LSB at ff, 1.98 V, -40 C, the row's ff_cold. Both rows hold at every crossing, so
+no row is added.

@@ -143,5 +143,5 @@ a half-select pass through D, WE and DOUT, reads every bit right at every corner
 counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's least
 step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least step lies 12.0 to
 23.6 percent over the schematic's, and under it at sf_cold (pending item khurel:accuracy:step). No CI run of
-this code reached its end within the specification's 60 min (pending item khurel:ci:time, runs/ci-time.md). Everything else of the specification is not built yet and stands on signoff/pending
+this code reached its end within the specification's 60 min (runs/ci-time.md). Everything else of the specification is not built yet and stands on signoff/pending
 with its reason.

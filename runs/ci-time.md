@@ -42,7 +42,8 @@ search 3 min 26 s and its column sizing about 11 min. It gives no whole time.
 
 The whole .ci/run is over the specification's 60 min, and the issue's condition that CI stays within it is not
 met. The largest stages are the two sizings and col32's sign-off; none was timed alone on an idle machine in
-this session. This stands on signoff/pending as khurel:ci:time.
+this session. The locked pending list takes no row for the CI time, so the miss is written here and in the
+README's results.
 
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 

@@ -241,11 +241,11 @@ def test_trip_deck_searches_on_the_record_bench(col16, tmp_path, monkeypatch):
     assert re.search(r"(?m)^xinv_n dout outb vss vss sky130_fd_pr__nfet_01v8 w=0\.42 l=0\.15$", deck)
     assert re.search(r"(?m)^xsense inp inn se se out outb vdd vss zs_sense$", deck)
     assert "trip_search 10 -0.15 0.3" in deck and ".lib" not in deck and "setseed" not in deck
-    # A step still undecided 3 ns after SE is run again and read 8 ns after it, inputs and outputs alike
+    # A step still undecided 1.5 ns after SE is run again and read 8 ns after it, inputs and outputs alike
     late = deck[deck.index("if abs(vout - voutb) < 0.1 * wide"):deck.index('echo "trip_step')]
     times = re.findall(r"at=([\d.]+)n", late)
     decide = re.search(r"meas tran vout find v\(out\) at=([\d.]+)n", deck)[1]
-    assert len(times) == 2 and float(times[0]) == pytest.approx(float(decide) + 5.0, abs=1e-4)
+    assert len(times) == 2 and float(times[0]) == pytest.approx(float(decide) + 6.5, abs=1e-4)
     assert "reset" in late and "meas tran vinp find v(inp) when v(se)=0.01 rise=1" in late
     # SE fires at the end of the ramp, which ends when the swing is reached at the cell's current on the input
     # that it lowers: HI for a negative swing, RBL for a positive one

@@ -160,8 +160,9 @@ TIMING = {"t_release": 0.5, "t_start": 1.0, "t_edge": 0.02, "step": 0.005}
 # step within a fraction of a mV of the trip leaves the latch near its metastable point for long: the extracted
 # col32 latch of one mismatch sample at tt, 1.62 V, -40 C stood at 0.708 and 0.709 V 3 ns after SE at a step
 # 0.44 mV from its trip, and had decided 8 ns after it. The measure takes the later outputs and fails a step
-# that is undecided even there. The read bench holds the column's speed.
-DECIDE_NS = 3.0
+# that is undecided even there. The latch searches of col16 and col32 gave the same records with DECIDE_NS at
+# 1.5 and at 3 ns, and the shorter run costs about a third less. The read bench holds the column's speed.
+DECIDE_NS = 1.5
 LATE_NS = 8.0
 
 # Read the inputs as SE leaves ground

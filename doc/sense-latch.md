@@ -47,9 +47,11 @@ capacitance deck with the latch and the precharge pair left out and SA_OUT and S
 
 Within one sample the bench bisects the swing from -150 to +300 mV ten times (0.44 mV) with `alterparam` and
 `reset`, and runs the least passing swing again. Each run prints a `trip_step` line, and
-khurel.measure.trip reads them. It takes a step's decision from the sign of OUT - OUTB 3 ns after the latest
-SE, and it fails the run when the outputs lie less than a tenth of the higher one apart, when the steps are
-not a bisection that narrowed, or when the decisions contradict each other. read1_swing_needed holds the
+khurel.measure.trip reads them. The bench reads OUT and OUTB 1.5 ns after the latest SE, and runs a step
+whose outputs lie less than a tenth of the higher one apart there again, read 8 ns after SE. The measure takes
+a step's decision from the sign of OUT - OUTB, and it fails the run when the outputs still lie less than a
+tenth of the higher one apart, when the steps are not a bisection that narrowed, or when the decisions
+contradict each other. read1_swing_needed holds the
 mean plus 3 sigma of 40 samples to at most 150 mV, and read0_equal_inputs the mean less 3 sigma to at least 0.
 
 ## Sizing
@@ -129,9 +131,11 @@ The extracted mean lies within 1.2 mV of the sizer's bias on the schematic in co
 over it in col32 (79.7 against 68.9 mV). The sigma of the 40 samples lies over the prediction in col16 (19.4
 against 17.2 mV), within the 1.22 that 40 samples allow, and within 2 percent of it in col32.
 
-A step of the bisection within a fraction of a mV of the trip can leave the latch undecided 3 ns after SE: in
-one col32 sample at tt, 1.62 V, -40 C the outputs stood at 0.708 and 0.709 V there. Such a step is run again
-and read 8 ns after SE, where that sample had decided.
+A step of the bisection within a fraction of a mV of the trip can leave the latch undecided for long: in one
+col32 sample at tt, 1.62 V, -40 C the outputs stood at 0.708 and 0.709 V 3 ns after SE. Such a step is run
+again and read 8 ns after SE, where that sample had decided. With the first reading at 1.5 ns instead of 3 ns,
+the latch searches of both configurations gave the same records and the trip rows the same figures (commit
+4d9664c).
 
 On the column itself, the misread bench reads every bit right in 40 samples of the extracted col16 column at
 ss_cold (the read_mismatch row), and in the runs outside CI listed in runs/crossings-col16.md.

@@ -40,10 +40,17 @@ within the session. Commit 7b23de8 runs the stages one after another again.
 after 28 min 7 s, when it could not end within the session: pytest took 7 min 6 s, and col16's latch
 search 3 min 26 s and its column sizing about 11 min. It gives no whole time.
 
-The whole .ci/run is over the specification's 60 min, and the issue's condition that CI stays within it is not
-met. The largest stages are the two sizings and col32's sign-off; none was timed alone on an idle machine in
-this session. The locked pending list takes no row for the CI time, so the miss is written here and in the
-README's results.
+**Commit 7f43253, cores 0 and 1, stopped.** One stage after another, with the rest of the machine idle but for
+short runs on cores 4 to 7 from 17:36 to 17:42: pytest took 7 min 47 s (17:35:00 to 17:42:47), the device
+tables 6 min 13 s, col16's cell and write driver 1 min 13 s and its latch search 3 min 1 s, and its column
+sizing had run 9 min 18 s when the run was stopped at 18:02:38, 27 min 41 s after its start, when it could not
+end within the session. It gives no whole time.
+
+No run ended, so the whole .ci/run is not shown within the specification's 60 min, and the issue's condition
+that CI stays within it is not met. Commit 4d9664c shortens each trip run by about a third (its message has
+the checks); no CI run has timed it. The largest stages are the two sizings and col32's sign-off; none was
+timed alone on an idle machine in this session. The locked pending list takes no row for the CI time, so the
+miss is written here and in the README's results.
 
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 

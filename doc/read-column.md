@@ -143,8 +143,8 @@ as most reads are, in mismatch. Row 0 holds 0 and every other row 1 (`.ic` on Q 
 and row 0 again are read with the sizing record's times, the first read 0.1 ns after the operating point.
 Every control input comes from an inverter on VDRV as in the read bench, and DOUT drives the same load. With
 `--at se_ideal=1`, SE comes from an ideal source with the record's 20 ps edges, and SE's inverter is cut off
-by 1e12 ohm. You run it alone with `signoff sim signoff/col16.toml misread --samples 40`, which
-prints its figures at ss_cold for every sample.
+by 1e12 ohm. You run it alone with `signoff sim signoff/col16.toml misread --corner ss_cold --samples 40`,
+which prints its figures for every sample.
 
 khurel.measure.misread takes each read where SE starts to fall through 0.9 VDD, before the pass devices of
 the latch conduct and before SE's fall kicks its outputs. A read is wrong when DOUT, SA_OUT or SA_OUTB stands

@@ -387,13 +387,17 @@ def test_a_sizing_of_the_same_inputs_is_read_back(tmp_path, monkeypatch):
 
 # ---- the column's side of the latch's trip bench ----
 
+def committed_col16():
+    cfg = config.load(ROOT / "configs/col16.toml")
+    record = json.loads((ROOT / "designs/col16/sizing.json").read_text())
+    return cfg, record, mim_sizing.read_stand_in(cfg.grid, record["mim"]["switch_copies"])
+
+
 def test_trip_side_leaves_out_the_latch_and_the_precharge_pair(tmp_path, monkeypatch):
     # The committed col16 sizing at tt, 1.62 V, 27 C: the load on HI and RBL without the latch and its precharge
     # pair lies under the load with them, by the latch's pass devices and the precharge drains, and over the wire
     monkeypatch.chdir(ROOT)
-    cfg = config.load(ROOT / "configs/col16.toml")
-    record = json.loads((ROOT / "designs/col16/sizing.json").read_text())
-    stand_in = mim_sizing.read_stand_in(cfg.grid, record["mim"]["switch_copies"])
+    cfg, record, stand_in = committed_col16()
     sizes = record["column"]["sizes"]
     point = Condition("tt", 1.62, 27.0)
     loads = {latch: column_sizing.loads_ff(cfg, record, record["sense"]["sizes"] if latch else None, record["wdrv"],
@@ -404,3 +408,79 @@ def test_trip_side_leaves_out_the_latch_and_the_precharge_pair(tmp_path, monkeyp
         dropped = loads[True][f"{node}_ff"] - loads[False][f"{node}_ff"]
         assert 1.0 < dropped < 20.0
         assert loads[False][f"{node}_ff"] > loads[False][f"{node}_wire_ff"]
+
+
+# Take the AC deck's elements and biases less its test sources, so that both decks load each node alike
+CAP_BIASES = predict.CAP_DECK[predict.CAP_DECK.index("\n") + 1:predict.CAP_DECK.index("irbl ")]
+
+# Draw a constant current from one node and time a small fall from its bias, C = I dt / dV. The 1 H bias
+# inductor keeps its DC current over the few ns of the run, so all of the step's charge leaves the node.
+DRAW_DECK = "* capacitance of {node} between reads from a current step\n" + CAP_BIASES + """\
+idraw {node} 0 pwl(0 0 {start:g}n 0 {started:g}n {draw_ua:g}u)
+.control
+tran {step:g}p {stop:g}n
+meas tran t_upper when v({node})={upper:g} fall=1
+meas tran t_lower when v({node})={lower:g} fall=1
+let c_ff = 1e15 * {draw_ua:g}e-6 * (t_lower - t_upper) / {swing:g}
+echo "drawn_cap $&c_ff"
+.endc
+.end
+"""
+
+# Current step (uA), its start and edge (ns), and the fall (V) timed once the node is 10 mV down
+DRAW_UA = 5.0
+DRAW_START_NS = 0.1
+DRAW_EDGE_NS = 0.01
+DRAW_OFFSET_V = 0.01
+DRAW_SWING_V = 0.03
+
+# Band between the current step and the AC figure
+DRAW_BAND = 0.03
+
+
+def drawn_ff(job, log):
+    found = re.findall(r"^drawn_cap (\S+)$", log, re.M)
+    if len(found) != 1:
+        raise predict.ColumnError(f"{job.folder}: the current step printed no drawn_cap line")
+    return float(found[0])
+
+
+def drawn_capacitances_ff(cfg, record, stand_in, point, folder):
+    rows, sizes = cfg.rows, record["column"]["sizes"]
+    wire = predict.wires(rows, record["box_um"][1])
+    rails = ([f"vrwl{row} RWL[{row}] RWLS 0" for row in range(rows)]
+             + [f"vwwl{row} WWL[{row}] WWLS 0" for row in range(rows)])
+    held = [f"vhold_{net} {net} VDD 0" for net in ("SA_OUT", "SA_OUTB")]
+    upper = point.vdd - DRAW_OFFSET_V
+
+    # One run a node, each in its own folder
+    jobs = [ngspice.Job(folder / f"draw_{node.lower()}", DRAW_DECK.format(
+        node=node, head="\n".join(predict._head(cfg, point)),
+        netlists=predict.netlists(rows, record["cell"], None, sizes, {}, record["wdrv"]["sizes"],
+                                  stand_in).rstrip("\n"),
+        wire="\n".join(f"cwire_{net} {net} VSS {value:.4f}f" for net, value in wire.items()),
+        vdd=point.vdd, rails="\n".join(rails), body="\n".join(predict.body(rows, sizes, latch=False) + held),
+        henry=predict.BIAS_HENRY, cmode=0, rbl_bias=point.vdd, draw_ua=DRAW_UA, start=DRAW_START_NS,
+        started=DRAW_START_NS + DRAW_EDGE_NS, step=1, stop=2, upper=upper, lower=upper - DRAW_SWING_V,
+        swing=DRAW_SWING_V)) for node in ("RBL", "HI")]
+    return dict(zip(("rbl", "hi"), ngspice.run_all(jobs, reduce=drawn_ff, vectors=False)))
+
+
+def test_trip_side_loads_against_a_current_step(tmp_path, monkeypatch):
+    # The two nodes' loads must lie further apart than the band, so that a swap of HI for RBL fails too
+    monkeypatch.chdir(ROOT)
+    cfg, record, stand_in = committed_col16()
+    point = Condition("tt", cfg.supply["vdd_min_v"], cfg.temperature["temp_nom_c"])
+    side = column_sizing.trip_side(cfg, record, record["wdrv"], stand_in, record["column"]["sizes"], tmp_path / "ac")
+    ac = {"rbl": side["c_rbl_ff"], "hi": side["c_hi_ff"]}
+    drawn = drawn_capacitances_ff(cfg, record, stand_in, point, tmp_path)
+    print(f"load without the latch at {point.name}: AC {ac} fF, current step {drawn} fF")
+    assert abs(ac["hi"] / ac["rbl"] - 1) > 2 * DRAW_BAND
+    for node in ("rbl", "hi"):
+        assert drawn[node] == pytest.approx(ac[node], rel=DRAW_BAND)
+
+
+def test_trip_side_current_step_without_its_line_fails(tmp_path):
+    log = "t_upper             =  2.534951e-10\nt_lower             =  6.985571e-10\n"
+    with pytest.raises(predict.ColumnError, match="no drawn_cap line"):
+        drawn_ff(ngspice.Job(tmp_path / "draw_hi", ""), log)

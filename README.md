@@ -94,7 +94,7 @@ findings of the design review with the test or run that covers each.
 | zs_sense sizes (W/L in um) | pass 1.5/0.15, PMOS pair 0.42/0.15, NMOS pair 0.84/0.35, tail 0.84/0.15, pull-down 0.42/0.15, foot 0.42/0.5 | the same but the pass devices 1.0/0.15, the NMOS pair 1.0/0.35 and the tail 1.0/0.15 | | `make size` on commit 30c0952 (doc/sense-latch.md) |
 | read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense on the column's loads | 139.6 mV at 125 C | 131.4 mV at 125 C | at most 150 mV | the sign-off runs of runs/signoff-read-mismatch.md (doc/sense-latch.md) |
 | read0_equal_inputs, mean - 3 sigma of 40 samples | 17.3 mV at -40 C | 29.4 mV at -40 C | at least 0 mV | the same run |
-| read_mismatch, wrong reads of the extracted zs_column in 40 samples at ss_cold | 0 | not a row of col32 | 0 | the same run (doc/read-column.md) |
+| read_mismatch, wrong reads of the extracted zs_column in 40 samples at ss_cold | 0 | 3, in 2 samples; not a row of col32 | 0 | col16: the same run; col32: the misread runs of runs/signoff-read-mismatch.md (doc/read-column.md) |
 | trip bench, nominal swing needed at the 20 crossings | 67.8 to 141.4 mV | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
 | offset sigma predicted against 300 samples of the schematic | -0.4 and +1.4 percent | +0.1 and +3.3 percent | 25% | runs/accuracy-offset.md, the build of commit 30c0952 |
 | zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
@@ -133,7 +133,9 @@ because the sized cell already has its pull-downs at N5's width (doc/cell-sizing
 sa_no_equal_pulldown is caught by read0_equal_inputs. The latch is sized on a trip bench that carries the
 column's loads and drivers, with its equal-input path setting at least half its bias, and both trip rows are
 met in both configurations (doc/sense-latch.md). The extracted col16 column reads every bit right in 40
-mismatch samples at ss_cold (read_mismatch), with SE from its inverter (doc/read-column.md). The read column
+mismatch samples at ss_cold (read_mismatch), with SE from its inverter (doc/read-column.md). The extracted
+col32 column, which has no such row, reads a 0 wrong in 2 of its 40 samples at ss_cold, because the grid's
+largest HI capacitor leaves its HI only 3.4 fF over RBL (runs/signoff-read-mismatch.md). The read column
 meets read_access in both configurations and read0_energy_ratio in col32. col16 misses read0_energy_ratio
 (0.601 against 0.6) after three recorded attempts and the latch sized again, because a read 0 pays the
 latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The half-select

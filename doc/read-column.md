@@ -86,7 +86,9 @@ inputs before SE.
   12 fF more, HI - RBL lay between -6.2 and -9.9 mV at the six read points and every read resolved (signoff
   sim of the read bench on the sources of the compute-bench issue). In col32 the grid's largest capacitor,
   5/1.0 um, leaves less than 2 fF over RBL, and HI - RBL stayed at +2.8 to +3.4 mV there, where every read
-  still resolved.
+  still resolved. In mismatch that is not enough: 2 of 40 col32 samples read a 0 wrong at ss_cold, and with
+  10 fF more on HI all 40 read right (runs/signoff-read-mismatch.md). The HI capacitor that this needs lies
+  beyond the grid.
 - The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is
   its bias on the trip bench there, plus 3 sigma of its offset times 1.22 and sense_margin_mv. t_se starts
   at C_RBL x swing / I_cell. It is then lengthened until the latch node itself carries the swing on every
@@ -150,7 +152,7 @@ khurel.measure.misread takes each read where SE starts to fall through 0.9 VDD, 
 the latch conduct and before SE's fall kicks its outputs. A read is wrong when DOUT, SA_OUT or SA_OUTB stands
 on the wrong side of half swing there, or DOUT lies more than a tenth of VDD from its rail. It prints
 wrong_reads, reads_checked and worst_dout_margin_mv (the least distance of DOUT inside its band). The row
-read_mismatch of signoff/col16.toml holds wrong_reads to 0 in 40 samples at ss_cold.
+read_mismatch of signoff/col16.toml holds wrong_reads to 0 in 40 samples at ss_cold. col32 has no such row.
 
 ## Results
 

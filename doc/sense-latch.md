@@ -138,7 +138,9 @@ the latch searches of both configurations gave the same records and the trip row
 4d9664c).
 
 On the column itself, the misread bench reads every bit right in 40 samples of the extracted col16 column at
-ss_cold (the read_mismatch row), and in the runs outside CI listed in runs/crossings-col16.md.
+ss_cold (the read_mismatch row), and at sf_cold and at tt, 1.62 V, -40 C outside CI. The extracted col32
+column, which has no such row, reads a 0 wrong in 2 of 40 samples at ss_cold (doc/read-column.md, HI's
+capacitor).
 
 The fault sa_no_equal_pulldown (tests/faults/sa_no_equal_pulldown.patch) removes MND, MNM and MNF from the
 schematic template and the layout proc alike. signoff catches it by read0_equal_inputs: -44.4 mV at tt,

@@ -392,10 +392,10 @@ thread a run. No read was wrong at any crossing or corner. The least distance of
 | sf (sf_cold) | 154.5 | 154.6 | 189.0 | 189.3 |
 | fs (fs_hot) | 154.4 | 155.3 | 189.0 | 189.8 |
 
-The same bench in 40 mismatch samples, run with `signoff sim signoff/col16.toml misread --samples 40` on the
-same build but with its first read 1.5 ns after the operating point (the committed deck starts it 0.1 ns
-after), read every bit right at ss_cold, at sf_cold and at tt, 1.62 V, -40 C, each with SE from its inverter
-and with `--at se_ideal=1`, SE from an ideal source with 20 ps edges. Its least DOUT margin was 153.8 mV. On
+The committed bench in 40 mismatch samples (`signoff sim signoff/col16.toml misread --samples 40`) read every
+bit right at ss_cold, at sf_cold and at tt, 1.62 V, -40 C, each with SE from its inverter and with `--at
+se_ideal=1`, SE from an ideal source with 20 ps edges (runs/signoff-read-mismatch.md). Its least DOUT margin
+was 153.8 mV. An earlier deck with its first read 1.5 ns after the operating point gave the same. On
 the build of commit 73e960f, with this bench copied in, the same 40 samples at ss_cold had wrong reads in 5
 samples with SE from its inverter and in 4 with the ideal SE.
 

@@ -5,8 +5,8 @@ compute_inl and compute_inl_mismatch) on the extracted zs_column. In compute mod
 eight read wordlines rise together for t_c, and RBL falls one step for each raised cell that holds 1
 (doc/mim-load.md). The bench is written by `khurel benches` into build/NAME/benches/compute.spice from the
 sequence in src/khurel/compute_sequence.py, and `khurel.measure.compute` reads each run. You run it on its own
-with `signoff sim signoff/NAME.toml compute`. In the CI run of commit 291188a its 87 runs took 571 s (col16)
-and 1325 s (col32) of one core, summed over the runs.
+with `signoff sim signoff/NAME.toml compute`. In the CI run of commit 5c0e030 its 87 runs took 916 s (col16)
+and 1759 s (col32) of one core, summed over the runs.
 
 ## Rows and sequence
 
@@ -64,23 +64,23 @@ the current that each raised cell holding 0 drives into RBL once RBL falls below
 
 ## Results
 
-`signoff run` of both configurations in the CI run of commit 291188a (runs/ci-time.md), extracted zs_column:
+`signoff run` of both configurations in the CI run of commit 5c0e030 (runs/ci-time.md), extracted zs_column:
 
 | row | col16 | col32 | limit |
 |---|---|---|---|
-| compute_step, least of 7 corners | 32.61 mV at ss_hot | 31.28 mV at ss_hot | at least 30 mV |
-| compute_step_mismatch, least of 80 samples at tt, 1.62 V | 36.56 mV at 125 C | 35.62 mV at 125 C | at least 30 mV |
-| compute_inl, greatest of 7 corners | 0.215 LSB at ff_cold | 0.108 LSB at sf_cold | at most 0.5 LSB |
-| compute_inl_mismatch, greatest of 80 samples | 0.254 LSB at -40 C | 0.238 LSB at 125 C | at most 0.5 LSB |
+| compute_step, least of 7 corners | 32.78 mV at ss_hot | 31.88 mV at ss_hot | at least 30 mV |
+| compute_step_mismatch, least of 80 samples at tt, 1.62 V | 36.97 mV at 125 C | 37.34 mV at 125 C | at least 30 mV |
+| compute_inl, greatest of 7 corners | 0.205 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB |
+| compute_inl_mismatch, greatest of 80 samples | 0.322 LSB at -40 C | 0.287 LSB at 125 C | at most 0.5 LSB |
 
 No raised cell flipped in any run, and count 0, measured after a count-8 history cycle, lay above the supply
-at every corner (1.637 to 1.649 V at 1.62 V). The least step runs from 32.61 to 110.21 mV over the corners of
-col16 and from 31.28 to 70.31 mV over those of col32; runs/crossings-col16.md has the twenty crossings, where
+at every corner (1.637 to 1.646 V at 1.62 V). The least step runs from 32.78 to 111.68 mV over the corners of
+col16 and from 31.88 to 70.99 mV over those of col32; runs/crossings-col16.md has the twenty crossings, where
 the least step and the greatest INL lie at ss_hot's and ff_cold's points.
 
-The sizer predicts a least step of 40.0 mV at ss, 1.62 V, 125 C; the extracted column gives 32.6 and 31.3 mV
-there, 22.7 and 27.9 percent less. Across the corners the prediction lies 21.9 to 39.0 percent over the
-extracted column's least step, and 21.5 (col16) and 30.7 percent (col32) under it at sf_cold, where the
+The sizer predicts a least step of 40.0 mV at ss, 1.62 V, 125 C, 22.0 and 25.5 percent over the extracted
+column's 32.78 and 31.88 mV there. Across the corners the prediction lies 21.5 to 37.4 percent over the
+extracted column's least step, and 23.9 (col16) and 31.1 percent (col32) under it at sf_cold, where the
 predicted settling through the switch is slower than ngspice's (runs/accuracy-col16.md, runs/accuracy-col32.md,
-pending item khurel:accuracy:step). col32's least step at ss_hot therefore keeps only 1.28 mV of the 10 mV
+pending item khurel:accuracy:step). col32's least step at ss_hot therefore keeps only 1.88 mV of the 10 mV
 margin that the sizer holds on its prediction.

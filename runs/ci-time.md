@@ -46,11 +46,45 @@ tables 6 min 13 s, col16's cell and write driver 1 min 13 s and its latch search
 sizing had run 9 min 18 s when the run was stopped at 18:02:38, 27 min 41 s after its start, when it could not
 end within the session. It gives no whole time.
 
-No run ended, so the whole .ci/run is not shown within the specification's 60 min, and the issue's condition
-that CI stays within it is not met. Commit 4d9664c shortens each trip run by about a third (its message has
-the checks); no CI run has timed it. The largest stages are the two sizings and col32's sign-off; none was
-timed alone on an idle machine in this session. The locked pending list takes no row for the CI time, so the
-miss is written here and in the README's results.
+**Commit 5c0e030 (the code of 4d9664c with its docs), cores 0 and 1, exit 0 after 1 h 34 min 52 s.** Both
+configurations ended with lock PASS: col16 SIGNOFF OPEN (read0_energy_ratio and the listed fault miss, both
+on signoff/pending) and col32 SIGNOFF PASS. The fault sa_no_equal_pulldown was caught by read0_equal_inputs
+(-44.4 mV). From 18:54 to 19:29, through pytest and most of the build stage, 40-sample misread runs and
+shorter runs of the same bench used cores 2 to 7 (runs/signoff-read-mismatch.md), and nothing else ran during
+the accuracy and sign-off stages. User time was 9879 s and peak memory 1.12 GB (GNU time).
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install (tools present; pip found the packages installed) | under 2 s | 3 min |
+| pytest (1093 tests) | 5 min 24 s | 5 min |
+| device tables (71 runs) | 3 min 57 s | part of 8 min |
+| col16: cell and write driver, latch search, read column and MiM with the latch's recheck, views | 1 min 1 s, 2 min 58 s, 11 min 23 s, 12 s | part of 8 min |
+| col32: the same | 13 min 38 s in all, views 11 s | |
+| accuracy of both configurations | 3 min 7 s | part of the 8 min above |
+| signoff run col16 | 24 min 23 s | 20 min |
+| of which the compute bench (87 runs, 916 s on one core) | about 7 min 38 s | |
+| of which the pattern test (7 march runs, 688 s on one core) | about 5 min 44 s | |
+| of which the misread bench (40 runs, 358 s on one core) | about 2 min 59 s | |
+| of which the read bench (6 runs, 337 s on one core) | about 2 min 49 s | |
+| of which the trip bench (80 runs, 130 s on one core) | about 1 min 5 s | |
+| of which the faults check | 2 min 31 s | |
+| signoff run col32 | 28 min 31 s | 13 min |
+| of which the compute bench (87 runs, 1759 s on one core) | about 14 min 40 s | |
+| of which the pattern test (7 march runs, 873 s on one core) | about 7 min 17 s | |
+| of which the read bench (4 runs, 463 s on one core) | about 3 min 52 s | |
+| `khurel lobes` and `khurel steps` of both configurations | 5 s | |
+| whole .ci/run | 1 h 34 min 52 s | 49 min |
+
+The run is over the specification's 60 min on these two cores, by 34 min 52 s. The same commit landed
+with a CI run of 2935 s (48 min 55 s), as `issues stops` reports for the stop that landed it, on a
+machine whose cores and load were not recorded here. The benches that the issue did not change ran longer
+here than in the run of commit 291188a below: the compute bench 916 s against 571 s in col16 and 1759 s
+against 1325 s in col32, the pattern test 688 s against 493 s and 873 s against 639 s, all summed on one
+core. One extracted col16 read run of this build took 52.9 s in the run and 54.9 s again alone on an idle
+core. Whether the latch sized on the column's loads slows the column's transients or the machine was slower
+than on the day of that run was not set apart. The largest stages are col32's compute bench and the two
+sizings. The locked pending list takes no row for the CI time, so the miss is written here and in the
+README's results.
 
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 

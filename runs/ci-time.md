@@ -81,8 +81,11 @@ machine whose cores and load were not recorded here. The benches that the issue 
 here than in the run of commit 291188a below: the compute bench 916 s against 571 s in col16 and 1759 s
 against 1325 s in col32, the pattern test 688 s against 493 s and 873 s against 639 s, all summed on one
 core. One extracted col16 read run of this build took 52.9 s in the run and 54.9 s again alone on an idle
-core. Whether the latch sized on the column's loads slows the column's transients or the machine was slower
-than on the day of that run was not set apart. The largest stages are col32's compute bench and the two
+core. The compute run at tt took 10.96 s in the run. Alone on an idle core after it, the same run took
+8.54 s on this build and 8.27 s on the col16 views of commit 291188a (its designs/col16/sizing.json laid out
+again by `khurel schematic`, `benches` and `layout`, and run with `signoff sim signoff/col16.toml compute
+--corner tt --samples 0`). The latch sized on the column's loads thus costs that run about 3 percent, and
+the rest of the difference lies with the machine on the day. The largest stages are col32's compute bench and the two
 sizings. The locked pending list takes no row for the CI time, so the miss is written here and in the
 README's results.
 

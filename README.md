@@ -145,7 +145,7 @@ a half-select pass through D, WE and DOUT, reads every bit right at every corner
 counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's least
 step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least step lies 12.1 to
 23.6 percent over the schematic's, and under it at sf_cold (pending item khurel:accuracy:step). On two cores of this
-machine the CI run of commit 5c0e030 took 1 h 34 min 52 s, over the specification's 60 min, and the CI run
-that landed the same commit took 48 min 55 s (runs/ci-time.md). In the first of them `signoff run` of col32
-ended SIGNOFF PASS. Everything else of the specification is not built yet and stands on signoff/pending
+machine the CI runs of commits 5c0e030 and 4cf70af took 1 h 34 min 52 s and 1 h 46 min 59 s, over the
+specification's 60 min, and the CI run that landed commit 5c0e030 took 48 min 55 s (runs/ci-time.md). In both
+runs on this machine `signoff run` of col32 ended SIGNOFF PASS. Everything else of the specification is not built yet and stands on signoff/pending
 with its reason.

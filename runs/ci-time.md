@@ -89,6 +89,32 @@ the rest of the difference lies with the machine on the day. The largest stages 
 sizings. The locked pending list takes no row for the CI time, so the miss is written here and in the
 README's results.
 
+**Commit 4cf70af (the code of 5c0e030 with a new test of the trip bench's loads and docs), cores 0 and 1,
+exit 0 after 1 h 46 min 59 s.** Nothing else ran on the machine. Both configurations ended as in the run
+above, with lock PASS, and every row of both gave the same figure, as the two runs' spec/table.md show. User
+time was 11363 s and peak memory 1.12 GB.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| pytest (1095 tests) | 5 min 2 s | 5 min |
+| device tables (71 runs) | 3 min 43 s | part of 8 min |
+| col16: cell and write driver, latch search, read column and MiM with the latch's recheck, views | 49 s, 2 min 35 s, 10 min 20 s, 14 s | part of 8 min |
+| col32: the same | 12 min 43 s in all, views 14 s | |
+| accuracy of both configurations | 3 min 42 s | part of the 8 min above |
+| signoff run col16 | 29 min 7 s | 20 min |
+| of which the compute bench (87 runs, 1245 s on one core) | about 10 min 23 s | |
+| of which the pattern test (7 march runs, 759 s on one core) | about 6 min 20 s | |
+| of which the read bench (6 runs, 442 s on one core) | about 3 min 41 s | |
+| of which the misread bench (40 runs, 369 s on one core) | about 3 min 5 s | |
+| signoff run col32 | 38 min 21 s | 13 min |
+| of which the compute bench (87 runs, 2635 s on one core) | about 21 min 58 s | |
+| of which the pattern test (7 march runs, 942 s on one core) | about 7 min 51 s | |
+| whole .ci/run | 1 h 46 min 59 s | 49 min |
+
+The build stage, on an idle machine, was 2 min 42 s shorter than in the run above, and the sign-off stages
+were 15 min longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work thus
+varies by half on these cores from one run to the next.
+
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 
 Commit 291188a (the code of a5b049c and its docs), in a clean clone with a copy of shared/ beside it. Exit 0,

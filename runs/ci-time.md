@@ -112,7 +112,7 @@ time was 11363 s and peak memory 1.12 GB.
 | whole .ci/run | 1 h 46 min 59 s | 49 min |
 
 The build stage, on an idle machine, was 2 min 42 s shorter than in the run above, and the sign-off stages
-were 15 min longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work thus
+were 14 min 34 s longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work thus
 varies by half on these cores from one run to the next.
 
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'

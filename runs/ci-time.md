@@ -115,6 +115,11 @@ The build stage, on an idle machine, was 2 min 42 s shorter than in the run abov
 were 14 min 34 s longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work thus
 varies by half on these cores from one run to the next.
 
+**Commit 074691a (docs after 4cf70af), cores 0 to 5, exit 0 after 44 min 36 s.** This run checks a clean clone
+of that commit, not the two-core budget: pytest 5 min 7 s, build 18 min 30 s, accuracy 1 min 24 s, signoff
+col16 8 min 14 s and col32 11 min 14 s. Both configurations ended as above, and every row gave the same
+figure.
+
 ## Run of 2026-12-25: issues 'MiM load' and 'Compute bench'
 
 Commit 291188a (the code of a5b049c and its docs), in a clean clone with a copy of shared/ beside it. Exit 0,

@@ -367,7 +367,7 @@ finding, no test".
      - high
      - Trip bench on the column's loads; the path sets half the bias.
      - read_mismatch
-     - run
+     - run in col16; col32 still misreads (runs/signoff-read-mismatch.md, signoff/pending)
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

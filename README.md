@@ -122,8 +122,8 @@ findings of the design review with the test or run that covers each.
 | compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.205 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
 | least compute step predicted against the schematic | +14.9 to +23.6%, but -39.7% at sf_cold | +12.1 to +16.7%, but -45.1% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 5c0e030 (runs/ci-time.md, runs/accuracy-col16.md and runs/accuracy-col32.md) |
 
-Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over
-the bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
+Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over the
+bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
 rows, and the cell's box runs between the centre lines of its tap rows (14.31 um2). A row of the array is
 1.300 um wider than the cell, because the metal2 VDD and VSS straps run in a column of their own beside the
 cells. The straps cost 5.92 um2 a row, 41 percent over the cell's box, and bring a row to 20.22 um2. Moving
@@ -135,17 +135,17 @@ column's loads and drivers, with its equal-input path setting at least half its 
 met in both configurations (doc/sense-latch.md). The extracted col16 column reads every bit right in 40
 mismatch samples at ss_cold (read_mismatch), with SE from its inverter (doc/read-column.md). The extracted
 col32 column, which has no such row, reads a 0 wrong in 2 of its 40 samples at ss_cold, because the grid's
-largest HI capacitor leaves its HI only 3.4 fF over RBL (runs/signoff-read-mismatch.md). The read column
-meets read_access in both configurations and read0_energy_ratio in col32. col16 misses read0_energy_ratio
-(0.601 against 0.6) after three recorded attempts and the latch sized again, because a read 0 pays the
-latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The half-select
-rows, the project's own, are met in both configurations (doc/write-driver.md). The pattern test, March C- and
-a half-select pass through D, WE and DOUT, reads every bit right at every corner of both configurations
-(doc/pattern-test.md). The four compute rows are met in both configurations on the extracted column,
-counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's least
-step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least step lies 12.1 to
-23.6 percent over the schematic's, and under it at sf_cold (pending item khurel:accuracy:step). On two cores of this
-machine the CI runs of commits 5c0e030 and 4cf70af took 1 h 34 min 52 s and 1 h 46 min 59 s, over the
-specification's 60 min, and the CI run that landed commit 5c0e030 took 48 min 55 s (runs/ci-time.md). In both
-runs on this machine `signoff run` of col32 ended SIGNOFF PASS. Everything else of the specification is not built yet and stands on signoff/pending
-with its reason.
+largest HI capacitor leaves its HI only 3.4 fF over RBL (runs/signoff-read-mismatch.md, pending item
+khurel:review:H6). The read column meets read_access in both configurations and read0_energy_ratio in col32.
+col16 misses read0_energy_ratio (0.601 against 0.6) after three recorded attempts and the latch sized again,
+because a read 0 pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The
+half-select rows, the project's own, are met in both configurations (doc/write-driver.md). The pattern test,
+March C- and a half-select pass through D, WE and DOUT, reads every bit right at every corner of both
+configurations (doc/pattern-test.md). The four compute rows are met in both configurations on the extracted
+column, counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md);
+col32's least step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least
+step lies 12.1 to 23.6 percent over the schematic's, and under it at sf_cold (pending item
+khurel:accuracy:step). On two cores of this machine the CI runs of commits 5c0e030 and 4cf70af took 1 h 34 min
+52 s and 1 h 46 min 59 s, over the specification's 60 min, and the CI run that landed commit 5c0e030 took 48
+min 55 s (runs/ci-time.md). In both runs on this machine `signoff run` of col32 ended SIGNOFF PASS. Everything
+else of the specification is not built yet and stands on signoff/pending with its reason.

@@ -88,7 +88,7 @@ inputs before SE.
   5/1.0 um, leaves less than 2 fF over RBL, and HI - RBL stayed at +2.8 to +3.4 mV there, where every read
   still resolved. In mismatch that is not enough: 2 of 40 col32 samples read a 0 wrong at ss_cold, and with
   10 fF more on HI all 40 read right (runs/signoff-read-mismatch.md). The HI capacitor that this needs lies
-  beyond the grid.
+  beyond the grid (pending item khurel:review:H6).
 - The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is
   its bias on the trip bench there, plus 3 sigma of its offset times 1.22 and sense_margin_mv. t_se starts
   at C_RBL x swing / I_cell. It is then lengthened until the latch node itself carries the swing on every

@@ -75,19 +75,18 @@ the accuracy and sign-off stages. User time was 9879 s and peak memory 1.12 GB (
 | `khurel lobes` and `khurel steps` of both configurations | 5 s | |
 | whole .ci/run | 1 h 34 min 52 s | 49 min |
 
-The run is over the specification's 60 min on these two cores, by 34 min 52 s. The same commit landed
-with a CI run of 2935 s (48 min 55 s), as `issues stops` reports for the stop that landed it, on a
-machine whose cores and load were not recorded here. The benches that the issue did not change ran longer
-here than in the run of commit 291188a below: the compute bench 916 s against 571 s in col16 and 1759 s
-against 1325 s in col32, the pattern test 688 s against 493 s and 873 s against 639 s, all summed on one
-core. One extracted col16 read run of this build took 52.9 s in the run and 54.9 s again alone on an idle
-core. The compute run at tt took 10.96 s in the run. Alone on an idle core after it, the same run took
-8.54 s on this build and 8.27 s on the col16 views of commit 291188a (its designs/col16/sizing.json laid out
-again by `khurel schematic`, `benches` and `layout`, and run with `signoff sim signoff/col16.toml compute
---corner tt --samples 0`). The latch sized on the column's loads thus costs that run about 3 percent, and
-the rest of the difference lies with the machine on the day. The largest stages are col32's compute bench and the two
-sizings. The locked pending list takes no row for the CI time, so the miss is written here and in the
-README's results.
+The run is over the specification's 60 min on these two cores, by 34 min 52 s. The same commit landed with a
+CI run of 2935 s (48 min 55 s), as `issues stops` reports for the stop that landed it, on a machine whose
+cores and load were not recorded here. The benches that the issue did not change ran longer here than in the
+run of commit 291188a below: the compute bench 916 s against 571 s in col16 and 1759 s against 1325 s in
+col32, the pattern test 688 s against 493 s and 873 s against 639 s, all summed on one core. One extracted
+col16 read run of this build took 52.9 s in the run and 54.9 s again alone on an idle core. The compute run at
+tt took 10.96 s in the run. Alone on an idle core after it, the same run took 8.54 s on this build and 8.27 s
+on the col16 views of commit 291188a (its designs/col16/sizing.json laid out again by `khurel schematic`,
+`benches` and `layout`, and run with `signoff sim signoff/col16.toml compute --corner tt --samples 0`). The
+latch sized on the column's loads thus costs that run about 3 percent, and the rest of the difference lies
+with the machine on the day. The largest stages are col32's compute bench and the two sizings. The locked
+pending list takes no row for the CI time, so the miss is written here and in the README's results.
 
 **Commit 4cf70af (the code of 5c0e030 with a new test of the trip bench's loads and docs), cores 0 and 1,
 exit 0 after 1 h 46 min 59 s.** Nothing else ran on the machine. Both configurations ended as in the run
@@ -112,8 +111,8 @@ time was 11363 s and peak memory 1.12 GB.
 | whole .ci/run | 1 h 46 min 59 s | 49 min |
 
 The build stage, on an idle machine, was 2 min 42 s shorter than in the run above, and the sign-off stages
-were 14 min 34 s longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work thus
-varies by half on these cores from one run to the next.
+were 14 min 34 s longer: col32's compute bench summed 2635 s against 1759 s for the same decks. The same work
+thus varies by half on these cores from one run to the next.
 
 **Commit 074691a (docs after 4cf70af), cores 0 to 5, exit 0 after 44 min 36 s.** This run checks a clean clone
 of that commit, not the two-core budget: pytest 5 min 7 s, build 18 min 30 s, accuracy 1 min 24 s, signoff

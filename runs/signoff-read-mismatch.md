@@ -2,9 +2,10 @@
 
 These runs were made outside CI. The CI run of commit 5c0e030 (runs/ci-time.md) later gave every row of both
 configurations the same figure, and caught sa_no_equal_pulldown at the same -44.4 mV. The figures that the
-README and the documents give for the latch sized on the column's loads come from these runs, on the build of the working tree that became commit 30c0952, with `make NAME=col16 build` and `make
-NAME=col32 build` on an 8-core machine, six cores for signoff (`taskset -c 2-7`). The sizing records of that
-build are the committed designs/NAME/sizing.json.
+README and the documents give for the latch sized on the column's loads come from these runs, on the build of
+the working tree that became commit 30c0952, with `make NAME=col16 build` and `make NAME=col32 build` on an
+8-core machine, six cores for signoff (`taskset -c 2-7`). The sizing records of that build are the committed
+designs/NAME/sizing.json.
 
 | run | what differs from commit 30c0952 | what it gave |
 |---|---|---|

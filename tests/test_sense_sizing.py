@@ -1,11 +1,13 @@
 """Sense latch sizing tests."""
 
+import json
 import math
 from pathlib import Path
 
 import pytest
 
 from khurel import config, sense_sizing
+from khurel.predict import sense
 from khurel.predict.sense import Spread
 from khurel.sense_sizing import Window
 from khurel.sizing import SizingError
@@ -192,6 +194,35 @@ def test_search_that_never_meets_the_window_fails_naming_its_best_margin():
     biases, spreads, _ = made_up(lambda s: 75.0, lambda s: 30.0)
     with pytest.raises(SizingError, match=r"after 3 steps; its best margin -30.0 mV"):
         sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=3)
+
+
+# ---- both supply edges ----
+
+def test_the_latch_is_sized_at_both_supply_edges_and_its_bench_current_at_the_lowest():
+    cfg = config.load(ROOT / "configs/col16.toml")
+    names = [condition.name for condition in sense_sizing.conditions(cfg)]
+    print(names)
+    assert names == ["tt 1.62 V -40 C", "tt 1.62 V 125 C", "tt 1.98 V -40 C", "tt 1.98 V 125 C"]
+    assert [condition.name for condition in sense_sizing.current_conditions(cfg)] == names[:2]
+
+
+@pytest.mark.parametrize("name", ["col16", "col32"])
+def test_recorded_latch_holds_its_window_at_both_supply_edges(name, tmp_path, monkeypatch):
+    """The committed latch's nominal swing needed, run on its own trip bench at tt at both supply and temperature
+    edges, held with the record's greatest sigma, widened for 40 samples, against the window."""
+    monkeypatch.chdir(ROOT)
+    cfg = config.load(ROOT / f"configs/{name}.toml")
+    latch = json.loads((ROOT / f"designs/{name}/sizing.json").read_text())["sense"]
+    where = sense_sizing.conditions(cfg)
+    found = sense.swings_mv(cfg, [(latch["sizes"], latch["bench"], condition, {}) for condition in where], tmp_path)
+    sigma = max(row["sigma_mv"] for row in latch["by_condition"].values())
+    window = Window(0.0, 150.0, 3.0, 20.0, sense_sizing.estimate_ratio(40))
+    result = sense_sizing.window_check({c.name: Spread(bias, sigma) for c, bias in zip(where, found)}, window)
+    for condition, bias in zip(where, found):
+        print(f"{name} {condition.name}: bias {bias:.1f} mV, sigma {sigma:.2f} mV, "
+              f"{result.detail['by_condition'][condition.name]['low_mv']:.1f} to "
+              f"{result.detail['by_condition'][condition.name]['high_mv']:.1f} mV")
+    assert result.passed, f"{name}: margin {result.value:.1f} mV at {result.where}"
 
 
 def test_search_key_follows_its_inputs(tmp_path, monkeypatch):

@@ -293,15 +293,24 @@ def search_key(cfg, tables: Tables, bench: Mapping[str, float], window: Window) 
 
 
 def conditions(cfg) -> list[predict.Condition]:
-    """The trip rows' conditions: tt at the lowest supply and both temperature edges."""
-    return [predict.Condition("tt", cfg.supply["vdd_min_v"], temp)
+    """The latch's conditions: tt at both supply edges and both temperature edges, where the specification binds
+    the two trip figures. The latch's bias rises with the supply, and its offset has its own spread at each."""
+    return [predict.Condition("tt", vdd, temp)
+            for vdd in sorted({cfg.supply["vdd_min_v"], cfg.supply["vdd_max_v"]})
             for temp in sorted({cfg.temperature["temp_min_c"], cfg.temperature["temp_max_c"]})]
 
 
+def current_conditions(cfg) -> list[predict.Condition]:
+    """Where the trip bench's read current is taken: tt at the lowest supply and both temperature edges."""
+    return [condition for condition in conditions(cfg) if condition.vdd == cfg.supply["vdd_min_v"]]
+
+
 def bench(cfg, tables: Tables, cell_sizes: Mapping[str, float], side: Mapping[str, float]) -> dict[str, float]:
-    """The trip bench's numbers: the column's side of it, the sized cell's greatest read current at the trip rows'
-    conditions, the column's control drivers, and the wire that the column adds to SE and the latch nodes."""
-    currents = [predict.read_current_a(predict.Cell.from_tables(tables, cell_sizes, c)) for c in conditions(cfg)]
+    """The trip bench's numbers: the column's side of it, the sized cell's greatest read current at tt, the
+    lowest supply and both temperature edges, the column's control drivers, and the wire that the column adds to
+    SE and the latch nodes."""
+    currents = [predict.read_current_a(predict.Cell.from_tables(tables, cell_sizes, c))
+                for c in current_conditions(cfg)]
     n_w, p_w = zs_column.DRIVERS["control"]
     return {**side, "i_cell_ua": round(max(currents) * 1e6, 3), "drv_n_w_um": n_w, "drv_p_w_um": p_w,
             "se_wire_ff": column.WIRE_FF["SE"], "out_wire_ff": column.WIRE_FF["SA_OUT"],

@@ -180,14 +180,15 @@ def test_path_share_holds_the_worst_condition_in_either_order():
 
 def test_search_widens_the_pull_down_when_no_foot_gives_the_path_its_share():
     # The path's strength follows MND's width over the foot's length; the path off leaves 30 mV whatever the
-    # sizes, so the path must set 30 mV more (MND at 1.0 um on the shortest foot), and 45 mV to bring the bias
-    # within 15 mV of the centre at both conditions (MND at 1.5 um)
+    # sizes (25 mV at the hot side), so the path must set at least as much, and the middle of the biases (the
+    # cold side's less 2.5 mV) must come within 15 mV of the 75 mV centre. MND at 1.0 um on the shortest foot
+    # sets 33.3 mV, a middle of 60.8 mV; 0.84 um sets 28 mV, a middle of 55.5 mV.
     biases, spreads, _ = made_up(lambda s: 30.0 + 5.0 * s["dzs_w_um"] / s["foot_l_um"], lambda s: 10.0)
     sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads,
                                                  path_off=off_of(lambda s: 30.0))
     print([step.get("grew") for step in history], sizes["dzs_w_um"], sizes["foot_l_um"])
     assert result.passed and history[0]["grew"] == "dzs_width"
-    assert (sizes["dzs_w_um"], sizes["foot_l_um"]) == (1.5, 0.15)
+    assert (sizes["dzs_w_um"], sizes["foot_l_um"]) == (1.0, 0.15)
 
 
 def test_search_that_never_meets_the_window_fails_naming_its_best_margin():
@@ -197,6 +198,80 @@ def test_search_that_never_meets_the_window_fails_naming_its_best_margin():
 
 
 # ---- both supply edges ----
+
+def made_up_supplies(bias_of, sigma_of, rise=1.5):
+    """Evaluators of a latch whose bias at the lowest supply follows bias_of (5 mV more when hot), and rises by
+    the factor rise at the highest supply, with the same sigma everywhere."""
+    def by_condition(sizes):
+        low = bias_of(sizes)
+        return {"low cold": low, "low hot": low + 5.0, "high cold": rise * low, "high hot": rise * low}
+
+    def biases(sets):
+        return [by_condition(sizes) for sizes in sets]
+
+    def spreads(sizes):
+        sigma = sigma_of(sizes)
+        return {name: Spread(bias, sigma, {"MN1": sigma, "MP1": 1.0}, {})
+                for name, bias in by_condition(sizes).items()}
+
+    return biases, spreads
+
+
+def test_search_holds_the_window_at_both_supply_edges():
+    # 60 mV at the lowest supply and 90 mV at the highest: the middle, 75 mV, lies on the centre, and the span
+    # of 30 mV leaves 60 mV on either side, so sigma must come to 60 / 3 = 20 mV. The foot of 0.5 um sets it.
+    biases, spreads = made_up_supplies(lambda s: 30.0 / s["foot_l_um"], lambda s: 6.0 / (s["np_w_um"] * s["np_l_um"]))
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    sigma = 6.0 / (sizes["np_w_um"] * sizes["np_l_um"])
+    print(f"foot {sizes['foot_l_um']}, NMOS pair {sizes['np_w_um']}/{sizes['np_l_um']}, sigma {sigma:.2f} mV, "
+          f"margin {result.value:.2f} mV, grew {[step.get('grew') for step in history]}")
+    assert result.passed and sizes["foot_l_um"] == 0.5 and sigma <= 20.0
+    assert all(step.get("grew") in ("np", None) for step in history)
+
+
+def test_search_at_both_supply_edges_grows_until_sigma_fits_the_span():
+    # The same middle with a span of 50 mV (50 and 100 mV) leaves 50 mV on either side: sigma at most 16.7 mV,
+    # under the 20 mV target, so the pair grows past the size at which sigma meets the target alone
+    biases, spreads = made_up_supplies(lambda s: 25.0 / s["foot_l_um"], lambda s: 6.0 / (s["np_w_um"] * s["np_l_um"]),
+                                       rise=2.0)
+    sizes, result, _ = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    sigma = 6.0 / (sizes["np_w_um"] * sizes["np_l_um"])
+    print(f"foot {sizes['foot_l_um']}, sigma {sigma:.2f} mV, margin {result.value:.2f} mV")
+    assert result.passed and sigma <= 50.0 / 3
+
+
+def test_search_grows_the_nmos_pair_when_it_alone_centres_the_biases():
+    # Only the NMOS pair's area moves the bias (150 mV less 100 mV per um2), so widening the pass devices or the
+    # pull-down leaves it high, and the pair grows along its ladder until the middle of the biases lies within
+    # 15 mV of the centre: 1.5/0.5 um (0.75 um2) gives 75 mV, where 1.0/0.35 um (0.35 um2) gives 115 mV
+    biases, spreads = made_up_supplies(lambda s: 150.0 - 100.0 * s["np_w_um"] * s["np_l_um"], lambda s: 5.0,
+                                       rise=1.0)
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads)
+    grew = [step.get("grew") for step in history]
+    print(f"grew {grew}, NMOS pair {sizes['np_w_um']}/{sizes['np_l_um']}, margin {result.value:.2f} mV")
+    assert result.passed and (sizes["np_w_um"], sizes["np_l_um"]) == (1.5, 0.5)
+    assert set(grew[:-1]) == {"np"} and grew[-1] is None
+    assert sizes["pass_w_um"] == 0.42 and sizes["dzs_w_um"] == 0.42
+
+
+@pytest.mark.parametrize("low_mv, centred", [(50.0, True), (49.99, False)])
+def test_middle_of_the_biases_edge(low_mv, centred):
+    # The biases run from low_mv to 70 mV over the conditions: a middle of 60 mV lies 15 mV under the centre,
+    # the most that the 15 mV band takes before the pass devices or the pull-down widen
+    def biases(sets):
+        return [{"low cold": low_mv, "low hot": 70.0} for _ in sets]
+
+    def spreads(sizes):
+        return {"low cold": Spread(low_mv, 1.0, {"MN1": 1.0}, {}), "low hot": Spread(70.0, 1.0, {"MN1": 1.0}, {})}
+
+    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1) if centred else \
+        (None, None, None)
+    if centred:
+        assert result.passed and "grew" not in history[0]
+    else:
+        with pytest.raises(SizingError, match="after 1 steps; no step centred the bias"):
+            sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1)
+
 
 def test_the_latch_is_sized_at_both_supply_edges_and_its_bench_current_at_the_lowest():
     cfg = config.load(ROOT / "configs/col16.toml")

@@ -179,11 +179,19 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
     biases(sets) gives each set's nominal swing needed (mV) by condition, spreads(sizes) each condition's
     sense.Spread, and path_off(sizes) the nominal swing needed with EQ held at VSS, the equal-input path off.
     Each step first tunes the foot's length to centre the bias, among the lengths at which the equal-input path
-    sets at least PATH_SHARE of the bias at every condition. When no length can, the pass devices widen (a
-    shorter lag of the outputs behind the inputs) or the pull-down widens (a stronger pull-down), whichever
-    centres the bias better. Otherwise the group whose threshold spread adds most to sigma grows along its
-    ladder. Returns the sizes, their window check and the steps taken.
+    sets at least PATH_SHARE of the bias at every condition. When no length brings the middle of the biases
+    over the conditions within the window's band of its centre, the pass devices widen (a shorter lag of the
+    outputs behind the inputs), the pull-down widens (a stronger pull-down) or the NMOS pair grows, whichever
+    centres the biases best. Otherwise the group whose threshold spread adds most to sigma grows along its
+    ladder; the span of the biases over the conditions is left to the window check. Returns the sizes, their
+    window check and the steps taken.
     """
+    def span(by_condition):
+        return max(by_condition.values()) - min(by_condition.values())
+
+    def middle(by_condition):
+        return (max(by_condition.values()) + min(by_condition.values())) / 2
+
     def shortfall(by_condition, off):
         """How far (mV) the bias with the path off lies over the part of the bias that the path may leave."""
         if off is None:
@@ -191,18 +199,23 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
         return max(off[name] - (1 - PATH_SHARE) * bias for name, bias in by_condition.items())
 
     def distance(by_condition, off=None):
-        """How far the bias lies from the centre (mV); a bias that the path sets less than its share of lies
-        beyond every bias that it does, by its shortfall."""
+        """How far the bias lies from the centre at the farthest condition (mV); a bias that the path sets less
+        than its share of lies beyond every bias that it does, by its shortfall."""
         centred = max(abs(bias - window.centre_mv) for bias in by_condition.values())
         short = shortfall(by_condition, off)
         return centred if short <= 0 else window.high_mv - window.low_mv + short
+
+    def off_centre(by_condition, off=None):
+        """How far the middle of the biases lies from the centre (mV), the part of distance that the foot can
+        take away: the biases' own span, which the supply sets, is left to sigma."""
+        return distance(by_condition, off) - span(by_condition) / 2
 
     def tuned(sizes):
         """The foot length that centres the bias best, with its biases and distance from the centre (mV).
 
         A shorter foot strengthens the equal-input path and raises the bias at every condition, so the lengths
         are run from the longest, TUNED_AT_ONCE at a time, and the run stops at a length that meets the path's
-        share with the bias at or over the centre everywhere: every shorter length lies further from it.
+        share with the middle of its biases at or over the centre: every shorter length lies further from it.
         """
         off = path_off(sizes) if path_off else None
         options = [dict(sizes, foot_w_um=sizes["dzs_w_um"], foot_l_um=length) for length in grid["nmos_l_um"]]
@@ -211,7 +224,7 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
         for first in range(0, len(order), TUNED_AT_ONCE):
             chunk = order[first:first + TUNED_AT_ONCE]
             found.update(zip(chunk, biases([options[index] for index in chunk])))
-            if any(shortfall(found[index], off) <= 0 and min(found[index].values()) >= window.centre_mv
+            if any(shortfall(found[index], off) <= 0 and middle(found[index]) >= window.centre_mv
                    for index in chunk):
                 break
         gaps = {index: distance(bias, off) for index, bias in found.items()}
@@ -225,24 +238,27 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
         # Keep the foot while it still centres the bias, else tune its length
         bias = biases([sizes])[0] if history else None
         off = path_off(sizes) if path_off and bias is not None else None
-        if bias is not None and distance(bias, off) <= window.band_mv:
-            offset = distance(bias, off)
+        if bias is not None and off_centre(bias, off) <= window.band_mv:
+            offset = off_centre(bias, off)
         else:
-            sizes, bias, offset, off = tuned(sizes)
+            sizes, bias, _, off = tuned(sizes)
+            offset = off_centre(bias, off)
         step: dict[str, Any] = {"sizes": dict(sizes), "bias_mv": bias}
         if off is not None:
             step["path_off_mv"] = off
         history.append(step)
 
-        # Widen the pass devices or the pull-down when no foot centres the bias
+        # Widen the pass devices or the pull-down, or grow the NMOS pair, when no foot centres the biases
         if offset > window.band_mv:
             tries = {"pass": grown(sizes, "pass", grid)}
             wider = [w for w in grid["nmos_w_um"] if w > sizes["dzs_w_um"]]
             tries["dzs_width"] = dict(sizes, dzs_w_um=wider[0], foot_w_um=wider[0]) if wider else None
+            tries["np"] = grown(sizes, "np", grid)
             results = {group: tuned(candidate) for group, candidate in tries.items() if candidate is not None}
             # Break a tie, as between two latches that never read a 1, by the side the bias lies on
-            high = min(bias.values()) > window.centre_mv
-            group = min(results, key=lambda name: (results[name][2], (name == "pass") != high), default=None)
+            high = middle(bias) > window.centre_mv
+            group = min(results, key=lambda name: (off_centre(results[name][1], results[name][3]),
+                                                   (name == "pass") != high), default=None)
             if group is None:
                 break
             step["grew"] = group

@@ -4,11 +4,12 @@ Design review
 Each finding below is a concrete case that breaks the plan (`Khurel: architecture`) or what was built from
 it, with the fix that the plan or the design now carries and the test or run that must show it. R1 to R12
 come from the first review of the plan (`Design review of the plan`), which was held before any design work,
-and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell, and
-H3, H4, H5, H6, E2 and R13 on the extracted read column. V1 to V3 come from trying the landed tool at commit 75df3bf
-as a new user would, W1 to W4 from the review of the fourth plan change, which added the write path and
-split the compute work in two (`Design review of the plan`, section "Review of the fourth plan change"), and
-W5 on the extracted column with its write driver. No limit of the specification was eased to close a finding.
+and S1 from case 1 of the second review. T1 to L2 were found later, on the plan or on the landed cell,
+H3, H4, H5, H6, E2 and R13 on the extracted read column, and H7 on the extracted latch. V1 to V3 come from
+trying the landed tool at commit 75df3bf as a new user would, W1 to W4 from the review of the fourth plan
+change, which added the write path and split the compute work in two (`Design review of the plan`, section
+"Review of the fourth plan change"), and W5 on the extracted column with its write driver. No limit of the
+specification was eased to close a finding.
 
 Before you change a block, look up its rows here. The fix column is the rule that your change must keep, and
 the test or run column names what must still pass afterwards. A row that is not built yet names the step of
@@ -359,15 +360,21 @@ finding, no test".
        margin for the extraction.
      - read bench at ss_cold, restore_mv within 2 mV
      - built: the restore loop runs at ss, 1.62 V, -40 and 125 C (doc/read-column.md); not met on the
-       extracted col32 column, which is left 2.01 mV short at ss_cold while every read there is right, and
-       col16 is left 0.34 mV (runs/signoff-read-mismatch.md, signoff/pending)
+       extracted col32 column, which is left 2.17 mV short at ss_cold while every read there is right, and
+       col16 is left 0.94 mV (runs/signoff-latch-supply.md, signoff/pending)
    * - H6
      - Sized on 13.5 fF and an ideal SE, the long foot left the read-0 bias to kick; read 0 failed in
        mismatch at ss_cold.
      - high
      - Trip bench on the column's loads; the path sets half the bias.
      - read_mismatch
-     - run in col16; col32 still misreads (runs/signoff-read-mismatch.md, signoff/pending)
+     - run in col16; col32 still misreads (runs/signoff-latch-supply.md, signoff/pending)
+   * - H7
+     - Sized at 1.62 V alone, the latch's bias rose with supply; col16 needed 173.9 mV at 1.98 V.
+     - high
+     - The search holds the window at both supply edges.
+     - read1_swing_needed at 1.98 V
+     - run (runs/signoff-latch-supply.md)
    * - V1
      - A configuration whose supply box is 1.98 to 1.98 V stopped in ``khurel size`` with a gate bias of
        2.00064 V, outside the tables (0 to 2.0 V), because the mismatch differences stepped past the sweep.

@@ -91,34 +91,34 @@ findings of the design review with the test or run that covers each.
 | zs_cell area, bounding box of the lone cell (stretch) | 16.18 um2 | 16.18 um2 | at most 10 um2 | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_cell box between the centre lines of its tap rows | 3.145 x 4.550 um = 14.31 um2 | the same | | `make layout` of both configurations on commit 703a98c |
 | zs_array | 4.445 x 72.800 um = 323.60 um2, 20.22 um2 a row | 4.445 x 145.600 um = 647.19 um2, 20.22 um2 a row | | the same run |
-| zs_sense sizes (W/L in um) | pass 1.5/0.15, PMOS pair 0.42/0.15, NMOS pair 0.84/0.35, tail 0.84/0.15, pull-down 0.42/0.15, foot 0.42/0.5 | the same but the pass devices 1.0/0.15, the NMOS pair 1.0/0.35 and the tail 1.0/0.15 | | `make size` on commit 30c0952 (doc/sense-latch.md) |
-| read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense on the column's loads | 139.6 mV at 125 C | 131.4 mV at 125 C | at most 150 mV | the sign-off runs of runs/signoff-read-mismatch.md (doc/sense-latch.md) |
-| read0_equal_inputs, mean - 3 sigma of 40 samples | 17.3 mV at -40 C | 29.4 mV at -40 C | at least 0 mV | the same run |
-| read_mismatch, wrong reads of the extracted zs_column in 40 samples at ss_cold | 0 | 3, in 2 samples; not a row of col32 | 0 | col16: the same run; col32: the misread runs of runs/signoff-read-mismatch.md (doc/read-column.md) |
-| trip bench, nominal swing needed at the 20 crossings | 67.8 to 141.4 mV | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
-| offset sigma predicted against 300 samples of the schematic | -0.4 and +1.4 percent | +0.1 and +3.3 percent | 25% | runs/accuracy-offset.md, the build of commit 30c0952 |
-| zs_sense DRC, LVS and extraction | pass | pass | clean | the same `signoff run` |
-| zs_column sizes (W/L in um) | precharge 3/0.15, HI capacitor 5/1.0, inverter 0.42/0.15 and 0.84/0.15, HI's dummy switch 20/0.15 | the same | | `make size` on commit 30c0952 (doc/read-column.md) |
-| read times t_pre, t_se, t_rwl | 1.5 ns, 296 ps, 859 ps | 1.5 ns, 350 ps, 1038 ps | | the same build |
-| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.516 ns at ss_hot | 0.567 ns at ss_hot | at most 3 ns | the sign-off runs of runs/signoff-read-mismatch.md |
-| read0_energy_ratio, extracted zs_column, worst tt point | 0.601 at 1.62 V, 125 C, missed | 0.562 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
-| read access and energy ratio, worst of the 20 crossings | 0.516 ns at ss, 1.62 V, 125 C; 0.651 at fs, 1.62 V, 125 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
+| zs_sense sizes (W/L in um) | pass 2.0/0.15, PMOS pair 0.42/0.15, NMOS pair 1.5/0.5, tail 1.5/0.15, pull-down 0.42/0.15, foot 0.42/0.5 | the same but the pass devices 0.84/0.15, the NMOS pair 1.0/0.35 and the tail 1.0/0.15 | | `make size` on commit aed8ac1 (doc/sense-latch.md) |
+| read1_swing_needed, mean + 3 sigma of 40 samples, extracted zs_sense on the column's loads, tt, col16 at 1.62 and 1.98 V, col32 at 1.62 V | 110.9 mV at 1.98 V, 125 C | 138.2 mV at 125 C | at most 150 mV | the sign-off runs of runs/signoff-latch-supply.md (doc/sense-latch.md) |
+| read0_equal_inputs, mean - 3 sigma of 40 samples | 18.9 mV at 1.62 V, -40 C | 32.6 mV at -40 C | at least 0 mV | the same run |
+| read_mismatch, wrong reads of the extracted zs_column in 40 samples at ss_cold | 0 | 2, in 2 samples; not a row of col32 | 0 | the same runs (doc/read-column.md) |
+| trip bench, nominal swing needed at the 20 crossings | 37.5 to 97.0 mV | not run | | runs/crossings-col16.md, the build of commit aed8ac1 |
+| offset sigma predicted against 300 samples of the schematic | -0.8 to +4.3 percent | +0.9 and +3.1 percent | 25% | runs/accuracy-offset.md, the build of commit aed8ac1 |
+| zs_sense DRC, LVS and extraction | pass (3.010 x 12.890 um) | pass (3.010 x 10.730 um) | clean | the sign-off runs of runs/signoff-latch-supply.md |
+| zs_column sizes (W/L in um) | precharge 3/0.15, HI capacitor 5/1.0, inverter 0.42/0.15 and 0.84/0.15, HI's dummy switch 20/0.15 | the same | | `make size` on commit aed8ac1 (doc/read-column.md) |
+| read times t_pre, t_se, t_rwl | 1.5 ns, 246 ps, 1121 ps | 1.5 ns, 382 ps, 1007 ps | | the same build |
+| read_access, extracted zs_column, slower of ss_hot and ss_cold | 0.491 ns at ss_hot | 0.596 ns at ss_hot | at most 3 ns | the sign-off runs of runs/signoff-latch-supply.md |
+| read0_energy_ratio, extracted zs_column, worst tt point | 0.603 at 1.62 V, 125 C, missed | 0.567 at 1.62 V, 125 C | at most 0.6 | the same run (doc/energy-budget.md) |
+| read access and energy ratio, worst of the 20 crossings | 0.491 ns at ss, 1.62 V, 125 C; 0.659 at fs, 1.62 V, 125 C | not run | | runs/crossings-col16.md, the build of commit aed8ac1 |
 | misread bench, wrong reads at the 20 crossings | 0 | not run | | the same |
 | zs_wdrv sizes (W/L in um) | pull-down stacks 3.0/0.15, hold PMOS 0.84/0.15 | pull-down stacks 3.0/0.15, hold PMOS 1.5/0.15 | | `make size` in the build of commit 703a98c (doc/write-driver.md) |
 | write times t_wset, t_wwl, t_wrec; t_wwl is the least WWL pulse at half swing at the column's pin, which the wordline driver must deliver | 0.36, 0.14, 1.27 ns | 0.51, 0.14, 1.25 ns | | the same build (doc/write-driver.md) |
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
-| zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 130.575 um) | pass (6.105 x 203.855 um) | clean | the sign-off runs of runs/signoff-read-mismatch.md |
-| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | the sign-off runs of runs/signoff-read-mismatch.md (doc/pattern-test.md) |
+| zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 132.395 um) | pass (6.105 x 203.695 um) | clean | the sign-off runs of runs/signoff-latch-supply.md |
+| pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | the sign-off runs of runs/signoff-latch-supply.md (doc/pattern-test.md) |
 | pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
-| mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.405 | the same, MiM 4.0 x 24.62 | | `make size` on commit 30c0952 (doc/mim-load.md) |
+| mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.13 | the same, MiM 4.0 x 24.7 | | `make size` on commit aed8ac1 (doc/mim-load.md) |
 | compute times t_c, t_cpre, t_csample; t_c is the least RWL pulse at half swing at the column's pins, which the wordline drivers must deliver | 0.3, 2.5, 1.5 ns | the same | | the same build (doc/mim-load.md) |
 | least compute step predicted, ss, 1.62 V, 125 C, MiM cap high | 40.0 mV | 40.0 mV | 30 mV and the 10 mV margin | the same build |
-| INL predicted, worst condition, and with 3 sigma of mismatch | 0.449 LSB at sf, 1.62 V, -40 C (over the sizer's 0.4 target), 0.369 LSB | 0.483 LSB at the same point (over the target), 0.342 LSB | at most 0.5 LSB | the same build |
-| mim_load DRC, LVS and extraction | pass (4.645 x 40.025 um) | pass (4.645 x 38.240 um) | clean | the sign-off runs of runs/signoff-read-mismatch.md |
-| compute_step, extracted zs_column, 7 corners | 32.78 mV at ss_hot | 31.88 mV at ss_hot | at least 30 mV | the same run (doc/compute-bench.md) |
-| compute_step_mismatch, least of 80 samples | 36.97 mV at 125 C | 37.34 mV at 125 C | at least 30 mV | the same run |
-| compute_inl, 7 corners | 0.205 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB | the same run |
-| compute_inl_mismatch, greatest of 80 samples | 0.322 LSB at -40 C | 0.287 LSB at 125 C | at most 0.5 LSB | the same run |
+| INL predicted, worst condition, and with 3 sigma of mismatch | 0.457 LSB at sf, 1.62 V, -40 C (over the sizer's 0.4 target), 0.364 LSB | 0.480 LSB at the same point (over the target), 0.343 LSB | at most 0.5 LSB | the same build |
+| mim_load DRC, LVS and extraction | pass (4.645 x 39.750 um) | pass (4.645 x 38.320 um) | clean | the sign-off runs of runs/signoff-latch-supply.md |
+| compute_step, extracted zs_column, 7 corners | 32.78 mV at ss_hot | 31.85 mV at ss_hot | at least 30 mV | the same run (doc/compute-bench.md) |
+| compute_step_mismatch, least of 80 samples | 36.92 mV at 125 C | 38.00 mV at 125 C | at least 30 mV | the same run |
+| compute_inl, 7 corners | 0.212 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB | the same run |
+| compute_inl_mismatch, greatest of 80 samples | 0.313 LSB at -40 C | 0.310 LSB at 125 C | at most 0.5 LSB | the same run |
 | compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.205 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
 | least compute step predicted against the schematic | +14.9 to +23.6%, but -39.7% at sf_cold | +12.1 to +16.7%, but -45.1% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 5c0e030 (runs/ci-time.md, runs/accuracy-col16.md and runs/accuracy-col32.md) |
 
@@ -131,19 +131,20 @@ them is the work of the cell area study (`Khurel: architecture`, section 9, step
 (section Area) has the figures in detail. The planted fault cell_pulldown_at_access_width is not caught,
 because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). The fault
 sa_no_equal_pulldown is caught by read0_equal_inputs. The latch is sized on a trip bench that carries the
-column's loads and drivers, with its equal-input path setting at least half its bias, and both trip rows are
-met in both configurations (doc/sense-latch.md). The extracted col16 column reads every bit right in 40
+column's loads and drivers, at tt at both supply edges and both temperature edges, with its equal-input path
+setting at least half its bias; both trip rows are met in both configurations, in col16 at 1.62 and 1.98 V
+(doc/sense-latch.md). The extracted col16 column reads every bit right in 40
 mismatch samples at ss_cold (read_mismatch), with SE from its inverter (doc/read-column.md). The extracted
 col32 column, which has no such row, reads a 0 wrong in 2 of its 40 samples at ss_cold, because the grid's
-largest HI capacitor leaves its HI only 3.4 fF over RBL (runs/signoff-read-mismatch.md, pending item
+largest HI capacitor leaves its HI only 3.4 fF over RBL (runs/signoff-latch-supply.md, pending item
 khurel:review:H6). The read column meets read_access in both configurations and read0_energy_ratio in col32.
-col16 misses read0_energy_ratio (0.601 against 0.6) after three recorded attempts and the latch sized again,
+col16 misses read0_energy_ratio (0.603 against 0.6) after three recorded attempts and the latch sized again,
 because a read 0 pays the latch's whole decision while the 16-row bitline is short (doc/energy-budget.md). The
 half-select rows, the project's own, are met in both configurations (doc/write-driver.md). The pattern test,
 March C- and a half-select pass through D, WE and DOUT, reads every bit right at every corner of both
 configurations (doc/pattern-test.md). The four compute rows are met in both configurations on the extracted
 column, counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md);
-col32's least step at ss_hot, 31.88 mV, leaves 1.88 mV over the limit. The sizer's prediction of the least
+col32's least step at ss_hot, 31.85 mV, leaves 1.85 mV over the limit. The sizer's prediction of the least
 step lies 12.1 to 23.6 percent over the schematic's, and under it at sf_cold (pending item
 khurel:accuracy:step). On two cores of this machine the CI runs of commits 5c0e030 and 4cf70af took 1 h 34 min
 52 s and 1 h 46 min 59 s, over the specification's 60 min, and the CI run that landed commit 5c0e030 took 48

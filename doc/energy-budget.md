@@ -99,9 +99,9 @@ A longer wordline raises the read-1 energy (col16 at 1.98 V, 125 C: 198.9 fJ cut
    designs/col16/sizing.json).
 
 Those attempts ran on the latch sized on the old trip bench (13.5 fF on each input). Sized on the column's
-own loads and drivers (doc/sense-latch.md), the col16 latch has an NMOS pair of 0.84/0.35 um, and the
-extracted ratio fell to 0.601 at tt, 1.62 V, 125 C (0.495 to 0.601 at the four tt points, the sign-off
-runs of runs/signoff-read-mismatch.md). read0_energy_ratio of col16 therefore stays on
-signoff/pending as missed, with 0.601. The latch's share, and above all its read-0 decision, has to shrink
+own loads and drivers, at both supply edges (doc/sense-latch.md), the col16 latch has an NMOS pair of
+1.5/0.5 um and pass devices of 2.0/0.15 um, and the extracted ratio is 0.603 at tt, 1.62 V, 125 C (0.519 to
+0.603 at the four tt points, the sign-off run of runs/signoff-latch-supply.md). read0_energy_ratio of col16
+therefore stays on signoff/pending as missed, with 0.603. The latch's share, and above all its read-0 decision, has to shrink
 while the latch still meets the trip window. The latch search takes the first latch that meets the window,
 without weighing its energy (design review L1).

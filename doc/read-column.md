@@ -204,19 +204,17 @@ left 2.38 mV short at ss_cold, 0.38 mV over the sizer's 2 mV, and every read the
 Every read was right. The restore at ss_cold grew by about 1 mV and col32's at ss_hot passed 2 mV, which
 finding H5 now covers.
 
-With the latch sized on the column's loads (pass devices 1.5/0.15 um in col16 and 1.0/0.15 um in col32,
-doc/sense-latch.md), the sign-off runs of
-runs/signoff-read-mismatch.md:
+With the latch sized on the column's loads at both supply edges (pass devices 2.0/0.15 um and NMOS pair
+1.5/0.5 um in col16, pass devices 0.84/0.15 um and NMOS pair 1.0/0.35 um in col32, doc/sense-latch.md), the
+sign-off runs of runs/signoff-latch-supply.md:
 
 | figure | col16 | col32 | limit |
 |---|---|---|---|
-| access, ss_hot | 0.516 ns | 0.567 ns | at most 3 ns |
-| access, ss_cold | 0.468 ns | 0.519 ns | at most 3 ns |
-| energy ratio, worst tt point | 0.601 at 1.62 V, 125 C | 0.562 at 1.62 V, 125 C | at most 0.6 |
-| swing at SE on a read 1, ss_hot | 176.4 mV | 165.3 mV | |
-| HI - RBL at SE on a read 0, ss_hot | -6.5 mV | 3.3 mV | |
-| restore_mv, ss_hot and ss_cold | 0.39 and 0.34 mV | 1.19 and 2.01 mV | |
+| access, ss_hot | 0.491 ns | 0.596 ns | at most 3 ns |
+| access, ss_cold | 0.452 ns | 0.548 ns | at most 3 ns |
+| energy ratio, worst tt point | 0.603 at 1.62 V, 125 C | 0.567 at 1.62 V, 125 C | at most 0.6 |
+| swing at SE on a read 1, ss_hot | 131.7 mV | 178.3 mV | |
+| HI - RBL at SE on a read 0, ss_hot | -5.8 mV | 3.4 mV | |
+| restore_mv, ss_hot and ss_cold | 0.62 and 0.94 mV | 1.23 and 2.17 mV | |
 
-Every read was right. col16's restore at ss_cold fell from 2.38 to 0.34 mV with the wider pass devices,
-through which the latch's nodes refill from HI and RBL (design review H4); no run set that cause apart.
-col32's is left 2.01 mV short, which finding H5 covers.
+Every read was right. col32's restore is left 2.17 mV short at ss_cold, which finding H5 covers.

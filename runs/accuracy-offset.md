@@ -48,3 +48,27 @@ sized column's bench.
 
 tests/test_predict_sense.py checks the same prediction against 40 samples of one latch on the col16
 column's bench in every CI run (10.53 mV predicted against 10.42 mV at tt, 1.62 V, 125 C when written).
+
+## Run of 2026-12-26: the latch sized at both supply edges
+
+The latch search now holds its window at tt at both supply edges (doc/sense-latch.md). Each line below was
+run on the build that commit aed8ac1 holds in designs/NAME/, with the record's bench, one `signoff sim` a
+configuration, on cores 2 to 7 with `-j 6`:
+
+    signoff sim signoff/col16.toml trip --schematic --samples 300 --at vdd=1.62,1.98 --at temp=-40,125
+    signoff sim signoff/col32.toml trip --schematic --samples 300 --at vdd=1.62 --at temp=-40,125
+
+| configuration | condition | predicted bias (mV) | mean of 300 (mV) | predicted sigma (mV) | sigma of 300 (mV) | error of sigma |
+|---|---|---|---|---|---|---|
+| col16 | tt, 1.62 V, -40 C | 52.2 | 54.0 | 11.42 | 10.95 | +4.3% |
+| col16 | tt, 1.62 V, 125 C | 60.9 | 62.2 | 11.51 | 11.12 | +3.5% |
+| col16 | tt, 1.98 V, -40 C | 79.5 | 80.9 | 11.49 | 11.29 | +1.8% |
+| col16 | tt, 1.98 V, 125 C | 83.1 | 84.4 | 11.17 | 11.26 | -0.8% |
+| col32 | tt, 1.62 V, -40 C | 74.0 | 75.7 | 17.42 | 16.90 | +3.1% |
+| col32 | tt, 1.62 V, 125 C | 78.5 | 80.0 | 16.54 | 16.40 | +0.9% |
+
+Every error lies within the 25 percent band, so no pending row khurel:accuracy:offset_sigma stands. The
+means and sigmas are worked out from the mean less and plus 3 sigma that signoff printed. As above, the
+predicted sigma is the search's, on the search's bench, whose precharge pair (1.5 um in col16, 2.0 um in
+col32) differs from the sized column's (3.0 um); the predicted bias is the one run again on the sized
+column's bench.

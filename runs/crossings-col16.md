@@ -110,8 +110,8 @@ row is added to the project's configuration.
 ## trip bench
 
 The trip bench prints `swing_needed_mv`, the least input difference at which the extracted zs_sense
-resolves OUT = 1 (doc/sense-latch.md). Its rows judge 40 samples at tt, 1.62 V, -40 and 125 C only, so the
-nominal latch is run here at the same twenty crossings, with `--samples 0`:
+resolves OUT = 1 (doc/sense-latch.md). Its rows judge 40 samples at tt, 1.62 and 1.98 V, -40 and 125 C
+only, so the nominal latch is run here at the same twenty crossings, with `--samples 0`:
 
 ```sh
 for corner in tt ss_hot ff_hot sf_cold fs_hot; do
@@ -182,6 +182,35 @@ at 1.62 V only. At 1.98 V the bias stands 32 to 43 mV higher than at 1.62 V, and
 read bench below shows what that leaves: at 1.98 V a read 1 carries at least 302 mV at SE on the latch node
 (ss, 125 C), and every read at every crossing is right. No row is added to the project's configuration.
 Every crossing gave a figure, where the first sized latch gave none at ss and sf, 1.62 V, -40 C.
+
+### Run of 2026-12-26: the latch sized at both supply edges
+
+The latch search now holds its window at tt, 1.62 and 1.98 V (doc/sense-latch.md). The crossings and the
+seven corners were run on the build that commit aed8ac1 holds in designs/col16/, after `make NAME=col16
+build` (pass devices 2.0/0.15 um, NMOS pair 1.5/0.5 um, tail 1.5/0.15 um, foot 0.42/0.5 um), with the
+commands above, the four points of each process in one `signoff sim` with `--at vdd=1.62,1.98 --at
+temp=-40,125`, and `--out build/signoff/cross-trip-CORNER`. ngspice ran on one thread a run, and every run
+gave its figure.
+
+Swing needed at the crossings, extracted (mV), the least and the greatest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 50.24 | 59.09 | 77.51 | 81.48 |
+| ss (ss_hot) | 38.18 | 46.40 | 62.91 | 66.61 |
+| ff (ff_hot) | 64.48 | 71.70 | 93.47 | 94.06 |
+| sf (sf_cold) | 65.42 | 76.12 | 91.92 | **96.97** |
+| fs (fs_hot) | **37.49** | 44.75 | 63.77 | 66.66 |
+
+The named corners gave 67.31 (tt), 46.40 (ss_hot), 38.18 (ss_cold), 94.06 (ff_hot), 93.47 (ff_cold),
+65.42 (sf_cold) and 44.75 mV (fs_hot).
+
+The nominal swing needed runs from 37.5 mV (fs, 1.62 V, -40 C) to 97.0 mV (sf, 1.98 V, 125 C). The 40
+samples of the trip rows at tt gave a sigma of 10.3 to 10.5 mV (runs/signoff-latch-supply.md); with 10.4 mV,
+mean less 3 sigma stays over 0 at the least crossing (6.3 mV) and mean plus 3 sigma under 150 mV at the
+greatest (128.2 mV). The bias rises by 20 to 29 mV from 1.62 to 1.98 V, where the latch of the run above
+rose by 32 to 43 mV. Samples were run at tt only, so this holds only if the sigma at the other processes is
+that of tt. No row is added to the project's configuration.
 
 ## read bench
 
@@ -363,6 +392,61 @@ point of the same supply and temperature (0.601). That miss is the one of read0_
 signoff/pending, so no row is added. The precharge leaves at most 0.45 mV (sf, 1.62 V, -40 C), inside the
 2 mV at every crossing. No crossing read wrong.
 
+### Run of 2026-12-26: the latch sized at both supply edges
+
+The crossings and the rows' own points were run again with the commands above, `--samples 0` and `--out
+build/signoff/cross-read-CORNER`, on the build that commit aed8ac1 holds in designs/col16/ (pass devices
+2.0/0.15 um, NMOS pair 1.5/0.5 um). The column's read times are t_se 246 ps and t_rwl 1121 ps. ngspice ran on
+one thread a run. Every read of every run was right, the checked reads included.
+
+Access at the crossings (ns, limit at most 3 ns at ss_hot and ss_cold), the slowest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.417 | 0.450 | 0.357 | 0.391 |
+| ss (ss_hot) | 0.452 | **0.491** | 0.374 | 0.414 |
+| ff (ff_hot) | 0.391 | 0.421 | 0.344 | 0.373 |
+| sf (sf_cold) | 0.406 | 0.428 | 0.352 | 0.379 |
+| fs (fs_hot) | 0.439 | 0.485 | 0.366 | 0.407 |
+
+Energy ratio at the crossings (limit at most 0.6 at tt), the worst marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.533 | 0.603 | 0.519 | 0.580 |
+| ss (ss_hot) | 0.567 | 0.646 | 0.530 | 0.607 |
+| ff (ff_hot) | 0.518 | 0.580 | 0.519 | 0.573 |
+| sf (sf_cold) | 0.515 | 0.566 | 0.515 | 0.559 |
+| fs (fs_hot) | 0.571 | **0.659** | 0.530 | 0.614 |
+
+What the precharge leaves RBL or HI short of the supply after a read (restore_mv, mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.40 | 0.40 | 0.12 | 0.24 |
+| ss (ss_hot) | 0.94 | 0.62 | 0.17 | 0.33 |
+| ff (ff_hot) | 0.16 | 0.28 | 0.11 | 0.19 |
+| sf (sf_cold) | **1.13** | 0.48 | 0.14 | 0.26 |
+| fs (fs_hot) | 0.21 | 0.37 | 0.14 | 0.23 |
+
+Swing at the latch node at SE on a read 1 (mV), the least marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 226.3 | 175.4 | 394.8 | 290.1 |
+| ss (ss_hot) | 173.0 | **131.7** | 319.3 | 227.6 |
+| ff (ff_hot) | 288.3 | 226.4 | 478.5 | 361.8 |
+| sf (sf_cold) | 265.2 | 212.9 | 446.9 | 338.1 |
+| fs (fs_hot) | 184.3 | 139.8 | 340.8 | 245.0 |
+
+HI - RBL at SE on a read 0 lay between -4.75 mV (ss, 1.62 V, -40 C) and -9.42 mV (ff, 1.98 V, 125 C), so RBL
+stood above HI at every crossing. The slowest access is the row's own point, ss, 1.62 V, 125 C (0.491 ns).
+The least swing at SE on a read 1, 131.7 mV at the same point, lies 54 mV over the nominal swing needed
+there plus 3 sigma (46.4 + 3 x 10.4 mV, the tt sigma). The ratio, which binds at tt only, misses 0.6 at ss
+and fs at 125 C at both supplies and at the tt point of 1.62 V, 125 C (0.603). That miss is the one of
+read0_energy_ratio on signoff/pending, so no row is added. The precharge leaves at most 1.13 mV (sf, 1.62 V,
+-40 C), inside the 2 mV at every crossing. No crossing read wrong.
+
 ## misread bench
 
 The misread bench reads row 0 (a 0), row 1 (a 1) and row 0 again on the extracted zs_column, every other row
@@ -398,6 +482,23 @@ se_ideal=1`, SE from an ideal source with 20 ps edges (runs/signoff-read-mismatc
 was 153.8 mV. An earlier deck with its first read 1.5 ns after the operating point gave the same. On
 the build of commit 73e960f, with this bench copied in, the same 40 samples at ss_cold had wrong reads in 5
 samples with SE from its inverter and in 4 with the ideal SE.
+
+### Run of 2026-12-26: the latch sized at both supply edges
+
+Run with the commands above on the build that commit aed8ac1 holds in designs/col16/ (pass devices 2.0/0.15
+um, NMOS pair 1.5/0.5 um). ngspice ran on one thread a run. No read was wrong at any crossing or corner. The
+least distance of DOUT inside its band (worst_dout_margin_mv, mV, a tenth of VDD is 162 and 198 mV):
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 154.3 | 154.9 | 188.7 | 189.3 |
+| ss (ss_hot) | 154.5 | 155.2 | 188.7 | 189.3 |
+| ff (ff_hot) | **154.1** | 154.7 | 188.9 | 189.6 |
+| sf (sf_cold) | 154.3 | 154.4 | 188.7 | 189.1 |
+| fs (fs_hot) | 154.3 | 155.4 | 188.7 | 189.6 |
+
+The committed bench in 40 mismatch samples at ss_cold is the read_mismatch row, met in the sign-off run of
+runs/signoff-latch-supply.md.
 
 ## march bench
 

@@ -109,7 +109,7 @@ findings of the design review with the test or run that covers each.
 | zs_wdrv DRC, LVS and extraction | pass (3.450 x 7.060 um) | pass (3.450 x 7.720 um) | clean | `signoff run` of both configurations on the build of commit 703a98c |
 | zs_column DRC, LVS and extraction with "rc", with mim_load | pass (6.105 x 132.395 um) | pass (6.105 x 203.695 um) | clean | the sign-off runs of runs/signoff-latch-supply.md |
 | pattern_test, March C- and the half-select pass on the extracted zs_column, 7 corners | 0 errors of 96 reads (every row) at every corner | 0 errors of 48 reads (rows 0 to 3 and 28 to 31) at every corner | 0 errors | the sign-off runs of runs/signoff-latch-supply.md (doc/pattern-test.md) |
-| pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the deck of commit c2b31cc |
+| pattern test, 20 crossings of the box | 0 errors at every crossing | not run | | runs/crossings-col16.md, the build of commit aed8ac1 |
 | mim_load sizes (W/L in um) | switch NMOS and PMOS 20/0.15 (four 5 um copies), precharge pair 5/0.15, MiM 4.0 x 26.13 | the same, MiM 4.0 x 24.7 | | `make size` on commit aed8ac1 (doc/mim-load.md) |
 | compute times t_c, t_cpre, t_csample; t_c is the least RWL pulse at half swing at the column's pins, which the wordline drivers must deliver | 0.3, 2.5, 1.5 ns | the same | | the same build (doc/mim-load.md) |
 | least compute step predicted, ss, 1.62 V, 125 C, MiM cap high | 40.0 mV | 40.0 mV | 30 mV and the 10 mV margin | the same build |
@@ -119,7 +119,7 @@ findings of the design review with the test or run that covers each.
 | compute_step_mismatch, least of 80 samples | 36.92 mV at 125 C | 38.00 mV at 125 C | at least 30 mV | the same run |
 | compute_inl, 7 corners | 0.212 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB | the same run |
 | compute_inl_mismatch, greatest of 80 samples | 0.313 LSB at -40 C | 0.310 LSB at 125 C | at most 0.5 LSB | the same run |
-| compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.205 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit 30c0952 |
+| compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.212 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit aed8ac1 |
 | least compute step predicted against the schematic | +14.9 to +23.6%, but -39.7% at sf_cold | +12.1 to +16.7%, but -45.1% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 5c0e030 (runs/ci-time.md, runs/accuracy-col16.md and runs/accuracy-col32.md) |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over the

@@ -537,6 +537,13 @@ Wrong reads at the crossings (errors of 96 reads):
 Every write, read and half-select pulse of the sequence held at every crossing, fs at 1.62 V and both
 temperature edges included, so no row is added to the project's configuration.
 
+### Run of 2026-12-26: the latch sized at both supply edges
+
+Run with the command above, `-j 6` and `--out build/signoff/cross-march-CORNER` on the build that commit
+aed8ac1 holds in designs/col16/ (pass devices 2.0/0.15 um, NMOS pair 1.5/0.5 um). ngspice ran on one thread
+a run. Every run exited with status 0, found all 96 reads of its sequence and read every one right: 0 errors
+at each of the twenty crossings, so no row is added.
+
 ## compute bench
 
 The compute bench raises eight rows of the extracted zs_column together, counts 0 to 8, each after a count-8
@@ -637,4 +644,36 @@ The crossings of passives against transistors gave least steps of 38.43 mV (ss, 
 low), 97.05 (ff, 1.98 V, -40 C, high), 66.65 (sf, 1.62 V, -40 C, low) and 41.00 mV (fs, 1.62 V, 125 C, low),
 and INLs of 0.017, 0.145, 0.133 and 0.019 LSB. The least step of all is the row's own point, ss_hot, 32.775 mV,
 and the greatest INL 0.205 LSB at ff, 1.98 V, -40 C, the row's ff_cold. Both rows hold at every crossing, so
+no row is added.
+
+### Run of 2026-12-26: the latch sized at both supply edges
+
+Run with the same commands, `-j 6` and `--out build/signoff/cross-CORNER` on the build that commit aed8ac1
+holds in designs/col16/ (the MiM 4.0 x 26.13 um, its precharge pair 5/0.15 um, four switch copies). ngspice
+ran on one thread a run. Every run exited with status 0 and printed its figures.
+
+Least step at the crossings (mV), the least marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 56.10 | 45.81 | 90.24 | 70.68 |
+| ss (ss_hot) | 41.35 | **32.78** | 70.37 | 53.70 |
+| ff (ff_hot) | 71.32 | 60.18 | 110.40 | 88.18 |
+| sf (sf_cold) | 59.49 | 53.13 | 98.98 | 78.19 |
+| fs (fs_hot) | 46.94 | 37.79 | 81.78 | 62.02 |
+
+INL at the crossings (LSB), the greatest marked:
+
+| process (from corner) | 1.62 V, -40 C | 1.62 V, 125 C | 1.98 V, -40 C | 1.98 V, 125 C |
+|---|---|---|---|---|
+| tt (tt) | 0.058 | 0.029 | 0.102 | 0.064 |
+| ss (ss_hot) | 0.037 | 0.018 | 0.063 | 0.031 |
+| ff (ff_hot) | 0.114 | 0.065 | **0.212** | 0.133 |
+| sf (sf_cold) | 0.170 | 0.053 | 0.168 | 0.103 |
+| fs (fs_hot) | 0.040 | 0.019 | 0.061 | 0.043 |
+
+The crossings of passives against transistors gave least steps of 38.35 mV (ss, 1.62 V, 125 C, res and cap
+low), 96.76 (ff, 1.98 V, -40 C, high), 67.03 (sf, 1.62 V, -40 C, low) and 40.93 mV (fs, 1.62 V, 125 C, low),
+and INLs of 0.015, 0.145, 0.133 and 0.017 LSB. The least step of all is the row's own point, ss_hot, 32.78 mV,
+and the greatest INL 0.212 LSB at ff, 1.98 V, -40 C, the row's ff_cold. Both rows hold at every crossing, so
 no row is added.

@@ -257,16 +257,15 @@ def test_search_grows_the_nmos_pair_when_it_alone_centres_the_biases():
 @pytest.mark.parametrize("low_mv, centred", [(50.0, True), (49.99, False)])
 def test_middle_of_the_biases_edge(low_mv, centred):
     # The biases run from low_mv to 70 mV over the conditions: a middle of 60 mV lies 15 mV under the centre,
-    # the most that the 15 mV band takes before the pass devices or the pull-down widen
+    # the most that the 15 mV band takes before the pass devices, the pull-down or the NMOS pair grow
     def biases(sets):
         return [{"low cold": low_mv, "low hot": 70.0} for _ in sets]
 
     def spreads(sizes):
         return {"low cold": Spread(low_mv, 1.0, {"MN1": 1.0}, {}), "low hot": Spread(70.0, 1.0, {"MN1": 1.0}, {})}
 
-    sizes, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1) if centred else \
-        (None, None, None)
     if centred:
+        _, result, history = sense_sizing.search(LEAST, GRID, WINDOW, biases, spreads, steps=1)
         assert result.passed and "grew" not in history[0]
     else:
         with pytest.raises(SizingError, match="after 1 steps; no step centred the bias"):

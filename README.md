@@ -120,7 +120,7 @@ findings of the design review with the test or run that covers each.
 | compute_inl, 7 corners | 0.212 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB | the same run |
 | compute_inl_mismatch, greatest of 80 samples | 0.313 LSB at -40 C | 0.310 LSB at 125 C | at most 0.5 LSB | the same run |
 | compute step and INL, 20 crossings and 4 crossings of passives against transistors | least step 32.78 mV at ss, 1.62 V, 125 C; greatest INL 0.212 LSB at ff, 1.98 V, -40 C | not run | | runs/crossings-col16.md, the build of commit aed8ac1 |
-| least compute step predicted against the schematic | +14.9 to +23.6%, but -39.7% at sf_cold | +12.1 to +16.7%, but -45.1% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 5c0e030 (runs/ci-time.md, runs/accuracy-col16.md and runs/accuracy-col32.md) |
+| least compute step predicted against the schematic | +15.0 to +25.7%, but -40.8% at sf_cold | +12.4 to +16.7%, but -44.8% at sf_cold | 25% (pending item khurel:accuracy:step) | the accuracy stage of the CI run of commit 3be88f4 on six cores (runs/ci-time.md, runs/accuracy-col16.md and runs/accuracy-col32.md) |
 
 Both configurations size the same cell, so their cell figures agree. signoff measures the cell's area over the
 bounding box of the lone cell, both full tap rows included. In zs_array neighbouring rows share their tap
@@ -145,7 +145,7 @@ March C- and a half-select pass through D, WE and DOUT, reads every bit right at
 configurations (doc/pattern-test.md). The four compute rows are met in both configurations on the extracted
 column, counts 0 to 8 after a count-8 history cycle from a MiM that starts at 0 V (doc/compute-bench.md);
 col32's least step at ss_hot, 31.85 mV, leaves 1.85 mV over the limit. The sizer's prediction of the least
-step lies 12.1 to 23.6 percent over the schematic's, and under it at sf_cold (pending item
+step lies 12.4 to 25.7 percent over the schematic's, and under it at sf_cold (pending item
 khurel:accuracy:step). On two cores of this machine the CI runs of commits 5c0e030 and 4cf70af took 1 h 34 min
 52 s and 1 h 46 min 59 s, over the specification's 60 min, and the CI run that landed commit 5c0e030 took 48
 min 55 s (runs/ci-time.md). In both runs on this machine `signoff run` of col32 ended SIGNOFF PASS. Everything

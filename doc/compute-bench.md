@@ -64,23 +64,24 @@ the current that each raised cell holding 0 drives into RBL once RBL falls below
 
 ## Results
 
-`signoff run` of both configurations in the CI run of commit 5c0e030 (runs/ci-time.md), extracted zs_column:
+`signoff run` of both configurations in the CI run of commit 3be88f4 on six cores (runs/ci-time.md),
+extracted zs_column:
 
 | row | col16 | col32 | limit |
 |---|---|---|---|
-| compute_step, least of 7 corners | 32.78 mV at ss_hot | 31.88 mV at ss_hot | at least 30 mV |
-| compute_step_mismatch, least of 80 samples at tt, 1.62 V | 36.97 mV at 125 C | 37.34 mV at 125 C | at least 30 mV |
-| compute_inl, greatest of 7 corners | 0.205 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB |
-| compute_inl_mismatch, greatest of 80 samples | 0.322 LSB at -40 C | 0.287 LSB at 125 C | at most 0.5 LSB |
+| compute_step, least of 7 corners | 32.78 mV at ss_hot | 31.85 mV at ss_hot | at least 30 mV |
+| compute_step_mismatch, least of 80 samples at tt, 1.62 V | 36.92 mV at 125 C | 38.00 mV at 125 C | at least 30 mV |
+| compute_inl, greatest of 7 corners | 0.212 LSB at ff_cold | 0.123 LSB at sf_cold | at most 0.5 LSB |
+| compute_inl_mismatch, greatest of 80 samples | 0.313 LSB at -40 C | 0.310 LSB at 125 C | at most 0.5 LSB |
 
 No raised cell flipped in any run, and count 0, measured after a count-8 history cycle, lay above the supply
-at every corner (1.637 to 1.646 V at 1.62 V). The least step runs from 32.78 to 111.68 mV over the corners of
-col16 and from 31.88 to 70.99 mV over those of col32; runs/crossings-col16.md has the twenty crossings, where
+at every corner (1.637 to 1.644 V at 1.62 V). The least step runs from 32.78 to 110.40 mV over the corners of
+col16 and from 31.85 to 70.98 mV over those of col32; runs/crossings-col16.md has the twenty crossings, where
 the least step and the greatest INL lie at ss_hot's and ff_cold's points.
 
-The sizer predicts a least step of 40.0 mV at ss, 1.62 V, 125 C, 22.0 and 25.5 percent over the extracted
-column's 32.78 and 31.88 mV there. Across the corners the prediction lies 21.5 to 37.4 percent over the
-extracted column's least step, and 23.9 (col16) and 31.1 percent (col32) under it at sf_cold, where the
+The sizer predicts a least step of 40.0 mV at ss, 1.62 V, 125 C, 22.1 and 25.6 percent over the extracted
+column's 32.78 and 31.85 mV there. Across the corners the prediction lies 21.5 to 38.9 percent over the
+extracted column's least step, and 25.2 (col16) and 30.7 percent (col32) under it at sf_cold, where the
 predicted settling through the switch is slower than ngspice's (runs/accuracy-col16.md, runs/accuracy-col32.md,
-pending item khurel:accuracy:step). col32's least step at ss_hot therefore keeps only 1.88 mV of the 10 mV
+pending item khurel:accuracy:step). col32's least step at ss_hot therefore keeps only 1.85 mV of the 10 mV
 margin that the sizer holds on its prediction.

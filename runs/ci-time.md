@@ -6,6 +6,31 @@ it, run as `CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on an 8-core 
 and 1. Stage times come from the time stamps that .ci/run and `make check` print, the whole and the peak
 memory from GNU time.
 
+## Runs of 2026-12-26: issue 'read1_swing_needed is missed at 1.98 V'
+
+The issue's code (commit aed8ac1) runs the latch search at four conditions in col16 (both supply edges and
+both temperature edges) and judges col16's two trip rows at 1.98 V as well as 1.62 V: 160 trip runs in its
+sign-off against 80 before.
+
+**Commit 3be88f4, cores 2 to 7, exit 0 after 58 min 3 s.** This run checks a clean clone of that commit, not
+the two-core budget. A two-core run of commit 2968e18 (the same code, earlier docs) ran on cores 0 and 1 beside
+it the whole time. col16 ended SIGNOFF OPEN (read0_energy_ratio 0.603 and the listed fault miss, both on
+signoff/pending) and col32 SIGNOFF PASS, both with lock PASS and rebuilt PASS, and the fault
+sa_no_equal_pulldown was caught by read0_equal_inputs. User time was 12829 s and peak memory 1.14 GB.
+
+| stage | time |
+|---|---|
+| pytest (1103 tests) | 4 min 47 s |
+| device tables, sizing, schematics, benches and layouts of both configurations | 25 min 32 s |
+| accuracy of both configurations | 1 min 26 s |
+| signoff run col16 | 11 min 56 s |
+| of which the compute bench (87 runs, 1216 s on one core) and the pattern test (7 runs, 875 s) | |
+| of which the trip bench (160 runs, 251 s on one core) | |
+| signoff run col32 | 14 min 15 s |
+| of which the compute bench (87 runs, 2499 s on one core) and the pattern test (7 runs, 1039 s) | |
+| `khurel lobes` and `khurel steps` of both configurations | 6 s |
+| whole .ci/run | 58 min 3 s |
+
 ## Runs of 2026-12-25: issue 'Read 0 fails in mismatch'
 
 Each run is a clean clone with a copy of shared/ beside it, as above. The issue's code (commit 30c0952) adds

@@ -31,6 +31,30 @@ sa_no_equal_pulldown was caught by read0_equal_inputs. User time was 12829 s and
 | `khurel lobes` and `khurel steps` of both configurations | 6 s |
 | whole .ci/run | 58 min 3 s |
 
+**Commit 2968e18 (the code of 3be88f4 with earlier docs), cores 0 and 1, exit 0 after 1 h 49 min 55 s.** The
+six-core run above ran beside it until 04:44, and 300-sample and crossing runs outside CI on cores 2 to 7
+ran before that, until 03:46. Both configurations ended as in the run above, and every row of both gave the
+same figure, as the two runs' spec/table.md show. User time was 11754 s and peak memory 1.12 GB.
+
+| stage | time | budget (2 cores) |
+|---|---|---|
+| install | under 2 s | 3 min |
+| pytest (1103 tests) | 5 min 7 s | 5 min |
+| device tables, sizing, schematics, benches and layouts of both configurations | 35 min 48 s | 8 min |
+| accuracy of both configurations | 3 min 49 s | part of the 8 min above |
+| signoff run col16 | 29 min 8 s | 20 min |
+| of which the compute bench (87 runs, 1057 s on one core) and the pattern test (7 runs, 762 s) | | |
+| of which the trip bench (160 runs, 212 s on one core) | | |
+| signoff run col32 | 35 min 58 s | 13 min |
+| of which the compute bench (87 runs, 2434 s on one core) and the pattern test (7 runs, 1051 s) | | |
+| `khurel lobes` and `khurel steps` of both configurations | 4 s | |
+| whole .ci/run | 1 h 49 min 55 s | 49 min |
+
+The run is over the specification's 60 min on these two cores, by 49 min 55 s, as the runs of the issue
+below were (1 h 34 min 52 s and 1 h 46 min 59 s). The trip bench that this issue doubles in col16 adds 82 s
+of one core (212 s against 130 s in the first of those runs). The locked pending list takes no
+row for the CI time, so the miss is written here and in the README's results.
+
 ## Runs of 2026-12-25: issue 'Read 0 fails in mismatch'
 
 Each run is a clean clone with a copy of shared/ beside it, as above. The issue's code (commit 30c0952) adds

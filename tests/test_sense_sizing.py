@@ -10,6 +10,7 @@ from khurel import config, sense_sizing
 from khurel.predict import sense
 from khurel.predict.sense import Spread
 from khurel.sense_sizing import Window
+from khurel.size import limits
 from khurel.sizing import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -283,14 +284,16 @@ def test_the_latch_is_sized_at_both_supply_edges_and_its_bench_current_at_the_lo
 @pytest.mark.parametrize("name", ["col16", "col32"])
 def test_recorded_latch_holds_its_window_at_both_supply_edges(name, tmp_path, monkeypatch):
     """The committed latch's nominal swing needed, run on its own trip bench at tt at both supply and temperature
-    edges, held with the record's greatest sigma, widened for 40 samples, against the window."""
+    edges, held with the record's greatest sigma against the sizer's own window (the limits file's bounds and
+    sample count)."""
     monkeypatch.chdir(ROOT)
     cfg = config.load(ROOT / f"configs/{name}.toml")
     latch = json.loads((ROOT / f"designs/{name}/sizing.json").read_text())["sense"]
     where = sense_sizing.conditions(cfg)
     found = sense.swings_mv(cfg, [(latch["sizes"], latch["bench"], condition, {}) for condition in where], tmp_path)
     sigma = max(row["sigma_mv"] for row in latch["by_condition"].values())
-    window = Window(0.0, 150.0, 3.0, 20.0, sense_sizing.estimate_ratio(40))
+    path = ROOT / f"signoff/{name}.limits.toml"
+    window = sense_sizing.trip_window(cfg, limits(path), sense_sizing.row_samples(path, "read1_swing_needed"))
     result = sense_sizing.window_check({c.name: Spread(bias, sigma) for c, bias in zip(where, found)}, window)
     for condition, bias in zip(where, found):
         print(f"{name} {condition.name}: bias {bias:.1f} mV, sigma {sigma:.2f} mV, "

@@ -211,7 +211,8 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
         return distance(by_condition, off) - span(by_condition) / 2
 
     def tuned(sizes):
-        """The foot length that centres the bias best, with its biases and distance from the centre (mV).
+        """The foot length that centres the bias best at its farthest condition, with its biases and path-off
+        biases.
 
         A shorter foot strengthens the equal-input path and raises the bias at every condition, so the lengths
         are run from the longest, TUNED_AT_ONCE at a time, and the run stops at a length that meets the path's
@@ -229,7 +230,7 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
                 break
         gaps = {index: distance(bias, off) for index, bias in found.items()}
         pick = min(gaps, key=lambda index: (gaps[index], index))
-        return options[pick], found[pick], gaps[pick], off
+        return options[pick], found[pick], off
 
     sizes = dict(start)
     history: list[dict[str, Any]] = []
@@ -241,7 +242,7 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
         if bias is not None and off_centre(bias, off) <= window.band_mv:
             offset = off_centre(bias, off)
         else:
-            sizes, bias, _, off = tuned(sizes)
+            sizes, bias, off = tuned(sizes)
             offset = off_centre(bias, off)
         step: dict[str, Any] = {"sizes": dict(sizes), "bias_mv": bias}
         if off is not None:
@@ -257,8 +258,8 @@ def search(start: dict[str, float], grid, window: Window, biases: Callable, spre
             results = {group: tuned(candidate) for group, candidate in tries.items() if candidate is not None}
             # Break a tie, as between two latches that never read a 1, by the side the bias lies on
             high = middle(bias) > window.centre_mv
-            group = min(results, key=lambda name: (off_centre(results[name][1], results[name][3]),
-                                                   (name == "pass") != high), default=None)
+            gaps = {name: off_centre(found, found_off) for name, (_, found, found_off) in results.items()}
+            group = min(results, key=lambda name: (gaps[name], (name == "pass") != high), default=None)
             if group is None:
                 break
             step["grew"] = group

@@ -370,7 +370,7 @@ finding, no test".
      - read_mismatch
      - run in col16; col32 still misreads (runs/signoff-latch-supply.md, signoff/pending)
    * - H7
-     - Sized at 1.62 V alone, the latch's bias rose with supply; col16 needed 173.9 mV at 1.98 V.
+     - Sized at 1.62 V alone, the latch's bias rose with supply, and col16 needed 173.9 mV at 1.98 V.
      - high
      - The search holds the window at both supply edges.
      - read1_swing_needed at 1.98 V

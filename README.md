@@ -132,7 +132,7 @@ them is the work of the cell area study (`Khurel: architecture`, section 9, step
 because the sized cell already has its pull-downs at N5's width (doc/cell-sizing.md). The fault
 sa_no_equal_pulldown is caught by read0_equal_inputs. The latch is sized on a trip bench that carries the
 column's loads and drivers, at tt at both supply edges and both temperature edges, with its equal-input path
-setting at least half its bias; both trip rows are met in both configurations, in col16 at 1.62 and 1.98 V
+setting at least half its bias. Both trip rows are met in both configurations, in col16 at 1.62 and 1.98 V
 (doc/sense-latch.md). The extracted col16 column reads every bit right in 40 mismatch samples at ss_cold
 (read_mismatch), with SE from its inverter (doc/read-column.md). The extracted col32 column, which has no such
 row, reads a 0 wrong in 2 of its 40 samples at ss_cold, because the grid's largest HI capacitor leaves its HI
@@ -147,7 +147,7 @@ history cycle from a MiM that starts at 0 V (doc/compute-bench.md); col32's leas
 leaves 1.85 mV over the limit. The sizer's prediction of the least step lies 12.4 to 25.7 percent over the
 schematic's, and under it at sf_cold (pending item khurel:accuracy:step). On two cores of this machine the CI
 run of commit 2968e18 took 1 h 49 min 55 s, over the specification's 60 min, as did the runs of commits
-5c0e030 and 4cf70af (1 h 34 min 52 s and 1 h 46 min 59 s); the CI run that landed commit 5c0e030 took 48 min
+5c0e030 and 4cf70af (1 h 34 min 52 s and 1 h 46 min 59 s). The CI run that landed commit 5c0e030 took 48 min
 55 s, and a clean clone of commit 3be88f4 on six cores 58 min 3 s (runs/ci-time.md). In these runs `signoff
 run` of col32 ended SIGNOFF PASS. Everything else of the specification is not built yet and stands on
 signoff/pending with its reason.

@@ -88,7 +88,7 @@ inputs before SE.
   5/1.0 um, leaves less than 2 fF over RBL, and HI - RBL stays at +3.0 to +3.4 mV at the four read points
   of col32, where every read still resolves. In mismatch that is not enough: 2 of 40 col32 samples read a 0
   wrong at ss_cold (runs/signoff-latch-supply.md). 10 fF more on HI read all 40 right with a latch of wider
-  pass devices (1.0/0.15 um, runs/signoff-read-mismatch.md); that was not run on the present latch. The HI
+  pass devices (1.0/0.15 um, runs/signoff-read-mismatch.md), but was not run on the present latch. The HI
   capacitor that this needs lies beyond the grid (pending item khurel:review:H6).
 - The swing that the latch needs at each sense point (ss 1.62 V at both temperatures, sf 1.62 V -40 C) is
   its bias on the trip bench there, plus 3 sigma of its offset times 1.22 and sense_margin_mv. t_se starts

@@ -57,16 +57,16 @@ col16 and at 1.62 V in col32.
 
 ## Sizing
 
-`make size` sizes the latch after the bitcell and the write driver, on the trip bench itself, in ngspice with
-the kit's models at tt, both supply edges and both temperature edges, where the specification binds the two
-trip figures: four conditions in col16 (1.62 and 1.98 V, -40 and 125 C), whose trip rows judge all four, and
-two in col32, whose supply is 1.62 V alone. The latch's bias rises with the supply, so the window has to hold
-at both supply edges. The bench's read current stays that of the lowest supply. The bias is the nominal swing
-needed. The bench's column side comes from the column's first sizes, its precharge from the tables and HI's
-capacitor settled on its loads, with the least latch standing in. Once the read column and the MiM load are
-sized around the latch, the latch's nominal bias is run again on the sized column's own loads and held with
-the searched sigma against the window; a latch that misses it there is searched again on those loads, at most
-three times.
+When you run `make size`, it sizes the latch after the bitcell and the write driver, on the trip bench itself,
+in ngspice with the kit's models at tt, both supply edges and both temperature edges, where the specification
+binds the two trip figures: four conditions in col16 (1.62 and 1.98 V, -40 and 125 C), whose trip rows judge
+all four, and two in col32, whose supply is 1.62 V alone. The latch's bias rises with the supply, so the
+window has to hold at both supply edges. The bench's read current stays that of the lowest supply. The bias is
+the nominal swing needed. The bench's column side comes from the column's first sizes, its precharge from the
+tables and HI's capacitor settled on its loads, with the least latch standing in. Once the read column and the
+MiM load are sized around the latch, the latch's nominal bias is run again on the sized column's own loads and
+held with the searched sigma against the window; a latch that misses it there is searched again on those
+loads, at most three times.
 
 The offset sigma is Pelgrom's: each device's threshold is shifted by its own sigma either way, that sigma
 being the tables' pair sigma at its own width and length over the square root of 2, and the slopes of the
@@ -132,7 +132,8 @@ times. Between 1.62 and 1.98 V the predicted bias rises by 27.3 mV at -40 C and 
 sigma of 11.2 to 11.5 mV the window holds at all four conditions.
 
 The two trip rows on the extracted latch, from the sign-off runs of runs/signoff-latch-supply.md, 40 samples
-at tt, -40 and 125 C, at 1.62 and 1.98 V in col16 and at 1.62 V in col32:
+at tt, -40 and 125 C, at 1.62 and 1.98 V in col16 and at 1.62 V in col32, are given below. You find each run's
+command in that file.
 
 | row | col16 | col32 | limit |
 |---|---|---|---|

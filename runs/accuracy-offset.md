@@ -70,5 +70,5 @@ configuration, on cores 2 to 7 with `-j 6`:
 Every error lies within the 25 percent band, so no pending row khurel:accuracy:offset_sigma stands. The
 means and sigmas are worked out from the mean less and plus 3 sigma that signoff printed. As above, the
 predicted sigma is the search's, on the search's bench, whose precharge pair (1.5 um in col16, 2.0 um in
-col32) differs from the sized column's (3.0 um); the predicted bias is the one run again on the sized
+col32) differs from the sized column's (3.0 um). The predicted bias is the one run again on the sized
 column's bench.

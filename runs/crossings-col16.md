@@ -206,7 +206,7 @@ The named corners gave 67.31 (tt), 46.40 (ss_hot), 38.18 (ss_cold), 94.06 (ff_ho
 65.42 (sf_cold) and 44.75 mV (fs_hot).
 
 The nominal swing needed runs from 37.5 mV (fs, 1.62 V, -40 C) to 97.0 mV (sf, 1.98 V, 125 C). The 40
-samples of the trip rows at tt gave a sigma of 10.3 to 10.5 mV (runs/signoff-latch-supply.md); with 10.4 mV,
+samples of the trip rows at tt gave a sigma of 10.3 to 10.5 mV (runs/signoff-latch-supply.md). With 10.4 mV,
 mean less 3 sigma stays over 0 at the least crossing (6.3 mV) and mean plus 3 sigma under 150 mV at the
 greatest (128.2 mV). The bias rises by 20 to 29 mV from 1.62 to 1.98 V, where the latch of the run above
 rose by 32 to 43 mV. Samples were run at tt only, so this holds only if the sigma at the other processes is
